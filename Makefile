@@ -1,0 +1,42 @@
+# nailrf: the one entry point.
+#   make            the main job: the whole macro's pattern at typical (schematic)
+#   make setup      installs what the project uses (pip packages; apt where missing)
+#   make test       what CI runs: generator checks, short tests, signoff run on each configuration
+#   make bench B=margin C=ss_hot   one bench at one corner while designing
+SHELL := /bin/bash
+PY ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+B ?= pattern
+C ?= tt
+
+.PHONY: all setup test generated unit signoff bench netlist decks clean
+
+all:
+	signoff sim signoff/nailrf.toml pattern --corner tt
+
+setup:
+	bash .ci/setup
+
+netlist:
+	$(PY) cells/gen_nailrf.py
+
+decks:
+	$(PY) benches/gen_benches.py
+
+generated:
+	$(PY) cells/gen_nailrf.py --check || { echo "cells/nailrf.sp differs from cells/gen_nailrf.py"; exit 1; }
+	$(PY) benches/gen_benches.py --check
+
+unit:
+	$(PY) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+test: generated unit signoff
+
+bench:
+	signoff sim signoff/nailrf.toml $(B) --corner $(C)
+
+clean:
+	rm -rf build

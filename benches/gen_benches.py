@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Types out the macro benches benches/pattern.sp, pattern200.sp and power.sp, whose stimulus is
+regular but long (one PWL point pair per input change, one sample per bit read).
+Run: python3 benches/gen_benches.py (writes the decks; --check compares them).
+The decks are generated: edit this script, not them.
+
+Stimulus conventions (architecture section 1): CLK through 50 ohm with 100 ps edges; each input
+changes T_LAUNCH after the CLK rise that launches it, with a 100 ps edge, through R_SRC. T_LAUNCH is
+below the fastest clock-to-Q of sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty (0.166 ns at
+ff_n40C_1v95, smallest load), so the registers' hold is exercised at every corner. Each Q is loaded
+with C_Q: the D pin of dfxtp_1 (1.68 fF at tt_025C_1v80) plus 5 fF.
+"""
+import pathlib
+import sys
+
+N_ROWS, N_BITS = 16, 16
+T_EDGE = 0.1      # ns, clock and input edges
+T_LAUNCH = 0.15   # ns after CLK rise
+R_SRC = "1k"      # input source resistance
+C_Q = "6.7f"      # Q load
+T_IDLE = 10.0     # ns of CLK low before the first rising edge: first precharge from power-up
+
+
+def checkerboard(row, inverse=False):
+    """Row data of the checkerboard: bit b of row r is (r + b) mod 2; inverse flips every bit."""
+    return [((row + b) % 2) ^ int(inverse) for b in range(N_BITS)]
+
+
+class Stimulus:
+    """Cycle-by-cycle operations on the macro: a write (row, data) and/or a read (row)."""
+
+    def __init__(self, period_ns):
+        self.period = period_ns
+        self.cycles = []   # list of dict(write=(row, data) or None, read=row or None)
+
+    def add(self, write=None, read=None):
+        self.cycles.append({"write": write, "read": read})
+
+    def rise(self, k):
+        return T_IDLE + k * self.period
+
+    def fall(self, k):
+        return self.rise(k) + self.period / 2
+
+    def levels(self):
+        """Per input pin, its level in each cycle (what the register captures at that rise)."""
+        pins = {p: [] for p in ["RE", "WE"] + [f"RA{i}" for i in range(4)]
+                + [f"WA{i}" for i in range(4)] + [f"D{b}" for b in range(N_BITS)]}
+        last = {p: 0 for p in pins}
+        for c in self.cycles:
+            now = dict(last)
+            now["RE"] = int(c["read"] is not None)
+            now["WE"] = int(c["write"] is not None)
+            if c["read"] is not None:
+                for i in range(4):
+                    now[f"RA{i}"] = (c["read"] >> i) & 1
+            if c["write"] is not None:
+                row, data = c["write"]
+                for i in range(4):
+                    now[f"WA{i}"] = (row >> i) & 1
+                for b in range(N_BITS):
+                    now[f"D{b}"] = data[b]
+            for p in pins:
+                pins[p].append(now[p])
+            last = now
+        return pins
+
+    def expected_reads(self, initial):
+        """(cycle, row, data) for every read, from a memory model starting at `initial` (rows x
+        bits); a write lands at the end of its cycle, so a read of another row in the same cycle
+        sees the old contents."""
+        mem = [list(r) for r in initial]
+        reads = []
+        for k, c in enumerate(self.cycles):
+            if c["read"] is not None:
+                if c["write"] is not None and c["write"][0] == c["read"]:
+                    raise ValueError(f"cycle {k}: read of the row being written is undefined")
+                reads.append((k, c["read"], list(mem[c["read"]])))
+            if c["write"] is not None:
+                row, data = c["write"]
+                mem[row] = list(data)
+        return reads
+
+    def sources(self):
+        lines = []
+        per = self.period
+        lines.append(f"VCLK clk_src 0 pulse(0 {{vdd}} {T_IDLE - T_EDGE / 2:.3f}n {T_EDGE}n {T_EDGE}n "
+                     f"{per / 2 - T_EDGE:.3f}n {per:.3f}n)")
+        lines.append("RCLK clk_src CLK 50")
+        for pin, lv in self.levels().items():
+            pts = [(0.0, lv[0])]
+            for k in range(1, len(lv)):
+                if lv[k] != lv[k - 1]:
+                    t = self.rise(k - 1) + T_LAUNCH
+                    pts.append((t, lv[k - 1]))
+                    pts.append((t + T_EDGE, lv[k]))
+            pwl = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in pts)
+            lines.append(f"V{pin} {pin.lower()}_src 0 pwl({pwl})")
+            lines.append(f"R{pin} {pin.lower()}_src {pin} {R_SRC}")
+        return lines
+
+    def t_end(self):
+        return self.rise(len(self.cycles))
+
+
+def cell_node(bit, row, node):
+    return f"xdut.xcol{bit}.xc{row}.{node}"
+
+
+def dut_lines():
+    ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+             + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + ["VDD", "0"])
+    lines = ["XDUT " + " ".join(ports) + " nailrf"]
+    lines += [f"CQ{b} Q{b} 0 {C_Q}" for b in range(N_BITS)]
+    return lines
+
+
+def ic_lines(contents):
+    out = []
+    for r in range(N_ROWS):
+        for b in range(N_BITS):
+            q = contents[r][b]
+            out.append(f".ic v({cell_node(b, r, 'q')})={'{vdd}' if q else '0'} "
+                       f"v({cell_node(b, r, 'qb')})={'0' if q else '{vdd}'}")
+    return out
+
+
+def header(title, what):
+    return [title, "* GENERATED by benches/gen_benches.py; do not edit by hand."] + [f"* {w}" for w in what] + [
+        ".include $ROOT/cells/column.sp",
+        ".include $ROOT/cells/nailrf.sp",
+        "Vdd VDD 0 {vdd}",
+    ]
+
+
+def pattern_stimulus(period):
+    """Checkerboard written to row i while row i-1 is read (17 cycles); then row i read while the
+    inverse is written to row i-1 (17 cycles), so a write that also lands in a row not yet read
+    (a row i+8 alias, a glitching wordline) is read back wrong; then all 16 rows read."""
+    s = Stimulus(period)
+    for i in range(N_ROWS + 1):
+        s.add(write=(i, checkerboard(i)) if i < N_ROWS else None, read=i - 1 if i > 0 else None)
+    for i in range(N_ROWS + 1):
+        s.add(write=(i - 1, checkerboard(i - 1, True)) if i > 0 else None, read=i if i < N_ROWS else None)
+    for i in range(N_ROWS):
+        s.add(read=i)
+    return s
+
+
+def sample_times(s, k):
+    """Q of a read in cycle k is sampled 50 ps before the CLK fall that ends its access phase,
+    and 50 ps before the next CLK rise (held through the precharge phase)."""
+    return s.fall(k) - 0.05, s.rise(k + 1) - 0.05
+
+
+def pattern_deck(period, title, dut=None):
+    """dut(stimulus, reads) gives the lines of the circuit under test and its initial state; the
+    default is the nailrf macro. The tests put known Q waveforms in its place."""
+    s = pattern_stimulus(period)
+    initial = [checkerboard(r, True) for r in range(N_ROWS)]   # every first write flips the cell
+    reads = s.expected_reads(initial)
+    body = dut(s, reads) if dut else dut_lines() + ic_lines(initial)
+    lines = header(title, [
+        f"Whole macro at {1e3 / period:.0f} MHz, {len(s.cycles)} cycles from cells holding the inverse",
+        "checkerboard: write row i + read row i-1; read row i + write inverse to row i-1; read all.",
+        "Each Q (loaded as a kit flip-flop D + 5 fF) is sampled at the end of the access phase and",
+        "again just before the next CLK rise; a bit is wrong if either sample is.",
+        "Prints bit_errors (bits read wrong) and bits_read."])
+    lines += s.sources() + body
+    lines.append(".save " + " ".join(f"v(q{b})" for b in range(N_BITS)) + " v(vdd)")
+    lines.append(f".tran 20p {s.t_end():.3f}n")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("meas tran vsup find v(vdd) at=1n")
+    lines.append("let vh = vsup/2")
+    lines.append("let nerr = 0")
+    lines.append("let nok = 0")
+    nbits = 0
+    for k, row, data in reads:
+        t_acc, t_hold = sample_times(s, k)
+        for b in range(N_BITS):
+            lines.append(f"meas tran a{k}_{b} find v(q{b}) at={t_acc:.3f}n")
+            lines.append(f"meas tran h{k}_{b} find v(q{b}) at={t_hold:.3f}n")
+            lines.append(f"let nerr = nerr + ((abs((a{k}_{b} gt vh) - {data[b]}) + "
+                         f"abs((h{k}_{b} gt vh) - {data[b]})) gt 0)")
+            lines.append(f"let nok = nok + 1 + 0*a{k}_{b} + 0*h{k}_{b}")
+            nbits += 1
+    # a sample that ngspice could not take leaves its let undone: it counts as a wrong bit
+    lines.append(f"let samples_missing = {nbits} - nok")
+    lines.append("let bit_errors = nerr + samples_missing")
+    lines.append(f"let bits_read = {nbits}")
+    lines.append("print bit_errors bits_read samples_missing")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def power_deck():
+    period = 10.0
+    s = Stimulus(period)
+    words = [[(r * 7 + b * 3 + r * b) % 2 for b in range(N_BITS)] for r in range(4)]
+    rows = [3, 12, 5, 10, 6, 9]
+    for n, r in enumerate(rows):
+        data = words[n % 4]
+        s.add(write=(r, data))
+        s.add(read=r)
+    initial = [checkerboard(r) for r in range(N_ROWS)]
+    lines = header("power: average supply power, write and read alternating at 100 MHz", [
+        f"Whole macro, {len(s.cycles)} cycles alternating a write and a read of the same row with",
+        "changing data. Average of vdd * I(VDD) over whole cycles 2 to the end (the first two",
+        "cycles leave power-up out). Inputs and clock come from the bench's own sources.",
+        "Prints avg_power_mw."])
+    lines += s.sources() + dut_lines() + ic_lines(initial)
+    lines.append(".save i(vdd) v(vdd)")
+    lines.append(f".tran 20p {s.t_end():.3f}n")
+    lines.append(".control")
+    lines.append("run")
+    t0, t1 = s.rise(2), s.rise(len(s.cycles))
+    lines.append(f"meas tran iavg avg i(vdd) from={t0:.3f}n to={t1:.3f}n")
+    lines.append("meas tran vsup find v(vdd) at=1n")
+    lines.append("let avg_power_mw = -iavg*vsup*1e3")
+    lines.append("print avg_power_mw")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def read_contents():
+    """Row 0 holds 1 on even bits and 0 on odd bits, row 15 the inverse, every other cell 1 (the
+    discharging value, so unselected cells load RVG and leak onto RBL)."""
+    rows = [[1] * N_BITS for _ in range(N_ROWS)]
+    rows[0] = [int(b % 2 == 0) for b in range(N_BITS)]
+    rows[15] = [int(b % 2 == 1) for b in range(N_BITS)]
+    return rows
+
+
+READ_ROWS = [0, 15, 0, 7, 15, 0]   # near, far, near, middle (all 1), far, near
+
+
+def read_cases():
+    """(cycle, bit, case) of each read: case '1a0' (1 after 0), '1a1', '0a1', '0a0' or 'first'."""
+    rows = read_contents()
+    out = []
+    for k, r in enumerate(READ_ROWS):
+        for b in range(N_BITS):
+            now = rows[r][b]
+            if k == 0:
+                case = "first"
+            else:
+                case = f"{now}a{rows[READ_ROWS[k - 1]][b]}"
+            out.append((k, b, case))
+    return out
+
+
+def read_deck(dut=None):
+    """dut(stimulus) gives the circuit under test in place of the macro (the tests' known
+    waveforms); by default the nailrf macro with the contents of read_contents()."""
+    s = Stimulus(10.0)
+    for r in READ_ROWS:
+        s.add(read=r)
+    contents = read_contents()
+    lines = header("read: access and swing on discharging reads, near and far rows", [
+        f"Whole macro at 100 MHz, {len(s.cycles)} read cycles from .ic: row 0 holds 1 on even bits,",
+        "row 15 the inverse, all other cells 1. Rows read: " + " ".join(map(str, READ_ROWS)) + ", so",
+        "each bit sees 1 after 0, 0 after 1 and 1 after 1 on the near (0) and far (15) rows.",
+        "t_access_ns: worst RWL 50% to Q 50% over the reads where Q rises (every 1 after 0);",
+        "swing_v: worst RBL level at RWL 50% minus the lowest RBL of that access phase, over every",
+        "discharging read (1 after 0 and 1 after 1); v_pre_v: highest RBL at RWL 50%;",
+        "t_clk_rwl_ns: worst CLK 50% to RWL 50%; read_errors: Q wrong at the end of an access phase;",
+        "x_1a1_over_1a0: worst RWL-to-X fall of a 1 after 1 over the worst of a 1 after 0."])
+    lines += s.sources() + (dut(s) if dut else dut_lines() + ic_lines(contents))
+    rbls = " ".join(f"v(xdut.rbl{b}) v(xdut.x{b})" for b in range(N_BITS))
+    rwls = " ".join(f"v(xdut.rwl{r})" for r in sorted(set(READ_ROWS)))
+    lines.append(".save " + " ".join(f"v(q{b})" for b in range(N_BITS)) + f" {rbls} {rwls} v(clk) v(vdd)")
+    lines.append(f".tran 10p {s.t_end():.3f}n")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("meas tran vsup find v(vdd) at=1n")
+    lines.append("let vh = vsup/2")
+    lines.append("let tacc = 0")
+    lines.append("let swing = 0")
+    lines.append("let vpre = 0")
+    lines.append("let tcr = 0")
+    lines.append("let x1a0 = 0")
+    lines.append("let x1a1 = 0")
+    lines.append("let nerr = 0")
+    lines.append("let nok = 0")
+    n_expected = 0
+    for k, r in enumerate(READ_ROWS):
+        td = f"{s.rise(k) - 1.0:.3f}n"
+        lines.append(f"meas tran tc{k} when v(clk)=$&vh rise=1 td={td}")
+        lines.append(f"meas tran tw{k} when v(xdut.rwl{r})=$&vh rise=1 td={td}")
+        lines.append(f"let tcr = max(tcr, tw{k} - tc{k})")
+    for k, b, case in read_cases():
+        r = READ_ROWS[k]
+        expect = contents[r][b]
+        t_end = s.fall(k) - 0.05
+        lines.append(f"meas tran e{k}_{b} find v(q{b}) at={t_end:.3f}n")
+        lines.append(f"let nerr = nerr + abs((e{k}_{b} gt vh) - {expect})")
+        if case in ("1a0", "1a1"):
+            lines.append(f"meas tran p{k}_{b} find v(xdut.rbl{b}) at=$&tw{k}")
+            lines.append(f"meas tran m{k}_{b} min v(xdut.rbl{b}) from=$&tw{k} to={s.fall(k):.3f}n")
+            lines.append(f"let swing = max(swing, p{k}_{b} - m{k}_{b})")
+            lines.append(f"let vpre = max(vpre, p{k}_{b})")
+            # crossings are looked for only inside this access phase (to = the CLK fall)
+            lines.append(f"meas tran x{k}_{b} when v(xdut.x{b})=$&vh fall=1 from=$&tw{k} to={s.fall(k):.3f}n")
+            if case == "1a0":
+                lines.append(f"meas tran q{k}_{b} when v(q{b})=$&vh rise=1 from=$&tw{k} to={s.fall(k):.3f}n")
+                lines.append(f"let tacc = max(tacc, q{k}_{b} - tw{k})")
+                lines.append(f"let x1a0 = max(x1a0, x{k}_{b} - tw{k})")
+                lines.append(f"let nok = nok + 1 + 0*q{k}_{b} + 0*x{k}_{b} + 0*m{k}_{b} + 0*p{k}_{b}")
+            else:
+                lines.append(f"let x1a1 = max(x1a1, x{k}_{b} - tw{k})")
+                lines.append(f"let nok = nok + 1 + 0*x{k}_{b} + 0*m{k}_{b} + 0*p{k}_{b}")
+            n_expected += 1
+    lines.append("let t_access_ns = tacc*1e9")
+    lines.append("let swing_v = swing")
+    lines.append("let v_pre_v = vpre")
+    lines.append("let t_clk_rwl_ns = tcr*1e9")
+    lines.append("let read_errors = nerr")
+    lines.append("let x_1a1_over_1a0 = x1a1/x1a0")
+    # figures only when every measurement of every discharging read was found
+    lines.append(f"if nok = {n_expected}")
+    lines.append("  print t_access_ns swing_v v_pre_v t_clk_rwl_ns read_errors x_1a1_over_1a0")
+    lines.append("else")
+    lines.append(f"  echo read: measurements missing on some discharging reads, no figure printed")
+    lines.append("  print nok")
+    lines.append("end")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {
+    "read.sp": read_deck,
+    "pattern.sp": lambda: pattern_deck(10.0, "pattern: checkerboard and inverse on all rows at 100 MHz"),
+    "pattern200.sp": lambda: pattern_deck(5.0, "pattern200: checkerboard and inverse on all rows at 200 MHz"),
+    "power.sp": power_deck,
+}
+
+if __name__ == "__main__":
+    here = pathlib.Path(__file__).parent
+    check = len(sys.argv) > 1 and sys.argv[1] == "--check"
+    bad = 0
+    for name, make in DECKS.items():
+        text = make()
+        if check:
+            if (here / name).read_text() != text:
+                print(f"{name} differs from its generator")
+                bad = 1
+        else:
+            (here / name).write_text(text)
+    sys.exit(bad)

@@ -1,0 +1,148 @@
+"""tracking: 40 fixed-seed mismatch draws of column + dout at the corner signoff gives (tt).
+
+Driven and loaded: each draw runs the margin bench's own deck, benches/margin.sp, taken as text at
+run time (column + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
+evaluation), so Vpre and Vtrip are measured exactly as that bench measures them. Each draw's deck
+includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH=1) and
+.option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
+netlist and the other leaf cells (bitcell, dout) from cells/. ngspice runs with signoff's
+.spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
+Prints: correlation (Pearson, Vpre with Vtrip over the draws), sigma_margin_mv and
+mean_margin_mv (of Vpre - Vtrip; sample sigma), sigma_vpre_mv, sigma_vtrip_mv, n_draws.
+Any draw that fails or prints no figure fails the whole bench (exit 1); nothing is printed then.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, check_log, margin_statistics, read_figure  # noqa: E402
+
+SEEDS = range(1, 41)
+PARALLEL = 2
+DRAW_TIMEOUT_S = 600
+MARGIN_DECK = "benches/margin.sp"
+LEAF_CELLS = ("bitcell", "dout")   # sense is in signoff's netlist
+
+_SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+_SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def draw_header(header_text, seed):
+    """signoff's header with mismatch on and the draw's seed, each set exactly once."""
+    if len(_SEED.findall(header_text)) != 1 or len(_SWITCH.findall(header_text)) != 1:
+        raise MeasureError("header has not exactly one .option seed and one MC_MM_SWITCH line")
+    text = _SWITCH.sub(".param MC_MM_SWITCH=1", header_text)
+    return _SEED.sub(".option seed=%d" % seed, text)
+
+
+def cell_library(netlist_text, cell_texts):
+    """signoff's netlist plus each further cell file whose subcircuits it does not define yet."""
+    defined = {name.lower() for name in _SUBCKT.findall(netlist_text)}
+    parts = [netlist_text]
+    for text in cell_texts:
+        names = {name.lower() for name in _SUBCKT.findall(text)}
+        if not names:
+            raise MeasureError("a cell file defines no subcircuit")
+        if names <= defined:
+            continue
+        if names & defined:
+            raise MeasureError("cell file partly redefines %s" % sorted(names & defined))
+        parts.append(text)
+        defined |= names
+    return "\n".join(parts) + "\n"
+
+
+def draw_deck(margin_text, root, seed, header_path, cells_path):
+    """The margin deck for one draw: its title, the draw's header and cells, then its body."""
+    lines = margin_text.splitlines()
+    if not lines or lines[0].lstrip().startswith("."):
+        raise MeasureError("margin deck has no title line")
+    if not re.search(r"^\s*\.control\b", margin_text, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError("margin deck has no .control block printing its figures")
+    body = "\n".join(lines[1:]).replace("$ROOT", root)
+    return "%s (tracking draw, seed %d)\n.include %s\n.include %s\n%s\n" % (
+        lines[0], seed, header_path, cells_path, body)
+
+
+def parse_draw(log_text, returncode):
+    """(Vpre, Vtrip) in volts from one draw's ngspice log; raises on any failure."""
+    if returncode != 0:
+        raise MeasureError("ngspice exited with %d" % returncode)
+    check_log(log_text)
+    return read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v")
+
+
+def run_draw(folder, seed):
+    path = os.path.join(folder, "run.sp")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=DRAW_TIMEOUT_S)
+    with open(os.path.join(folder, "run.log")) as f:
+        text = f.read()
+    try:
+        return parse_draw(text, proc.returncode)
+    except MeasureError as e:
+        raise MeasureError("draw %d (%s): %s" % (seed, folder, e)) from None
+
+
+def main():
+    root = os.getcwd()
+    out = os.environ["SIGNOFF_DIR"]
+    with open(os.environ["SIGNOFF_HEADER"]) as f:
+        header_text = f.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        netlist_text = f.read()
+    with open(os.path.join(root, MARGIN_DECK)) as f:
+        margin_text = f.read()
+    cell_texts = []
+    for cell in LEAF_CELLS:
+        with open(os.path.join(root, "cells", cell + ".sp")) as f:
+            cell_texts.append(f.read())
+
+    cells_path = os.path.join(out, "tracking_cells.spice")
+    with open(cells_path, "w") as f:
+        f.write(cell_library(netlist_text, cell_texts))
+    folders = {}
+    for seed in SEEDS:
+        folder = os.path.join(out, "draw_%02d" % seed)
+        os.makedirs(folder, exist_ok=True)
+        header_path = os.path.join(folder, "header.spice")
+        with open(header_path, "w") as f:
+            f.write(draw_header(header_text, seed))
+        with open(os.path.join(folder, "run.sp"), "w") as f:
+            f.write(draw_deck(margin_text, root, seed, header_path, cells_path))
+        folders[seed] = folder
+
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL)
+    try:
+        futures = {seed: pool.submit(run_draw, folders[seed], seed) for seed in SEEDS}
+        results = {seed: fut.result() for seed, fut in futures.items()}
+    finally:
+        # a failed draw ends the bench: the draws not started yet are dropped
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    vpre = [results[s][0] for s in SEEDS]
+    vtrip = [results[s][1] for s in SEEDS]
+    with open(os.path.join(out, "tracking_draws.csv"), "w") as f:
+        f.write("seed,v_pre_v,v_trip_v\n")
+        for s in SEEDS:
+            f.write("%d,%.6f,%.6f\n" % (s, results[s][0], results[s][1]))
+    stats = margin_statistics(vpre, vtrip)
+    for name in ("correlation", "mean_margin_mv", "sigma_margin_mv", "sigma_vpre_mv",
+                 "sigma_vtrip_mv"):
+        print("%s = %.4f" % (name, stats[name]))
+    print("n_draws = %d" % stats["n_draws"])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, OSError, KeyError, subprocess.SubprocessError) as e:
+        print("tracking: %s" % e, file=sys.stderr)
+        sys.exit(1)

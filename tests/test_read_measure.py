@@ -1,0 +1,114 @@
+"""Short tests of the read bench's measurements (benches/gen_benches.py, read_deck): the deck's
+own measurement lines run in ngspice on a stand-in `nailrf` whose inner lines are known PWLs."""
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import gen_benches as gb  # noqa: E402
+
+VDD = 1.8
+FIGS = ["t_access_ns", "swing_v", "v_pre_v", "t_clk_rwl_ns", "read_errors", "x_1a1_over_1a0"]
+
+
+def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=None):
+    """q_delay[(k, b)]: RWL-to-Q delay of a 1-after-0 read (default 0.40 ns); rwl_delay[k]: CLK to
+    RWL 50% (default 1.05 ns); rbl_min[(k, b)]: lowest RBL of a discharging read (default 0.60 V,
+    from a precharge level of 1.10 V); wrong: a (k, b), not a 1 after 0, whose Q ends wrong;
+    no_rise: a 1-after-0 (k, b) whose Q never rises in its access phase."""
+    q_delay, rwl_delay, rbl_min = q_delay or {}, rwl_delay or {}, rbl_min or {}
+    contents = gb.read_contents()
+    cases = {(k, b): c for k, b, c in gb.read_cases()}
+
+    def dut(s):
+        ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+                 + [f"D{b}" for b in range(16)] + [f"Q{b}" for b in range(16)] + ["VDD", "VSS"])
+        sub = [".subckt nailrf " + " ".join(ports)]
+        tw = {k: s.rise(k) + rwl_delay.get(k, 1.05) for k in range(len(gb.READ_ROWS))}
+        for r in sorted(set(gb.READ_ROWS)):
+            pts = [(0.0, 0.0)]
+            for k, rr in enumerate(gb.READ_ROWS):
+                if rr == r:
+                    pts += [(tw[k] - 0.05, 0.0), (tw[k] + 0.05, VDD), (s.fall(k), VDD), (s.fall(k) + 0.1, 0.0)]
+            sub.append(f"Vrwl{r} rwl{r} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in pts) + ")")
+        for b in range(16):
+            q_pts, rbl_pts, x_pts = [(0.0, 0.0)], [(0.0, 1.1)], [(0.0, VDD)]
+            qv = 0.0
+            for k, r in enumerate(gb.READ_ROWS):
+                case = cases[(k, b)]
+                want = contents[r][b] ^ int((k, b) == wrong)
+                if case in ("1a0", "1a1"):
+                    lo = rbl_min.get((k, b), 0.6)
+                    t1 = tw[k] + 0.5
+                    rbl_pts += [(tw[k] + 0.05, 1.1), (t1, lo), (s.fall(k) + 0.2, lo), (s.fall(k) + 2.0, 1.1)]
+                    tx = tw[k] + (0.30 if case == "1a0" else 0.36)
+                    x_pts += [(tx - 0.05, VDD), (tx + 0.05, 0.0), (s.fall(k) + 0.3, 0.0), (s.fall(k) + 0.5, VDD)]
+                if case == "1a0":
+                    if (k, b) != no_rise:
+                        tq = tw[k] + q_delay.get((k, b), 0.40)
+                        q_pts += [(tq - 0.05, qv), (tq + 0.05, VDD)]
+                        qv = VDD
+                else:
+                    t = tw[k] + 0.5
+                    v = VDD if want else 0.0
+                    q_pts += [(t, qv), (t + 0.1, v)]
+                    qv = v
+            sub.append(f"Vq{b} Q{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in q_pts) + ")")
+            sub.append(f"Vrbl{b} rbl{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in rbl_pts) + ")")
+            sub.append(f"Vx{b} x{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in x_pts) + ")")
+        sub.append(".ends nailrf")
+        ports_top = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+                     + [f"D{b}" for b in range(16)] + [f"Q{b}" for b in range(16)] + ["VDD", "0"])
+        return sub + ["XDUT " + " ".join(ports_top) + " nailrf"]
+    return dut
+
+
+def run(dut):
+    text = gb.read_deck(dut).replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
+        ".include $ROOT/cells/nailrf.sp", "")
+    with tempfile.TemporaryDirectory() as d:
+        p = pathlib.Path(d) / "deck.sp"
+        p.write_text(text)
+        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300)
+    out = r.stdout + r.stderr
+    figs = {}
+    for name in FIGS:
+        m = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", out, re.M)
+        if m:
+            figs[name] = float(m.group(1))
+    return figs, out
+
+
+def test_known_waveforms():
+    figs, out = run(stand_in())
+    assert set(figs) == set(FIGS), out[-3000:]
+    assert abs(figs["t_access_ns"] - 0.40) < 0.01
+    assert abs(figs["swing_v"] - 0.50) < 0.01
+    assert abs(figs["v_pre_v"] - 1.10) < 0.01
+    assert abs(figs["t_clk_rwl_ns"] - 1.05) < 0.02
+    assert figs["read_errors"] == 0
+    assert abs(figs["x_1a1_over_1a0"] - 1.2) < 0.03
+
+
+def test_worst_access_and_swing_early_or_late():
+    # first discharging 1-after-0 read (cycle 1, odd bit) or the last one (cycle 5, even bit)
+    for where in [(1, 1), (5, 14)]:
+        figs, out = run(stand_in(q_delay={where: 0.9}, rbl_min={where: 0.2}))
+        assert abs(figs["t_access_ns"] - 0.9) < 0.01, (where, out[-2000:])
+        assert abs(figs["swing_v"] - 0.9) < 0.01, where
+    for k in (1, 5):
+        figs, _ = run(stand_in(rwl_delay={k: 1.35}))
+        assert abs(figs["t_clk_rwl_ns"] - 1.35) < 0.02, k
+
+
+def test_wrong_word_counted():
+    figs, _ = run(stand_in(wrong=(3, 4)))   # the 1-after-1 read of bit 4 in cycle 3 ends at 0
+    assert figs["read_errors"] == 1
+
+
+def test_missing_rise_prints_no_figure():
+    figs, out = run(stand_in(no_rise=(2, 0)))
+    assert "t_access_ns" not in figs and "swing_v" not in figs
+    assert "measurements missing" in out

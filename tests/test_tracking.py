@@ -1,0 +1,191 @@
+"""Tests of the tracking bench's measurement (benches/measure.py, benches/tracking.py).
+Inputs: tests/cases/tracking_*."""
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import tracking  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# --- figures from an ngspice log ------------------------------------------------------------
+
+def test_parse_draw_reads_printed_figures_not_meas_lines():
+    vpre, vtrip = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
+    # the printed values, not the meas lines vpre/vtrip nor the look-alike v_pre_v_end
+    assert vpre == pytest.approx(0.94812345678, abs=1e-12)
+    assert vtrip == pytest.approx(0.81234567890, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["tracking_draw_failed_meas.log", "tracking_draw_garbled.log",
+                                  "tracking_draw_truncated.log"])
+def test_parse_draw_fails_on_bad_log(name):
+    with pytest.raises(MeasureError):
+        tracking.parse_draw(case(name), 0)
+
+
+def test_parse_draw_fails_on_nonzero_exit():
+    with pytest.raises(MeasureError):
+        tracking.parse_draw(case("tracking_draw_ok.log"), 1)
+
+
+def test_read_figure_rejects_nan_and_missing():
+    with pytest.raises(MeasureError):
+        measure.read_figure("v_trip_v = nan\n", "v_trip_v")
+    with pytest.raises(MeasureError):
+        measure.read_figure("", "v_trip_v")
+
+
+# --- statistics -------------------------------------------------------------------------------
+
+def test_pearson_known_value_and_sign():
+    x = [1, 2, 3, 4, 5]
+    y = [2, 1, 4, 3, 5]           # sum dx dy = 8, sum dx^2 = sum dy^2 = 10: r = 0.8
+    assert measure.pearson(x, y) == pytest.approx(0.8, abs=1e-12)
+    assert measure.pearson(x, y[::-1]) == pytest.approx(-0.8, abs=1e-12)
+    # independent of scale and offset (volts or millivolts)
+    assert measure.pearson([0.9 + 0.01 * v for v in x], [1e3 * v - 7 for v in y]) == \
+        pytest.approx(0.8, abs=1e-12)
+
+
+def test_margin_statistics_known_answer():
+    vpre = [1.00, 1.10, 0.90, 1.00]
+    vtrip = [0.90, 0.92, 0.88, 0.90]
+    s = measure.margin_statistics(vpre, vtrip)
+    # margins 100, 180, 20, 100 mV: mean 100; deviations 0, 80, -80, 0: sample sigma sqrt(12800/3)
+    assert s["mean_margin_mv"] == pytest.approx(100.0, abs=1e-9)
+    assert s["sigma_margin_mv"] == pytest.approx(math.sqrt(12800 / 3), abs=1e-9)
+    assert s["sigma_vpre_mv"] == pytest.approx(math.sqrt(20000 / 3), abs=1e-9)
+    assert s["sigma_vtrip_mv"] == pytest.approx(math.sqrt(800 / 3), abs=1e-9)
+    assert s["correlation"] == pytest.approx(1.0, abs=1e-12)
+    assert s["n_draws"] == 4
+    # Vpre and Vtrip swapped: the margin changes sign
+    swapped = measure.margin_statistics(vtrip, vpre)
+    assert swapped["mean_margin_mv"] == pytest.approx(-100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("xs, ys", [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 2, 3], [5, 5, 5])])
+def test_pearson_rejects_degenerate_input(xs, ys):
+    with pytest.raises(MeasureError):
+        measure.pearson(xs, ys)
+
+
+# --- per-draw decks -------------------------------------------------------------------------
+
+def test_draw_header_sets_switch_and_seed_once():
+    text = tracking.draw_header(case("tracking_header.spice"), 23)
+    assert text.count(".option seed=") == 1 and ".option seed=23\n" in text
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+
+def test_draw_header_fails_without_seed_line():
+    broken = case("tracking_header.spice").replace(".option seed=1", "")
+    with pytest.raises(MeasureError):
+        tracking.draw_header(broken, 3)
+
+
+def test_draw_deck_keeps_title_first_and_resolves_root():
+    deck = tracking.draw_deck(case("tracking_margin.sp"), "/proj", 5, "/d/header.spice",
+                              "/d/cells.spice")
+    lines = deck.splitlines()
+    assert lines[0] == "* margin: column + dout (tracking draw, seed 5)"
+    assert lines[1:3] == [".include /d/header.spice", ".include /d/cells.spice"]
+    assert ".include /proj/cells/column.sp" in lines and "$ROOT" not in deck
+
+
+def test_draw_deck_fails_without_control_block():
+    with pytest.raises(MeasureError):
+        tracking.draw_deck("* margin\nV1 a 0 1\n.end\n", "/proj", 1, "h", "c")
+
+
+def test_cell_library_adds_missing_cells_once():
+    lib = tracking.cell_library(case("tracking_netlist.spice"),
+                                [case("tracking_cell_bitcell.sp"), case("tracking_cell_dout.sp"),
+                                 case("tracking_netlist.spice")])
+    assert lib.lower().count(".subckt sense") == 1
+    assert lib.count(".subckt bitcell") == 1 and lib.count(".subckt dout") == 1
+
+
+# --- the whole command, with a stand-in simulator -------------------------------------------
+
+def _project(tmp_path):
+    """A project tree and signoff's environment for tracking.py, with a stand-in ngspice."""
+    proj = tmp_path / "proj"
+    (proj / "benches").mkdir(parents=True)
+    (proj / "cells").mkdir()
+    shutil.copy(CASES / "tracking_margin.sp", proj / "benches" / "margin.sp")
+    shutil.copy(CASES / "tracking_cell_bitcell.sp", proj / "cells" / "bitcell.sp")
+    shutil.copy(CASES / "tracking_cell_dout.sp", proj / "cells" / "dout.sp")
+    out = tmp_path / "out"
+    out.mkdir()
+    shutil.copy(CASES / "tracking_header.spice", out / "header.spice")
+    shutil.copy(CASES / "tracking_netlist.spice", out / "cells.spice")
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    shim = bindir / "ngspice"
+    shim.write_text("#!/bin/sh\nexec %s %s \"$@\"\n" % (sys.executable,
+                                                      CASES / "tracking_fake_ngspice.py"))
+    shim.chmod(0o755)
+    env = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_HEADER=str(out / "header.spice"),
+               SIGNOFF_NETLIST=str(out / "cells.spice"),
+               PATH="%s%s%s" % (bindir, os.pathsep, os.environ["PATH"]))
+    env.pop("TRACKING_FAKE_FAIL", None)
+    return proj, out, env
+
+
+def _run(proj, env):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "tracking.py")], cwd=proj,
+                          env=env, capture_output=True, text=True, timeout=120)
+
+
+def _figures(stdout):
+    return {k.strip(): float(v) for k, v in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def test_command_prints_known_figures(tmp_path):
+    proj, out, env = _project(tmp_path)
+    proc = _run(proj, env)
+    assert proc.returncode == 0, proc.stderr
+    f = _figures(proc.stdout)
+    # a = +-1 alternating over 40 seeds: margin 150 + 5a mV, Vpre and Vtrip move together
+    assert f["n_draws"] == 40
+    assert f["correlation"] == pytest.approx(1.0, abs=1e-3)
+    assert f["mean_margin_mv"] == pytest.approx(150.0, abs=1e-3)
+    assert f["sigma_margin_mv"] == pytest.approx(5.0 * math.sqrt(40 / 39), abs=1e-3)
+    assert f["sigma_vpre_mv"] == pytest.approx(10.0 * math.sqrt(40 / 39), abs=1e-3)
+    # each draw has its own seed in its own folder
+    assert ".option seed=40\n" in (out / "draw_40" / "header.spice").read_text()
+    assert (out / "tracking_draws.csv").read_text().count("\n") == 41
+
+
+def test_command_fails_on_one_failed_draw(tmp_path):
+    proj, out, env = _project(tmp_path)
+    env["TRACKING_FAKE_FAIL"] = "17"
+    proc = _run(proj, env)
+    assert proc.returncode != 0
+    assert "correlation" not in proc.stdout
+    assert "draw 17" in proc.stderr
+
+
+def test_command_fails_without_margin_deck(tmp_path):
+    proj, out, env = _project(tmp_path)
+    (proj / "benches" / "margin.sp").unlink()
+    proc = _run(proj, env)
+    assert proc.returncode != 0 and "correlation" not in proc.stdout
