@@ -19,12 +19,14 @@ setup:
 
 netlist:
 	$(PY) cells/gen_nailrf.py
+	$(PY) cells/gen_decoder.py
 
 decks:
 	$(PY) benches/gen_benches.py
 
 generated:
 	$(PY) cells/gen_nailrf.py --check || { echo "cells/nailrf.sp differs from cells/gen_nailrf.py"; exit 1; }
+	$(PY) cells/gen_decoder.py --check || { echo "cells/decoder.sp differs from cells/gen_decoder.py"; exit 1; }
 	$(PY) benches/gen_benches.py --check
 
 unit:

@@ -22,6 +22,6 @@ XMP_pu_qb  QB Q  VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 ad=0.1218 as=0.12
 
 * read stack: W=0.84 each, about 2x a minimum stack, so the cell pulls RBL through its margin and
 * the sense swing in the 0.5 ns bitline budget at ss_hot; MN1's source diffusion shared on RVG
-XMN1_rd    RMID Q   RVG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-XMN2_rd    RBL  RWL RMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN1_rd    RBL  Q   RMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2_rd    RMID RWL RVG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 .ends bitcell

@@ -42,6 +42,9 @@ Cw_wbl      WBL  VSS  6.0f
 * WBLB: 8 fF = 0.2 fF to RBL (above) + 7.8 fF to the supplies on both sides
 Cw_wblb     WBLB VSS  7.8f
 * RWLi and WWLi segments crossing the column: 4 um at 0.2 fF/um each
+* Read swing ratio C_BL/(C_BL + C_VG), AC run at tt with MN10 off: C_BL = 29 fF; C_VG = 15.7 fF with
+* all cells storing 0 (ratio 0.65) but 56 fF with all storing 1 (ratio 0.34): a cell storing 1 hangs
+* its MN1 channel and RMID node on RVG. The 0.65 of the architecture is met only for stored 0s.
 Cw_rwl0 RWL0 VSS 0.8f
 Cw_rwl1 RWL1 VSS 0.8f
 Cw_rwl2 RWL2 VSS 0.8f

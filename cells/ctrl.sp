@@ -12,18 +12,21 @@
 * CLK fall: REN/WEN fall (C0); LAT and WDEN fall (TLAT); PRE, SE_B rise (TOFF)
 * and PRE_B, PREW_B, PREX_B fall (TOFFB, one fast stage later).
 * The phase lines are driven by their NAND2/NOR2 directly: the edge at CLK rise goes through one
-* wide parallel device; the edge of step 3 at CLK fall through the series pair, sized at half.
+* wide parallel device; the edge of step 3 at CLK fall through the series pair, where a slower
+* edge costs only precharge time. Chain lengths as run in benches/phases.sp: steps of 161 to 174 ps
+* at ff_cold, CLK rise to far-end RWL 1.45 ns at ss_hot.
 *
 * clock input: 4.0/2.0 (about 9 fF on the pin; with PRE's NOR2 and the replica clock ctrl puts
 * about 25 fF beside the 26 registers' 40 fF) for C0B's 40 fF
 XMP_ckin C0B CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_ckin C0B CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C0 drives the chain and two NAND4 (about 15 fF)
+* C0 drives the chain and the REN and WEN NAND4 (about 15 fF)
 XMP_c0 C0 C0B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN_c0 C0 C0B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * delay chain from C0, minimum-width inverters each loaded by the next and at most one tap
-* buffer; the channel length sets each segment (tt, a stage): L=0.15 about 40 ps, L=0.3 about 80 ps
+* buffer; the channel length of each segment sets its step (at tt a stage is about 40 ps at
+* L=0.15, 80 ps at L=0.3; ss_hot about 2.1x ff_cold)
 * C0 -> D3 (TSE): one step of the CLK-rise order after PRE
 XMP_dl1 D1 C0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.21 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl1 D1 C0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.21 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,10 +55,10 @@ XMN_dl10 D10 D9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.22 W=0.42 ad=0.1218 as=0.121
 XMP_dl11 D11 D10 VDD VDD sky130_fd_pr__pfet_01v8 L=0.22 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl11 D11 D10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.22 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap buffers, one inverter each off the chain: TSE (positive) from D3 drives SE_B's NOR2
-* (3.5 um of gate); TLAT (positive) from D5 and TEND (positive) from D9 drive four NAND4 (14 um);
-* TPXB (negative) from D6 drives PREX_B's NAND2; TOFF (positive) from D11, and TOFFB after it,
-* drive the step-3 devices and the replica clock
+* tap buffers, one inverter each off the chain, so that their loads do not slow it: TSE
+* (positive) from D3 drives SE_B's NOR2 (7.5 um of gate); TLAT from D5 and TEND from D9 (both
+* positive) drive four NAND4 (about 16 um); TPXB (negative) from D6 drives PREX_B's NAND2 (7 um);
+* TOFF (positive) from D11, and TOFFB after it, drive the step-3 devices and the replica clock
 XMP_tse TSE D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN_tse TSE D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_tlat TLAT D5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -195,12 +198,12 @@ XMN_lat_l LATB2 TLAT LATB3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as
 XMN_lat_q LATB3 REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 XMP_lat LAT LATB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_lat LAT LATB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* WDEN = TEND and RDONE and TLAT and WEQ: NAND4 3.5/1.5 and driver 9.0/4.5 for 96 fF + 12.8 fF, so
-* it keeps pace with LAT; falls with TLAT
-XMP_wden_t WDENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_wden_d WDENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_wden_l WDENB TLAT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_wden_q WDENB WEQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* WDEN = TEND and RDONE and TLAT and WEQ: NAND4 NMOS 3.5 and driver 9.0/4.5 for 96 fF + 12.8 fF,
+* so it rises with LAT; PMOS 1.26 for its larger driver, so it falls with TLAT about as LAT does
+XMP_wden_t WDENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP_wden_d WDENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP_wden_l WDENB TLAT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP_wden_q WDENB WEQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMN_wden_t WDENB TEND WDENB1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=1.015 as=0.5075 pd=7.58 ps=3.79
 XMN_wden_d WDENB1 RDONE WDENB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
 XMN_wden_l WDENB2 TLAT WDENB3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=0.5075 as=0.5075 pd=3.79 ps=3.79

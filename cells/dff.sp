@@ -19,8 +19,8 @@ XMP_tgin M1 CK  D VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 
 * master inverter: drives the slave gate and slave node S1 (about 4 fF) for clock-to-Q
 XMP_mst M2 M1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_mst M2 M1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* master keeper, closed while CLK is high: minimum inverter and gate, so D overrides it in the
-* short overlap of CKB and CK at CLK rise only if D is still settling (it is not: hold)
+* master keeper, closed while CLK is high: minimum inverter and gate, weak against D's path in the
+* short overlap of CKB and CK at CLK rise
 XMP_mkp MFB M2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_mkp MFB M2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_tgmk M1 CK  MFB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,8 +29,8 @@ XMP_tgmk M1 CKB MFB VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.121
 * slave gate, open while CLK is high: minimum pair; S1 carries one inverter input
 XMN_tgsl S1 CK  M2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_tgsl S1 CKB M2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output inverter, Q = D: 1.26/0.64 drives a decoder input (about 7 fF of gate) plus 3 fF of wire,
-* the slave keeper and the QB inverter in about 60 ps at tt
+* output inverter, Q = D: 1.26/0.64, about 3x the slave gate's load, for a decoder input (about
+* 7 fF of gate) or a wdrv D input, plus the slave keeper and the QB inverter
 XMP_q Q S1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMN_q Q S1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * slave keeper, closed while CLK is low: minimum inverter and gate

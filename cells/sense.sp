@@ -1,22 +1,51 @@
-* sense: threshold-tracking precharge and sense of one read bitline, with the released virtual
-* ground (Heselhaus and Noll, Section 3, Fig. 2; local inverter of Fig. 9; architecture section 3).
-* Ports: RBL (inout, read bitline), RVG (inout, virtual ground), PRE PRE_B SE_B (in, phases),
-*        X (inout, domino digit line, pulled low on a read of 1), VDD VSS.
-* Serves: architecture section 4: bitline noise margin, tracking, precharge 3 ns, swing, loop margin.
+* sense: threshold-tracking precharge and single-ended sense of one read bitline, with the released
+* virtual ground (Heselhaus and Noll, Section 3, Fig. 2; the local inverter of y of Fig. 9).
+* Ports: RBL (inout, read bitline), RVG (inout, column virtual ground), PRE PRE_B SE_B (in, phases),
+*        X (inout, domino digit line; pulled low on a read of 1), VDD VSS.
+* Serves: architecture sections 3 and 4: bitline noise margin, tracking, precharge in 3 ns, loop
+* phase margin, read swing (RVG released from y), divider current.
 *.PININFO RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
-XMP3_sense N1 U VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP4_pre N1 PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP5_divtop U VSS RBL RBL sky130_fd_pr__pfet_01v8 L=0.25 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMN5_divtop RBL VDD U VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XCC_u U RBL U U sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN6_divbot U PRE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCP_u PRE_B U PRE_B PRE_B sky130_fd_pr__pfet_01v8 L=0.35 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMP7_en Y SE_B N1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN7_rst Y SE_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN8_keep Y RBL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN9_dom X Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_yinv G10 Y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_yinv G10 Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN10_vg RVG G10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sense PMOS: its threshold sets the trip point VDD - |Vth3|. L=0.15, W=3: at L=0.25, W=1.5 RWL to X
+* took 480 ps against 310 ps (column deck, tt, 125 C); kit mismatch gives it 8.7 mV sigma of Vth
+XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* precharge path, off in evaluation: W=2 keeps n1 68 mV above RBL at the divider current (tt op,
+* bulk on VDD) so MP3, not MP4, sets the settled point; start-up from 0 V in 1.0 to 3.9 ns
+XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* divider top leg: MP5 in its own n-well tied to RBL (no body effect), always on; it carries the
+* leg hot and at fast P. L=0.25 (|Vth| 0.78 V at tt against 0.95 V at L=2): a long MP5 is nearly off
+* cold and the margin then spread 3x between -40 and 125 C; W=1.2 sets ~120 mV of divider drop hot
+XMP5_divtop  U   VSS   RBL RBL sky130_fd_pr__pfet_01v8 L=0.5 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* MN5 in parallel carries the leg cold and where u is low (its Vgs = VDD - u is MP3's Vsg).
+* L=1, W=0.6: at W=0.9 (L=0.5) the margin at ss, -40 C collapsed to 37 mV with Vpre 0.3 V lower
+XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
+* but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
+XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* divider bottom leg: full gate drive in precharge, off in evaluation. L=3 sets 12 to 18 uA at tt
+* (125 to -40 C); its channel charge on u when PRE falls grows with L (8 to 16 fC at L=8, run)
+XMN6_divbot  U   PRE   VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CP_u: MOS capacitor (gate on u, well and S/D on PRE_B) that returns MN6's channel charge to u when
+* PRE_B rises with PRE falling; W=1.2, L=0.35: RBL after the hand-over within -120..+50 mV of Vpre
+XCP_u        PRE_B U   PRE_B PRE_B sky130_fd_pr__pfet_01v8 L=0.35 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* sense output: MP7 enables MP3 onto y in evaluation; W=2 in series with MP3 (shared diffusion n1)
+XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* y reset in precharge (so X and RVG are restored after a read of 1): minimum device
+XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak keeper of y on a read of 0, gated by RBL: L=1, W=0.42 (3.5 fF of gate on RBL; L=16 added
+* 50 fF); holds y with CLK high for 1.3 us or more at 125 C (holdlong, ff, sf and ss)
+XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* C_y: y must take n1's charge when MP7 opens (C_y >= 3 C_n1). AC run at tt: C_n1 = 3.7 fF,
+* C_y = 8.9 fF without this pfet (inverted while y is low), 12.1 fF with it (3.3 C_n1)
+XCY_y        VDD Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.6 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* domino pull-down of the digit line: W=2 against the L=1 keeper in dout
+XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* local inverter of y (Fig. 9): releases RVG as soon as y rises, not after X's load
+XMP_yinv     G10 Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_yinv     G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RVG clamp: W=1; RWL to X 180 to 370 ps over the corners on a read of 1 (column deck)
+XMN10_vg     RVG G10   VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense

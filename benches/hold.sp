@@ -1,0 +1,48 @@
+* hold: non-discharging read with the other 15 cells storing the discharging value (column + dout),
+* schematic with wire loads; run at 125 C.
+* Driven: phase signals by PWL sources through 300 ohm with 100 ps edges in the order of architecture
+* section 2: precharge until CLK rise at 1 ns, then the whole 5 ns access phase (CLK high 1 to 6 ns)
+* reading row 0, then the CLK-fall steps. Loaded: X by dout, Q by 6.7 fF (dfxtp_1 D plus 5 fF).
+* Prints: output_errors = 1 if Q (starting at 0) rises through VDD/2 at any time up to the end of the
+* CLK-fall steps, else 0; droop_mv = RBL at RWL rise minus the lowest RBL until RWL falls;
+* v_pre_v (RBL at the end of precharge) and handover_mv (RBL drop from then to RWL rise).
+.include $ROOT/cells/column.sp
+Vdd vdd 0 {vdd}
+Vwoff wwloff 0 0
+Vroff rwloff 0 0
+* write bitlines held precharged
+Rwbl wbl vdd 1k
+Rwblb wblb vdd 1k
+Rpre pre_s pre 300
+Rpreb preb_s preb 300
+Rseb seb_s seb 300
+Rprex prex_s prex 300
+Rlat lat_s lat 300
+Rrwl rwl_s rwl0 300
+X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
+X2 x prex lat q vdd 0 dout
+Cq q 0 6.7f
+* row 0 stores 0 (the cell read); rows 1 to 15 store 1 and leak RBL into the clamped RVG; Q starts 0
+.ic v(x1.xc0.q)=0 v(x1.xc0.qb)={vdd} v(x1.xc1.q)={vdd} v(x1.xc1.qb)=0 v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(x2.m)=0
+Vpre pre_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 6.7n 0 6.8n {vdd})
+Vpreb preb_s 0 pwl(0 0 1.3n 0 1.4n {vdd} 6.7n {vdd} 6.8n 0)
+Vseb seb_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 6.7n 0 6.8n {vdd})
+Vprex prex_s 0 pwl(0 0 1.7n 0 1.8n {vdd} 6.7n {vdd} 6.8n 0)
+Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd} 6.5n {vdd} 6.6n 0)
+Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd} 6.3n {vdd} 6.4n 0)
+.csparam vh={vdd/2}
+.save v(rbl) v(q)
+.control
+tran 10p 7.5n
+meas tran vpre find v(rbl) at=1.29n
+meas tran vrwl find v(rbl) at=2.05n
+meas tran vlow min v(rbl) from=2.05n to=6.3n
+meas tran qmax max v(q) from=0 to=7.5n
+let vhalf = $&vh
+let output_errors = qmax gt vhalf
+let droop_mv = (vrwl - vlow)*1e3
+let handover_mv = (vpre - vrwl)*1e3
+let v_pre_v = vpre
+print output_errors droop_mv v_pre_v handover_mv
+.endc
+.end

@@ -1,0 +1,42 @@
+* holdlong: the hold case with CLK held high until the output flips, for the datasheet's longest
+* CLK-high time (a design bench, not a locked row); column + dout, schematic with wire loads, 125 C.
+* Driven: as benches/hold.sp (row 0 stores 0 and is read, rows 1 to 15 store 1), but after CLK rise
+* at 1 ns the access phase lasts up to 2 us. Loaded: X by dout, Q by 6.7 fF.
+* Prints: t_flip_ns = time from CLK rise until the latch input XB (or Q) rises through VDD/2;
+* droop_mv_per_us = RBL droop rate over the first 100 ns after RWL rise.
+.include $ROOT/cells/column.sp
+Vdd vdd 0 {vdd}
+Vwoff wwloff 0 0
+Vroff rwloff 0 0
+* write bitlines held precharged
+Rwbl wbl vdd 1k
+Rwblb wblb vdd 1k
+Rpre pre_s pre 300
+Rpreb preb_s preb 300
+Rseb seb_s seb 300
+Rprex prex_s prex 300
+Rlat lat_s lat 300
+Rrwl rwl_s rwl0 300
+X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
+X2 x prex lat q vdd 0 dout
+Cq q 0 6.7f
+* row 0 stores 0 (the cell read); rows 1 to 15 store 1 and leak RBL into the clamped RVG; Q starts 0
+.ic v(x1.xc0.q)=0 v(x1.xc0.qb)={vdd} v(x1.xc1.q)={vdd} v(x1.xc1.qb)=0 v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(x2.m)=0
+Vpre pre_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0)
+Vpreb preb_s 0 pwl(0 0 1.3n 0 1.4n {vdd})
+Vseb seb_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+Vprex prex_s 0 pwl(0 0 1.7n 0 1.8n {vdd})
+Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd})
+Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd})
+.csparam vh={vdd/2}
+.save v(rbl) v(x2.xb)
+.control
+tran 100p 2u 0 1n
+meas tran v2 find v(rbl) at=2.1n
+meas tran v100 find v(rbl) at=102.1n
+meas tran tflip when v(x2.xb)=$&vh rise=1
+let t_flip_ns = (tflip - 1n)*1e9
+let droop_mv_per_us = (v2 - v100)*1e4
+print t_flip_ns droop_mv_per_us
+.endc
+.end
