@@ -2,7 +2,8 @@
 * CLK-high time (a design bench, not a locked row); column + dout, schematic with wire loads, 125 C.
 * Driven: as benches/hold.sp (row 0 stores 0 and is read, rows 1 to 15 store 1), but after CLK rise
 * at 1 ns the access phase lasts up to 2 us. Loaded: X by dout, Q by 6.7 fF.
-* Prints: t_flip_ns = time from CLK rise until the latch input XB (or Q) rises through VDD/2;
+* Prints: q_held_ns = time from CLK rise until the latch input XB rises through VDD/2, or the run's
+* 1999 ns after CLK rise when it never does;
 * droop_mv_per_us = RBL droop rate over the first 100 ns after RWL rise.
 .include $ROOT/cells/column.sp
 Vdd vdd 0 {vdd}
@@ -34,9 +35,15 @@ Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd})
 tran 100p 2u 0 1n
 meas tran v2 find v(rbl) at=2.1n
 meas tran v100 find v(rbl) at=102.1n
-meas tran tflip when v(x2.xb)=$&vh rise=1
-let t_flip_ns = (tflip - 1n)*1e9
+meas tran xbmax max v(x2.xb) from=2n to=2u
 let droop_mv_per_us = (v2 - v100)*1e4
-print t_flip_ns droop_mv_per_us
+if xbmax lt $&vh
+  let q_held_ns = 1999
+else
+  meas tran tflip when v(x2.xb)=$&vh rise=1 from=2n
+  let q_held_ns = (tflip - 1n)*1e9
+end
+print q_held_ns
+print droop_mv_per_us
 .endc
 .end

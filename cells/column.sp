@@ -5,7 +5,7 @@
 * Serves: architecture sections 3 and 4 (read swing C_BL/(C_BL+C_VG), coupling into RBL, precharge).
 *.PININFO WBL:B WBLB:B WWL0:I WWL1:I WWL2:I WWL3:I WWL4:I WWL5:I WWL6:I WWL7:I WWL8:I WWL9:I WWL10:I WWL11:I WWL12:I WWL13:I WWL14:I WWL15:I RWL0:I RWL1:I RWL2:I RWL3:I RWL4:I RWL5:I RWL6:I RWL7:I RWL8:I RWL9:I RWL10:I RWL11:I RWL12:I RWL13:I RWL14:I RWL15:I RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt column WBL WBLB WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RBL RVG PRE PRE_B SE_B X VDD VSS
-* 16 cells, row 0 nearest the sense; cells mirror in pairs so MN1 sources share on RVG
+* 16 cells, row 0 nearest the sense; cells mirror in pairs so MN2 sources share on RVG
 Xc0 WBL WBLB WWL0 RWL0 RBL RVG VDD VSS bitcell
 Xc1 WBL WBLB WWL1 RWL1 RBL RVG VDD VSS bitcell
 Xc2 WBL WBLB WWL2 RWL2 RBL RVG VDD VSS bitcell
@@ -42,9 +42,10 @@ Cw_wbl      WBL  VSS  6.0f
 * WBLB: 8 fF = 0.2 fF to RBL (above) + 7.8 fF to the supplies on both sides
 Cw_wblb     WBLB VSS  7.8f
 * RWLi and WWLi segments crossing the column: 4 um at 0.2 fF/um each
-* Read swing ratio C_BL/(C_BL + C_VG), AC run at tt with MN10 off: C_BL = 29 fF; C_VG = 15.7 fF with
-* all cells storing 0 (ratio 0.65) but 56 fF with all storing 1 (ratio 0.34): a cell storing 1 hangs
-* its MN1 channel and RMID node on RVG. The 0.65 of the architecture is met only for stored 0s.
+* Read swing ratio C_BL/(C_BL + C_VG): with MN1 (gate Q) on RVG, AC run at tt with MN10 off, C_BL = 29 fF
+* and C_VG = 15.7 fF with all cells storing 0 (0.65) but 56 fF with all storing 1 (0.34). With the
+* stack swapped (MN2 on RVG, bitcell.sp) a stored 1 loads RBL instead: colread, charge shared after
+* release with 14 other cells storing 1, gives 0.76 to 0.93 over the corners at -40 and 125 C.
 Cw_rwl0 RWL0 VSS 0.8f
 Cw_rwl1 RWL1 VSS 0.8f
 Cw_rwl2 RWL2 VSS 0.8f

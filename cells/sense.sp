@@ -6,17 +6,19 @@
 * phase margin, read swing (RVG released from y), divider current.
 *.PININFO RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
-* sense PMOS: its threshold sets the trip point VDD - |Vth3|. L=0.15, W=3: at L=0.25, W=1.5 RWL to X
-* took 480 ps against 310 ps (column deck, tt, 125 C); kit mismatch gives it 8.7 mV sigma of Vth
-XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* sense PMOS: its threshold sets the trip point VDD - |Vth3|. L=0.15, W=3 (9.6 mV sigma of Vth, 40 kit
+* draws); it moves the trip 0.69 : 1 but Vpre only 0.40 : 1. W=1.5 (with MP5 at 0.5/2.4) gave tracking
+* 0.37 but colread swing 0.96 V at ff_cold, -40 C; W=0.75 gave 0.71 but Vpre 0.64 V at ss_hot, -40 C
+XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * precharge path, off in evaluation: W=2 keeps n1 68 mV above RBL at the divider current (tt op,
-* bulk on VDD) so MP3, not MP4, sets the settled point; start-up from 0 V in 1.0 to 3.9 ns
+* bulk on VDD) so MP3, not MP4, sets the settled point; start-up from 0 V in 1.05 to 4.1 ns (startup)
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * divider top leg: MP5 in its own n-well tied to RBL (no body effect), always on; it carries the
-* leg hot and at fast P. L=0.25 (|Vth| 0.78 V at tt against 0.95 V at L=2): a long MP5 is nearly off
-* cold and the margin then spread 3x between -40 and 125 C; W=1.2 sets ~120 mV of divider drop hot
-XMP5_divtop  U   VSS   RBL RBL sky130_fd_pr__pfet_01v8 L=0.5 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* leg hot and at fast P, and its Vth (12 mV sigma) moves Vpre 0.7 : 1, so it outweighs MP3 in Vpre's
+* spread (tracking 0.04). L=0.25, W=1.2: at L=1 (W=4.8, 9.6) it is nearly off cold, no trip at
+* fs_cold, -40 C; at L=0.5, W=4.8 the hot margin falls to 62 mV; L=0.5, W=2.4 raised the cold margin
+XMP5_divtop  U   VSS   RBL RBL sky130_fd_pr__pfet_01v8 L=0.25 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * MN5 in parallel carries the leg cold and where u is low (its Vgs = VDD - u is MP3's Vsg).
 * L=1, W=0.6: at W=0.9 (L=0.5) the margin at ss, -40 C collapsed to 37 mV with Vpre 0.3 V lower
 XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -43,7 +45,8 @@ XCY_y        VDD Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.6 W=1.2 ad=0.348 as=0
 
 * domino pull-down of the digit line: W=2 against the L=1 keeper in dout
 XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* local inverter of y (Fig. 9): releases RVG as soon as y rises, not after X's load
+* local inverter of y (Fig. 9): releases RVG as soon as y rises, not after X's load. N 1.0, P 0.42
+* pull MN10's gate down fast: it crosses VDD/2 12 ps after y does (colread, ff_cold, 125 C)
 XMP_yinv     G10 Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_yinv     G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RVG clamp: W=1; RWL to X 180 to 370 ps over the corners on a read of 1 (column deck)
