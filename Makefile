@@ -6,6 +6,10 @@
 SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# A whole-macro ngspice run holds about 3 GB (the kit's device subcircuits carry their binned
+# models into each of 3,500 devices); eight at once ran out of 24 GB. Cores for signoff run: one a
+# 3.5 GB of available memory, at most the cores there are.
+JOBS ?= $(shell $(PY) -c "import os; m=[int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]/2**20; print(max(1, min(os.cpu_count(), int(m // 3.5))))")
 B ?= pattern
 C ?= tt
 
@@ -33,7 +37,7 @@ unit:
 	$(PY) -m pytest -q tests
 
 signoff:
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run -j $(JOBS) $$c"; signoff run -j $(JOBS) $$c; done
 
 test: generated unit signoff
 
