@@ -105,6 +105,12 @@ a 100 ps step cap, KLU and device bypass: the read deck went from 4.5 min to 1.0
 figures within 0.3 %, and the pattern at tt ran in 7.5 min with 0 errors of 768 bits
 (`signoff sim signoff/nailrf.toml pattern --corner tt`).
 
+**CI's pattern at fs_cold was killed (ngspice exit -9).** Seen: the kernel's out-of-memory killer
+ended one of eight whole-macro ngspice runs, each holding about 3 GB (the kit's device
+subcircuits carry their binned models into each of the 3,500 devices). Fix: `make signoff` gives
+`signoff run -j` one core per 3.5 GB of available memory (6 on this 24 GB machine); the rerun on a
+clean clone ended SIGNOFF OPEN in 13 min 20 s.
+
 **`<` inside an ngspice `let` is a redirect.** Seen: the phases bench read 16 wrong wordlines.
 Fix: `lt`. **A failed `.meas` in a `let` leaves the sum unchanged.** Seen: a missing Q left
 bit_errors at 0 in the pattern bench's own test. Fix: each sample also counts into `nok`, and
