@@ -1,9 +1,10 @@
 """Short tests of the holdlong bench's measurement (benches/holdlong.sp): its own .control block
 runs in ngspice on a stand-in whose latch input XB and bitline are known PWLs."""
 import pathlib
-import re
-import subprocess
-import tempfile
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spicerun import run_deck  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "holdlong.sp"
 
@@ -30,17 +31,7 @@ def run(xb_rise_ns=None, with_xb=True):
     lines.append(".save v(rbl) v(x2.xb)")
     lines.append(control_block())
     lines.append(".end")
-    with tempfile.TemporaryDirectory() as d:
-        p = pathlib.Path(d) / "deck.sp"
-        p.write_text("\n".join(lines) + "\n")
-        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=120)
-    out = r.stdout + r.stderr
-    figs = {}
-    for name in ("q_held_ns", "droop_mv_per_us"):
-        m = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", out, re.M)
-        if m:
-            figs[name] = float(m.group(1))
-    return figs, out
+    return run_deck("\n".join(lines) + "\n", ("q_held_ns", "droop_mv_per_us"))
 
 
 def test_flip_time_and_droop_rate():

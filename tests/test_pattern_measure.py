@@ -1,15 +1,13 @@
 """Short tests of the pattern bench's bit-error count (benches/gen_benches.py): the deck's own
 measurement lines run in ngspice on known Q waveforms in place of the macro."""
 import pathlib
-import re
-import subprocess
 import sys
-import tempfile
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import gen_benches as gb  # noqa: E402
+from spicerun import run_deck  # noqa: E402
 
 VDD = 1.8
 
@@ -37,16 +35,8 @@ def fake_q(flips_acc=(), flips_hold=(), invert=False, drop_bit=None):
 
 
 def run(deck_text):
-    text = deck_text.replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
-        ".include $ROOT/cells/nailrf.sp", "")
-    with tempfile.TemporaryDirectory() as d:
-        p = pathlib.Path(d) / "deck.sp"
-        p.write_text(text)
-        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300)
-    out = r.stdout + r.stderr
-    m = re.search(r"^bit_errors\s*=\s*([-0-9.e+]+)", out, re.M)
-    n = re.search(r"^bits_read\s*=\s*([-0-9.e+]+)", out, re.M)
-    return (float(m.group(1)) if m else None), (float(n.group(1)) if n else None), out
+    figs, out = run_deck(deck_text, ("bit_errors", "bits_read"))
+    return figs.get("bit_errors"), figs.get("bits_read"), out
 
 
 def test_clean_pattern_counts_no_error_and_768_bits():

@@ -1,13 +1,11 @@
 """Short tests of the power bench's measurements (benches/gen_benches.py, power_deck): a resistor
 of known value stands for the macro's supply current, and known Q waveforms for its outputs."""
 import pathlib
-import re
-import subprocess
 import sys
-import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import gen_benches as gb  # noqa: E402
+from spicerun import run_deck  # noqa: E402
 
 VDD = 1.8
 
@@ -34,19 +32,7 @@ def stand_in(r_load="3.24k", flip=None, drop_bit=None):
 
 
 def run(dut):
-    text = gb.power_deck(dut).replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
-        ".include $ROOT/cells/nailrf.sp", "")
-    with tempfile.TemporaryDirectory() as d:
-        p = pathlib.Path(d) / "deck.sp"
-        p.write_text(text)
-        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300)
-    out = r.stdout + r.stderr
-    figs = {}
-    for name in ("avg_power_mw", "q_hold_errors"):
-        m = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", out, re.M)
-        if m:
-            figs[name] = float(m.group(1))
-    return figs, out
+    return run_deck(gb.power_deck(dut), ("avg_power_mw", "q_hold_errors"))
 
 
 def test_known_power_and_holding_q():

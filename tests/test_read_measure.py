@@ -1,13 +1,11 @@
 """Short tests of the read bench's measurements (benches/gen_benches.py, read_deck): the deck's
 own measurement lines run in ngspice on a stand-in `nailrf` whose inner lines are known PWLs."""
 import pathlib
-import re
-import subprocess
 import sys
-import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import gen_benches as gb  # noqa: E402
+from spicerun import run_deck  # noqa: E402
 
 VDD = 1.8
 FIGS = ["t_access_ns", "swing_v", "v_pre_v", "t_clk_rwl_ns", "read_errors", "x_1a1_over_1a0"]
@@ -66,19 +64,7 @@ def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=Non
 
 
 def run(dut):
-    text = gb.read_deck(dut).replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
-        ".include $ROOT/cells/nailrf.sp", "")
-    with tempfile.TemporaryDirectory() as d:
-        p = pathlib.Path(d) / "deck.sp"
-        p.write_text(text)
-        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300)
-    out = r.stdout + r.stderr
-    figs = {}
-    for name in FIGS:
-        m = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", out, re.M)
-        if m:
-            figs[name] = float(m.group(1))
-    return figs, out
+    return run_deck(gb.read_deck(dut), FIGS)
 
 
 def test_known_waveforms():

@@ -1,0 +1,24 @@
+"""Runs a bench deck's own measurement lines in ngspice on a stand-in circuit, for the short tests
+of the project's measurement code: the deck's includes of the macro are dropped, vdd is 1.8 V."""
+import pathlib
+import re
+import subprocess
+import tempfile
+
+
+def run_deck(text, names):
+    """Runs `text` in ngspice -b; returns ({name: value} for each of `names` printed as
+    'name = number', the whole output). A name not printed is absent."""
+    text = text.replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
+        ".include $ROOT/cells/nailrf.sp", "")
+    with tempfile.TemporaryDirectory() as d:
+        p = pathlib.Path(d) / "deck.sp"
+        p.write_text(text)
+        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300)
+    out = r.stdout + r.stderr
+    figs = {}
+    for name in names:
+        m = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", out, re.M)
+        if m:
+            figs[name] = float(m.group(1))
+    return figs, out

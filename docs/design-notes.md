@@ -50,8 +50,8 @@ W=4.8 and MN5 L=2, W=1.2: 0.72, but the margin fell to 87 mV at ss_hot, -40 C wi
 the trip after the hand-over; with MN5 back at 1/0.6, 0.63, but no trip was found at fs_cold,
 -40 C (margin above the ramp's 525 mV); (3) MP5 0.5/4.8: hot margins 62 to 76 mV, under the
 80 mV limit (L=1, W=9.6 worse); (4) MP3 W=0.75 with (1)'s MP5: 0.71, but the margin at ss_hot,
--40 C fell to 52 mV and colread read wrongly at ss_hot and sf_hot, -40 C. Kept: the first cut's
-sizes (MP3 3/0.15, MP5 0.6/0.25). Only a long MP5 lifts the tracking, and a long MP5 is nearly off
+-40 C fell to 52 mV and colread read wrongly at ss_hot and sf_hot, -40 C. Kept: MP3 W=3, L=0.15 and MP5
+W=1.2, L=0.25. Only a long MP5 lifts the tracking, and a long MP5 is nearly off
 cold, which stretches the margin across temperature. Not yet tried: a top leg whose drop does not
 depend on RBL, or more divider current through a large-area MP5. The row stays pending.
 
