@@ -111,6 +111,14 @@ subcircuits carry their binned models into each of the 3,500 devices). Fix: `mak
 `signoff run -j` one core per 3.5 GB of available memory (6 on this 24 GB machine); the rerun on a
 clean clone ended SIGNOFF OPEN in 13 min 20 s.
 
+**Results of `.meas` lines in the netlist part are not visible inside `.control`.** Seen: the write
+bench's worst-case `let` lines failed ("vsup is not available"). Fix: every measure of a bench
+whose figures are computed sits inside its `.control` block (signoff sim write --corner tt).
+**A second `.option seed` after the header is ignored** (ngspice warns of multiple seeds and keeps
+the first). Fix: benches/tracking.py rewrites the seed line of its header copy instead of
+appending one; tests/test_tracking.py checks there is exactly one.
+**`.tran 2p` made the phases bench take 7 minutes;** 10p takes about 2.5 with the same gaps.
+
 **`<` inside an ngspice `let` is a redirect.** Seen: the phases bench read 16 wrong wordlines.
 Fix: `lt`. **A failed `.meas` in a `let` leaves the sum unchanged.** Seen: a missing Q left
 bit_errors at 0 in the pattern bench's own test. Fix: each sample also counts into `nok`, and
