@@ -1,9 +1,4 @@
-* ctrl: phase generator. From the clock it makes the ordered phase signals of architecture
-* section 2 with one inverter delay chain (taps TSE, TLAT, TPXB, TEND, TOFF) and NAND/NOR gating; a
-* replica of register + predecoder + NAND3 holds the rise of REN/WEN, WDEN and LAT until a row's
-* address can have settled. LAT opens in read cycles only (REQ), WDEN in write cycles only (WEQ).
-* Ports: CLK REQ WEQ (in); PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B (out); VDD VSS.
-* Serves: architecture section 4, phase steps of 150 ps at ff_cold, CLK rise to RWL in 1.5 ns.
+* ctrl: phase generator
 *.PININFO CLK:I REQ:I WEQ:I PRE:O PRE_B:O SE_B:O PREX_B:O LAT:O REN:O WEN:O WDEN:O PREW_B:O VDD:B VSS:B
 .subckt ctrl CLK REQ WEQ PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B VDD VSS
 *

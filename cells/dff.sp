@@ -1,8 +1,4 @@
-* dff: positive-edge master-slave input register of transmission gates, with its own local clock
-* inverters. The master follows D while CLK is low and holds from CLK rise; the slave passes it to Q.
-* Ports: D (in), CLK (in, shared by the 26 registers), Q (out), QB (out, complement), VDD VSS.
-* Serves: architecture section 4, CLK rise to RWL 50% in 1.5 ns at ss_hot (clock-to-Q is its first
-* term, and the ctrl replica copies its slave path); hold well under the 0.3 ns launch of the inputs.
+* dff: positive-edge input register
 *.PININFO D:I CLK:I Q:O QB:O VDD:B VSS:B
 .subckt dff D CLK Q QB VDD VSS
 * local clock inverters: the CLK pin sees one small gate (about 1.5 fF), so 26 registers stay under

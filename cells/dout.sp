@@ -1,8 +1,4 @@
-* dout: domino digit-line output of one column: X precharge, a static inverter of X with a weak
-* keeper, and a latch transparent while LAT that passes NOT X to Q and holds Q the rest of the time.
-* Q = 1 when the read cell stores 1 (X discharged by the sense's MN9).
-* Ports: X (inout, digit line), PREX_B (in, X precharge, low in precharge), LAT (in), Q (out), VDD VSS.
-* Serves: architecture section 4, read access (latch and Q load 0.3 ns), X restored in 1.5 ns.
+* dout: domino digit-line output and latch
 *.PININFO X:B PREX_B:I LAT:I Q:O VDD:B VSS:B
 .subckt dout X PREX_B LAT Q VDD VSS
 * X precharge: W=1 restores X (about 5 fF) well inside the precharge phase at ss_hot

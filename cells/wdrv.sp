@@ -1,9 +1,4 @@
-* wdrv: column write driver. PMOS precharge of WBL/WBLB while PREW_B is low; in a write cycle
-* an NMOS stack pulls WBLB low for D=1 or WBL low for D=0 while WDEN is high (D's complement here).
-* Ports: WBL WBLB (inout, write bitlines), D (in, data from the input register), WDEN (in, write
-*        enable, high in the access phase of write cycles), PREW_B (in, low in precharge), VDD VSS.
-* Serves: architecture section 4, write (WWL rise to cell flipped in 1.0 ns at fs_cold) and the
-* precharge phase (lines back at VDD well inside 5 ns at ss_hot).
+* wdrv: column write driver
 *.PININFO WBL:B WBLB:B D:I WDEN:I PREW_B:I VDD:B VSS:B
 .subckt wdrv WBL WBLB D WDEN PREW_B VDD VSS
 * data complement: small inverter (PMOS 2x for equal edges); it drives one 1.0 um gate and has

@@ -1,8 +1,4 @@
-* wldrv: wordline driver, one inverter: SELB low (row selected) drives WL high. One size serves
-* both ports: 32 instances, 16 on RWL0..15 and 16 on WWL0..15.
-* Ports: SELB (in, active-low select from the decoder), WL (out, RWL or WWL of one row), VDD VSS.
-* Serves: architecture section 4, RWL across 16 cells in 0.1 ns and CLK rise to RWL 50% in 1.5 ns
-* at ss_hot; loads: RWL about 37 fF, WWL about 45 fF (16 cells' gates plus the column wire segments).
+* wldrv: wordline driver
 *.PININFO SELB:I WL:O VDD:B VSS:B
 .subckt wldrv SELB WL VDD VSS
 * pull-up: W=5 takes the 45 fF WWL to 50% at its far end about 0.1 ns after SELB at ss_hot, 1.62 V

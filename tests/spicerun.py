@@ -9,8 +9,7 @@ import tempfile
 def run_deck(text, names):
     """Runs `text` in ngspice -b; returns ({name: value} for each of `names` printed as
     'name = number', the whole output). A name not printed is absent."""
-    text = text.replace(".include $ROOT/cells/column.sp", ".param vdd=1.8").replace(
-        ".include $ROOT/cells/nailrf.sp", "")
+    text = text.replace(".include $ROOT/cells/nailrf.sp", ".param vdd=1.8")
     with tempfile.TemporaryDirectory() as d:
         p = pathlib.Path(d) / "deck.sp"
         p.write_text(text)

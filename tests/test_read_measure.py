@@ -79,14 +79,25 @@ def test_known_waveforms():
 
 
 def test_worst_access_and_swing_early_or_late():
-    # first discharging 1-after-0 read (cycle 1, odd bit) or the last one (cycle 5, even bit)
-    for where in [(1, 1), (5, 14)]:
+    # first discharging 1-after-0 read on the stored-1 background (cycle 1, bit 1) or the last one
+    # (cycle 5, bit 12)
+    for where in [(1, 1), (5, 12)]:
         figs, out = run(stand_in(q_delay={where: 0.9}, rbl_min={where: 0.2}))
         assert abs(figs["t_access_ns"] - 0.9) < 0.01, (where, out[-2000:])
         assert abs(figs["swing_v"] - 0.9) < 0.01, where
     for k in (1, 5):
         figs, _ = run(stand_in(rwl_delay={k: 1.35}))
         assert abs(figs["t_clk_rwl_ns"] - 1.35) < 0.02, k
+
+
+def test_access_on_stored_one_background_only_swing_on_both():
+    # cycle 2, bit 2 is a 1 after 0 in a column whose other cells store 0: its slow Q is not an
+    # access case, but its deep RBL sets the swing
+    figs, out = run(stand_in(q_delay={(2, 2): 0.9}, rbl_min={(2, 2): 0.3}))
+    assert abs(figs["t_access_ns"] - 0.40) < 0.01, out[-2000:]
+    assert abs(figs["swing_v"] - 0.80) < 0.01
+    figs, _ = run(stand_in(q_delay={(2, 0): 0.9}))
+    assert abs(figs["t_access_ns"] - 0.9) < 0.01
 
 
 def test_wrong_word_counted():

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Makes docs/read_tt.png: one column read at tt (schematic with wire loads), from the stimulus of
+"""Makes doc/read_tt.png: one column read at tt (schematic with wire loads), from the stimulus of
 benches/colread.sp with more nodes saved: RBL settling above the trip level in precharge, the
 discharge, RVG released when y rises, and RBL and RVG sharing charge.
-Run from the project's root: python3 docs/plots/read_waveform.py (runs signoff sim at tt)."""
+Run from the project's root: python3 doc/plots/read_waveform.py (runs signoff sim at tt)."""
 import pathlib
 import re
 import subprocess
