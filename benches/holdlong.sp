@@ -5,7 +5,6 @@
 * Prints: q_held_ns = time from CLK rise until the latch input XB rises through VDD/2, or the run's
 * 1999 ns after CLK rise when it never does;
 * droop_mv_per_us = RBL droop rate over the first 100 ns after RWL rise.
-.include $ROOT/cells/column.sp
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -22,7 +21,7 @@ X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwlof
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 * row 0 stores 0 (the cell read); rows 1 to 15 store 1 and leak RBL into the clamped RVG; Q starts 0
-.ic v(x1.xc0.q)=0 v(x1.xc0.qb)={vdd} v(x1.xc1.q)={vdd} v(x1.xc1.qb)=0 v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(x2.m)=0
+.ic v(x1.q0)=0 v(x1.qb0)={vdd} v(x1.q1)={vdd} v(x1.qb1)=0 v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(x2.m)=0
 Vpre pre_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0)
 Vpreb preb_s 0 pwl(0 0 1.3n 0 1.4n {vdd})
 Vseb seb_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)

@@ -36,34 +36,34 @@ Xdrv wbl wblb d wden prew_b vdd vss wdrv
 Cwbl  wbl  vss 8f
 Cwblb wblb vss 8f
 
-Xc0  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc1  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc2  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc3  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc4  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc5  wbl wblb wwl5 vss rbl vss vdd vss bitcell
-Xc6  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc7  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc8  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc9  wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc10 wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc11 wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc12 wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc13 wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc14 wbl wblb vss  vss rbl vss vdd vss bitcell
-Xc15 wbl wblb vss  vss rbl vss vdd vss bitcell
+Xc0  wbl wblb vss  vss rbl vss q0 qb0 vdd vss bitcell
+Xc1  wbl wblb vss  vss rbl vss q1 qb1 vdd vss bitcell
+Xc2  wbl wblb vss  vss rbl vss q2 qb2 vdd vss bitcell
+Xc3  wbl wblb vss  vss rbl vss q3 qb3 vdd vss bitcell
+Xc4  wbl wblb vss  vss rbl vss q4 qb4 vdd vss bitcell
+Xc5  wbl wblb wwl5 vss rbl vss q5 qb5 vdd vss bitcell
+Xc6  wbl wblb vss  vss rbl vss q6 qb6 vdd vss bitcell
+Xc7  wbl wblb vss  vss rbl vss q7 qb7 vdd vss bitcell
+Xc8  wbl wblb vss  vss rbl vss q8 qb8 vdd vss bitcell
+Xc9  wbl wblb vss  vss rbl vss q9 qb9 vdd vss bitcell
+Xc10 wbl wblb vss  vss rbl vss q10 qb10 vdd vss bitcell
+Xc11 wbl wblb vss  vss rbl vss q11 qb11 vdd vss bitcell
+Xc12 wbl wblb vss  vss rbl vss q12 qb12 vdd vss bitcell
+Xc13 wbl wblb vss  vss rbl vss q13 qb13 vdd vss bitcell
+Xc14 wbl wblb vss  vss rbl vss q14 qb14 vdd vss bitcell
+Xc15 wbl wblb vss  vss rbl vss q15 qb15 vdd vss bitcell
 
 * states: cell 5 starts at 0; neighbours alternate, 4 and 6 storing 1, so both sides are disturbed
-.ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)={vdd} v(xc2.qb)=0
-.ic v(xc3.q)=0 v(xc3.qb)={vdd} v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd}
-.ic v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd} v(xc8.q)={vdd} v(xc8.qb)=0
-.ic v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd}
-.ic v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0
-.ic v(xc15.q)=0 v(xc15.qb)={vdd}
+.ic v(q0)={vdd} v(qb0)=0 v(q1)=0 v(qb1)={vdd} v(q2)={vdd} v(qb2)=0
+.ic v(q3)=0 v(qb3)={vdd} v(q4)={vdd} v(qb4)=0 v(q5)=0 v(qb5)={vdd}
+.ic v(q6)={vdd} v(qb6)=0 v(q7)=0 v(qb7)={vdd} v(q8)={vdd} v(qb8)=0
+.ic v(q9)=0 v(qb9)={vdd} v(q10)={vdd} v(qb10)=0 v(q11)=0 v(qb11)={vdd}
+.ic v(q12)={vdd} v(qb12)=0 v(q13)=0 v(qb13)={vdd} v(q14)={vdd} v(qb14)=0
+.ic v(q15)=0 v(qb15)={vdd}
 
 .save v(vdd) v(wbl) v(wblb) v(prew_b) v(wwl5)
-.save v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q)
-.save v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .tran 5p 35n
 .control
@@ -72,9 +72,9 @@ meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
 let v90 = 0.9*vsup
 * write times, each counted inside its own access phase
-meas tran tw1 trig v(wwl5) val=$&vhalf rise=1 td=5n  targ v(xc5.q) val=$&vhalf rise=1 td=5n
-meas tran tw2 trig v(wwl5) val=$&vhalf rise=1 td=15n targ v(xc5.q) val=$&vhalf fall=1 td=15n
-meas tran tw3 trig v(wwl5) val=$&vhalf rise=1 td=25n targ v(xc5.q) val=$&vhalf rise=1 td=25n
+meas tran tw1 trig v(wwl5) val=$&vhalf rise=1 td=5n  targ v(q5) val=$&vhalf rise=1 td=5n
+meas tran tw2 trig v(wwl5) val=$&vhalf rise=1 td=15n targ v(q5) val=$&vhalf fall=1 td=15n
+meas tran tw3 trig v(wwl5) val=$&vhalf rise=1 td=25n targ v(q5) val=$&vhalf rise=1 td=25n
 * the lower of the two lines, point by point, so one crossing says both are back
 let wlo = (v(wbl) + v(wblb) - abs(v(wbl) - v(wblb)))/2
 meas tran tr1 trig v(prew_b) val=$&vhalf fall=1 td=10n targ wlo val=$&v90 rise=1 td=10n
@@ -87,37 +87,37 @@ let tr12 = (tr1 + tr2 + abs(tr1 - tr2))/2
 let wbl_recover_ns = (tr12 + tr3 + abs(tr12 - tr3))/2*1e9
 * end states against the expected ones (even cells and cell 5 store 1)
 let write_errors = 0
-meas tran q0 find v(xc0.q) at=34.5n
+meas tran q0 find v(q0) at=34.5n
 let write_errors = write_errors + abs((q0 gt vhalf) - 1)
-meas tran q1 find v(xc1.q) at=34.5n
+meas tran q1 find v(q1) at=34.5n
 let write_errors = write_errors + abs((q1 gt vhalf) - 0)
-meas tran q2 find v(xc2.q) at=34.5n
+meas tran q2 find v(q2) at=34.5n
 let write_errors = write_errors + abs((q2 gt vhalf) - 1)
-meas tran q3 find v(xc3.q) at=34.5n
+meas tran q3 find v(q3) at=34.5n
 let write_errors = write_errors + abs((q3 gt vhalf) - 0)
-meas tran q4 find v(xc4.q) at=34.5n
+meas tran q4 find v(q4) at=34.5n
 let write_errors = write_errors + abs((q4 gt vhalf) - 1)
-meas tran q5 find v(xc5.q) at=34.5n
+meas tran q5 find v(q5) at=34.5n
 let write_errors = write_errors + abs((q5 gt vhalf) - 1)
-meas tran q6 find v(xc6.q) at=34.5n
+meas tran q6 find v(q6) at=34.5n
 let write_errors = write_errors + abs((q6 gt vhalf) - 1)
-meas tran q7 find v(xc7.q) at=34.5n
+meas tran q7 find v(q7) at=34.5n
 let write_errors = write_errors + abs((q7 gt vhalf) - 0)
-meas tran q8 find v(xc8.q) at=34.5n
+meas tran q8 find v(q8) at=34.5n
 let write_errors = write_errors + abs((q8 gt vhalf) - 1)
-meas tran q9 find v(xc9.q) at=34.5n
+meas tran q9 find v(q9) at=34.5n
 let write_errors = write_errors + abs((q9 gt vhalf) - 0)
-meas tran q10 find v(xc10.q) at=34.5n
+meas tran q10 find v(q10) at=34.5n
 let write_errors = write_errors + abs((q10 gt vhalf) - 1)
-meas tran q11 find v(xc11.q) at=34.5n
+meas tran q11 find v(q11) at=34.5n
 let write_errors = write_errors + abs((q11 gt vhalf) - 0)
-meas tran q12 find v(xc12.q) at=34.5n
+meas tran q12 find v(q12) at=34.5n
 let write_errors = write_errors + abs((q12 gt vhalf) - 1)
-meas tran q13 find v(xc13.q) at=34.5n
+meas tran q13 find v(q13) at=34.5n
 let write_errors = write_errors + abs((q13 gt vhalf) - 0)
-meas tran q14 find v(xc14.q) at=34.5n
+meas tran q14 find v(q14) at=34.5n
 let write_errors = write_errors + abs((q14 gt vhalf) - 1)
-meas tran q15 find v(xc15.q) at=34.5n
+meas tran q15 find v(q15) at=34.5n
 let write_errors = write_errors + abs((q15 gt vhalf) - 0)
 print t_write_ns wbl_recover_ns write_errors
 .endc

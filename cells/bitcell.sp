@@ -6,8 +6,8 @@
 * Serves: architecture section 4, read access (bitline to trip 0.5 ns) and write (1.0 ns, fs_cold).
 * Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) for a lone diffusion; MN2's source is shared with the
 * mirrored neighbour on RVG, so it carries half of that (one diffusion per two cells).
-*.PININFO WBL:B WBLB:B WWL:I RWL:I RBL:B RVG:B VDD:B VSS:B
-.subckt bitcell WBL WBLB WWL RWL RBL RVG VDD VSS
+*.PININFO WBL:B WBLB:B WWL:I RWL:I RBL:B RVG:B Q:B QB:B VDD:B VSS:B
+.subckt bitcell WBL WBLB WWL RWL RBL RVG Q QB VDD VSS
 * write access: W=0.55 so the access device beats the 0.42 pull-up with margin at fs_cold
 XMN_pg_q   WBL  WWL Q   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMN_pg_qb  WBLB WWL QB  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
