@@ -71,7 +71,11 @@ run
 meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
 let v90 = 0.9*vsup
-* write times, each counted inside its own access phase
+* write times, each counted inside its own access phase; a write that never completes keeps
+* its 1 s start value, and then no t_write_ns is printed
+let tw1 = 1
+let tw2 = 1
+let tw3 = 1
 meas tran tw1 trig v(wwl5) val=$&vhalf rise=1 td=5n  targ v(q5) val=$&vhalf rise=1 td=5n
 meas tran tw2 trig v(wwl5) val=$&vhalf rise=1 td=15n targ v(q5) val=$&vhalf fall=1 td=15n
 meas tran tw3 trig v(wwl5) val=$&vhalf rise=1 td=25n targ v(q5) val=$&vhalf rise=1 td=25n
@@ -83,10 +87,15 @@ meas tran tr3 trig v(prew_b) val=$&vhalf fall=1 td=30n targ wlo val=$&v90 rise=1
 * worst of three: max(a, b) = (a + b + |a - b|)/2
 let tw12 = (tw1 + tw2 + abs(tw1 - tw2))/2
 let t_write_ns = (tw12 + tw3 + abs(tw12 - tw3))/2*1e9
+let writes_timed = (tw1 lt 1) + (tw2 lt 1) + (tw3 lt 1)
 let tr12 = (tr1 + tr2 + abs(tr1 - tr2))/2
 let wbl_recover_ns = (tr12 + tr3 + abs(tr12 - tr3))/2*1e9
+* cell 5 at the end of each write's access phase: 1, 0, 1
+meas tran qw1 find v(q5) at=10n
+meas tran qw2 find v(q5) at=20n
+meas tran qw3 find v(q5) at=30n
+let write_errors = abs((qw1 gt vhalf) - 1) + abs((qw2 gt vhalf) - 0) + abs((qw3 gt vhalf) - 1)
 * end states against the expected ones (even cells and cell 5 store 1)
-let write_errors = 0
 meas tran q0 find v(q0) at=34.5n
 let write_errors = write_errors + abs((q0 gt vhalf) - 1)
 meas tran q1 find v(q1) at=34.5n
@@ -119,6 +128,11 @@ meas tran q14 find v(q14) at=34.5n
 let write_errors = write_errors + abs((q14 gt vhalf) - 1)
 meas tran q15 find v(q15) at=34.5n
 let write_errors = write_errors + abs((q15 gt vhalf) - 0)
-print t_write_ns wbl_recover_ns write_errors
+print wbl_recover_ns write_errors
+if writes_timed = 3
+  print t_write_ns
+else
+  echo write: a write did not complete in its access phase, no t_write_ns
+end
 .endc
 .end
