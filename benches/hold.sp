@@ -1,11 +1,4 @@
-* hold: non-discharging read with the other 15 cells storing the discharging value (column + dout),
-* schematic with wire loads; run at 125 C.
-* Driven: phase signals by PWL sources through 300 ohm with 100 ps edges in the order of architecture
-* section 2: precharge until CLK rise at 1 ns, then the whole 5 ns access phase (CLK high 1 to 6 ns)
-* reading row 0, then the CLK-fall steps. Loaded: X by dout, Q by 6.7 fF (dfxtp_1 D plus 5 fF).
-* Prints: output_errors = 1 if Q (starting at 0) rises through VDD/2 at any time up to the end of the
-* CLK-fall steps, else 0; droop_mv = RBL at RWL rise minus the lowest RBL until RWL falls;
-* v_pre_v (RBL at the end of precharge) and handover_mv (RBL drop from then to RWL rise).
+hold: output held on a non-discharging read at 125 C, other cells storing 1
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -31,6 +24,8 @@ Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd} 6.5n {vdd} 6.6n 0)
 Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd} 6.3n {vdd} 6.4n 0)
 .csparam vh={vdd/2}
 .save v(rbl) v(q)
+* output_errors: Q rises through VDD/2 before the CLK-fall steps end; droop_mv: RBL at RWL
+* rise less its lowest until RWL falls
 .control
 tran 10p 7.5n
 meas tran vpre find v(rbl) at=1.29n

@@ -1,10 +1,4 @@
-* holdlong: the hold case with CLK held high until the output flips, for the datasheet's longest
-* CLK-high time (a design bench, not a locked row); column + dout, schematic with wire loads, 125 C.
-* Driven: as benches/hold.sp (row 0 stores 0 and is read, rows 1 to 15 store 1), but after CLK rise
-* at 1 ns the access phase lasts up to 2 us. Loaded: X by dout, Q by 6.7 fF.
-* Prints: q_held_ns = time from CLK rise until the latch input XB rises through VDD/2, or the run's
-* 1999 ns after CLK rise when it never does;
-* droop_mv_per_us = RBL droop rate over the first 100 ns after RWL rise.
+holdlong: time Q holds with CLK held high at 125 C (longest CLK-high time)
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -30,6 +24,8 @@ Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd})
 Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd})
 .csparam vh={vdd/2}
 .save v(rbl) v(x2.xb)
+* q_held_ns: CLK rise to the latch input XB rising through VDD/2 (or the run's 1999 ns);
+* droop_mv_per_us: RBL droop rate over the first 100 ns after RWL rise
 .control
 tran 100p 2u 0 1n
 meas tran v2 find v(rbl) at=2.1n

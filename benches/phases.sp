@@ -1,23 +1,4 @@
-* phases: ordered phase signals, address path and wordlines of nailrf at CLK rise and fall.
-* Driven: CLK through 50 ohm, 100 ps edges, 10 ns period (CLK high = access phase); RE, WE, RA0..3,
-* WA0..3 and D0..15 change 0.3 ns after CLK rise with 100 ps edges through 1 kohm, as a kit
-* flip-flop launches them. Nine cycles from 10 ns, each with a read and a write except cycle 6
-* (no read) and cycle 7 (no write); reads 7,8,15,0,7,8,-,0,15 and writes 8,7,0,15,0,7,8,-,0, so
-* both ports step 7->8 and 15->0 (every address bit flips); D alternates 0x5555 and 0xAAAA.
-* Loaded: the 26 dff on the one CLK source; ctrl; both decoders; all 32 wldrv, each into its line's
-* estimated load (RWL 37 fF, WWL 45 fF: the cells' gates and column wire segments) split in four
-* sections with 14 ohm of metal1 each (64 um at 0.125 ohm/sq, 0.14 um), far end probed; on the
-* phase lines the 16 columns' estimated gates (PRE 3, PRE_B 2, SE_B 3, PREX_B 2, LAT 3, WDEN 6,
-* PREW_B 4 fF a column; wire is inside ctrl); each data Q with a wdrv D input (4 fF).
-* Prints: step separations in ps at CLK rise (gap_pre_seb_ps: last of PRE_B/PRE/PREW_B to SE_B;
-* gap_seb_prexb_ps; gap_prexb_en_ps: PREX_B to the first of REN/WEN/WDEN/LAT) and at CLK fall
-* (gap_rwl_lat_fall_ps, gap_wwl_wden_fall_ps: far-end wordline to LAT/WDEN; gap_en_pre_fall_ps:
-* last of LAT/WDEN to the first of PRE_B/PRE/SE_B/PREX_B/PREW_B), the worst over the cycles;
-* t_clk_rwl_ns and t_clk_wwl_ns (CLK 50% to far-end wordline 50%, worst); t_fall_seq_ns (CLK fall
-* to the last precharge signal); addr_slack_ps (old predecode line down to EN up, worst of the
-* all-bit steps); wrong_wl (wordlines other than the addressed one above vdd/2 in any cycle);
-* missed_wl (addressed wordlines that stayed below vdd/2); lat_idle_v, wden_idle_v (highest LAT in
-* the cycle without a read, WDEN in the cycle without a write).
+phases: phase order, address path and wordlines at CLK rise and fall
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,15 +1,4 @@
-* write: one wdrv writing 1, then 0, then 1 into cell 5 of a column's write bitline pair.
-* Driven: PREW_B, WDEN and WWL5 from PWL sources through 300 ohm with 100 ps edges in the order of
-* architecture section 2 (PREW_B at CLK rise; WDEN and WWL together at step 4, 0.6 ns, so the
-* line starts falling only as WWL rises, the harder case than WWL after the decoder; at CLK fall
-* WWL, then WDEN 150 ps later, then PREW_B); D as a flip-flop launched at CLK rise gives it
-* (0.3 ns, 100 ps, 1 kohm). Cycles: precharge 0-5 ns; access 5-10, 15-20 and 25-30 ns, each
-* followed by a precharge phase.
-* Loaded: 16 bitcells on WBL/WBLB (RWL low, RBL held at VDD, RVG at VSS; neighbours' states from
-* .ic), plus the column's 40 um of WBL and WBLB wire at 0.2 fF/um (8 fF each).
-* Prints: t_write_ns (WWL5 50% to Q5 50%, worst of the three writes), write_errors (cells whose Q
-* is wrong at 34.5 ns: cell 5 must hold 1, the others their .ic state), wbl_recover_ns (PREW_B
-* falling 50% to both lines above 90% of VDD, worst of the three precharge phases).
+write: write time and write errors of one cell on a loaded write bitline pair
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
