@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cells/nailrf.sp, the top of the nailrf macro, from the block list of
-architecture.md section 1. Run: python3 cells/gen_nailrf.py (writes cells/nailrf.sp).
+"""Types out cells/nailrf.sp, the top of the nailrf macro, from its block list. Run: python3 cells/gen_nailrf.py (writes cells/nailrf.sp).
 The output is generated: edit this script, not the netlist."""
 import pathlib
 import sys
@@ -9,7 +8,7 @@ N_ROWS = 16
 N_BITS = 16
 # Neighbour coupling RBL(j) to RBL(j+1): the tracks between them are RBL(j), supply, WBLB(j),
 # [column edge], supply, WBL(j+1), RVG(j+1), RBL(j+1), so only a far fringe of about
-# 0.01 fF/um over the 40 um column remains (architecture section 4, coupling capacitors).
+# 0.01 fF/um over the 40 um column remains.
 C_RBL_NEIGHBOUR_FF = 0.4
 
 
