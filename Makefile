@@ -3,6 +3,7 @@
 #   make setup      installs what the project uses (pip packages; apt where missing)
 #   make test       what CI runs: generator checks, short tests, signoff run on each configuration
 #   make bench B=margin C=ss_hot   one bench at one corner while designing
+#   make layout     draws the read column into build/layout/column.gds (Magic, the kit's generators)
 SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +14,7 @@ JOBS ?= $(shell $(PY) -c "import os; m=[int(l.split()[1]) for l in open('/proc/m
 B ?= pattern
 C ?= tt
 
-.PHONY: all setup test generated unit signoff bench netlist decks clean
+.PHONY: all setup test generated unit signoff bench netlist decks layout clean
 
 all:
 	signoff sim signoff/nailrf.toml pattern --corner tt
@@ -43,6 +44,11 @@ test: generated unit signoff
 
 bench:
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
+
+layout:
+	rm -f build/layout/column.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl < /dev/null
+	test -s build/layout/column.gds
 
 clean:
 	rm -rf build

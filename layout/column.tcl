@@ -15,9 +15,9 @@ set H 3.24
 # RBL lies between RVG and VDD, so no write line runs beside it.
 set x_vss 0.30
 set x_wbl 0.88
-set x_rvg 1.45
-set x_rbl 2.15
-set x_vdd 2.85
+set x_rvg 1.65
+set x_rbl 2.40
+set x_vdd 3.10
 set x_wblb 4.63
 
 # device columns: read stack, PG_Q, inverter stacks at xa and xb, PG_QB
@@ -196,7 +196,8 @@ proc bitcell_draw {r y0 mirrored} {
         lrect li [expr {$x - 0.085}] $y_p [expr {$x + 0.085}] $H
     }
     lrect nsd [expr {$x_a + 0.30}] [expr {$H - 0.145}] [expr {$x_b - 0.30}] $H
-    lrect nsc [expr {$x_vdd - 0.085}] [expr {$H - 0.085}] [expr {$x_vdd + 0.085}] $H
+    set xt [expr {($x_a + $x_b) / 2}]
+    lrect nsc [expr {$xt - 0.085}] [expr {$H - 0.085}] [expr {$xt + 0.085}] $H
     lrect li [expr {$x_a + 0.15}] [expr {$H - 0.085}] [expr {$x_b - 0.15}] $H
     lmcon $x_vdd $H
     lvia1 $x_vdd $H
