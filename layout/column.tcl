@@ -1,5 +1,4 @@
 # nailrf read column: 16 bitcells over the sense
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $root/build/layout
@@ -13,8 +12,8 @@ set H 3.24
 
 # met2 tracks, left to right: VSS, WBL, RVG, RBL, VDD, WBLB.
 # RBL lies between RVG and VDD, so no write line runs beside it.
-set x_vss 0.30
-set x_wbl 0.88
+set x_vss 0.25
+set x_wbl 0.73
 set x_rvg 1.65
 set x_rbl 2.40
 set x_vdd 3.10
@@ -22,7 +21,7 @@ set x_wblb 4.63
 
 # device columns: read stack, PG_Q, inverter stacks at xa and xb, PG_QB
 set x_rs 1.00
-set x_pg 1.10
+set x_pg 0.95
 set x_a 2.30
 set x_b 3.40
 set x_pgb 4.41
@@ -72,12 +71,14 @@ proc device {kind w l topc botc viagate {extra {}}} {
     select cell newdev
     delete
     load $cell
-    box values -2000 -2000 2000 2000
+    box values -10um -10um 10um 10um
+    units microns
     select area $kind
     lassign [select bbox] gx0 gy0 gx1 gy1
+    units default
     select clear
     load column
-    set devices($key) [list $cell [expr {($gx0 + $gx1) / 400.0}] [expr {($gy0 + $gy1) / 400.0}]]
+    set devices($key) [list $cell [expr {($gx0 + $gx1) / 2.0}] [expr {($gy0 + $gy1) / 2.0}]]
     return $devices($key)
 }
 
@@ -87,7 +88,11 @@ proc place {dev orient x y} {
     getcell $cell $orient child [f $gx]um [f $gy]um parent [f $x]um [f $y]um
 }
 
-# cell-local coordinates: x from the column's left edge, y from the cell's VSS edge
+# cell-local coordinates: x from the cell's left edge, y from its VSS edge
+proc lx {x} {
+    global cx
+    return [expr {$cx + $x}]
+}
 proc ly {y} {
     global cy cm H
     if {$cm} {return [expr {$cy + $H - $y}]} else {return [expr {$cy + $y}]}
@@ -95,40 +100,43 @@ proc ly {y} {
 proc lrect {layer x0 y0 x1 y1} {
     set a [ly $y0]
     set b [ly $y1]
-    rect $layer $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]
+    rect $layer [lx $x0] [expr {min($a, $b)}] [lx $x1] [expr {max($a, $b)}]
 }
-proc lmcon {x y} {mcon_at $x [ly $y]}
-proc lvia1 {x y} {via1_at $x [ly $y]}
+proc lmcon {x y} {mcon_at [lx $x] [ly $y]}
+proc lvia1 {x y} {via1_at [lx $x] [ly $y]}
+proc ltag {text layer x y} {tag $text $layer [lx $x] [ly $y]}
+proc lplace {dev orient x y} {place $dev $orient [lx $x] [ly $y]}
 
-# one 8T cell, row r, lower edge at y0; mirrored puts VSS at the top and RVG at the foot
-proc bitcell_draw {r y0 mirrored} {
-    global cy cm H col_w
+# one 8T cell, row r, lower left corner at (x0, y0); mirrored puts VSS at the top, RVG at the foot
+proc bitcell_draw {r x0 y0 mirrored} {
+    global cx cy cm H col_w
     global x_vss x_wbl x_rvg x_rbl x_vdd x_wblb x_rs x_pg x_a x_b x_pgb y_w y_n y_1 y_2 y_p
+    set cx $x0
     set cy $y0
     set cm $mirrored
     set flip [expr {$mirrored ? "v" : "0"}]
 
     # access devices, gate contact and met1 strap at the foot for WWL
     set pg [device nfet 0.55 0.15 0 1 100]
-    place $pg $flip $x_pg [ly $y_n]
-    place $pg $flip $x_pgb [ly $y_n]
+    lplace $pg $flip $x_pg $y_n
+    lplace $pg $flip $x_pgb $y_n
 
     # core: pull-downs under pull-ups, one gate stack each side
     set pd [device nfet 0.64 0.15 0 0 0]
     set pu [device pfet 0.42 0.18 0 0 0]
-    place $pd $flip $x_a [ly $y_n]
-    place $pd $flip $x_b [ly $y_n]
-    place $pu $flip $x_a [ly $y_p]
-    place $pu $flip $x_b [ly $y_p]
+    lplace $pd $flip $x_a $y_n
+    lplace $pd $flip $x_b $y_n
+    lplace $pu $flip $x_a $y_p
+    lplace $pu $flip $x_b $y_p
     foreach x [list $x_a $x_b] {
         lrect poly [expr {$x - 0.09}] [expr {$y_n + 0.40}] [expr {$x + 0.09}] [expr {$y_p - 0.30}]
     }
 
     # read stack across the rows: RVG contact on the cell edge (shared with the mirrored
     # neighbour), MN2 (RWL), RMID, MN1 (Q), RBL contact
-    place [device nfet 0.42 0.15 0 0 0] 90 $x_rs [ly [expr {$H - 0.22}]]
+    lplace [device nfet 0.42 0.15 0 0 0] 90 $x_rs [expr {$H - 0.22}]
     # MN1's gate contact set out from the gate so it clears MN2's gate end
-    place [device nfet 0.42 0.15 1 0 0 {gate_to_polycont 0.38}] 90 $x_rs [ly [expr {$H - 0.66}]]
+    lplace [device nfet 0.42 0.15 1 0 0 {gate_to_polycont 0.38}] 90 $x_rs [expr {$H - 0.66}]
 
     # RWL: MN2 gate turned away from the shared edge to its contact under the met1 line
     set xc [expr {$x_rs - 0.735}]
@@ -138,11 +146,11 @@ proc bitcell_draw {r y0 mirrored} {
     lrect li [expr {$xc - 0.165}] [expr {$H - 0.545}] [expr {$xc + 0.165}] [expr {$H - 0.375}]
     lmcon $xc [expr {$H - 0.46}]
     lrect m1 0 [expr {$H - 0.575}] $col_w [expr {$H - 0.345}]
-    tag RWL$r m1 0.05 [ly [expr {$H - 0.46}]]
+    ltag RWL$r m1 0.05 [expr {$H - 0.46}]
 
     # WWL strap over both access gates
     lrect m1 0 [expr {$y_w - 0.115}] $col_w [expr {$y_w + 0.115}]
-    tag WWL$r m1 0.05 [ly $y_w]
+    ltag WWL$r m1 0.05 $y_w
 
     # Q: PG_Q, PD_Q, PU_Q, then over the QB stack to the Q gate stack, and to MN1
     set xq [expr {$x_a - 0.22}]
@@ -152,7 +160,7 @@ proc bitcell_draw {r y0 mirrored} {
     lrect li [expr {$x_rs + 0.50}] [expr {$H - 0.745}] $xq [expr {$H - 0.575}]
     lrect poly [expr {$x_b - 0.455}] [expr {$y_2 - 0.135}] [expr {$x_b + 0.09}] [expr {$y_2 + 0.135}]
     lrect pc [expr {$x_b - 0.375}] [expr {$y_2 - 0.085}] [expr {$x_b - 0.205}] [expr {$y_2 + 0.085}]
-    tag Q$r li $xq [ly [expr {$y_n + 0.6}]]
+    ltag Q$r li $xq [expr {$y_n + 0.6}]
 
     # QB: PG_QB, PD_QB, PU_QB, then over the Q stack to the QB gate stack
     set xqb [expr {$x_b + 0.22}]
@@ -161,7 +169,7 @@ proc bitcell_draw {r y0 mirrored} {
     lrect li [expr {$x_a + 0.125}] [expr {$y_1 - 0.085}] [expr {$xqb + 0.085}] [expr {$y_1 + 0.085}]
     lrect poly [expr {$x_a - 0.09}] [expr {$y_1 - 0.135}] [expr {$x_a + 0.455}] [expr {$y_1 + 0.135}]
     lrect pc [expr {$x_a + 0.205}] [expr {$y_1 - 0.085}] [expr {$x_a + 0.375}] [expr {$y_1 + 0.085}]
-    tag QB$r li $xqb [ly [expr {$y_n + 0.6}]]
+    ltag QB$r li $xqb [expr {$y_n + 0.6}]
 
     # write bitlines straight up from the access drains
     lmcon $x_wbl $y_n
@@ -215,11 +223,12 @@ if {[file exists $root/layout/sense.tcl]} {
 
 # array: rows 0 to 15 upwards, odd rows mirrored so pairs share the RVG contact
 for {set r 0} {$r < 16} {incr r} {
-    bitcell_draw $r [expr {$y_array + $r * $H}] [expr {$r % 2}]
+    bitcell_draw $r 0 [expr {$y_array + $r * $H}] [expr {$r % 2}]
 }
 set y_top [expr {$y_array + 16 * $H}]
 
-# met2 tracks through the array; the read and supply tracks continue down onto the sense pins
+# met2 tracks through the array in the order VSS, WBL, RVG, RBL, VDD, WBLB; the read and
+# supply tracks continue down onto the sense pins
 foreach {name x y0} [list VSS $x_vss $y_sense_top WBL $x_wbl [expr {$y_array - 0.2}] \
                           RVG $x_rvg $y_sense_top RBL $x_rbl $y_sense_top \
                           VDD $x_vdd $y_sense_top WBLB $x_wblb [expr {$y_array - 0.2}]] {
