@@ -49,9 +49,11 @@ proc mcon_at {x y} {
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
 
+# via1 with met1 and met2 ends extended for their end-of-line rules
 proc via1_at {x y} {
-    box values [f [expr {$x - 0.13}]]um [f [expr {$y - 0.13}]]um [f [expr {$x + 0.13}]]um [f [expr {$y + 0.13}]]um
-    sky130::via1_draw
+    square via1 $x $y 0.13
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
 }
 
 proc tag {text layer x y} {
