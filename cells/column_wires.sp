@@ -1,6 +1,7 @@
 * column_wires: estimated wire loads of one column
 *.PININFO WBL:B WBLB:B WWL0:B WWL1:B WWL2:B WWL3:B WWL4:B WWL5:B WWL6:B WWL7:B WWL8:B WWL9:B WWL10:B WWL11:B WWL12:B WWL13:B WWL14:B WWL15:B RWL0:B RWL1:B RWL2:B RWL3:B RWL4:B RWL5:B RWL6:B RWL7:B RWL8:B RWL9:B RWL10:B RWL11:B RWL12:B RWL13:B RWL14:B RWL15:B RBL:B RVG:B VSS:B
 .subckt column_wires WBL WBLB WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RBL RVG VSS
+* placed beside column in schematic benches; an extracted column carries its own instead
 * 40 um of column at 0.2 fF/um (area, fringe and neighbours), split by the track order
 * supply, WBL, RVG, RBL, supply, WBLB: RBL's neighbours are RVG and a supply; WBL and WBLB are its
 * second neighbours (behind RVG, behind the supply), so their couplings are small.
