@@ -180,9 +180,12 @@ proc bitcell_draw {r x0 y0 mirrored} {
     lvia1 $x_wblb $y_n
 
     # read bitline and virtual ground, met1 across to their tracks
-    lmcon $x_rs [expr {$H - 0.88}]
-    lrect m1 [expr {$x_rs - 0.115}] [expr {$H - 1.01}] $x_rbl [expr {$H - 0.75}]
-    lvia1 $x_rbl [expr {$H - 0.88}]
+    # RBL taken down in li first, so its met1 runs clear of the RWL line
+    set yb [expr {$H - 1.15}]
+    lrect li [expr {$x_rs - 0.085}] [expr {$yb - 0.085}] [expr {$x_rs + 0.085}] [expr {$H - 0.88}]
+    lmcon $x_rs $yb
+    lrect m1 [expr {$x_rs - 0.115}] [expr {$yb - 0.13}] $x_rbl [expr {$yb + 0.13}]
+    lvia1 $x_rbl $yb
     lmcon $x_rs $H
     lrect m1 [expr {$x_rs - 0.115}] [expr {$H - 0.13}] $x_rvg [expr {$H + 0.13}]
     lvia1 $x_rvg $H
@@ -234,7 +237,7 @@ set y_top [expr {$y_array + 16 * $H}]
 foreach {name x y0} [list VSS $x_vss $y_sense_top WBL $x_wbl [expr {$y_array - 0.2}] \
                           RVG $x_rvg $y_sense_top RBL $x_rbl $y_sense_top \
                           VDD $x_vdd $y_sense_top WBLB $x_wblb [expr {$y_array - 0.2}]] {
-    rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y_top + 0.5}]
+    rect m2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] [expr {$y_top + 0.5}]
     tag $name m2 $x [expr {$y_top + 0.4}]
 }
 
