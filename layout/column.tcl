@@ -233,7 +233,8 @@ for {set r 0} {$r < 16} {incr r} {
 set y_top [expr {$y_array + 16 * $H}]
 
 # met2 tracks through the array in the order VSS, WBL, RVG, RBL, VDD, WBLB; the read and
-# supply tracks continue down onto the sense pins
+# supply tracks continue down onto the sense pins. 0.2 um wide, so the side gaps of RBL and
+# RVG are 0.55 um: at 0.3 um RBL carried 1.4 fF more.
 foreach {name x y0} [list VSS $x_vss $y_sense_top WBL $x_wbl [expr {$y_array - 0.2}] \
                           RVG $x_rvg $y_sense_top RBL $x_rbl $y_sense_top \
                           VDD $x_vdd $y_sense_top WBLB $x_wblb [expr {$y_array - 0.2}]] {
