@@ -8,7 +8,7 @@ drc off
 
 # column pitch, cell height
 set col_w 5.0
-set H 3.24
+set H 3.08
 
 # met2 tracks, left to right: VSS, WBL, RVG, RBL, VDD, WBLB.
 # RBL lies between RVG and VDD, so no write line runs beside it.
@@ -17,21 +17,21 @@ set x_wbl 0.73
 set x_rvg 1.65
 set x_rbl 2.40
 set x_vdd 3.10
-set x_wblb 4.63
+set x_wblb 4.65
 
 # device columns: read stack, PG_Q, inverter stacks at xa and xb, PG_QB
 set x_rs 1.00
 set x_pg 0.95
 set x_a 2.30
-set x_b 3.40
-set x_pgb 4.41
+set x_b 3.42
+set x_pgb 4.43
 
 # device rows: WWL, NMOS, QB and Q gate contacts, PMOS
 set y_w 0.405
 set y_n 0.955
 set y_1 1.575
-set y_2 2.075
-set y_p 2.61
+set y_2 1.915
+set y_p 2.45
 
 proc f {v} {format %.3f $v}
 
