@@ -33,10 +33,10 @@ set y_1 1.575
 set y_2 1.915
 set y_p 2.45
 
-proc f {v} {format %.3f $v}
+proc coord {v} {format %.3f $v}
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    box values [coord $x0]um [coord $y0]um [coord $x1]um [coord $y1]um
     paint $layer
 }
 
@@ -57,7 +57,7 @@ proc via1_at {x y} {
 }
 
 proc tag {text layer x y} {
-    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    box values [coord $x]um [coord $y]um [coord $x]um [coord $y]um
     label $text c $layer
 }
 
@@ -87,7 +87,7 @@ proc device {kind w l topc botc viagate {extra {}}} {
 # place a device with its gate centre at (x, y)
 proc place {dev orient x y} {
     lassign $dev cell gx gy
-    getcell $cell $orient child [f $gx]um [f $gy]um parent [f $x]um [f $y]um
+    getcell $cell $orient child [coord $gx]um [coord $gy]um parent [coord $x]um [coord $y]um
 }
 
 # cell-local coordinates: x from the cell's left edge, y from its VSS edge
@@ -245,5 +245,5 @@ foreach {name x y0} [list VSS $x_vss $y_sense_top WBL $x_wbl [expr {$y_array - 0
 # write the layout
 select top cell
 gds write column.gds
-puts "column: [f $col_w] x [f [expr {$y_top + 0.5}]] um, cell pitch [f $H] um"
+puts "column: [coord $col_w] x [coord [expr {$y_top + 0.5}]] um, cell pitch [coord $H] um"
 quit -noprompt
