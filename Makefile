@@ -40,7 +40,7 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run -j $(JOBS) $$c"; signoff run -j $(JOBS) $$c; done
 
-test: generated unit signoff
+test: generated unit layout signoff
 
 bench:
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
