@@ -1,0 +1,333 @@
+# sense: threshold-tracking precharge and sense of one read bitline
+
+# device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body
+# (W is the total width; each finger is one generator instance of W/fingers)
+set sense_devices {
+    1  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
+    1  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
+    2  XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
+    2  XMN_yinv      nfet 1    0.15 1  G10   Y     VSS    VSS
+    2  XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    3  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
+    3  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
+    3  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+    4  XMP3_dummyl   pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    4  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
+    4  XMP3_dummyr   pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    4  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
+    5  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    5  XMP5a_divtop  pfet 3    0.15 1  P5A   VSS   RBL    RBL
+    5  XMP5b_divtop  pfet 3    0.15 1  P5B   VSS   P5A    RBL
+    5  XMP5_dummyba  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    6  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    6  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
+    6  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
+    6  XMP5_dummydc  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    7  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
+    8  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
+    9  XCC_u         pfet 4    1    1  U     RBL   U      U
+    10 XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
+}
+
+# nets labelled at the left edge, and inner nets labelled for the benches
+set sense_ports {PRE PRE_B SE_B X}
+set sense_probes {Y xsense_y U xsense_u}
+
+# drawing rules (um)
+array set sense_rule {
+    stub 0.28  via1 0.26  via2 0.28  via3 0.32  track 0.38  slot 0.7
+    riser 0.34  lane 0.64  lane0 0.19  ngap 0.3  poverlap 0.08  top 0.7
+}
+
+proc sense_snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc sense_paint {layer x1 y1 x2 y2} {
+    box values [sense_snap $x1]um [sense_snap $y1]um [sense_snap $x2]um [sense_snap $y2]um
+    paint $layer
+}
+
+# square of a layer centred on a point
+proc sense_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    sense_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# well tap: tap diffusion, contact, li, mcon and a met1 pad for via1
+proc sense_tap {type x y} {
+    if {$type eq "pfet"} {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    } else {
+        set diff psubdiff
+        set cont psubdiffcont
+    }
+    sense_paint $diff [expr {$x - 0.205}] [expr {$y - 0.265}] [expr {$x + 0.205}] [expr {$y + 0.265}]
+    sense_square $cont $x $y 0.17
+    sense_paint locali [expr {$x - 0.085}] [expr {$y - 0.205}] [expr {$x + 0.085}] [expr {$y + 0.205}]
+    sense_square viali $x $y 0.17
+    sense_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+
+proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
+    global sense_devices sense_ports sense_probes sense_rule
+    array set R [array get sense_rule]
+    set saved_units [units]
+    set saved_snap [snap]
+    units microns
+    snap internal
+
+    # place the devices row by row, one generator instance a finger
+    set rows {}
+    set elements {}
+    foreach {row name type w l fingers drain gate source body} $sense_devices {
+        if {$type ne "nfet" && $type ne "pfet"} {error "sense: $name has type $type"}
+        if {$type eq "nfet" && $body ne "VSS"} {error "sense: $name has its body on $body"}
+        if {[expr {$w / $fingers}] < 0.42 || $l < 0.15} {error "sense: $name is under minimum size"}
+        if {![dict exists $rows $row]} {
+            dict set rows $row type $type
+            dict set rows $row body $body
+            set row_elements($row) {}
+        }
+        if {[dict get $rows $row type] ne $type || [dict get $rows $row body] ne $body} {
+            error "sense: row $row mixes wells at $name"
+        }
+        for {set f 1} {$f <= $fingers} {incr f} {
+            lappend row_elements($row) [list $name $f $type [expr {$w / $fingers}] $l \
+                $drain $gate $source]
+        }
+    }
+    set row_order [lsort -integer [dict keys $rows]]
+
+    # draw the instances apart, each row 10 um above the last, to be moved into place below
+    set y_draw [expr {$y0 + 10.0}]
+    foreach row $row_order {
+        set type [dict get $rows $row type]
+        set body [dict get $rows $row body]
+        if {$type eq "pfet"} {
+            set tap_w [expr {0.41 + 0.36}]
+            set gap [expr {-$R(poverlap)}]
+        } else {
+            set tap_w 0.41
+            set gap $R(ngap)
+        }
+        set x [expr {$tap_w + $gap}]
+        set items [list [list tap $body [expr {$tap_w / 2.0}] $tap_w 0.89]]
+        foreach e $row_elements($row) {
+            lassign $e name f type w l drain gate source
+            set inst xsense_${name}_$f
+            set xd [sense_snap [expr {$x0 + $x}]]
+            box values ${xd}um ${y_draw}um ${xd}um ${y_draw}um
+            magic::gencell sky130::sky130_fd_pr__${type}_01v8 $inst w $w l $l nf 1 m 1 \
+                guard 0 topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+            select cell $inst
+            lassign [box values] bx1 by1 bx2 by2
+            set ew [expr {$bx2 - $bx1}]
+            lappend items [list mos $inst [expr {$x + $ew / 2.0}] $ew [expr {$by2 - $by1}] \
+                $type $w $l $drain $gate $source]
+            set x [expr {$x + $ew + $gap}]
+        }
+        set row_w [expr {$x - $gap}]
+        if {$row_w > $col_w} {puts stdout "sense: row $row is $row_w um wide, over $col_w um"}
+        dict set rows $row items $items
+        dict set rows $row width $row_w
+        set y_draw [expr {$y_draw + 10.0}]
+    }
+
+    # stack bottom to top: gate channel, row, drain-source channel; one met3 track a net
+    set y [expr {-($R(slot) - $R(track)) / 2.0}]
+    set tracks {}
+    set width 0.0
+    foreach row $row_order {
+        set items [dict get $rows $row items]
+        set height 0.0
+        set gate_nets {}
+        set sd_nets {}
+        foreach it $items {
+            if {[lindex $it 0] eq "tap"} {
+                if {[lsearch $sd_nets [lindex $it 1]] < 0} {lappend sd_nets [lindex $it 1]}
+                set height [expr {max($height, [lindex $it 4])}]
+                continue
+            }
+            lassign $it kind inst xc ew eh type w l drain gate source
+            set height [expr {max($height, $eh)}]
+            if {[lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
+            foreach n [list $drain $source] {
+                if {[lsearch $sd_nets $n] < 0} {lappend sd_nets $n}
+            }
+        }
+        set gate_y {}
+        foreach n [lreverse $gate_nets] {
+            dict set gate_y $n [expr {$y + $R(slot) / 2.0}]
+            lappend tracks [list $n [expr {$y + $R(slot) / 2.0}]]
+            set y [expr {$y + $R(slot)}]
+        }
+        set cy [expr {$y + $height / 2.0}]
+        set row_top [expr {$y + $height}]
+        set sd_y {}
+        set ty $row_top
+        foreach n $sd_nets {
+            dict set sd_y $n [expr {$ty + $R(slot) / 2.0}]
+            lappend tracks [list $n [expr {$ty + $R(slot) / 2.0}]]
+            set ty [expr {$ty + $R(slot)}]
+        }
+        dict set rows $row cy $cy
+        dict set rows $row bottom $y
+        dict set rows $row top $row_top
+        dict set rows $row gate_y $gate_y
+        dict set rows $row sd_y $sd_y
+        set width [expr {max($width, [dict get $rows $row width])}]
+        set y $ty
+    }
+
+    # pin channel: one track a pin net at the top
+    set pins [dict create VSS $x_vss RVG $x_rvg RBL $x_rbl VDD $x_vdd]
+    set pin_y {}
+    foreach n {VSS RVG RBL VDD} {
+        dict set pin_y $n [expr {$y + $R(slot) / 2.0}]
+        lappend tracks [list $n [expr {$y + $R(slot) / 2.0}]]
+        set y [expr {$y + $R(slot)}]
+    }
+    set top [expr {$y - ($R(slot) - $R(track)) / 2.0 + $R(top)}]
+
+    # stubs: met2 from each terminal's via1 to its net's track; x extent of every track
+    set track_x {}
+    foreach row $row_order {
+        set cy [dict get $rows $row cy]
+        set gate_y [dict get $rows $row gate_y]
+        set sd_y [dict get $rows $row sd_y]
+        set type [dict get $rows $row type]
+        foreach it [dict get $rows $row items] {
+            if {[lindex $it 0] eq "tap"} {
+                lassign $it kind net xc
+                set xa [expr {$x0 + $xc}]
+                set ya [expr {$y0 + $cy}]
+                sense_tap $type $xa $ya
+                set t [dict get $sd_y $net]
+                sense_stub_up $xa $ya [expr {$y0 + $t}]
+                dict lappend track_x "$net $t" $xc
+                continue
+            }
+            lassign $it kind inst xc ew eh dtype w l drain gate source
+            select cell $inst
+            lassign [box values] bx1 by1 bx2 by2
+            move s [sense_snap [expr {($by1 + $by2) / 2.0 - $y0 - $cy}]]um
+            set xa [expr {$x0 + $xc}]
+            set ya [expr {$y0 + $cy}]
+
+            # drain on the west side of the generator's single finger
+            set dx [expr {$l / 2.0 + 0.145}]
+            foreach {net side} [list $drain -1 $source 1] {
+                set t [dict get $sd_y $net]
+                set xs [expr {$xa + $side * $dx}]
+                sense_paint metal1 [expr {$xs - 0.13}] [expr {$ya - 0.16}] [expr {$xs + 0.13}] [expr {$ya + 0.16}]
+                sense_stub_up $xs $ya [expr {$y0 + $t}]
+                dict lappend track_x "$net $t" [expr {$xc + $side * $dx}]
+            }
+
+            # gate from the bottom poly contact
+            set g2pc [expr {$dtype eq "pfet" ? 0.32 : 0.275}]
+            set yg [expr {$ya - $w / 2.0 - $g2pc}]
+            set t [dict get $gate_y $gate]
+            # widen both poly contacts' met1 to the minimum area
+            foreach yc [list $yg [expr {2 * $ya - $yg}]] {
+                sense_paint metal1 [expr {$xa - 0.18}] [expr {$yc - 0.13}] [expr {$xa + 0.18}] [expr {$yc + 0.13}]
+            }
+            sense_square via1 $xa $yg $R(via1)
+            sense_paint metal2 [expr {$xa - $R(stub) / 2.0}] [expr {$y0 + $t - 0.185}] \
+                [expr {$xa + $R(stub) / 2.0}] [expr {$yg + 0.16}]
+            sense_square via2 $xa [expr {$y0 + $t}] $R(via2)
+            dict lappend track_x "$gate $t" $xc
+        }
+
+        # one n-well a p row, tapped to its body net
+        if {$type eq "pfet"} {
+            sense_paint nwell $x0 [expr {$y0 + [dict get $rows $row bottom]}] \
+                [expr {$x0 + [dict get $rows $row width]}] [expr {$y0 + [dict get $rows $row top]}]
+        }
+    }
+
+    # pins: met2 from the pin track to the top edge
+    dict for {net xp} $pins {
+        set t [dict get $pin_y $net]
+        sense_square via2 [expr {$x0 + $xp}] [expr {$y0 + $t}] $R(via2)
+        sense_paint metal2 [expr {$x0 + $xp - 0.15}] [expr {$y0 + $t - 0.185}] \
+            [expr {$x0 + $xp + 0.15}] [expr {$y0 + $top}]
+        dict lappend track_x "$net $t" $xp
+    }
+
+    # risers: met4 joining each net's tracks, packed into lanes from the left
+    set spans {}
+    foreach tr $tracks {
+        lassign $tr net t
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list $t $t]
+        } else {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $t)}] [expr {max($hi, $t)}]]
+        }
+    }
+    set order {}
+    dict for {net span} $spans {
+        if {[lindex $span 0] < [lindex $span 1]} {lappend order [list $net {*}$span]}
+    }
+    set lane_top {}
+    set lane_x {}
+    foreach sp [lsort -real -index 1 $order] {
+        lassign $sp net lo hi
+        set k 0
+        while {$k < [llength $lane_top] && [lindex $lane_top $k] + $R(slot) > $lo + 0.001} {incr k}
+        if {$k == [llength $lane_top]} {lappend lane_top $hi} else {lset lane_top $k $hi}
+        set xr [expr {$R(lane0) + $k * $R(lane)}]
+        dict set lane_x $net $xr
+        sense_paint metal4 [expr {$x0 + $xr - $R(riser) / 2.0}] [expr {$y0 + $lo - $R(riser) / 2.0}] \
+            [expr {$x0 + $xr + $R(riser) / 2.0}] [expr {$y0 + $hi + $R(riser) / 2.0}]
+    }
+    set lanes [llength $lane_top]
+    set width [expr {max($width, $R(lane0) * 2 + ($lanes - 1) * $R(lane))}]
+    if {$width > $col_w} {puts stdout "sense: $width um wide with $lanes riser lanes, over $col_w um"}
+
+    # tracks: met3 over every stub, riser and pin of the net; ports run to the left edge
+    set labelled {}
+    foreach tr $tracks {
+        lassign $tr net t
+        set xs [dict get $track_x "$net $t"]
+        if {[dict exists $lane_x $net]} {
+            set xr [dict get $lane_x $net]
+            lappend xs $xr
+            sense_square via3 [expr {$x0 + $xr}] [expr {$y0 + $t}] $R(via3)
+        }
+        set lo [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - $R(track) / 2.0)}]
+        set hi [expr {[tcl::mathfunc::max {*}$xs] + $R(track) / 2.0}]
+        if {[lsearch $sense_ports $net] >= 0 && [lsearch $labelled $net] < 0} {set lo 0.0}
+        if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
+        set ya [expr {$y0 + $t}]
+        sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] [expr {$x0 + $hi}] \
+            [expr {$ya + $R(track) / 2.0}]
+        set text $net
+        if {[dict exists $sense_probes $net]} {set text [dict get $sense_probes $net]}
+        if {([lsearch $sense_ports $net] >= 0 || [dict exists $sense_probes $net]) && \
+                [lsearch $labelled $net] < 0} {
+            lappend labelled $net
+            sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] \
+                [expr {$x0 + $lo + 0.3}] [expr {$ya + $R(track) / 2.0}]
+            label $text c metal3
+        }
+    }
+
+    select clear
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    units {*}$saved_units
+    snap $saved_snap
+    return [dict create height [sense_snap $top] width [sense_snap $width] lanes $lanes]
+}
+
+# via1 on a met1 pad, met2 up to a track, via2 on the track
+proc sense_stub_up {x y t} {
+    global sense_rule
+    sense_square via1 $x $y $sense_rule(via1)
+    sense_paint metal2 [expr {$x - $sense_rule(stub) / 2.0}] [expr {$y - 0.16}] \
+        [expr {$x + $sense_rule(stub) / 2.0}] [expr {$t + 0.185}]
+    sense_square via2 $x $t $sense_rule(via2)
+}
