@@ -3,40 +3,41 @@
 # device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body
 # (W is the total width; each finger is one generator instance of W/fingers)
 set sense_devices {
-    1  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
-    1  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
-    2  XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
-    2  XMN_yinv      nfet 1    0.15 1  G10   Y     VSS    VSS
-    2  XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
-    3  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
-    3  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
-    3  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
-    4  XMP3_dummyl   pfet 3    0.15 1  VDD   VDD   VDD    VDD
-    4  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
-    4  XMP3_dummyr   pfet 3    0.15 1  VDD   VDD   VDD    VDD
-    4  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
-    5  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    5  XMP5a_divtop  pfet 3    0.15 1  P5A   VSS   RBL    RBL
-    5  XMP5b_divtop  pfet 3    0.15 1  P5B   VSS   P5A    RBL
-    5  XMP5_dummyba  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    6  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    6  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
-    6  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
-    6  XMP5_dummydc  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    7  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
-    8  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
-    9  XCC_u         pfet 4    1    1  U     RBL   U      U
-    10 XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
+    1  XCC_u         pfet 4    1    1  U     RBL   U      U
+    2  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
+    3  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
+    4  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    4  XMP5a_divtop  pfet 3    0.15 1  P5A   VSS   RBL    RBL
+    4  XMP5b_divtop  pfet 3    0.15 1  P5B   VSS   P5A    RBL
+    5  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    5  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
+    5  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
+    6  XMP3_dummyl   pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
+    6  XMP3_dummyr   pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
+    7  XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
+    8  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+    8  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
+    8  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
+    9  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
+    9  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
+    10 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    10 XMN_yinv      nfet 1    0.15 1  G10   Y     VSS    VSS
+    10 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
 }
 
 # nets labelled at the left edge, and inner nets labelled for the benches
 set sense_ports {PRE PRE_B SE_B X}
+# nets common to every column: wells on them may reach the side edges
+set sense_shared {VDD VSS PRE PRE_B SE_B}
 set sense_probes {Y xsense_y U xsense_u}
 
 # drawing rules (um)
 array set sense_rule {
     stub 0.28  via1 0.26  via2 0.28  via3 0.32  track 0.38  slot 0.7
     riser 0.34  lane 0.64  lane0 0.19  ngap 0.3  poverlap 0.08  top 0.7
+    halo 0.64  edge 0.3
 }
 
 proc sense_snap {v} {
@@ -63,7 +64,7 @@ proc sense_tap {type x y} {
         set diff psubdiff
         set cont psubdiffcont
     }
-    sense_paint $diff [expr {$x - 0.205}] [expr {$y - 0.265}] [expr {$x + 0.205}] [expr {$y + 0.265}]
+    sense_paint $diff [expr {$x - 0.145}] [expr {$y - 0.265}] [expr {$x + 0.145}] [expr {$y + 0.265}]
     sense_square $cont $x $y 0.17
     sense_paint locali [expr {$x - 0.085}] [expr {$y - 0.205}] [expr {$x + 0.085}] [expr {$y + 0.205}]
     sense_square viali $x $y 0.17
@@ -71,7 +72,7 @@ proc sense_tap {type x y} {
 }
 
 proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
-    global sense_devices sense_ports sense_probes sense_rule
+    global sense_devices sense_ports sense_probes sense_shared sense_rule
     array set R [array get sense_rule]
     set saved_units [units]
     set saved_snap [snap]
@@ -105,15 +106,19 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     foreach row $row_order {
         set type [dict get $rows $row type]
         set body [dict get $rows $row body]
+        # an n-well on a net of this column alone keeps half the well spacing from each side
+        set left 0.0
         if {$type eq "pfet"} {
-            set tap_w [expr {0.41 + 0.36}]
+            set tap_w [expr {0.29 + 0.36}]
             set gap [expr {-$R(poverlap)}]
+            if {[lsearch $sense_shared $body] < 0} {set left $R(halo)}
         } else {
-            set tap_w 0.41
+            set tap_w 0.29
             set gap $R(ngap)
         }
-        set x [expr {$tap_w + $gap}]
-        set items [list [list tap $body [expr {$tap_w / 2.0}] $tap_w 0.89]]
+        set left [expr {max($left, $R(track) / 2.0 - $tap_w / 2.0)}]
+        set x [expr {$left + $tap_w + $gap}]
+        set items [list [list tap $body [expr {$left + $tap_w / 2.0}] $tap_w 0.89]]
         foreach e $row_elements($row) {
             lassign $e name f type w l drain gate source
             set inst xsense_${name}_$f
@@ -129,18 +134,23 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set x [expr {$x + $ew + $gap}]
         }
         set row_w [expr {$x - $gap}]
-        if {$row_w > $col_w} {puts stdout "sense: row $row is $row_w um wide, over $col_w um"}
+        set room [expr {$col_w - ($left > 0 ? $R(halo) : $R(edge))}]
+        if {$row_w > $room} {puts stdout "sense: row $row ends at $row_w um, over $room um"}
         dict set rows $row items $items
+        dict set rows $row left $left
         dict set rows $row width $row_w
         set y_draw [expr {$y_draw + 10.0}]
     }
 
-    # stack bottom to top: gate channel, row, drain-source channel; one met3 track a net
+    # stack bottom to top: gate tracks under each row, drain-source tracks from its centre up
+    # (met3 may lie over the devices); rows keep the well spacings apart
     set y [expr {-($R(slot) - $R(track)) / 2.0}]
     set tracks {}
     set width 0.0
+    set last {}
     foreach row $row_order {
         set items [dict get $rows $row items]
+        set key "[dict get $rows $row type] [dict get $rows $row body]"
         set height 0.0
         set gate_nets {}
         set sd_nets {}
@@ -157,28 +167,45 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
                 if {[lsearch $sd_nets $n] < 0} {lappend sd_nets $n}
             }
         }
-        set gate_y {}
-        foreach n [lreverse $gate_nets] {
-            dict set gate_y $n [expr {$y + $R(slot) / 2.0}]
-            lappend tracks [list $n [expr {$y + $R(slot) / 2.0}]]
-            set y [expr {$y + $R(slot)}]
+        set bottom [expr {$y + [llength $gate_nets] * $R(slot)}]
+        if {$last ne ""} {
+            lassign $last last_key last_top
+            if {$last_key eq $key} {
+                set space 0.3
+            } elseif {[string match "pfet*" $last_key] && [string match "pfet*" $key]} {
+                set space 1.3
+            } else {
+                set space 0.4
+            }
+            set bottom [expr {max($bottom, $last_top + $space)}]
         }
-        set cy [expr {$y + $height / 2.0}]
-        set row_top [expr {$y + $height}]
+        set gate_y {}
+        set ty $bottom
+        foreach n $gate_nets {
+            dict set gate_y $n [expr {$ty - $R(slot) / 2.0}]
+            lappend tracks [list $n [expr {$ty - $R(slot) / 2.0}]]
+            set ty [expr {$ty - $R(slot)}]
+        }
+        set cy [expr {$bottom + $height / 2.0}]
+        set row_top [expr {$bottom + $height}]
         set sd_y {}
-        set ty $row_top
+        set ty [expr {$cy + 0.2}]
         foreach n $sd_nets {
             dict set sd_y $n [expr {$ty + $R(slot) / 2.0}]
             lappend tracks [list $n [expr {$ty + $R(slot) / 2.0}]]
             set ty [expr {$ty + $R(slot)}]
         }
         dict set rows $row cy $cy
-        dict set rows $row bottom $y
+        dict set rows $row bottom $bottom
         dict set rows $row top $row_top
         dict set rows $row gate_y $gate_y
         dict set rows $row sd_y $sd_y
         set width [expr {max($width, [dict get $rows $row width])}]
+        if {[dict get $rows $row type] eq "pfet" && [lsearch $sense_shared [dict get $rows $row body]] >= 0} {
+            set width [expr {max($width, $col_w)}]
+        }
         set y $ty
+        set last [list $key $row_top]
     }
 
     # pin channel: one track a pin net at the top
@@ -189,7 +216,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         lappend tracks [list $n [expr {$y + $R(slot) / 2.0}]]
         set y [expr {$y + $R(slot)}]
     }
-    set top [expr {$y - ($R(slot) - $R(track)) / 2.0 + $R(top)}]
+    set top [expr {max($y - ($R(slot) - $R(track)) / 2.0 + $R(top), [lindex $last 1] + $R(top))}]
 
     # stubs: met2 from each terminal's via1 to its net's track; x extent of every track
     set track_x {}
@@ -241,10 +268,17 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             dict lappend track_x "$gate $t" $xc
         }
 
-        # one n-well a p row, tapped to its body net
+        # one n-well a p row, tapped to its body net; a well common to all columns runs
+        # from edge to edge and joins its neighbours'
         if {$type eq "pfet"} {
-            sense_paint nwell $x0 [expr {$y0 + [dict get $rows $row bottom]}] \
-                [expr {$x0 + [dict get $rows $row width]}] [expr {$y0 + [dict get $rows $row top]}]
+            set left [dict get $rows $row left]
+            set right [dict get $rows $row width]
+            if {[lsearch $sense_shared [dict get $rows $row body]] >= 0} {
+                set left 0.0
+                set right $col_w
+            }
+            sense_paint nwell [expr {$x0 + $left}] [expr {$y0 + [dict get $rows $row bottom]}] \
+                [expr {$x0 + $right}] [expr {$y0 + [dict get $rows $row top]}]
         }
     }
 
@@ -302,6 +336,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set hi [expr {[tcl::mathfunc::max {*}$xs] + $R(track) / 2.0}]
         if {[lsearch $sense_ports $net] >= 0 && [lsearch $labelled $net] < 0} {set lo 0.0}
         if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
+        if {$hi > $col_w - $R(edge)} {puts stdout "sense: $net track ends at $hi um, over [expr {$col_w - $R(edge)}] um"}
         set ya [expr {$y0 + $t}]
         sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] [expr {$x0 + $hi}] \
             [expr {$ya + $R(track) / 2.0}]
