@@ -1,9 +1,16 @@
 # sense: threshold-tracking precharge and sense of one read bitline
 
-# device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body
-# (W is the total width; each finger is one generator instance of W/fingers)
+# device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body.
+# W is the total width, drawn as one generator instance of W/fingers a finger. A row holds
+# one well; a dummy has every terminal on one net.
 set sense_devices {
+    # coupling capacitor in its own well on u
     1  XCC_u         pfet 4    1    1  U     RBL   U      U
+
+    # divider and sense PMOS in adjacent rows, all gates vertical. MP3 and each MP5 pair
+    # have a dummy of their size at the free end and a neighbour of the same L at the
+    # other, except MP5b and MP5d, which end at their well's edge: a column's own
+    # well has 3.7 um, room for three fingers and its tap
     2  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
     3  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
     4  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
@@ -12,12 +19,15 @@ set sense_devices {
     5  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
     5  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
     5  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
-    6  XMP3_dummyl   pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP3_dummy    pfet 3    0.15 1  VDD   VDD   VDD    VDD
     6  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
-    6  XMP3_dummyr   pfet 3    0.15 1  VDD   VDD   VDD    VDD
     6  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
+    6  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+
+    # charge return capacitor in its own well on PRE_B
     7  XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
-    8  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+
+    # sense output, y reset and keeper, local inverter and RVG clamp
     8  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
     8  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
     9  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
@@ -81,8 +91,9 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
 
     # place the devices row by row, one generator instance a finger
     set rows {}
-    set elements {}
-    foreach {row name type w l fingers drain gate source body} $sense_devices {
+    foreach line [split $sense_devices "\n"] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        lassign $line row name type w l fingers drain gate source body
         if {$type ne "nfet" && $type ne "pfet"} {error "sense: $name has type $type"}
         if {$type eq "nfet" && $body ne "VSS"} {error "sense: $name has its body on $body"}
         if {[expr {$w / $fingers}] < 0.42 || $l < 0.15} {error "sense: $name is under minimum size"}
@@ -101,8 +112,8 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     }
     set row_order [lsort -integer [dict keys $rows]]
 
-    # draw the instances apart, each row 10 um above the last, to be moved into place below
-    set y_draw [expr {$y0 + 10.0}]
+    # draw the instances well away, 10 um a row, to be moved into place below
+    set y_draw [expr {$y0 - 1000.0}]
     foreach row $row_order {
         set type [dict get $rows $row type]
         set body [dict get $rows $row body]
@@ -239,7 +250,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             lassign $it kind inst xc ew eh dtype w l drain gate source
             select cell $inst
             lassign [box values] bx1 by1 bx2 by2
-            move s [sense_snap [expr {($by1 + $by2) / 2.0 - $y0 - $cy}]]um
+            move n [sense_snap [expr {$y0 + $cy - ($by1 + $by2) / 2.0}]]um
             set xa [expr {$x0 + $xc}]
             set ya [expr {$y0 + $cy}]
 
@@ -307,19 +318,29 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         if {[lindex $span 0] < [lindex $span 1]} {lappend order [list $net {*}$span]}
     }
     set lane_top {}
+    set lane_of {}
     set lane_x {}
     foreach sp [lsort -real -index 1 $order] {
         lassign $sp net lo hi
         set k 0
         while {$k < [llength $lane_top] && [lindex $lane_top $k] + $R(slot) > $lo + 0.001} {incr k}
         if {$k == [llength $lane_top]} {lappend lane_top $hi} else {lset lane_top $k $hi}
-        set xr [expr {$R(lane0) + $k * $R(lane)}]
+        dict set lane_of $net [list $k $lo $hi]
+    }
+    set lanes [llength $lane_top]
+
+    # spread the lanes over the width to keep the risers' coupling low
+    set lane_right [expr {$col_w - $R(edge) - $R(track) / 2.0}]
+    set pitch $R(lane)
+    if {$lanes > 1} {set pitch [expr {max($R(lane), ($lane_right - $R(lane0)) / ($lanes - 1))}]}
+    dict for {net lane} $lane_of {
+        lassign $lane k lo hi
+        set xr [sense_snap [expr {$R(lane0) + $k * $pitch}]]
         dict set lane_x $net $xr
         sense_paint metal4 [expr {$x0 + $xr - $R(riser) / 2.0}] [expr {$y0 + $lo - $R(riser) / 2.0}] \
             [expr {$x0 + $xr + $R(riser) / 2.0}] [expr {$y0 + $hi + $R(riser) / 2.0}]
     }
-    set lanes [llength $lane_top]
-    set width [expr {max($width, $R(lane0) * 2 + ($lanes - 1) * $R(lane))}]
+    set width [expr {max($width, $R(lane0) * 2 + ($lanes - 1) * $pitch)}]
     if {$width > $col_w} {puts stdout "sense: $width um wide with $lanes riser lanes, over $col_w um"}
 
     # tracks: met3 over every stub, riser and pin of the net; ports run to the left edge
@@ -335,6 +356,8 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set lo [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - $R(track) / 2.0)}]
         set hi [expr {[tcl::mathfunc::max {*}$xs] + $R(track) / 2.0}]
         if {[lsearch $sense_ports $net] >= 0 && [lsearch $labelled $net] < 0} {set lo 0.0}
+        # min area: lengthen a short track to the left
+        if {$hi - $lo < 1.0} {set lo [expr {max(0.0, $hi - 1.0)}]}
         if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
         if {$hi > $col_w - $R(edge)} {puts stdout "sense: $net track ends at $hi um, over [expr {$col_w - $R(edge)}] um"}
         set ya [expr {$y0 + $t}]
