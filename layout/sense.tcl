@@ -317,17 +317,24 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     dict for {net span} $spans {
         if {[lindex $span 0] < [lindex $span 1]} {lappend order [list $net {*}$span]}
     }
+    # VSS on the left lane and VDD on the right shield the column's risers from its neighbours'
     set lane_top {}
     set lane_of {}
     set lane_x {}
     foreach sp [lsort -real -index 1 $order] {
         lassign $sp net lo hi
+        if {$net eq "VSS" || $net eq "VDD"} continue
         set k 0
         while {$k < [llength $lane_top] && [lindex $lane_top $k] + $R(slot) > $lo + 0.001} {incr k}
         if {$k == [llength $lane_top]} {lappend lane_top $hi} else {lset lane_top $k $hi}
-        dict set lane_of $net [list $k $lo $hi]
+        dict set lane_of $net [list [expr {$k + 1}] $lo $hi]
     }
-    set lanes [llength $lane_top]
+    set lanes [expr {[llength $lane_top] + 2}]
+    foreach sp $order {
+        lassign $sp net lo hi
+        if {$net eq "VSS"} {dict set lane_of $net [list 0 $lo $hi]}
+        if {$net eq "VDD"} {dict set lane_of $net [list [expr {$lanes - 1}] $lo $hi]}
+    }
 
     # spread the lanes over the width to keep the risers' coupling low
     set lane_right [expr {$col_w - $R(edge) - $R(track) / 2.0}]
