@@ -46,7 +46,7 @@ set sense_probes {Y xsense_y U xsense_u}
 # drawing rules (um)
 array set sense_rule {
     stub 0.28  via1 0.26  via2 0.28  via3 0.32  track 0.38  slot 0.7
-    riser 0.34  lane 0.64  lane0 0.19  ngap 0.3  poverlap 0.08  top 0.7
+    riser 0.34  lane 0.64  lane0 0.19  ngap 0.3  poverlap 0.08  top 0.55
     halo 0.64  edge 0.3
 }
 
@@ -119,10 +119,14 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set body [dict get $rows $row body]
         # an n-well on a net of this column alone keeps half the well spacing from each side
         set left 0.0
+        set margin $R(edge)
         if {$type eq "pfet"} {
             set tap_w [expr {0.29 + 0.36}]
             set gap [expr {-$R(poverlap)}]
-            if {[lsearch $sense_shared $body] < 0} {set left $R(halo)}
+            if {[lsearch $sense_shared $body] < 0} {
+                set left $R(halo)
+                set margin $R(halo)
+            }
         } else {
             set tap_w 0.29
             set gap $R(ngap)
@@ -145,7 +149,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set x [expr {$x + $ew + $gap}]
         }
         set row_w [expr {$x - $gap}]
-        set room [expr {$col_w - ($left > 0 ? $R(halo) : $R(edge))}]
+        set room [expr {$col_w - $margin}]
         if {$row_w > $room} {puts stdout "sense: row $row ends at $row_w um, over $room um"}
         dict set rows $row items $items
         dict set rows $row left $left
@@ -153,19 +157,12 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set y_draw [expr {$y_draw + 10.0}]
     }
 
-    # stack bottom to top: gate tracks under each row, drain-source tracks from its centre up
-    # (met3 may lie over the devices); rows keep the well spacings apart
-    set y [expr {-($R(slot) - $R(track)) / 2.0}]
-    set tracks {}
-    set width 0.0
-    set last {}
+    # nets of each row's gates and of its drains, sources and tap
     foreach row $row_order {
-        set items [dict get $rows $row items]
-        set key "[dict get $rows $row type] [dict get $rows $row body]"
         set height 0.0
         set gate_nets {}
         set sd_nets {}
-        foreach it $items {
+        foreach it [dict get $rows $row items] {
             if {[lindex $it 0] eq "tap"} {
                 if {[lsearch $sd_nets [lindex $it 1]] < 0} {lappend sd_nets [lindex $it 1]}
                 set height [expr {max($height, [lindex $it 4])}]
@@ -178,7 +175,30 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
                 if {[lsearch $sd_nets $n] < 0} {lappend sd_nets $n}
             }
         }
-        set bottom [expr {$y + [llength $gate_nets] * $R(slot)}]
+        dict set rows $row height $height
+        dict set rows $row gate_nets $gate_nets
+        dict set rows $row sd_nets $sd_nets
+    }
+
+    # stack bottom to top: gate tracks under each row, drain-source tracks from its centre up
+    # (met3 may lie over the devices). One net of a row's gates that the row below also has
+    # takes that row's top track, so the stubs from above and below never overlap.
+    set y [expr {-($R(slot) - $R(track)) / 2.0}]
+    set tracks {}
+    set width 0.0
+    set last {}
+    set shared_y {}
+    foreach row $row_order next [lrange $row_order 1 end] {
+        set key "[dict get $rows $row type] [dict get $rows $row body]"
+        set height [dict get $rows $row height]
+        set gate_nets [dict get $rows $row gate_nets]
+        set sd_nets [dict get $rows $row sd_nets]
+        set gate_y $shared_y
+        set own_gates {}
+        foreach n $gate_nets {
+            if {![dict exists $gate_y $n]} {lappend own_gates $n}
+        }
+        set bottom [expr {$y + [llength $own_gates] * $R(slot)}]
         if {$last ne ""} {
             lassign $last last_key last_top
             if {$last_key eq $key} {
@@ -190,22 +210,35 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             }
             set bottom [expr {max($bottom, $last_top + $space)}]
         }
-        set gate_y {}
         set ty $bottom
-        foreach n $gate_nets {
+        foreach n $own_gates {
             dict set gate_y $n [expr {$ty - $R(slot) / 2.0}]
             lappend tracks [list $n [expr {$ty - $R(slot) / 2.0}]]
             set ty [expr {$ty - $R(slot)}]
         }
         set cy [expr {$bottom + $height / 2.0}]
         set row_top [expr {$bottom + $height}]
+        set shared {}
+        if {$next ne ""} {
+            foreach n $sd_nets {
+                if {[lsearch [dict get $rows $next gate_nets] $n] >= 0} {
+                    set shared $n
+                    break
+                }
+            }
+        }
+        if {$shared ne ""} {
+            set sd_nets [concat [lsearch -all -inline -not -exact $sd_nets $shared] [list $shared]]
+        }
         set sd_y {}
+        set shared_y {}
         set ty [expr {$cy + 0.2}]
         foreach n $sd_nets {
             dict set sd_y $n [expr {$ty + $R(slot) / 2.0}]
             lappend tracks [list $n [expr {$ty + $R(slot) / 2.0}]]
             set ty [expr {$ty + $R(slot)}]
         }
+        if {$shared ne ""} {dict set shared_y $shared [dict get $sd_y $shared]}
         dict set rows $row cy $cy
         dict set rows $row bottom $bottom
         dict set rows $row top $row_top
@@ -288,8 +321,20 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
                 set left 0.0
                 set right $col_w
             }
-            sense_paint nwell [expr {$x0 + $left}] [expr {$y0 + [dict get $rows $row bottom]}] \
+            set bottom [dict get $rows $row bottom]
+            set key [dict get $rows $row body]
+            # join the well of the row below when it is on the same net
+            if {[info exists well] && [lindex $well 0] eq $key && [lindex $well 3] + 1.27 > $bottom} {
+                lassign $well key_below left_below right_below top_below
+                set bottom $top_below
+                set left [expr {min($left, $left_below)}]
+                set right [expr {max($right, $right_below)}]
+            }
+            sense_paint nwell [expr {$x0 + $left}] [expr {$y0 + $bottom}] \
                 [expr {$x0 + $right}] [expr {$y0 + [dict get $rows $row top]}]
+            set well [list $key $left $right [dict get $rows $row top]]
+        } else {
+            unset -nocomplain well
         }
     }
 
