@@ -131,7 +131,8 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set tap_w 0.29
             set gap $R(ngap)
         }
-        set left [expr {max($left, $R(track) / 2.0 - $tap_w / 2.0)}]
+        # the tap's implant reaches 0.125 um past its diffusion
+        set left [expr {max($left, $R(track) / 2.0 - $tap_w / 2.0, 0.13 - ($tap_w - 0.29) / 2.0)}]
         set x [expr {$left + $tap_w + $gap}]
         set items [list [list tap $body [expr {$left + $tap_w / 2.0}] $tap_w 0.89]]
         foreach e $row_elements($row) {
