@@ -7,10 +7,9 @@ set sense_devices {
     # coupling capacitor in its own well on u
     1  XCC_u         pfet 4    1    1  U     RBL   U      U
 
-    # divider and sense PMOS in adjacent rows, all gates vertical. MP3 and each MP5 pair
-    # have a dummy of their size at the free end and a neighbour of the same L at the
-    # other, except MP5b and MP5d, which end at their well's edge: a column's own
-    # well has 3.7 um, room for three fingers and its tap
+    # divider and sense PMOS in adjacent rows, gates all vertical, the MP5 rows in one well.
+    # A dummy of their size sits at the free end of MP3 and of each MP5 pair; MP5b and
+    # MP5d end at the well's edge, as a column's own well holds only three fingers and a tap.
     2  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
     3  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
     4  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
@@ -202,6 +201,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set bottom [expr {$y + [llength $own_gates] * $R(slot)}]
         if {$last ne ""} {
             lassign $last last_key last_top
+            # n-wells of two nets 1.27 um apart
             if {$last_key eq $key} {
                 set space 0.3
             } elseif {[string match "pfet*" $last_key] && [string match "pfet*" $key]} {
@@ -325,7 +325,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set bottom [dict get $rows $row bottom]
             set key [dict get $rows $row body]
             # join the well of the row below when it is on the same net
-            if {[info exists well] && [lindex $well 0] eq $key && [lindex $well 3] + 1.27 > $bottom} {
+            if {[info exists well] && [lindex $well 0] eq $key} {
                 lassign $well key_below left_below right_below top_below
                 set bottom $top_below
                 set left [expr {min($left, $left_below)}]
@@ -339,13 +339,17 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         }
     }
 
-    # pins: met2 from the pin track to the top edge
+    # pins: met2 from the pin track to the top edge; a pin near a side edge meets its track
+    # through a short met2 jog, so the track keeps clear of the neighbouring column
     dict for {net xp} $pins {
         set t [dict get $pin_y $net]
-        sense_square via2 [expr {$x0 + $xp}] [expr {$y0 + $t}] $R(via2)
-        sense_paint metal2 [expr {$x0 + $xp - 0.15}] [expr {$y0 + $t - 0.185}] \
+        set xv [expr {min(max($xp, $R(track) / 2.0), $col_w - $R(edge) - $R(track) / 2.0)}]
+        sense_square via2 [expr {$x0 + $xv}] [expr {$y0 + $t}] $R(via2)
+        sense_paint metal2 [expr {$x0 + min($xp - 0.15, $xv - $R(stub) / 2.0)}] [expr {$y0 + $t - 0.185}] \
+            [expr {$x0 + max($xp + 0.15, $xv + $R(stub) / 2.0)}] [expr {$y0 + $t + 0.185}]
+        sense_paint metal2 [expr {$x0 + $xp - 0.15}] [expr {$y0 + $t}] \
             [expr {$x0 + $xp + 0.15}] [expr {$y0 + $top}]
-        dict lappend track_x "$net $t" $xp
+        dict lappend track_x "$net $t" $xv
     }
 
     # risers: met4 joining each net's tracks, packed into lanes from the left
