@@ -1,0 +1,448 @@
+# sense: threshold-tracking precharge and sense of one read bitline
+
+# device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body.
+# W is the total width, drawn as one generator instance of W/fingers a finger. A row holds
+# one well; a dummy has every terminal on one net.
+set sense_devices {
+    # coupling capacitor in its own well on u
+    1  XCC_u         pfet 4    1    1  U     RBL   U      U
+
+    # divider and sense PMOS in adjacent rows, gates all vertical, the MP5 rows in one well.
+    # A dummy of their size sits at the free end of MP3 and of each MP5 pair; MP5b and
+    # MP5d end at the well's edge, as a column's own well holds only three fingers and a tap.
+    2  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
+    3  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
+    4  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    4  XMP5a_divtop  pfet 3    0.15 1  P5A   VSS   RBL    RBL
+    4  XMP5b_divtop  pfet 3    0.15 1  P5B   VSS   P5A    RBL
+    5  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
+    5  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
+    5  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
+    6  XMP3_dummy    pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
+    6  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
+    6  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+
+    # charge return capacitor in its own well on PRE_B
+    7  XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
+
+    # sense output, y reset and keeper, local inverter and RVG clamp
+    8  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
+    8  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
+    9  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
+    9  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
+    10 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    10 XMN_yinv      nfet 1    0.15 1  G10   Y     VSS    VSS
+    10 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
+}
+
+# nets labelled at the left edge, and inner nets labelled for the benches
+set sense_ports {PRE PRE_B SE_B X}
+# nets common to every column: wells on them may reach the side edges
+set sense_shared {VDD VSS PRE PRE_B SE_B}
+set sense_probes {Y xsense_y U xsense_u}
+
+# drawing rules (um)
+array set sense_rule {
+    stub 0.28  via1 0.26  via2 0.28  via3 0.32  track 0.38  slot 0.7
+    riser 0.34  lane 0.64  lane0 0.19  ngap 0.3  poverlap 0.08  top 0.55
+    halo 0.64  edge 0.3
+}
+
+proc sense_snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc sense_paint {layer x1 y1 x2 y2} {
+    box values [sense_snap $x1]um [sense_snap $y1]um [sense_snap $x2]um [sense_snap $y2]um
+    paint $layer
+}
+
+# square of a layer centred on a point
+proc sense_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    sense_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# well tap: tap diffusion, contact, li, mcon and a met1 pad for via1
+proc sense_tap {type x y} {
+    if {$type eq "pfet"} {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    } else {
+        set diff psubdiff
+        set cont psubdiffcont
+    }
+    sense_paint $diff [expr {$x - 0.145}] [expr {$y - 0.265}] [expr {$x + 0.145}] [expr {$y + 0.265}]
+    sense_square $cont $x $y 0.17
+    sense_paint locali [expr {$x - 0.085}] [expr {$y - 0.205}] [expr {$x + 0.085}] [expr {$y + 0.205}]
+    sense_square viali $x $y 0.17
+    sense_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+
+proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
+    global sense_devices sense_ports sense_probes sense_shared sense_rule
+    array set R [array get sense_rule]
+    set saved_units [units]
+    set saved_snap [snap]
+    units microns
+    snap internal
+
+    # place the devices row by row, one generator instance a finger
+    set rows {}
+    foreach line [split $sense_devices "\n"] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        lassign $line row name type w l fingers drain gate source body
+        if {$type ne "nfet" && $type ne "pfet"} {error "sense: $name has type $type"}
+        if {$type eq "nfet" && $body ne "VSS"} {error "sense: $name has its body on $body"}
+        if {[expr {$w / $fingers}] < 0.42 || $l < 0.15} {error "sense: $name is under minimum size"}
+        if {![dict exists $rows $row]} {
+            dict set rows $row type $type
+            dict set rows $row body $body
+            set row_elements($row) {}
+        }
+        if {[dict get $rows $row type] ne $type || [dict get $rows $row body] ne $body} {
+            error "sense: row $row mixes wells at $name"
+        }
+        for {set f 1} {$f <= $fingers} {incr f} {
+            lappend row_elements($row) [list $name $f $type [expr {$w / $fingers}] $l \
+                $drain $gate $source]
+        }
+    }
+    set row_order [lsort -integer [dict keys $rows]]
+
+    # draw the instances well away, 10 um a row, to be moved into place below
+    set y_draw [expr {$y0 - 1000.0}]
+    foreach row $row_order {
+        set type [dict get $rows $row type]
+        set body [dict get $rows $row body]
+        # an n-well on a net of this column alone keeps half the well spacing from each side
+        set left 0.0
+        set margin $R(edge)
+        if {$type eq "pfet"} {
+            set tap_w [expr {0.29 + 0.36}]
+            set gap [expr {-$R(poverlap)}]
+            if {[lsearch $sense_shared $body] < 0} {
+                set left $R(halo)
+                set margin $R(halo)
+            }
+        } else {
+            set tap_w 0.29
+            set gap $R(ngap)
+        }
+        # the tap's implant reaches 0.125 um past its diffusion
+        set left [expr {max($left, $R(track) / 2.0 - $tap_w / 2.0, 0.13 - ($tap_w - 0.29) / 2.0)}]
+        set x [expr {$left + $tap_w + $gap}]
+        set items [list [list tap $body [expr {$left + $tap_w / 2.0}] $tap_w 0.89]]
+        foreach e $row_elements($row) {
+            lassign $e name f type w l drain gate source
+            set inst xsense_${name}_$f
+            set xd [sense_snap [expr {$x0 + $x}]]
+            box values ${xd}um ${y_draw}um ${xd}um ${y_draw}um
+            magic::gencell sky130::sky130_fd_pr__${type}_01v8 $inst w $w l $l nf 1 m 1 \
+                guard 0 topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+            select cell $inst
+            lassign [box values] bx1 by1 bx2 by2
+            set ew [expr {$bx2 - $bx1}]
+            lappend items [list mos $inst [expr {$x + $ew / 2.0}] $ew [expr {$by2 - $by1}] \
+                $type $w $l $drain $gate $source]
+            set x [expr {$x + $ew + $gap}]
+        }
+        set row_w [expr {$x - $gap}]
+        set room [expr {$col_w - $margin}]
+        if {$row_w > $room} {puts stdout "sense: row $row ends at $row_w um, over $room um"}
+        dict set rows $row items $items
+        dict set rows $row left $left
+        dict set rows $row width $row_w
+        set y_draw [expr {$y_draw + 10.0}]
+    }
+
+    # nets of each row's gates and of its drains, sources and tap
+    foreach row $row_order {
+        set height 0.0
+        set gate_nets {}
+        set sd_nets {}
+        foreach it [dict get $rows $row items] {
+            if {[lindex $it 0] eq "tap"} {
+                if {[lsearch $sd_nets [lindex $it 1]] < 0} {lappend sd_nets [lindex $it 1]}
+                set height [expr {max($height, [lindex $it 4])}]
+                continue
+            }
+            lassign $it kind inst xc ew eh type w l drain gate source
+            set height [expr {max($height, $eh)}]
+            if {[lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
+            foreach n [list $drain $source] {
+                if {[lsearch $sd_nets $n] < 0} {lappend sd_nets $n}
+            }
+        }
+        dict set rows $row height $height
+        dict set rows $row gate_nets $gate_nets
+        dict set rows $row sd_nets $sd_nets
+    }
+
+    # stack bottom to top: gate tracks under each row, drain-source tracks from its centre up
+    # (met3 may lie over the devices). One net of a row's gates that the row below also has
+    # takes that row's top track, so the stubs from above and below never overlap.
+    set y [expr {-($R(slot) - $R(track)) / 2.0}]
+    set tracks {}
+    set width 0.0
+    set last {}
+    set shared_y {}
+    foreach row $row_order next [lrange $row_order 1 end] {
+        set key "[dict get $rows $row type] [dict get $rows $row body]"
+        set height [dict get $rows $row height]
+        set gate_nets [dict get $rows $row gate_nets]
+        set sd_nets [dict get $rows $row sd_nets]
+        set gate_y $shared_y
+        set own_gates {}
+        foreach n $gate_nets {
+            if {![dict exists $gate_y $n]} {lappend own_gates $n}
+        }
+        set bottom [expr {$y + [llength $own_gates] * $R(slot)}]
+        if {$last ne ""} {
+            lassign $last last_key last_top
+            # n-wells of two nets 1.27 um apart
+            if {$last_key eq $key} {
+                set space 0.3
+            } elseif {[string match "pfet*" $last_key] && [string match "pfet*" $key]} {
+                set space 1.3
+            } else {
+                set space 0.4
+            }
+            set bottom [expr {max($bottom, $last_top + $space)}]
+        }
+        set ty $bottom
+        foreach n $own_gates {
+            dict set gate_y $n [expr {$ty - $R(slot) / 2.0}]
+            lappend tracks [list $n [expr {$ty - $R(slot) / 2.0}]]
+            set ty [expr {$ty - $R(slot)}]
+        }
+        set cy [expr {$bottom + $height / 2.0}]
+        set row_top [expr {$bottom + $height}]
+        set shared {}
+        if {$next ne ""} {
+            foreach n $sd_nets {
+                if {[lsearch [dict get $rows $next gate_nets] $n] >= 0} {
+                    set shared $n
+                    break
+                }
+            }
+        }
+        if {$shared ne ""} {
+            set sd_nets [concat [lsearch -all -inline -not -exact $sd_nets $shared] [list $shared]]
+        }
+        set sd_y {}
+        set shared_y {}
+        set ty [expr {$cy + 0.2}]
+        foreach n $sd_nets {
+            dict set sd_y $n [expr {$ty + $R(slot) / 2.0}]
+            lappend tracks [list $n [expr {$ty + $R(slot) / 2.0}]]
+            set ty [expr {$ty + $R(slot)}]
+        }
+        if {$shared ne ""} {dict set shared_y $shared [dict get $sd_y $shared]}
+        dict set rows $row cy $cy
+        dict set rows $row bottom $bottom
+        dict set rows $row top $row_top
+        dict set rows $row gate_y $gate_y
+        dict set rows $row sd_y $sd_y
+        set width [expr {max($width, [dict get $rows $row width])}]
+        if {[dict get $rows $row type] eq "pfet" && [lsearch $sense_shared [dict get $rows $row body]] >= 0} {
+            set width [expr {max($width, $col_w)}]
+        }
+        set y $ty
+        set last [list $key $row_top]
+    }
+
+    # pin channel: one track a pin net at the top
+    set pins [dict create VSS $x_vss RVG $x_rvg RBL $x_rbl VDD $x_vdd]
+    set pin_y {}
+    foreach n {VSS RVG RBL VDD} {
+        dict set pin_y $n [expr {$y + $R(slot) / 2.0}]
+        lappend tracks [list $n [expr {$y + $R(slot) / 2.0}]]
+        set y [expr {$y + $R(slot)}]
+    }
+    set top [expr {max($y - ($R(slot) - $R(track)) / 2.0 + $R(top), [lindex $last 1] + $R(top))}]
+
+    # stubs: met2 from each terminal's via1 to its net's track; x extent of every track
+    set track_x {}
+    foreach row $row_order {
+        set cy [dict get $rows $row cy]
+        set gate_y [dict get $rows $row gate_y]
+        set sd_y [dict get $rows $row sd_y]
+        set type [dict get $rows $row type]
+        foreach it [dict get $rows $row items] {
+            if {[lindex $it 0] eq "tap"} {
+                lassign $it kind net xc
+                set xa [expr {$x0 + $xc}]
+                set ya [expr {$y0 + $cy}]
+                sense_tap $type $xa $ya
+                set t [dict get $sd_y $net]
+                sense_stub_up $xa $ya [expr {$y0 + $t}]
+                dict lappend track_x "$net $t" $xc
+                continue
+            }
+            lassign $it kind inst xc ew eh dtype w l drain gate source
+            select cell $inst
+            lassign [box values] bx1 by1 bx2 by2
+            move n [sense_snap [expr {$y0 + $cy - ($by1 + $by2) / 2.0}]]um
+            set xa [expr {$x0 + $xc}]
+            set ya [expr {$y0 + $cy}]
+
+            # drain on the west side of the generator's single finger
+            set dx [expr {$l / 2.0 + 0.145}]
+            foreach {net side} [list $drain -1 $source 1] {
+                set t [dict get $sd_y $net]
+                set xs [expr {$xa + $side * $dx}]
+                sense_paint metal1 [expr {$xs - 0.13}] [expr {$ya - 0.16}] [expr {$xs + 0.13}] [expr {$ya + 0.16}]
+                sense_stub_up $xs $ya [expr {$y0 + $t}]
+                dict lappend track_x "$net $t" [expr {$xc + $side * $dx}]
+            }
+
+            # gate from the bottom poly contact
+            set g2pc [expr {$dtype eq "pfet" ? 0.32 : 0.275}]
+            set yg [expr {$ya - $w / 2.0 - $g2pc}]
+            set t [dict get $gate_y $gate]
+            # widen both poly contacts' met1 to the minimum area
+            foreach yc [list $yg [expr {2 * $ya - $yg}]] {
+                sense_paint metal1 [expr {$xa - 0.18}] [expr {$yc - 0.13}] [expr {$xa + 0.18}] [expr {$yc + 0.13}]
+            }
+            sense_square via1 $xa $yg $R(via1)
+            sense_paint metal2 [expr {$xa - $R(stub) / 2.0}] [expr {$y0 + $t - 0.185}] \
+                [expr {$xa + $R(stub) / 2.0}] [expr {$yg + 0.16}]
+            sense_square via2 $xa [expr {$y0 + $t}] $R(via2)
+            dict lappend track_x "$gate $t" $xc
+        }
+
+        # one n-well a p row, tapped to its body net; a well common to all columns runs
+        # from edge to edge and joins its neighbours'
+        if {$type eq "pfet"} {
+            set left [dict get $rows $row left]
+            set right [dict get $rows $row width]
+            if {[lsearch $sense_shared [dict get $rows $row body]] >= 0} {
+                set left 0.0
+                set right $col_w
+            }
+            set bottom [dict get $rows $row bottom]
+            set key [dict get $rows $row body]
+            # join the well of the row below when it is on the same net
+            if {[info exists well] && [lindex $well 0] eq $key} {
+                lassign $well key_below left_below right_below top_below
+                set bottom $top_below
+                set left [expr {min($left, $left_below)}]
+                set right [expr {max($right, $right_below)}]
+            }
+            sense_paint nwell [expr {$x0 + $left}] [expr {$y0 + $bottom}] \
+                [expr {$x0 + $right}] [expr {$y0 + [dict get $rows $row top]}]
+            set well [list $key $left $right [dict get $rows $row top]]
+        } else {
+            unset -nocomplain well
+        }
+    }
+
+    # pins: met2 from the pin track to the top edge; a pin near a side edge meets its track
+    # through a short met2 jog, so the track keeps clear of the neighbouring column
+    dict for {net xp} $pins {
+        set t [dict get $pin_y $net]
+        set xv [expr {min(max($xp, $R(track) / 2.0), $col_w - $R(edge) - $R(track) / 2.0)}]
+        sense_square via2 [expr {$x0 + $xv}] [expr {$y0 + $t}] $R(via2)
+        sense_paint metal2 [expr {$x0 + min($xp - 0.15, $xv - $R(stub) / 2.0)}] [expr {$y0 + $t - 0.185}] \
+            [expr {$x0 + max($xp + 0.15, $xv + $R(stub) / 2.0)}] [expr {$y0 + $t + 0.185}]
+        sense_paint metal2 [expr {$x0 + $xp - 0.15}] [expr {$y0 + $t}] \
+            [expr {$x0 + $xp + 0.15}] [expr {$y0 + $top}]
+        dict lappend track_x "$net $t" $xv
+    }
+
+    # risers: met4 joining each net's tracks, packed into lanes from the left
+    set spans {}
+    foreach tr $tracks {
+        lassign $tr net t
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list $t $t]
+        } else {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $t)}] [expr {max($hi, $t)}]]
+        }
+    }
+    set order {}
+    dict for {net span} $spans {
+        if {[lindex $span 0] < [lindex $span 1]} {lappend order [list $net {*}$span]}
+    }
+    # VSS on the left lane and VDD on the right shield the column's risers from its neighbours'
+    set lane_top {}
+    set lane_of {}
+    set lane_x {}
+    foreach sp [lsort -real -index 1 $order] {
+        lassign $sp net lo hi
+        if {$net eq "VSS" || $net eq "VDD"} continue
+        set k 0
+        while {$k < [llength $lane_top] && [lindex $lane_top $k] + $R(slot) > $lo + 0.001} {incr k}
+        if {$k == [llength $lane_top]} {lappend lane_top $hi} else {lset lane_top $k $hi}
+        dict set lane_of $net [list [expr {$k + 1}] $lo $hi]
+    }
+    set lanes [expr {[llength $lane_top] + 2}]
+    foreach sp $order {
+        lassign $sp net lo hi
+        if {$net eq "VSS"} {dict set lane_of $net [list 0 $lo $hi]}
+        if {$net eq "VDD"} {dict set lane_of $net [list [expr {$lanes - 1}] $lo $hi]}
+    }
+
+    # spread the lanes over the width to keep the risers' coupling low
+    set lane_right [expr {$col_w - $R(edge) - $R(track) / 2.0}]
+    set pitch $R(lane)
+    if {$lanes > 1} {set pitch [expr {max($R(lane), ($lane_right - $R(lane0)) / ($lanes - 1))}]}
+    dict for {net lane} $lane_of {
+        lassign $lane k lo hi
+        set xr [sense_snap [expr {$R(lane0) + $k * $pitch}]]
+        dict set lane_x $net $xr
+        sense_paint metal4 [expr {$x0 + $xr - $R(riser) / 2.0}] [expr {$y0 + $lo - $R(riser) / 2.0}] \
+            [expr {$x0 + $xr + $R(riser) / 2.0}] [expr {$y0 + $hi + $R(riser) / 2.0}]
+    }
+    set width [expr {max($width, $R(lane0) * 2 + ($lanes - 1) * $pitch)}]
+    if {$width > $col_w} {puts stdout "sense: $width um wide with $lanes riser lanes, over $col_w um"}
+
+    # tracks: met3 over every stub, riser and pin of the net; ports run to the left edge
+    set labelled {}
+    foreach tr $tracks {
+        lassign $tr net t
+        set xs [dict get $track_x "$net $t"]
+        if {[dict exists $lane_x $net]} {
+            set xr [dict get $lane_x $net]
+            lappend xs $xr
+            sense_square via3 [expr {$x0 + $xr}] [expr {$y0 + $t}] $R(via3)
+        }
+        set lo [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - $R(track) / 2.0)}]
+        set hi [expr {[tcl::mathfunc::max {*}$xs] + $R(track) / 2.0}]
+        if {[lsearch $sense_ports $net] >= 0 && [lsearch $labelled $net] < 0} {set lo 0.0}
+        # min area: lengthen a short track to the left
+        if {$hi - $lo < 1.0} {set lo [expr {max(0.0, $hi - 1.0)}]}
+        if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
+        if {$hi > $col_w - $R(edge)} {puts stdout "sense: $net track ends at $hi um, over [expr {$col_w - $R(edge)}] um"}
+        set ya [expr {$y0 + $t}]
+        sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] [expr {$x0 + $hi}] \
+            [expr {$ya + $R(track) / 2.0}]
+        set text $net
+        if {[dict exists $sense_probes $net]} {set text [dict get $sense_probes $net]}
+        if {([lsearch $sense_ports $net] >= 0 || [dict exists $sense_probes $net]) && \
+                [lsearch $labelled $net] < 0} {
+            lappend labelled $net
+            sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] \
+                [expr {$x0 + $lo + 0.3}] [expr {$ya + $R(track) / 2.0}]
+            label $text c metal3
+        }
+    }
+
+    select clear
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    units {*}$saved_units
+    snap $saved_snap
+    return [dict create height [sense_snap $top] width [sense_snap $width] lanes $lanes]
+}
+
+# via1 on a met1 pad, met2 up to a track, via2 on the track
+proc sense_stub_up {x y t} {
+    global sense_rule
+    sense_square via1 $x $y $sense_rule(via1)
+    sense_paint metal2 [expr {$x - $sense_rule(stub) / 2.0}] [expr {$y - 0.16}] \
+        [expr {$x + $sense_rule(stub) / 2.0}] [expr {$t + 0.185}]
+    sense_square via2 $x $t $sense_rule(via2)
+}
