@@ -1,47 +1,59 @@
 * margin: bitline noise margin of one column (column + dout), schematic with wire loads.
-* Driven: the phase signals by PWL sources through 300 ohm with 100 ps edges in the order of
-* architecture section 2: a discharging read of row 0 (all 16 cells store 1, set by .ic), a 5 ns
-* precharge phase, then an access phase with no word line and a 1.2 uA sink on RBL from 12.5 ns (a
-* slow ramp of about 30 mV/ns). Loaded: X by dout, Q by 6.7 fF (dfxtp_1 D pin plus 5 fF).
-* Prints: margin_mv = Vpre at the end of the precharge phase minus the RBL level where y crosses
-* VDD/2; v_pre_v, v_trip_v; v_start_v, RBL just before the ramp (after the hand-over at CLK rise).
 .include $ROOT/cells/column.sp
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
+
 * write bitlines held precharged
 Rwbl wbl vdd 1k
 Rwblb wblb vdd 1k
-* CLK rises at 1 ns and 11 ns, falls at 6 ns; steps of 200 ps: PRE/PRE_B, SE_B, PREX_B, LAT, RWL
+
+* phases through 300 ohm, 200 ps steps; CLK rises at 1 and 11 ns, falls at 6 ns
 Vpre pre_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 6.7n 0 6.8n {vdd} 11.3n {vdd} 11.4n 0)
 Vpreb preb_s 0 pwl(0 0 1.3n 0 1.4n {vdd} 6.7n {vdd} 6.8n 0 11.3n 0 11.4n {vdd})
 Vseb seb_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 6.7n 0 6.8n {vdd} 11.5n {vdd} 11.6n 0)
 Vprex prex_s 0 pwl(0 0 1.7n 0 1.8n {vdd} 6.7n {vdd} 6.8n 0 11.7n 0 11.8n {vdd})
 Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd} 6.5n {vdd} 6.6n 0 11.9n 0 12.0n {vdd})
-Vrwl rwl_s 0 pwl(0 0 2.0n 0 2.1n {vdd} 6.3n {vdd} 6.4n 0)
 Rpre pre_s pre 300
 Rpreb preb_s preb 300
 Rseb seb_s seb 300
 Rprex prex_s prex 300
 Rlat lat_s lat 300
-Rrwl rwl_s rwl0 300
-X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
+
+* discharging read of row 0 (stores 1), then row 1 (stores 0) held open through the ramp
+Vrwl0 rwl0_s 0 pwl(0 0 2.0n 0 2.1n {vdd} 6.3n {vdd} 6.4n 0)
+Vrwl1 rwl1_s 0 pwl(0 0 12.0n 0 12.1n {vdd})
+Rrwl0 rwl0_s rwl0 300
+Rrwl1 rwl1_s rwl1 300
+
+* column and output stage, Q loaded by a flip-flop input
+X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwl1 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
-* the slow ramp
+
+* slow ramp: 1.2 uA sink, about 30 mV/ns, 27 ns long
 Iramp rbl 0 pwl(0 0 12.5n 0 12.6n 1.2u)
-.ic v(x1.xc0.q)={vdd} v(x1.xc0.qb)=0 v(x1.xc1.q)={vdd} v(x1.xc1.qb)=0 v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(x2.m)=0
+
+* row 1 stores 0, all others 1
+.ic v(x1.xc0.q)={vdd} v(x1.xc0.qb)=0 v(x1.xc1.q)=0 v(x1.xc1.qb)={vdd} v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(x2.m)=0
 .csparam vh={vdd/2}
-.save v(rbl) v(x1.xsense.y)
+.save v(rbl) v(rwl1) v(x1.xsense.y)
 .control
-tran 10p 30n
+tran 10p 40n
+
+* RBL at the end of precharge and at RWL 50% after the hand-over
 meas tran vpre find v(rbl) at=11.29n
-meas tran vstart find v(rbl) at=12.49n
+meas tran twl when v(rwl1)=$&vh rise=1 from=11n
+meas tran vstart find v(rbl) at=$&twl
+
+* trip level: y through VDD/2 on the ramp, none before it
 meas tran vtrip find v(rbl) when v(x1.xsense.y)=$&vh cross=1 from=11.3n
-let margin_mv = (vpre - vtrip)*1e3
+meas tran ttrip when v(x1.xsense.y)=$&vh cross=1 from=11.3n
+let margin_mv = (min(vpre, vstart) - vtrip)*1e3
 let v_pre_v = vpre
-let v_trip_v = vtrip
 let v_start_v = vstart
-print margin_mv v_pre_v v_trip_v v_start_v
+let v_trip_v = vtrip
+let t_trip_ns = ttrip*1e9
+print margin_mv v_pre_v v_start_v v_trip_v t_trip_ns
 .endc
 .end

@@ -18,10 +18,13 @@ XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.5
 * leg hot and at fast P, and its Vth (12 mV sigma) moves Vpre 0.7 : 1, so it outweighs MP3 in Vpre's
 * spread (tracking 0.04). L=0.25, W=1.2: at L=1 (W=4.8, 9.6) it is nearly off cold, no trip at
 * fs_cold, -40 C; at L=0.5, W=4.8 the hot margin falls to 62 mV; L=0.5, W=2.4 raised the cold margin
-XMP5_divtop  U   VSS   RBL RBL sky130_fd_pr__pfet_01v8 L=0.25 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMP5a_divtop U   VSS   P51 RBL sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP5b_divtop P51 VSS  P52 RBL sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP5c_divtop P52 VSS  P53 RBL sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP5d_divtop P53 VSS  RBL RBL sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * MN5 in parallel carries the leg cold and where u is low (its Vgs = VDD - u is MP3's Vsg).
 * L=1, W=0.6: at W=0.9 (L=0.5) the margin at ss, -40 C collapsed to 37 mV with Vpre 0.3 V lower
-XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
