@@ -5,7 +5,6 @@
 * Loaded: X by dout, Q by 6.7 fF.
 * Prints: settle_ns = time from t = 0 (start of precharge) until RBL stays within 10 mV of its level
 * at 40 ns; v_final_v = that level; v_5ns_v = RBL at 5 ns.
-.include $ROOT/cells/column.sp
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -23,7 +22,7 @@ Rprex prex_s prex 300
 X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
-.ic v(x1.xc0.q)={vdd} v(x1.xc0.qb)=0 v(x1.xc1.q)={vdd} v(x1.xc1.qb)=0 v(x1.xc2.q)={vdd} v(x1.xc2.qb)=0 v(x1.xc3.q)={vdd} v(x1.xc3.qb)=0 v(x1.xc4.q)={vdd} v(x1.xc4.qb)=0 v(x1.xc5.q)={vdd} v(x1.xc5.qb)=0 v(x1.xc6.q)={vdd} v(x1.xc6.qb)=0 v(x1.xc7.q)={vdd} v(x1.xc7.qb)=0 v(x1.xc8.q)={vdd} v(x1.xc8.qb)=0 v(x1.xc9.q)={vdd} v(x1.xc9.qb)=0 v(x1.xc10.q)={vdd} v(x1.xc10.qb)=0 v(x1.xc11.q)={vdd} v(x1.xc11.qb)=0 v(x1.xc12.q)={vdd} v(x1.xc12.qb)=0 v(x1.xc13.q)={vdd} v(x1.xc13.qb)=0 v(x1.xc14.q)={vdd} v(x1.xc14.qb)=0 v(x1.xc15.q)={vdd} v(x1.xc15.qb)=0 v(rbl)=0 v(x1.xsense.u)=0 v(x2.m)=0
+.ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)={vdd} v(x1.qb1)=0 v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(rbl)=0 v(x1.xsense.u)=0 v(x2.m)=0
 .save v(rbl)
 .control
 tran 10p 40n
