@@ -47,10 +47,14 @@ Cq q 0 6.7f
 .save v(rbl) v(q) v(rwl1)
 .control
 tran 10p 40n
-* lowest RBL of each access phase, from RWL 50% to the CLK fall
+* fall of RBL in each access phase, from its level at RWL 50% to its lowest before the CLK fall,
+* so that a precharge level that drifts from cycle to cycle is not taken for coupling
 meas tran tw1 when v(rwl1)=$&vh rise=1 from=11n to=16n
 meas tran tw2 when v(rwl1)=$&vh rise=1 from=21n to=26n
 meas tran tw3 when v(rwl1)=$&vh rise=1 from=31n to=36n
+meas tran p1 find v(rbl) at=$&tw1
+meas tran p2 find v(rbl) at=$&tw2
+meas tran p3 find v(rbl) at=$&tw3
 meas tran m1 min v(rbl) from=$&tw1 to=16n
 meas tran m2 min v(rbl) from=$&tw2 to=26n
 meas tran m3 min v(rbl) from=$&tw3 to=36n
@@ -58,7 +62,7 @@ meas tran m3 min v(rbl) from=$&tw3 to=36n
 meas tran qa find v(q) at=16.2n
 meas tran qb find v(q) at=26.2n
 meas tran qc find v(q) at=36.2n
-let coupling_mv = max(m1 - m2, m1 - m3)*1e3
+let coupling_mv = (max(p2 - m2, p3 - m3) - (p1 - m1))*1e3
 let rbl_low_v = min(m1, min(m2, m3))
 let read_errors = (qa gt $&vh) + (qb gt $&vh) + (qc gt $&vh)
 print coupling_mv rbl_low_v read_errors

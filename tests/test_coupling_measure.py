@@ -15,7 +15,7 @@ def control_block():
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
-def run(dips, q_high_in=None, with_rwl=True):
+def run(dips, q_high_in=None, with_rwl=True, drift=0.0):
     """RBL sits at 1.20 V and dips by dips[k] volts (k = 0, 1, 2) 1 ns after RWL rises in cycle k;
     Q is low, or high at the end of cycle q_high_in."""
     rbl = [(0, 1.2)]
@@ -24,7 +24,8 @@ def run(dips, q_high_in=None, with_rwl=True):
     for k, dip in enumerate(dips):
         t0 = 11 + 10 * k
         rwl += [(t0 + 1.0, 0.0), (t0 + 1.1, 1.8), (t0 + 5.3, 1.8), (t0 + 5.4, 0.0)]
-        rbl += [(t0 + 2.0, 1.2), (t0 + 2.5, 1.2 - dip), (t0 + 3.0, 1.2)]
+        v = 1.2 - drift * k
+        rbl += [(t0 - 2.0, v), (t0 + 2.0, v), (t0 + 2.5, v - dip), (t0 + 3.0, v)]
         if k == q_high_in:
             q += [(t0 + 4.0, 0.0), (t0 + 4.1, 1.8), (t0 + 6.0, 1.8), (t0 + 6.1, 0.0)]
     pwl = lambda pts: " ".join(f"{t}n {v}" for t, v in pts)
@@ -39,13 +40,21 @@ def test_known_dip_either_write_cycle():
     for dips in ([0.010, 0.040, 0.020], [0.010, 0.020, 0.040]):
         figs, out = run(dips)
         assert abs(figs["coupling_mv"] - 30.0) < 0.5, (dips, out[-2000:])
-        assert abs(figs["rbl_low_v"] - 1.16) < 0.001
+        assert abs(figs["rbl_low_v"] - 1.16) < 0.001, out[-2000:]
         assert figs["read_errors"] == 0
 
 
 def test_no_extra_dip_reads_zero():
     figs, _ = run([0.020, 0.020, 0.020])
     assert abs(figs["coupling_mv"]) < 0.5
+
+
+def test_drifting_precharge_level_is_not_coupling():
+    # each cycle starts 30 mV lower with the same 20 mV fall: no write effect
+    figs, out = run([0.020, 0.020, 0.020], drift=0.030)
+    assert abs(figs["coupling_mv"]) < 0.5, out[-2000:]
+    figs, _ = run([0.020, 0.050, 0.020], drift=0.030)
+    assert abs(figs["coupling_mv"] - 30.0) < 0.5
 
 
 def test_wrong_q_counted():
