@@ -47,14 +47,15 @@ Cq q 0 6.7f
 .save v(rbl) v(q) v(rwl1)
 .control
 tran 10p 40n
-* fall of RBL in each access phase, from its level at RWL 50% to its lowest before the CLK fall,
-* so that a precharge level that drifts from cycle to cycle is not taken for coupling
+* fall of RBL in each cycle, from its level at the end of precharge to its lowest before the CLK
+* fall, so that a precharge level that drifts from cycle to cycle is not taken for coupling and
+* a write line that falls before RWL does is
 meas tran tw1 when v(rwl1)=$&vh rise=1 from=11n to=16n
 meas tran tw2 when v(rwl1)=$&vh rise=1 from=21n to=26n
 meas tran tw3 when v(rwl1)=$&vh rise=1 from=31n to=36n
-meas tran p1 find v(rbl) at=$&tw1
-meas tran p2 find v(rbl) at=$&tw2
-meas tran p3 find v(rbl) at=$&tw3
+meas tran p1 find v(rbl) at=11.29n
+meas tran p2 find v(rbl) at=21.29n
+meas tran p3 find v(rbl) at=31.29n
 meas tran m1 min v(rbl) from=$&tw1 to=16n
 meas tran m2 min v(rbl) from=$&tw2 to=26n
 meas tran m3 min v(rbl) from=$&tw3 to=36n
