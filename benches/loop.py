@@ -4,7 +4,8 @@ Driven: the column in precharge (PRE high, PRE_B low, SE_B high, word lines low,
 from DC sources; the loop MP3 -> n1 -> MP4 -> RBL -> divider -> u is broken at MP3's gate: a copy of
 the sense in $SIGNOFF_DIR takes MP3's gate to its own port UIN, u is closed onto UIN for DC through
 1 MH and driven in AC through 1 F. u keeps MP3's gate load through a copy of MP3 whose drain is held
-at the operating point's n1. Loaded: X by dout. Two ngspice runs: the closed loop's operating point,
+at the operating point's n1. Loaded: X by dout, and the column by its estimated wire loads (column_wires:
+the schematic column, not the extracted one, is broken open). Two ngspice runs: the closed loop's operating point,
 then AC from 1 kHz to 100 GHz.
 Prints: loop_gain_db (|T| at 1 kHz), unity_ghz (where |T| falls through 1) and phase_margin_deg
 (180 deg plus the phase of T there; the smallest over all unity crossings), T = -v(u)/v(UIN).
@@ -112,6 +113,13 @@ def column_broken(column_text):
     return "\n".join(lines) + "\n"
 
 
+def without_subckt(text, name):
+    """text with the subcircuit `name` taken out (signoff's netlist carries the extracted column,
+    which ngspice would take before the schematic one that this bench breaks open)."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
+    return pattern.sub("", text)
+
+
 def run(deck, path):
     with open(path, "w") as f:
         f.write(deck)
@@ -127,10 +135,11 @@ def run(deck, path):
 def main():
     d = os.environ["SIGNOFF_DIR"]
     header = open(os.environ["SIGNOFF_HEADER"]).read()
-    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    cells = without_subckt(open(os.environ["SIGNOFF_NETLIST"]).read(), "column")
     bitcell = open(os.path.join(ROOT, "cells", "bitcell.sp")).read()
     column = open(os.path.join(ROOT, "cells", "column.sp")).read()
     dout = open(os.path.join(ROOT, "cells", "dout.sp")).read()
+    wires = open(os.path.join(ROOT, "cells", "column_wires.sp")).read()
     ww = " ".join(["wl0"] * 16)
     bias = """Vdd vdd 0 {vdd}
 Vwl wl0 0 0
@@ -143,9 +152,11 @@ Vprex prex 0 0
 Vlat lat 0 0
 X2 x prex lat q vdd 0 dout
 """
-    ic = " ".join(f"v(x1.xc{i}.q)={{vdd}} v(x1.xc{i}.qb)=0" for i in range(16))
+    # the column's estimated wire loads beside its schematic
+    bias += f"XW wbl wblb {ww} {ww} rbl rvg 0 column_wires\n"
+    ic = " ".join(f"v(x1.q{i})={{vdd}} v(x1.qb{i})=0" for i in range(16))
     # 1: closed loop, operating point
-    op_deck = (f"* loop: operating point\n{header}\n{cells}\n{bitcell}\n{column}\n{dout}\n{bias}"
+    op_deck = (f"* loop: operating point\n{header}\n{cells}\n{bitcell}\n{column}\n{dout}\n{wires}\n{bias}"
                f"X1 wbl wblb {ww} {ww} rbl rvg pre preb seb x vdd 0 column\n"
                f".nodeset {ic}\n.control\nop\nprint v(x1.xsense.n1) v(x1.xsense.u) v(rbl)\n.endc\n.end\n")
     out = run(op_deck, os.path.join(d, "loop_op.sp"))
@@ -156,7 +167,7 @@ X2 x prex lat q vdd 0 dout
     # 2: loop broken at MP3's gate, AC
     wr = os.path.join(d, "loop_ac.txt")
     ac_deck = (f"* loop: broken at MP3's gate\n{header}\n{sense_broken(cells)}\n{bitcell}\n"
-               f"{column_broken(column)}\n{dout}\n{bias}"
+               f"{column_broken(column)}\n{dout}\n{wires}\n{bias}"
                f"X1 wbl wblb {ww} {ww} rbl rvg pre preb seb x vdd 0 u uin n1ld column_lb\n"
                f"Vn1 n1ld 0 {vn1:.6f}\nLbrk u uin 1e6\nCinj inj uin 1\nVinj inj 0 dc 0 ac 1\n"
                f".nodeset {ic}\n.control\nac dec 40 1e3 1e11\nwrdata {wr} v(u) v(uin)\n.endc\n.end\n")

@@ -98,3 +98,13 @@ def test_sense_cut_moves_only_mp3_gate():
     assert "XCC_u U RBL U U" in out
     with pytest.raises(ValueError):
         loop.sense_broken(net.replace("XMP3_sense", "XMP9_other"))
+
+
+def test_without_subckt_takes_out_only_that_cell():
+    text = (".subckt column a b\nC1 a b 1f\n.ends column\n"
+            ".subckt column_wires a b\nC2 a b 2f\n.ends column_wires\n"
+            ".subckt sense a\nR1 a 0 1\n.ends sense\n")
+    out = loop.without_subckt(text, "column")
+    assert ".subckt column a b" not in out and "C1 a b 1f" not in out
+    assert ".subckt column_wires a b" in out and ".subckt sense a" in out
+    assert loop.without_subckt(out, "column") == out
