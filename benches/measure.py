@@ -5,6 +5,8 @@ degenerate input; none of them returns a default value."""
 import math
 import re
 
+import numpy as np
+
 
 class MeasureError(Exception):
     """A figure could not be measured from what the simulation left."""
@@ -88,3 +90,40 @@ def margin_statistics(vpre, vtrip):
         "sigma_vtrip_mv": stdev(vtrip) * 1e3,
         "n_draws": len(vpre),
     }
+
+
+def variance_shares(vpre, regressors):
+    """Each regressor's share of Vpre's variance over the draws, from one least-squares fit.
+
+    vpre is a list of levels, one a draw; regressors maps a name to a list of equal length (a
+    device's threshold in each draw). Vpre is fitted as c + sum b_i x_i; the share of x_i is
+    b_i^2 var(x_i) / var(Vpre). Returns {name: share} and, under "unexplained", 1 - R^2."""
+    vpre = [float(v) for v in vpre]
+    names = sorted(regressors)
+    n = len(vpre)
+    if not names:
+        raise MeasureError("no regressor for the variance shares")
+    if n < len(names) + 3:
+        raise MeasureError("%d draws cannot fit %d regressors" % (n, len(names)))
+    columns = []
+    for name in names:
+        x = [float(v) for v in regressors[name]]
+        if len(x) != n:
+            raise MeasureError("regressor %s has %d values for %d draws" % (name, len(x), n))
+        if not all(math.isfinite(v) for v in x):
+            raise MeasureError("regressor %s has a value that is not finite" % name)
+        if stdev(x) == 0:
+            raise MeasureError("regressor %s has no spread" % name)
+        columns.append(x)
+    if not all(math.isfinite(v) for v in vpre) or stdev(vpre) == 0:
+        raise MeasureError("Vpre has no spread or a value that is not finite")
+    a = np.column_stack([np.ones(n)] + [np.array(c) for c in columns])
+    y = np.array(vpre)
+    coef, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < a.shape[1]:
+        raise MeasureError("the regressors are linearly dependent")
+    var_y = stdev(vpre) ** 2
+    shares = {name: coef[i + 1] ** 2 * stdev(columns[i]) ** 2 / var_y for i, name in enumerate(names)}
+    residual = y - a @ coef
+    shares["unexplained"] = float(np.sum(residual ** 2) / np.sum((y - y.mean()) ** 2))
+    return shares

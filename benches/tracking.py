@@ -7,8 +7,12 @@ includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH
 .option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
 netlist and the other leaf cells (bitcell, dout) from cells/. ngspice runs with signoff's
 .spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
+Each draw also prints the threshold (BSIM4 vth) of every sense MOS that is not a capacitor, at
+the margin deck's Vpre instant; Vpre is fitted on the devices' thresholds (a stack's devices
+averaged into one regressor) and each device's share of Vpre's variance is printed.
 Prints: correlation (Pearson, Vpre with Vtrip over the draws), sigma_margin_mv and
-mean_margin_mv (of Vpre - Vtrip; sample sigma), sigma_vpre_mv, sigma_vtrip_mv, n_draws.
+mean_margin_mv (of Vpre - Vtrip; sample sigma), sigma_vpre_mv, sigma_vtrip_mv, n_draws, and
+share_DEVICE for each sense device plus share_unexplained (1 - R^2 of the fit).
 Any draw that fails or prints no figure fails the whole bench (exit 1); nothing is printed then.
 """
 
@@ -19,7 +23,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, check_log, margin_statistics, read_figure  # noqa: E402
+from measure import (MeasureError, check_log, margin_statistics, read_figure,  # noqa: E402
+                     variance_shares)
 
 SEEDS = range(1, 41)
 PARALLEL = 2
@@ -30,6 +35,52 @@ LEAF_CELLS = ("bitcell", "dout")   # sense is in signoff's netlist
 _SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
 _SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+_SENSE = re.compile(r"^\s*\.subckt\s+sense\b[^\n]*\n(.*?)^\s*\.ends", re.MULTILINE | re.DOTALL
+                    | re.IGNORECASE)
+_MOS = re.compile(r"^\s*(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np]fet)_01v8\s",
+                  re.MULTILINE | re.IGNORECASE)
+_VPRE_AT = re.compile(r"^\s*meas\s+tran\s+vpre\s+find\s+v\(rbl\)\s+at\s*=\s*(\S+)\s*$",
+                      re.MULTILINE | re.IGNORECASE)
+SENSE_PATH = "x1.xsense"
+
+
+def sense_devices(netlist_text):
+    """(instance, fet) of each MOS of the sense whose drain and source differ (no capacitors)."""
+    m = _SENSE.search(netlist_text)
+    if not m:
+        raise MeasureError("no .subckt sense in the netlist")
+    devices = [(name.lower(), fet.lower()) for name, drain, _, source, _, fet
+               in _MOS.findall(m.group(1)) if drain.lower() != source.lower()]
+    if not devices:
+        raise MeasureError("the sense has no MOS")
+    return devices
+
+
+def device_group(instance):
+    """The device a stack member belongs to: xmp5_a0 -> mp5, xmp3_sense -> mp3."""
+    name = instance.lower()
+    if not name.startswith("x") or "_" not in name:
+        raise MeasureError("instance %s is not named X<device>_<role>" % instance)
+    return name[1:name.index("_")]
+
+
+def threshold_probes(margin_text, devices):
+    """The margin deck with each device's threshold saved and printed at the Vpre instant."""
+    at = _VPRE_AT.findall(margin_text)
+    if len(at) != 1:
+        raise MeasureError("margin deck has not exactly one 'meas tran vpre find v(rbl) at=' line")
+    saves, lines = [], []
+    for instance, fet in devices:
+        vector = "@m.%s.%s.msky130_fd_pr__%s_01v8[vth]" % (SENSE_PATH, instance, fet)
+        saves.append(".save %s" % vector)
+        lines.append("let th_%s = %s" % (instance, vector))
+        lines.append("meas tran vth_%s find th_%s at=%s" % (instance, instance, at[0]))
+    lines.append("print " + " ".join("vth_%s" % instance for instance, _ in devices))
+    head, sep, tail = margin_text.partition("\n.control")
+    body, end, rest = tail.rpartition("\n.endc")
+    if not sep or not end:
+        raise MeasureError("margin deck has no .control ... .endc block")
+    return head + "\n" + "\n".join(saves) + sep + body + "\n" + "\n".join(lines) + end + rest
 
 
 def draw_header(header_text, seed):
@@ -69,15 +120,29 @@ def draw_deck(margin_text, root, seed, header_path, cells_path):
         lines[0], seed, header_path, cells_path, body)
 
 
-def parse_draw(log_text, returncode):
-    """(Vpre, Vtrip) in volts from one draw's ngspice log; raises on any failure."""
+def parse_draw(log_text, returncode, devices=()):
+    """(Vpre, Vtrip, {instance: threshold}) in volts from one draw's ngspice log; raises on any
+    failure."""
     if returncode != 0:
         raise MeasureError("ngspice exited with %d" % returncode)
     check_log(log_text)
-    return read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v")
+    thresholds = {instance: read_figure(log_text, "vth_%s" % instance) for instance, _ in devices}
+    return read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v"), thresholds
 
 
-def run_draw(folder, seed):
+def group_thresholds(draws):
+    """Per device (a stack's members averaged), its threshold in each draw, from the draws'
+    {instance: threshold} maps."""
+    groups = {}
+    for instance in draws[0]:
+        groups.setdefault(device_group(instance), []).append(instance)
+    out = {}
+    for group, members in groups.items():
+        out[group] = [sum(d[m] for m in members) / len(members) for d in draws]
+    return out
+
+
+def run_draw(folder, seed, devices):
     path = os.path.join(folder, "run.sp")
     with open(os.path.join(folder, "run.log"), "w") as log:
         proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
@@ -85,7 +150,7 @@ def run_draw(folder, seed):
     with open(os.path.join(folder, "run.log")) as f:
         text = f.read()
     try:
-        return parse_draw(text, proc.returncode)
+        return parse_draw(text, proc.returncode, devices)
     except MeasureError as e:
         raise MeasureError("draw %d (%s): %s" % (seed, folder, e)) from None
 
@@ -104,6 +169,8 @@ def main():
         with open(os.path.join(root, "cells", cell + ".sp")) as f:
             cell_texts.append(f.read())
 
+    devices = sense_devices(netlist_text)
+    probed_text = threshold_probes(margin_text, devices)
     cells_path = os.path.join(out, "tracking_cells.spice")
     with open(cells_path, "w") as f:
         f.write(cell_library(netlist_text, cell_texts))
@@ -115,12 +182,12 @@ def main():
         with open(header_path, "w") as f:
             f.write(draw_header(header_text, seed))
         with open(os.path.join(folder, "run.sp"), "w") as f:
-            f.write(draw_deck(margin_text, root, seed, header_path, cells_path))
+            f.write(draw_deck(probed_text, root, seed, header_path, cells_path))
         folders[seed] = folder
 
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL)
     try:
-        futures = {seed: pool.submit(run_draw, folders[seed], seed) for seed in SEEDS}
+        futures = {seed: pool.submit(run_draw, folders[seed], seed, devices) for seed in SEEDS}
         results = {seed: fut.result() for seed, fut in futures.items()}
     finally:
         # a failed draw ends the bench: the draws not started yet are dropped
@@ -128,15 +195,20 @@ def main():
 
     vpre = [results[s][0] for s in SEEDS]
     vtrip = [results[s][1] for s in SEEDS]
+    names = [instance for instance, _ in devices]
     with open(os.path.join(out, "tracking_draws.csv"), "w") as f:
-        f.write("seed,v_pre_v,v_trip_v\n")
+        f.write(",".join(["seed", "v_pre_v", "v_trip_v"] + ["vth_" + n for n in names]) + "\n")
         for s in SEEDS:
-            f.write("%d,%.6f,%.6f\n" % (s, results[s][0], results[s][1]))
+            f.write(",".join(["%d" % s, "%.6f" % results[s][0], "%.6f" % results[s][1]]
+                             + ["%.6f" % results[s][2][n] for n in names]) + "\n")
     stats = margin_statistics(vpre, vtrip)
+    shares = variance_shares(vpre, group_thresholds([results[s][2] for s in SEEDS]))
     for name in ("correlation", "mean_margin_mv", "sigma_margin_mv", "sigma_vpre_mv",
                  "sigma_vtrip_mv"):
         print("%s = %.4f" % (name, stats[name]))
     print("n_draws = %d" % stats["n_draws"])
+    for name in sorted(shares):
+        print("share_%s = %.4f" % (name, shares[name]))
     return 0
 
 

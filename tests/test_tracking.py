@@ -26,10 +26,27 @@ def case(name):
 # --- figures from an ngspice log ------------------------------------------------------------
 
 def test_parse_draw_reads_printed_figures_not_meas_lines():
-    vpre, vtrip = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
+    vpre, vtrip, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
     # the printed values, not the meas lines vpre/vtrip nor the look-alike v_pre_v_end
     assert vpre == pytest.approx(0.94812345678, abs=1e-12)
     assert vtrip == pytest.approx(0.81234567890, abs=1e-12)
+    assert th == {}
+
+
+def test_parse_draw_reads_each_threshold_not_a_look_alike():
+    devices = [("xmp3_sense", "pfet"), ("xmp5_a0", "pfet")]
+    _, _, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0, devices)
+    assert th["xmp3_sense"] == pytest.approx(0.7327698, abs=1e-12)
+    assert th["xmp5_a0"] == pytest.approx(0.691, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, devices", [
+    ("tracking_draw_vth_garbled.log", [("xmp5_a0", "pfet")]),
+    ("tracking_draw_ok.log", [("xmn6_divbot", "nfet")]),
+])
+def test_parse_draw_fails_on_garbled_or_missing_threshold(name, devices):
+    with pytest.raises(MeasureError):
+        tracking.parse_draw(case(name), 0, devices)
 
 
 @pytest.mark.parametrize("name", ["tracking_draw_failed_meas.log", "tracking_draw_garbled.log",
@@ -83,6 +100,80 @@ def test_margin_statistics_known_answer():
 def test_pearson_rejects_degenerate_input(xs, ys):
     with pytest.raises(MeasureError):
         measure.pearson(xs, ys)
+
+
+# --- shares of Vpre's variance ----------------------------------------------------------------
+
+# zero-mean, mutually orthogonal patterns over 40 draws
+PAT_A = [1, -1] * 20
+PAT_B = [1, 1, -1, -1] * 10
+PAT_C = [1, 1, 1, 1, -1, -1, -1, -1] * 5
+
+
+def test_variance_shares_known_answer():
+    mp3 = [0.70 + 0.01 * a for a in PAT_A]
+    mp5 = [0.80 + 0.02 * b for b in PAT_B]
+    vpre = [1.0 - 0.8 * x + 0.3 * y + 0.005 * c for x, y, c in zip(mp3, mp5, PAT_C)]
+    s = measure.variance_shares(vpre, {"mp3": mp3, "mp5": mp5})
+    # variances 0.64e-4, 0.09 * 4e-4 = 0.36e-4 and 0.25e-4 of 1.25e-4
+    assert s["mp3"] == pytest.approx(0.512, abs=1e-9)
+    assert s["mp5"] == pytest.approx(0.288, abs=1e-9)
+    assert s["unexplained"] == pytest.approx(0.200, abs=1e-9)
+    # the slope doubled: four times the variance, a share of 0.8 over a total of 3.17e-4
+    vpre2 = [1.0 - 1.6 * x + 0.3 * y + 0.005 * c for x, y, c in zip(mp3, mp5, PAT_C)]
+    s2 = measure.variance_shares(vpre2, {"mp3": mp3, "mp5": mp5})
+    assert s2["mp3"] == pytest.approx(2.56 / 3.17, abs=1e-9)
+    # the regressors' names follow their data, whichever order the map gives
+    s3 = measure.variance_shares(vpre, {"mp5": mp5, "mp3": mp3})
+    assert s3 == pytest.approx(s)
+
+
+@pytest.mark.parametrize("regressors, n", [
+    ({"mp3": [0.7] * 40}, 40),                                     # no spread
+    ({"mp3": [0.7 + 0.01 * a for a in PAT_A][:39]}, 40),           # one draw short
+    ({"mp3": [float("nan")] + [0.7 + 0.01 * a for a in PAT_A][1:]}, 40),
+    ({"mp%d" % i: [0.7 + 0.01 * a for a in PAT_A] for i in range(3)}, 40),  # dependent
+    ({"mp3": [0.7 + 0.01 * a for a in PAT_A][:4]}, 4),             # too few draws
+    ({}, 40),
+])
+def test_variance_shares_rejects_bad_input(regressors, n):
+    vpre = [1.0 + 0.001 * c for c in PAT_C][:n]
+    with pytest.raises(MeasureError):
+        measure.variance_shares(vpre, regressors)
+
+
+def test_group_thresholds_averages_a_stack():
+    draws = [{"xmp3_sense": 0.7, "xmp5_a0": 0.6, "xmp5_b0": 0.8},
+             {"xmp3_sense": 0.72, "xmp5_a0": 0.5, "xmp5_b0": 0.6}]
+    g = tracking.group_thresholds(draws)
+    assert g["mp3"] == pytest.approx([0.7, 0.72])
+    assert g["mp5"] == pytest.approx([0.7, 0.55])
+
+
+def test_device_group_rejects_unnamed_role():
+    with pytest.raises(MeasureError):
+        tracking.device_group("xmp5")
+
+
+def test_sense_devices_skips_capacitors():
+    text = (".subckt sense RBL U VDD\nXMP3_sense N1 U VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3\n"
+            "XCC_u U RBL U U sky130_fd_pr__pfet_01v8 L=1 W=4\n"
+            "XMN6_divbot U PRE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.42\n.ends sense\n")
+    assert tracking.sense_devices(text) == [("xmp3_sense", "pfet"), ("xmn6_divbot", "nfet")]
+    with pytest.raises(MeasureError):
+        tracking.sense_devices(text.replace("sense", "dout"))
+
+
+def test_threshold_probes_save_and_print_at_the_vpre_instant():
+    devices = [("xmn7_yreset", "nfet")]
+    deck = tracking.threshold_probes(case("tracking_margin.sp"), devices)
+    vector = "@m.x1.xsense.xmn7_yreset.msky130_fd_pr__nfet_01v8[vth]"
+    assert deck.index(".save %s" % vector) < deck.index(".control")
+    assert "meas tran vth_xmn7_yreset find th_xmn7_yreset at=11.29n" in deck
+    assert deck.index("print vth_xmn7_yreset") < deck.index(".endc")
+    with pytest.raises(MeasureError):
+        tracking.threshold_probes(case("tracking_margin.sp").replace("meas tran vpre", "* "),
+                                  devices)
 
 
 # --- per-draw decks -------------------------------------------------------------------------
@@ -170,6 +261,9 @@ def test_command_prints_known_figures(tmp_path):
     assert f["mean_margin_mv"] == pytest.approx(150.0, abs=1e-3)
     assert f["sigma_margin_mv"] == pytest.approx(5.0 * math.sqrt(40 / 39), abs=1e-3)
     assert f["sigma_vpre_mv"] == pytest.approx(10.0 * math.sqrt(40 / 39), abs=1e-3)
+    # Vpre = 0.95 + 0.01 a against vth = 0.5 + 0.002 a + 0.001 b: slope 4, share 16 * 5e-6 / 1e-4
+    assert f["share_mn7"] == pytest.approx(0.8, abs=1e-3)
+    assert f["share_unexplained"] == pytest.approx(0.2, abs=1e-3)
     # each draw has its own seed in its own folder
     assert ".option seed=40\n" in (out / "draw_40" / "header.spice").read_text()
     assert (out / "tracking_draws.csv").read_text().count("\n") == 41

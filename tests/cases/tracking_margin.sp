@@ -3,7 +3,8 @@
 Vdd vdd 0 {vdd}
 Xcol vdd vdd vdd column
 .control
-op
+tran 10p 20n
+meas tran vpre find v(rbl) at=11.29n
 let v_pre_v = 1
 let v_trip_v = 1
 print v_pre_v v_trip_v
