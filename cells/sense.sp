@@ -7,7 +7,7 @@ XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.8
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * divider top leg, hot: eight strings of four 0.42/0.15, one n-well on RBL. Short and narrow
-* for the lowest |Vth| in the kit; in triode at tt (drop 0.23 V, 0.04 to 0.07 V a device)
+* for the lowest |Vth| in the kit; in triode at tt (drop 0.21 V, 36 to 66 mV a device)
 XMP5_a0 U     VSS P501  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5_b0 P501  VSS P502  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5_c0 P502  VSS P503  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,7 +55,7 @@ XCP_u        PRE_B U   PRE_B PRE_B sky130_fd_pr__pfet_01v8 L=0.35 W=1.2 ad=0.348
 XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
 * y reset in precharge
 XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper of y, gated by RBL: strong hot, so it sets the trip current there
+* keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
 XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * trip sink, gated by G10 until y trips: like MN6 (L=4 against L=3) it asks MP3 for about the
 * divider current, so the trip follows the precharge level cold instead of tripping 0.1 V early
