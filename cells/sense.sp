@@ -40,9 +40,10 @@ XMP5_a7 U     VSS P571  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0
 XMP5_b7 P571  VSS P572  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5_c7 P572  VSS P573  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5_d7 P573  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* divider top leg, cold: L=2 for 30 mV less Vtn than L=1; W=2.4 keeps it in triode at ss,
-* 1.62 V, -40 C, where the strings are off; saturated it gives an ill-defined level (13 ns start-up)
-XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=2 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* divider top leg, cold: W=1.8 keeps it in triode at ss, 1.62 V, -40 C, where the strings are off
+* (saturated, it leaves the level ill-defined: 13 ns start-up). L=1.5 for less Vtn than at L=1, and
+* less gate on RBL and u than 2.4/2 (RWL to Q 1.19 against 1.30 ns at ss_hot, 125 C)
+XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1.5 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

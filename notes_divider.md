@@ -15,8 +15,10 @@ that tracks the divider's.
   at W=3, ss, -40 C; 0.683 against 0.844 V at fs, -40 C), so the strings still conduct cold, where
   their overdrive follows VDD - 2|Vtp|. At tt, 27 C the drop is 0.21 V, 36 to 66 mV a device
   against a Vdsat of 260 to 380 mV, so the strings work in triode and carry 14.6 of 17.4 uA.
-- The cold part is MN5 at W=2.4, L=2 (gate on VDD). Its overdrive, |Vth3| + Vov3 - Vtn(u), rises
-  cold, and it is off at 125 C at every corner. L=2 gives 30 mV less Vtn than L=1 in this kit.
+- The cold part is MN5 at W=1.8, L=1.5 (gate on VDD). Its overdrive, |Vth3| + Vov3 - Vtn(u),
+  rises cold, and it is off at 125 C at every corner. In this kit the NMOS threshold falls with
+  length (about 0.69, 0.66 and 0.63 V at L = 1, 2 and 4 um, ss, -40 C), so L=1.5 gains overdrive
+  without the gate area of a longer device, whose channel adds to u and RBL.
 - MN12 (L=4, W=0.42, gate on G10) sinks current from y until y trips. Like MN6 (L=3, gate on
   VDD), it is a long NMOS in triode, so the trip asks MP3 for a fixed fraction of the divider
   current at every corner. Without it, y tripped once MP3 gave a few uA, about 0.1 V of u above
@@ -27,30 +29,30 @@ that tracks the divider's.
 The margin is then roughly the drop times C_BL/(C_BL + C_u), because u and RBL equalise through the
 top leg after the hand-over. The term is visible as v_start_v below v_pre_v (97 mV at tt, -40 C).
 
-### Chosen design (candidate C)
+### Chosen design (candidate D)
 
 | point | margin_mv | v_pre_v | v_start_v | swing_v | t_rwl_q_ns | read_errors | settle_ns | phase_margin_deg |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 213.9 | 1.077 | 0.980 | 0.679 | 0.823 | 0 | 2.40 | 98.2 |
-| tt, 125 C | 132.6 | 1.247 | 1.231 | 0.691 | 0.829 | 0 | 1.86 | 86.6 |
-| ss_hot, -40 C | 109.7 | 0.696 | 0.658 | 0.436 | 1.125 | 0 | 2.66 | 91.8 |
-| ss_hot, 125 C | 139.6 | 1.062 | 1.032 | 0.598 | 1.299 | 0 | 2.88 | 80.4 |
-| ff_cold, -40 C | 153.5 | 1.225 | 1.140 | 0.729 | 0.570 | 0 | 1.62 | 96.2 |
-| ff_cold, 125 C | 131.5 | 1.451 | 1.456 | 0.784 | 0.576 | 0 | 0.79 | 92.2 |
-| fs_cold, -40 C | 204.9 | 0.984 | 0.899 | 0.600 | 1.098 | 0 | 2.29 | 83.3 |
-| fs_cold, 125 C | 119.8 | 1.144 | 1.143 | 0.575 | 1.009 | 0 | 1.66 | 88.0 |
-| sf_hot, -40 C | 186.9 | 1.104 | 1.025 | 0.703 | 0.645 | 0 | 2.31 | 102.4 |
-| sf_hot, 125 C | 156.2 | 1.359 | 1.330 | 0.793 | 0.699 | 0 | 2.08 | 86.1 |
+| tt, -40 C | 238.9 | 1.086 | 1.001 | 0.746 | 0.751 | 0 | 2.32 | 99.5 |
+| tt, 125 C | 140.9 | 1.247 | 1.236 | 0.747 | 0.766 | 0 | 1.69 | 86.3 |
+| ss_hot, -40 C | 128.4 | 0.710 | 0.673 | 0.486 | 1.043 | 0 | 2.74 | 98.4 |
+| ss_hot, 125 C | 147.1 | 1.062 | 1.035 | 0.643 | 1.186 | 0 | 2.55 | 79.9 |
+| ff_cold, -40 C | 169.3 | 1.227 | 1.152 | 0.796 | 0.525 | 0 | 1.36 | 96.8 |
+| ff_cold, 125 C | 135.4 | 1.451 | 1.463 | 0.855 | 0.539 | 0 | 0.66 | 92.0 |
+| fs_cold, -40 C | 223.7 | 0.989 | 0.916 | 0.656 | 1.006 | 0 | 1.34 | 82.6 |
+| fs_cold, 125 C | 124.0 | 1.144 | 1.147 | 0.626 | 0.939 | 0 | 1.56 | 87.9 |
+| sf_hot, -40 C | 210.9 | 1.115 | 1.045 | 0.774 | 0.591 | 0 | 2.24 | 106.8 |
+| sf_hot, 125 C | 167.0 | 1.359 | 1.336 | 0.854 | 0.641 | 0 | 1.85 | 88.5 |
 
 Margin from margin, swing_v, t_rwl_q_ns and read_errors from colread, settle_ns from startup,
-phase_margin_deg from loop. Tracking at tt (40 draws): correlation 0.929, mean margin 220 mV,
-sigma 2.9 mV; MP3 holds 0.879 of Vpre's variance, MP5 0.037, MN5 0.005, MN6 0.005 (1 - R^2 of the
-fit 0.003). `margin --corner tt` with its 40 draws: mean - 3 sigma 145.8 mV (at 125 C; 160.3 mV at
--40 C). Hold at 125 C, every corner: output_errors 0.
+phase_margin_deg from loop. Tracking at tt (40 draws): correlation 0.928, mean margin 226 mV,
+sigma 2.8 mV; MP3 holds 0.870 of Vpre's variance, MP5 0.040, MN5 0.009, MN6 0.006 (1 - R^2 of the
+fit 0.004). That mean is Vpre - Vtrip. `margin --corner tt` with its 40 draws (margin_mv, the lower
+of the two levels) gives sigma 2.4 mV and mean - 3 sigma 158.5 mV.
 
-Costs against candidate A: the read is slower (colread RWL to Q 1.30 ns at ss_hot, 125 C against
-0.95 ns), because RBL must fall further and y charges against MN12; hold droop at ss_hot, 125 C is
-8.0 mV, against 5.6 mV recorded for the first cut. The divider holds 32 devices in MP5, all of one size and orientation.
+Costs against candidate A: the read is slower (colread RWL to Q 1.19 ns at ss_hot, 125 C against
+0.95 ns), because RBL must fall further and y charges against MN12 until it trips. MP5 holds 32
+devices, all of one size and orientation.
 
 ### Candidates compared at the column
 
@@ -59,13 +61,16 @@ Costs against candidate A: the read is slower (colread RWL to Q 1.30 ns at ss_ho
 | A: MP5 four 3/0.15 in series, MN5 1/1 | 284 109 / 128 111 / 162 97 / 319 86 / 237 126 | 13.3 ns | 0.824 V max, 0 | 0.843 | 77.8 to 129.9 deg |
 | B: MP5 eight strings of four 0.42/0.15, MN5 2.4/2 | 125 83 / 11 90 / 74 82 / 91 68 / 103 105 | 2.66 ns | 0.619 V max, 2 errors at ss_hot -40 C | 0.874 | 80.3 to 102.4 deg |
 | C: B plus MN12 (0.42/4, gate G10) | 214 133 / 110 140 / 154 132 / 205 120 / 187 156 | 2.66 ns | 0.793 V max, 0 | 0.929 | 80.4 to 102.4 deg |
+| D: C with MN5 1.8/1.5 | 239 141 / 128 147 / 169 135 / 224 124 / 211 167 | 2.74 ns | 0.855 V max, 0 | 0.928 | 79.9 to 106.8 deg |
 
 A misses the margin at fs_cold, 125 C (86 mV, under the 100 mV aim) and exceeds 300 mV at fs_cold,
 -40 C. Its start-up at ss_hot, -40 C takes 13.3 ns: MP5 is off there (Vsg 0.92 V against 0.96 V of
 threshold) and MN5 saturates, so u no longer depends on RBL and RBL creeps up for 13 ns. The
 margin bench then sees an unsettled level (0.862 V after 5 ns against 1.000 V at 40 ns). B settles,
 but at ss_hot, -40 C the trip sits 0.1 V above u's precharge level, so it reads a stored 0 as 1.
-C is kept.
+C meets every row, but MN5's 4.8 um2 of gate loads RBL and u: RWL to Q at ss_hot, 125 C is 1.30 ns
+(colread) and the macro read bench gives t_access_ns 1.368 there, over the 1.2 ns stretch row.
+D halves that gate: 1.19 ns in colread, margins 124 to 239 mV, swing up to 0.855 V. D is kept.
 
 ### Attempts on the way (margin_mv at the ten points; startup at ss_hot, -40 C)
 
@@ -93,6 +98,10 @@ From A, one change at a time unless stated:
     0.937. MN12 on VDD conducts for the rest of the access phase whenever y is high after a read of
     1; gated by G10 it does not, and gave 130 to 243 mV.
 12. MN12 at L=5 with seven strings: 96 to 210 mV. Eight strings with L=4 (C): 110 to 214 mV.
+13. From C, MN8 at L=2 and L=8 to shorten the read: RWL to Q 1.32 and 1.57 ns at ss_hot, 125 C,
+    no faster, and ff_cold, 125 C fell to 70 and -6 mV.
+14. From C, MN5 1.4/1.2 and 1.6/1.5: 126 to 265 and 125 to 262 mV, RWL to Q 1.13 and 1.17 ns,
+    start-up at ss_hot, -40 C 3.65 and 4.20 ns. MN5 1.8/1.5 (D): 124 to 239 mV, 1.19 ns, 2.74 ns.
 
 ### Bench changes made with the divider
 
@@ -109,7 +118,12 @@ From A, one change at a time unless stated:
 
 ### Still open
 
-- The colread access at ss_hot, 125 C is 0.35 ns longer than candidate A's. The macro read bench
-  and the stretch access row (1.2 ns) were not rerun on every corner with this sense.
-- Hold droop at ss_hot, 125 C is 8.0 mV against the 5 mV budget (hold bench; no output error).
-- The power bench was not rerun.
+- The read is slower. The macro read bench (`read --corner ss_hot,ff_cold,sf_hot --at temp=125`,
+  then `--corner ff_cold,sf_hot,tt --at temp=-40`) gives t_access_ns 1.261 ns at ss_hot, 125 C,
+  against 0.987 ns recorded for the first cut: the access row (2.0 ns) holds, the stretch row
+  (1.2 ns) is missed there. At those six points swing_v is 0.590 to 0.812 V and read_errors 0.
+  The read bench was not run at the other four points.
+- Hold at 125 C (hold, every corner): output_errors 0, droop 7.7 mV at ss_hot against the 5 mV
+  leakage budget (5.6 mV recorded for the first cut); not analysed.
+- The power bench was not rerun. MN12 draws no static current (off once y trips); the divider
+  current is 17.4 uA at tt, 27 C, as before.
