@@ -12,9 +12,10 @@ that tracks the divider's.
 
 - The hot part is eight parallel strings of four 0.42/0.15 pfets (MP5), all in one n-well on RBL.
   Short and narrow is where this kit's PMOS threshold is lowest (0.917 V at W=0.42 against 0.971 V
-  at W=3, ss, -40 C; 0.683 against 0.844 V at fs, -40 C), so the strings still conduct cold, where
-  their overdrive follows VDD - 2|Vtp|. At tt, 27 C the drop is 0.21 V, 36 to 66 mV a device
-  against a Vdsat of 260 to 380 mV, so the strings work in triode and carry 14.6 of 17.4 uA.
+  at W=3, ss, -40 C; 0.683 against 0.844 V at fs, -40 C), so the strings still carry current cold
+  (but not at ss, 1.62 V, -40 C), where their overdrive follows VDD - 2|Vtp|. At tt, 27 C the
+  drop is 0.21 V, 36 to 66 mV a device against a Vdsat of 260 to 380 mV, so the strings work in
+  triode and carry 14.8 of 17.4 uA (MN5 2.6 uA).
 - The cold part is MN5 at W=1.8, L=1.5 (gate on VDD). Its overdrive, |Vth3| + Vov3 - Vtn(u),
   rises cold, and it is off at 125 C at every corner. In this kit the NMOS threshold falls with
   length (about 0.69, 0.66 and 0.63 V at L = 1, 2 and 4 um, ss, -40 C), so L=1.5 gains overdrive
@@ -27,7 +28,7 @@ that tracks the divider's.
 - MN8 (gate on RBL) is kept. It is strong at 125 C and sets the trip current there.
 
 The margin is then roughly the drop times C_BL/(C_BL + C_u), because u and RBL equalise through the
-top leg after the hand-over. The term is visible as v_start_v below v_pre_v (97 mV at tt, -40 C).
+top leg after the hand-over. The term is visible as v_start_v below v_pre_v (85 mV at tt, -40 C).
 
 ### Chosen design (candidate D)
 
