@@ -123,7 +123,8 @@ def variance_shares(vpre, regressors):
     if rank < a.shape[1]:
         raise MeasureError("the regressors are linearly dependent")
     var_y = stdev(vpre) ** 2
-    shares = {name: coef[i + 1] ** 2 * stdev(columns[i]) ** 2 / var_y for i, name in enumerate(names)}
+    shares = {name: coef[i + 1] ** 2 * stdev(columns[i]) ** 2 / var_y
+              for i, name in enumerate(names)}
     residual = y - a @ coef
     shares["unexplained"] = float(np.sum(residual ** 2) / np.sum((y - y.mean()) ** 2))
     return shares

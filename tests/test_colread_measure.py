@@ -21,8 +21,8 @@ def control_block():
 def column(suffix, instance, low, q_delay=0.45, q_end_wrong=False):
     """One column: reads of 1 with RWL0 50% at 12.05 and 22.05 ns; RBL falls from V_PRE to `low`
     in 0.6 ns and is precharged back after CLK fall; MN10's gate falls 0.3 ns after RWL (RBL then
-    halfway down); Q rises q_delay after RWL and, with q_end_wrong, is low from 15.1 to 22.5 ns (wrong at the
-    end of the first read of 1 only)."""
+    halfway down); Q rises q_delay after RWL and, with q_end_wrong, is low from 15.1 to 22.5 ns
+    (wrong at the end of the first read of 1 only)."""
     rbl, rwl, g10 = ["0 %g" % V_PRE], ["0 0"], ["0 1.8"]
     for t0 in (12.05, 22.05):
         rbl += [f"{t0}n {V_PRE}", f"{t0 + 0.6:.2f}n {low}", f"{t0 + 4.7:.2f}n {low}",
