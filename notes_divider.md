@@ -126,5 +126,8 @@ From A, one change at a time unless stated:
   The read bench was not run at the other four points.
 - Hold at 125 C (hold, every corner): output_errors 0, droop 7.7 mV at ss_hot against the 5 mV
   leakage budget (5.6 mV recorded for the first cut); not analysed.
-- The power bench was not rerun. MN12 draws no static current (off once y trips); the divider
-  current is 17.4 uA at tt, 27 C, as before.
+- Power (`power --corner tt`): 0.903 mW against 0.806 mW recorded for the first cut, under the
+  1.0 mW limit but past the 0.91 mW of the budget without its reserve. The divider current is
+  17.4 uA at tt, 27 C, as before; the increase was not analysed. A likely part is MP3's current
+  into MN12 while y is low in every access phase, since u then sits only the margin above its
+  precharge level.
