@@ -30,7 +30,7 @@ X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwlof
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 
-* slow ramp: 1.2 uA sink, about 30 mV/ns, 27 ns long
+* slow ramp: 1.2 uA sink on RBL and u (about 100 fF), about 12 mV/ns for 62 ns
 Iramp rbl 0 pwl(0 0 12.5n 0 12.6n 1.2u)
 
 * row 1 stores 0, all others 1
@@ -38,7 +38,7 @@ Iramp rbl 0 pwl(0 0 12.5n 0 12.6n 1.2u)
 .csparam vh={vdd/2}
 .save v(rbl) v(rwl1) v(x1.xsense.y)
 .control
-tran 10p 40n
+tran 10p 75n
 
 * RBL at the end of precharge and at RWL 50% after the hand-over
 meas tran vpre find v(rbl) at=11.29n

@@ -5,35 +5,46 @@
 # one well; a dummy has every terminal on one net.
 set sense_devices {
     # coupling capacitor in its own well on u
-    1  XCC_u         pfet 4    1    1  U     RBL   U      U
+    1  XCC_u  pfet  4  1  1  U  RBL  U  U
 
-    # divider and sense PMOS in adjacent rows, gates all vertical, the MP5 rows in one well.
-    # A dummy of their size sits at the free end of MP3 and of each MP5 pair; MP5b and
-    # MP5d end at the well's edge, as a column's own well holds only three fingers and a tap.
-    2  XMN6_divbot   nfet 0.42 3    1  U     PRE   VSS    VSS
-    3  XMN5_divtop   nfet 1    1    1  RBL   VDD   U      VSS
-    4  XMP5_dummyab  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    4  XMP5a_divtop  pfet 3    0.15 1  P5A   VSS   RBL    RBL
-    4  XMP5b_divtop  pfet 3    0.15 1  P5B   VSS   P5A    RBL
-    5  XMP5_dummycd  pfet 3    0.15 1  RBL   RBL   RBL    RBL
-    5  XMP5c_divtop  pfet 3    0.15 1  P5C   VSS   P5B    RBL
-    5  XMP5d_divtop  pfet 3    0.15 1  U     VSS   P5C    RBL
-    6  XMP3_dummy    pfet 3    0.15 1  VDD   VDD   VDD    VDD
-    6  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
-    6  XMP4_pre      pfet 2    0.15 1  N1    PRE_B RBL    VDD
-    6  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+    # divider bottom leg and cold top leg beside the strings, gates all vertical
+    2  XMN6_divbot  nfet  0.42  3  1  U  PRE  VSS  VSS
+    3  XMN5_divtop  nfet  1.5  1  1  RBL  VDD  U  VSS
+
+    # hot top leg: four stages of eight 0.42/0.15 in parallel, all in n-wells on RBL, three
+    # rows a stage, each finger one generator instance
+    4  XMP5a_0       pfet 1.26 0.15 3  P5A   VSS   U      RBL
+    5  XMP5a_1       pfet 1.26 0.15 3  P5A   VSS   U      RBL
+    6  XMP5a_2       pfet 0.84 0.15 2  P5A   VSS   U      RBL
+    7  XMP5b_0       pfet 1.26 0.15 3  P5B   VSS   P5A    RBL
+    8  XMP5b_1       pfet 1.26 0.15 3  P5B   VSS   P5A    RBL
+    9  XMP5b_2       pfet 0.84 0.15 2  P5B   VSS   P5A    RBL
+    10 XMP5c_0       pfet 1.26 0.15 3  P5C   VSS   P5B    RBL
+    11 XMP5c_1       pfet 1.26 0.15 3  P5C   VSS   P5B    RBL
+    12 XMP5c_2       pfet 0.84 0.15 2  P5C   VSS   P5B    RBL
+    13 XMP5d_0       pfet 1.26 0.15 3  RBL   VSS   P5C    RBL
+    14 XMP5d_1       pfet 1.26 0.15 3  RBL   VSS   P5C    RBL
+    15 XMP5d_2       pfet 0.84 0.15 2  RBL   VSS   P5C    RBL
+
+    # sense PMOS with a dummy at its free end, precharge and enable devices on n1
+    16  XMP3_dummy  pfet  3  0.15  1  VDD  VDD  VDD  VDD
+    16  XMP3_sense  pfet  3  0.15  1  N1  U  VDD  VDD
+    16  XMP4_pre  pfet  3  0.15  1  N1  PRE_B  RBL  VDD
+    16 XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
 
     # charge return capacitor in its own well on PRE_B
-    7  XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
+    17 XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
 
-    # sense output, y reset and keeper, local inverter and RVG clamp
-    8  XMP_yinv      pfet 0.42 0.15 1  G10   Y     VDD    VDD
-    8  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
-    9  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
-    9  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
-    10 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
-    10 XMN_yinv      nfet 1    0.15 1  G10   Y     VSS    VSS
-    10 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
+    # sense output, y reset, keeper and trip sink, local inverter and RVG clamp
+    18 XMP11_yinv    pfet 0.42 0.15 1  G10   Y     VDD    VDD
+    18 XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
+    19 XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
+    19 XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
+    20 XMN12a_trip   nfet 0.42 2    1  Y     G10   T12    VSS
+    21 XMN12b_trip   nfet 0.42 2    1  T12   G10   VSS    VSS
+    22 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    22 XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
+    22 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
 }
 
 # nets labelled at the left edge, and inner nets labelled for the benches
