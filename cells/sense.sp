@@ -3,47 +3,47 @@
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
 * sense PMOS, sets the trip at VDD - |Vth3|
 XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* precharge path: W=2 keeps n1 within 70 mV of RBL, so MP3 and not MP4 sets the settled point
-XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge path: W=3 so the extracted column starts up in 5 ns at ss, -40 C (W=2: 5.3 ns); n1
+* stays near RBL, so MP3 and not MP4 sets the settled point
+XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* divider top leg, hot: eight strings of four 0.42/0.15, one n-well on RBL. Short and narrow
-* for the lowest |Vth| in the kit; in triode at tt (drop 0.21 V, 36 to 66 mV a device)
-XMP5_a0 U     VSS P501  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b0 P501  VSS P502  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c0 P502  VSS P503  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d0 P503  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a1 U     VSS P511  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b1 P511  VSS P512  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c1 P512  VSS P513  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d1 P513  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a2 U     VSS P521  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b2 P521  VSS P522  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c2 P522  VSS P523  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d2 P523  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a3 U     VSS P531  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b3 P531  VSS P532  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c3 P532  VSS P533  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d3 P533  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a4 U     VSS P541  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b4 P541  VSS P542  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c4 P542  VSS P543  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d4 P543  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a5 U     VSS P551  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b5 P551  VSS P552  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c5 P552  VSS P553  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d5 P553  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a6 U     VSS P561  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b6 P561  VSS P562  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c6 P562  VSS P563  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d6 P563  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_a7 U     VSS P571  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_b7 P571  VSS P572  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_c7 P572  VSS P573  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5_d7 P573  VSS RBL   RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* divider top leg, cold: W=1.8 keeps it in triode at ss, 1.62 V, -40 C, where the strings are off
-* (saturated, it leaves the level ill-defined: 13 ns start-up). L=1.5 for less Vtn than at L=1, and
-* less gate on RBL and u than 2.4/2 (RWL to Q 1.19 against 1.30 ns at ss_hot, 125 C)
-XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1.5 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* divider top leg, hot: four stages of eight 0.42/0.15 in parallel, in n-wells on RBL. Short and
+* narrow for the lowest |Vth| in the kit; in triode at tt (drop about 0.2 V, under 70 mV a device)
+XMP5a0 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a1 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a2 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a3 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a4 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a5 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a6 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5a7 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b0 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b1 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b2 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b3 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b4 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b5 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b6 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5b7 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c0 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c1 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c2 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c3 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c4 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c5 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c6 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5c7 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d0 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d1 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d2 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d3 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d4 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d5 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d6 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5d7 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divider top leg, cold: in triode at ss, 1.62 V, -40 C, where the strings are off. The balance
+* is steep on the extracted column: W=1.2 left start-up at 10 ns there, W=1.8 the margin at 79 mV
+XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,8 +59,10 @@ XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 a
 * keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
 XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * trip sink, gated by G10 until y trips: like MN6 (L=4 against L=3) it asks MP3 for about the
-* divider current, so the trip follows the precharge level cold instead of tripping 0.1 V early
-XMN12_trip   Y   G10   VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divider current, so the trip follows the precharge level cold instead of tripping 0.1 V early;
+* two L=2 in series, as L=4 does not fit the 5 um column
+XMN12a_trip  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN12b_trip  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * C_y >= 3 C_n1 so n1's charge does not trip y when MP7 opens (12.1 fF against 3.7 fF, AC run at tt)
 XCY_y        VDD Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.6 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
