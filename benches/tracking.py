@@ -1,11 +1,11 @@
 """tracking: 40 fixed-seed mismatch draws of column + dout at the corner signoff gives (tt).
 
 Driven and loaded: each draw runs the margin bench's own deck, benches/margin.sp, taken as text at
-run time (column + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
+run time (the column's schematic with its estimated wire loads, column_wires, + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
 evaluation), so Vpre and Vtrip are measured exactly as that bench measures them. Each draw's deck
 includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH=1) and
 .option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
-netlist and the other leaf cells (bitcell, dout) from cells/. ngspice runs with signoff's
+netlist and the other cells (bitcell, dout, column, column_wires) from cells/. ngspice runs with signoff's
 .spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
 Each draw also prints the threshold (BSIM4 vth) of every sense MOS that is not a capacitor, at
 the margin deck's Vpre instant; Vpre is fitted on the devices' thresholds (a stack's devices
@@ -30,7 +30,10 @@ SEEDS = range(1, 41)
 PARALLEL = 2
 DRAW_TIMEOUT_S = 600
 MARGIN_DECK = "benches/margin.sp"
-LEAF_CELLS = ("bitcell", "dout")   # sense is in signoff's netlist
+# sense comes from signoff's netlist; the column is simulated as its schematic with its estimated
+# wire loads, not as the extracted view that signoff's netlist also carries
+LEAF_CELLS = ("bitcell", "dout", "column", "column_wires")
+COLUMN_PORTS = 42
 
 _SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
 _SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
@@ -108,6 +111,32 @@ def cell_library(netlist_text, cell_texts):
     return "\n".join(parts) + "\n"
 
 
+def without_subckt(text, name):
+    """text with the subcircuit `name` taken out."""
+    pattern = re.compile(r"^\s*\.subckt\s+%s\s.*?^\s*\.ends\b[^\n]*\n?" % re.escape(name),
+                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return pattern.sub("", text)
+
+
+def with_wire_loads(margin_text):
+    """The margin deck with a column_wires instance beside each column instance, on the same
+    write lines, word lines, RBL, RVG and VSS."""
+    out, found = [], 0
+    for line in margin_text.splitlines():
+        out.append(line)
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and tokens[-1].lower() == "column":
+            nodes = tokens[1:-1]
+            if len(nodes) != COLUMN_PORTS:
+                raise MeasureError("column instance %s has %d nodes, not %d"
+                                   % (tokens[0], len(nodes), COLUMN_PORTS))
+            out.append("%s_wires %s %s column_wires" % (tokens[0], " ".join(nodes[:36]), nodes[-1]))
+            found += 1
+    if not found:
+        raise MeasureError("margin deck has no column instance")
+    return "\n".join(out) + "\n"
+
+
 def draw_deck(margin_text, root, seed, header_path, cells_path):
     """The margin deck for one draw: its title, the draw's header and cells, then its body."""
     lines = margin_text.splitlines()
@@ -161,9 +190,9 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header_text = f.read()
     with open(os.environ["SIGNOFF_NETLIST"]) as f:
-        netlist_text = f.read()
+        netlist_text = without_subckt(f.read(), "column")
     with open(os.path.join(root, MARGIN_DECK)) as f:
-        margin_text = f.read()
+        margin_text = with_wire_loads(f.read())
     cell_texts = []
     for cell in LEAF_CELLS:
         with open(os.path.join(root, "cells", cell + ".sp")) as f:

@@ -9,38 +9,38 @@ XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.8
 
 * divider top leg, hot: four stages of eight 0.42/0.15 in parallel, in n-wells on RBL. Short and
 * narrow for the lowest |Vth| in the kit; in triode at tt (drop about 0.2 V, under 70 mV a device)
-XMP5a0 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a1 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a2 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a3 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a4 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a5 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a6 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5a7 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b0 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b1 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b2 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b3 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b4 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b5 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b6 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5b7 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c0 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c1 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c2 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c3 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c4 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c5 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c6 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5c7 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d0 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d1 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d2 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d3 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d4 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d5 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d6 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5d7 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a0 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a1 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a2 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a3 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a4 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a5 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a6 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_a7 U    VSS P5A  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b0 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b1 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b2 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b3 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b4 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b5 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b6 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_b7 P5A  VSS P5B  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c0 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c1 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c2 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c3 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c4 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c5 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c6 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_c7 P5B  VSS P5C  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d0 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d1 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d2 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d3 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d4 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d5 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d6 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_d7 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * divider top leg, cold: in triode at ss, 1.62 V, -40 C, where the strings are off. The balance
 * is steep on the extracted column: W=1.2 left start-up at 10 ns there, W=1.8 the margin at 79 mV
 XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -61,8 +61,8 @@ XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0
 * trip sink, gated by G10 until y trips: like MN6 (L=4 against L=3) it asks MP3 for about the
 * divider current, so the trip follows the precharge level cold instead of tripping 0.1 V early;
 * two L=2 in series, as L=4 does not fit the 5 um column
-XMN12a_trip  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN12b_trip  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN12_tripa  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * C_y >= 3 C_n1 so n1's charge does not trip y when MP7 opens (12.1 fF against 3.7 fF, AC run at tt)
 XCY_y        VDD Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.6 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 

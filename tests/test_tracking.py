@@ -197,7 +197,29 @@ def test_draw_deck_keeps_title_first_and_resolves_root():
     lines = deck.splitlines()
     assert lines[0] == "* margin: column + dout (tracking draw, seed 5)"
     assert lines[1:3] == [".include /d/header.spice", ".include /d/cells.spice"]
-    assert ".include /proj/cells/column.sp" in lines and "$ROOT" not in deck
+    assert "R1 rbl /proj 1" in lines and "$ROOT" not in deck
+
+
+def test_wire_loads_sit_beside_the_column():
+    deck = tracking.with_wire_loads(case("tracking_margin.sp"))
+    wires = [l for l in deck.splitlines() if l.endswith(" column_wires")]
+    assert len(wires) == 1
+    nodes = wires[0].split()[1:-1]
+    assert len(nodes) == 37 and nodes[:2] == ["wbl", "wblb"] and nodes[-3:] == ["rbl", "rvg", "0"]
+    assert nodes[18:20] == ["rwl0", "rwl1"]
+
+
+def test_wire_loads_fail_on_a_short_or_missing_column():
+    with pytest.raises(MeasureError):
+        tracking.with_wire_loads("* m\nX1 a b c column\n.end\n")
+    with pytest.raises(MeasureError):
+        tracking.with_wire_loads("* m\nX1 a b c dout\n.end\n")
+
+
+def test_without_subckt_takes_out_only_the_extracted_column():
+    text = ".subckt column a\nC1 a 0 1f\n.ends column\n.subckt column_wires a\n.ends column_wires\n"
+    out = tracking.without_subckt(text, "column")
+    assert "C1 a 0 1f" not in out and ".subckt column_wires a" in out
 
 
 def test_draw_deck_fails_without_control_block():
@@ -223,6 +245,8 @@ def _project(tmp_path):
     shutil.copy(CASES / "tracking_margin.sp", proj / "benches" / "margin.sp")
     shutil.copy(CASES / "tracking_cell_bitcell.sp", proj / "cells" / "bitcell.sp")
     shutil.copy(CASES / "tracking_cell_dout.sp", proj / "cells" / "dout.sp")
+    shutil.copy(CASES / "tracking_cell_column.sp", proj / "cells" / "column.sp")
+    shutil.copy(CASES / "tracking_cell_column_wires.sp", proj / "cells" / "column_wires.sp")
     out = tmp_path / "out"
     out.mkdir()
     shutil.copy(CASES / "tracking_header.spice", out / "header.spice")

@@ -1,7 +1,7 @@
 * margin: column + dout
-.include $ROOT/cells/column.sp
 Vdd vdd 0 {vdd}
-Xcol vdd vdd vdd column
+X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwl1 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl rvg pre preb seb x vdd 0 column
+R1 rbl $ROOT 1
 .control
 tran 10p 20n
 meas tran vpre find v(rbl) at=11.29n

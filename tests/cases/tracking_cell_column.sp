@@ -1,0 +1,4 @@
+* column stand-in
+.subckt column a b
+R1 a b 1
+.ends column
