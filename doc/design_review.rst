@@ -1,0 +1,181 @@
+nailrf design review table
+==========================
+
+Each finding of the design reviews, its failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and its state. R1 to R11 come from the review of the plan,
+S1 and S2 from the second reading of the plan, R12 to R15 and C1 to C4 from the review of the
+first cut. "Open" means no run yet shows the finding closed. Unless a row says otherwise, runs are
+``signoff sim signoff/nailrf.toml BENCH --corner C`` with the column drawn and extracted (the
+macro configuration simulates its extraction) and the other blocks as schematics with their
+estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 20 8 20 20 12
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - divider and u path dead at ss, 1.62 V, -40 C
+     - a transmission-gate divider conducts 55 nA there; the level does not settle in 5 ns
+     - serious
+     - NMOS bottom leg gated by PRE, top leg in an n-well on RBL, CC coupling u to RBL; the top leg
+       is now narrow short strings (hot) with MN5 (cold)
+     - margin and startup at ss_hot, -40 C and at ff, 1.62 V, 125 C (crossings); startup prints
+       RBL at 5 ns and 40 ns; rows margin and startup at both temperature ends in CI
+     - closed: see the crossings table in the design notes
+   * - R2
+     - hand-over at CLK rise unordered
+     - SE_B falls while PRE_B is low, or n1's charge trips y: a false 1
+     - serious
+     - ordered phases 150 ps apart; C_y at least 3 C_n1
+     - handover bench, SE_B swept -100 to +300 ps against PRE_B at sf_hot and at ff_cold, 125 C
+     - closed: see the design notes
+   * - R3
+     - y not reset after a read of 1
+     - the next read of 0 returns 1
+     - serious
+     - MN7 resets y in precharge
+     - handover bench (a read of 0 after a read of 1, y, X and RVG at CLK rise) at fs_cold and
+       ss_hot, -40 C
+     - closed: see the design notes
+   * - R4
+     - swing above 0.9 V at 1.98 V
+     - a late release from X with C_VG about C_BL
+     - serious
+     - release from the local inverter of y; read stack swapped so stored 1s load RBL
+     - read bench, both backgrounds, every corner at both temperature ends (row swing)
+     - closed: 0.785 V worst (ff_cold, -40 C)
+   * - R5
+     - coupling into the floating RBL
+     - a full-swing write line beside RBL in a cycle that reads a 0 from another row
+     - serious
+     - track order VSS, WBL, RVG, RBL, VDD, WBLB; coupling judged against a third of the margin
+     - coupling bench on the extracted column, rows write_coupling (27 mV) and
+       write_coupling_read, every corner at both temperature ends; the planted layout fault
+       (a WBL strap beside RBL) is caught by it
+     - closed: 6 to 8 mV
+   * - R6
+     - WDEN and LAT race the input registers
+     - a line pulled low before D settles; LAT opening in a write cycle loses Q
+     - serious
+     - WDEN and LAT wait for the register and decoder replica; LAT opens in read cycles only
+     - pattern at every corner; power's q_hold_errors at tt and ff_cold (row q_holds); the pattern
+       at ff_cold with WBL and WBLB saved (a one-off run outside CI)
+     - closed: see the design notes
+   * - R7
+     - start-up bench that cannot fail
+     - a settle measured inside one phase always settles
+     - serious
+     - PRE held 40 ns; settle to within 10 mV of the 40 ns level
+     - startup bench, every corner at both temperature ends (row startup)
+     - covered
+   * - R8
+     - read bench that picks the easy bits
+     - access taken on any Q edge or on a first cycle after ``.ic``
+     - serious
+     - access only on a 1 after 0, near and far rows, other cells storing 1
+     - read bench
+     - covered
+   * - R9
+     - CI over its 30 minutes
+     - the macro pattern at every corner with faults and mismatch
+     - serious
+     - short column benches; faults aimed at short benches; parallel runs bounded by memory
+     - ``.ci/run`` prints its wall time
+     - covered: see the README
+   * - R10
+     - self-test to macro paths untimed
+     - the flow closes only the self-test's own paths
+     - serious
+     - the SDC carries the macro's setup, hold and clock-to-Q
+     - the flow's report; the reset test toggling TEST_EN
+     - open: comes with the self-test
+   * - R11
+     - bitline leakage at 125 C
+     - claimed 30 nA a cell; measured 74 to 110 pA
+     - minor (downgraded)
+     - none needed at 5 ns; the datasheet states the longest CLK-high time
+     - hold at 125 C at every corner (row hold_125c); holdlong (row clk_high_hold)
+     - covered
+   * - S1
+     - the pattern cannot see a write that also lands in a wrong row
+     - an i/i+8 write-decoder alias; a glitching WWL0 or WWL15
+     - serious
+     - pattern reads row i while writing the inverse to row i-1; the phases bench counts stray
+       wordlines
+     - pattern (768 bits); rows no_stray_wordline and no_missed_wordline
+     - fixed
+   * - S2
+     - longest CLK-high time taken from RBL droop while y can fail first
+     - Q flips before RBL has drooped by the margin
+     - serious
+     - holdlong holds CLK high at 125 C until the latch input flips
+     - row clk_high_hold (at least 1000 ns) at every corner
+     - fixed
+   * - R12
+     - swing measured on the easiest background
+     - colread at ff_cold, -40 C: 0.989 V with the other cells storing 0, 0.865 V storing 1
+     - serious
+     - swing over both backgrounds; access stays on the stored-1 background
+     - read bench (bits 2, 3, 6, 7, .. on the stored-0 background) and colread (two columns)
+     - closed: 0.785 V worst in the read bench
+   * - R13
+     - a 5 uA divider fails start-up and precharge at ss, 1.62 V, -40 C
+     - start-up 8.2 ns; a stored 0 reads as 1
+     - serious
+     - divider current set by start-up (about 17 uA at tt); startup and loop_stability run at
+       both temperature ends
+     - rows startup and loop_stability
+     - closed: start-up 4.94 ns worst on the extracted column
+   * - R14
+     - a layout fault that nothing can catch
+     - unlabelled nets unreachable; RBL beside WBL hidden by a large margin
+     - serious
+     - every probed or set net labelled in the top cell (Q0..15, QB0..15, xsense_y, xsense_u);
+       coupling judged against its own 27 mV budget
+     - planted fault ``tests/faults/wbl_beside_rbl.patch``, caught by write_coupling
+     - closed
+   * - R15
+     - schematic benches lose their wire loads when the column is drawn
+     - loop and tracking judged on a column with neither estimates nor extraction
+     - serious
+     - ``cells/column_wires.sp`` beside the schematic column in loop and tracking; the extracted
+       view replaces it elsewhere
+     - loop and tracking decks instantiate column_wires (tests test_wire_loads_sit_beside_the_column
+       and test_without_subckt_takes_out_only_that_cell)
+     - closed
+   * - C1
+     - divider top leg saturated
+     - MP5 at L=0.25 pinned RBL at its own threshold: margin 106 to 495 mV, tracking 0.036
+     - serious
+     - hot leg of narrow short strings in triode, cold leg MN5, trip sink MN12
+     - tracking (0.921), margin at the ten points (99 to 255 mV)
+     - closed
+   * - C2
+     - hand-over move left out of the margin
+     - RBL moves -88 mV (fs_cold, -40 C) after the end of precharge
+     - serious
+     - margin is the lower of RBL at the end of precharge and at RWL 50% of a read of 0
+     - margin bench
+     - closed
+   * - C3
+     - margin bench ramp too short
+     - no trip at fs_cold, -40 C was the ramp's range, not the circuit; later no trip at tt,
+       -40 C on the extracted column
+     - serious
+     - the 1.2 uA ramp runs 62 ns; a corner or draw with no trip prints no figure and fails
+     - margin bench, every corner and 40 draws
+     - closed
+   * - C4
+     - divider current over its 5 uA budget
+     - 13 to 33 uA a column, about 0.25 mW of the power
+     - moderate
+     - none: start-up at ss, 1.62 V, -40 C needs it (R13); power stays under 1.0 mW
+     - power at tt (row power); startup
+     - accepted

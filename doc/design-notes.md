@@ -52,8 +52,7 @@ the trip after the hand-over; with MN5 back at 1/0.6, 0.63, but no trip was foun
 80 mV limit (L=1, W=9.6 worse); (4) MP3 W=0.75 with (1)'s MP5: 0.71, but the margin at ss_hot,
 -40 C fell to 52 mV and colread read wrongly at ss_hot and sf_hot, -40 C. Kept: MP3 W=3, L=0.15 and MP5
 W=1.2, L=0.25. Only a long MP5 lifts the tracking, and a long MP5 is nearly off
-cold, which stretches the margin across temperature. Not yet tried: a top leg whose drop does not
-depend on RBL, or more divider current through a large-area MP5. The row stays pending.
+cold, which stretches the margin across temperature. The second step replaced this top leg (below).
 
 **No trip at fs_cold, -40 C.** Seen: 33 of 40 margin draws found no trip. Cause: an L=1 MP5 is
 nearly off cold, so the margin exceeded the ramp. Fix: MP5 kept at L=0.25. Run: margin --corner
@@ -71,6 +70,178 @@ against the 100 to 250 mV target.
 gave correlation 0.36 under a plain start-up file and 0.036 under the configuration's (which sets
 ngbehavior=hsa). The draws themselves change; with a 40-draw standard error near 0.15 the figure
 is only as good as its draws. The tracking figure quoted is signoff's run.
+
+## Precharge divider and trip point (second step, schematic)
+
+Runs are `signoff sim signoff/nailrf.toml BENCH --corner C` on the schematic with wire-load
+estimates, at both temperature ends (`--at temp=-40,125` for colread, startup and loop; the margin
+row runs both ends itself). Margins are from the rewritten margin bench (below). The ten points are
+listed as tt, ss_hot, ff_cold, fs_cold, sf_hot, each at -40 C then 125 C.
+
+### How the divider works now
+
+The top leg has two parts with opposite temperature laws, and the trip point is set by a current
+that tracks the divider's.
+
+- The hot part is eight parallel strings of four 0.42/0.15 pfets (MP5), all in one n-well on RBL.
+  Short and narrow is where this kit's PMOS threshold is lowest (0.917 V at W=0.42 against 0.971 V
+  at W=3, ss, -40 C; 0.683 against 0.844 V at fs, -40 C), so the strings still carry current cold
+  (but not at ss, 1.62 V, -40 C), where their overdrive follows VDD - 2|Vtp|. At tt, 27 C the
+  drop is 0.21 V, 36 to 66 mV a device against a Vdsat of 260 to 380 mV, so the strings work in
+  triode and carry 14.8 of 17.4 uA (MN5 2.6 uA).
+- The cold part is MN5 at W=1.8, L=1.5 (gate on VDD). Its overdrive, |Vth3| + Vov3 - Vtn(u),
+  rises cold, and it is off at 125 C at every corner. In this kit the NMOS threshold falls with
+  length (about 0.69, 0.66 and 0.63 V at L = 1, 2 and 4 um, ss, -40 C), so L=1.5 gains overdrive
+  without the gate area of a longer device, whose channel adds to u and RBL.
+- MN12 (L=4, W=0.42, gate on G10) sinks current from y until y trips. Like MN6 (L=3, gate on
+  VDD), it is a long NMOS in triode, so the trip asks MP3 for a fixed fraction of the divider
+  current at every corner. Without it, y tripped once MP3 gave a few uA, about 0.1 V of u above
+  the precharge level at -40 C, which cost the margin at ss, 1.62 V, -40 C (candidate B). Gated by
+  G10, it turns off once y trips, so a read of 1 draws no static current through it.
+- MN8 (gate on RBL) is kept. It is strong at 125 C and sets the trip current there.
+
+The margin is then roughly the drop times C_BL/(C_BL + C_u), because u and RBL equalise through the
+top leg after the hand-over. The term is visible as v_start_v below v_pre_v (85 mV at tt, -40 C).
+
+### Chosen design (candidate D)
+
+| point | margin_mv | v_pre_v | v_start_v | swing_v | t_rwl_q_ns | read_errors | settle_ns | phase_margin_deg |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 238.9 | 1.086 | 1.001 | 0.746 | 0.751 | 0 | 2.32 | 99.5 |
+| tt, 125 C | 140.9 | 1.247 | 1.236 | 0.747 | 0.766 | 0 | 1.69 | 86.3 |
+| ss_hot, -40 C | 128.4 | 0.710 | 0.673 | 0.486 | 1.043 | 0 | 2.74 | 98.4 |
+| ss_hot, 125 C | 147.1 | 1.062 | 1.035 | 0.643 | 1.186 | 0 | 2.55 | 79.9 |
+| ff_cold, -40 C | 169.3 | 1.227 | 1.152 | 0.796 | 0.525 | 0 | 1.36 | 96.8 |
+| ff_cold, 125 C | 135.4 | 1.451 | 1.463 | 0.855 | 0.539 | 0 | 0.66 | 92.0 |
+| fs_cold, -40 C | 223.7 | 0.989 | 0.916 | 0.656 | 1.006 | 0 | 1.34 | 82.6 |
+| fs_cold, 125 C | 124.0 | 1.144 | 1.147 | 0.626 | 0.939 | 0 | 1.56 | 87.9 |
+| sf_hot, -40 C | 210.9 | 1.115 | 1.045 | 0.774 | 0.591 | 0 | 2.24 | 106.8 |
+| sf_hot, 125 C | 167.0 | 1.359 | 1.336 | 0.854 | 0.641 | 0 | 1.85 | 88.5 |
+
+Margin from margin, swing_v, t_rwl_q_ns and read_errors from colread, settle_ns from startup,
+phase_margin_deg from loop. Tracking at tt (40 draws): correlation 0.928, mean margin 226 mV,
+sigma 2.8 mV; MP3 holds 0.870 of Vpre's variance, MP5 0.040, MN5 0.009, MN6 0.006 (1 - R^2 of the
+fit 0.004). That mean is Vpre - Vtrip. `margin --corner tt` with its 40 draws (margin_mv, the lower
+of the two levels) gives sigma 2.4 mV and mean - 3 sigma 158.5 mV.
+
+Costs against candidate A: the read is slower (colread RWL to Q 1.19 ns at ss_hot, 125 C against
+0.95 ns), because RBL must fall further and y charges against MN12 until it trips. MP5 holds 32
+devices, all of one size and orientation.
+
+### Candidates compared at the column
+
+| candidate | margin_mv at the ten points | startup ss_hot -40 C | colread swing, errors | tracking | loop PM |
+|---|---|---|---|---|---|
+| A: MP5 four 3/0.15 in series, MN5 1/1 | 284 109 / 128 111 / 162 97 / 319 86 / 237 126 | 13.3 ns | 0.824 V max, 0 | 0.843 | 77.8 to 129.9 deg |
+| B: MP5 eight strings of four 0.42/0.15, MN5 2.4/2 | 125 83 / 11 90 / 74 82 / 91 68 / 103 105 | 2.66 ns | 0.619 V max, 2 errors at ss_hot -40 C | 0.874 | 80.3 to 102.4 deg |
+| C: B plus MN12 (0.42/4, gate G10) | 214 133 / 110 140 / 154 132 / 205 120 / 187 156 | 2.66 ns | 0.793 V max, 0 | 0.929 | 80.4 to 102.4 deg |
+| D: C with MN5 1.8/1.5 | 239 141 / 128 147 / 169 135 / 224 124 / 211 167 | 2.74 ns | 0.855 V max, 0 | 0.928 | 79.9 to 106.8 deg |
+
+A misses the margin at fs_cold, 125 C (86 mV, under the 100 mV aim) and exceeds 300 mV at fs_cold,
+-40 C. Its start-up at ss_hot, -40 C takes 13.3 ns: MP5 is off there (Vsg 0.92 V against 0.96 V of
+threshold) and MN5 saturates, so u no longer depends on RBL and RBL creeps up for 13 ns. The
+margin bench then sees an unsettled level (0.862 V after 5 ns against 1.000 V at 40 ns). B settles,
+but at ss_hot, -40 C the trip sits 0.1 V above u's precharge level, so it reads a stored 0 as 1.
+C meets every row, but MN5's 4.8 um2 of gate loads RBL and u: RWL to Q at ss_hot, 125 C is 1.30 ns
+(colread) and the macro read bench gives t_access_ns 1.368 there, over the 1.2 ns stretch row.
+D halves that gate: 1.19 ns in colread, margins 124 to 239 mV, swing up to 0.855 V. D is kept.
+
+### Attempts on the way (margin_mv at the ten points; startup at ss_hot, -40 C)
+
+From A, one change at a time unless stated:
+
+1. MN5 W=1.2, 1.4, 2, 3 (L=1): ss_hot, -40 C 42, 19, 1, 0 mV. At W=1.2 and 1.4 start-up 4.6
+   and 2.4 ns, but fs_cold, -40 C stays at 306 and 293 mV. The balance between MN5 and MP5 is
+   steep because MN5's overdrive at -40 C ranges from 0.10 V (fs) to 0.36 V (sf).
+2. Five and six devices in the string (MN5 1.2 to 1.6): hot margins 101 to 158 mV, but fs_cold,
+   -40 C 345 mV and ss_hot, -40 C 9 to 42 mV.
+3. MN6 L=2 (more divider current): 79 to 345 mV, start-up 9.2 ns.
+4. MP3 W=6 (CY W=3 to keep C_y at 3 C_n1): ss_hot, -40 C rises to 273 mV (less Vov3 in
+   precharge), but fs_cold, -40 C 323 mV and start-up 7.0 ns, because u rises and MN5 saturates.
+5. CC W=8: 20 to 317 mV, no better.
+6. MN5 L=4, W=3.2 to 4.8: 4 to 176 mV. Its channel adds tens of fF to u, and the hand-over takes
+   most of the drop.
+7. MN8 (gate RBL) W=1 and 2: hot margins 151 to 310 mV, but ss_hot, -40 C only 54 and 80 mV, where
+   RBL (0.7 V) leaves MN8 off.
+8. MP5 four 6/0.15, MN5 1/1, MN8 W=2: 159 to 280 mV, start-up 13.8 ns (unsettled at ss, -40 C).
+9. Narrow strings (seven or five strings of four 0.42/0.15, MN5 1.2/1): 41 to 206 and 42 to 248 mV.
+   Every point but ss_hot, -40 C falls inside 85 to 250 mV. This is the first cut of B.
+10. Narrow strings with MN8 replaced by an NMOS on VDD (L=3, as MN6): ss_hot, -40 C 184 mV, but
+    ff_cold, 125 C 51 mV, because MN8 on RBL had set the trip current hot.
+11. Both sinks, MN12 on VDD (L=3) and MN8 on RBL, MN5 2.4/2, seven strings: 129 to 252 mV, tracking
+    0.937. MN12 on VDD conducts for the rest of the access phase whenever y is high after a read of
+    1; gated by G10 it does not, and gave 130 to 243 mV.
+12. MN12 at L=5 with seven strings: 96 to 210 mV. Eight strings with L=4 (C): 110 to 214 mV.
+13. From C, MN8 at L=2 and L=8 to shorten the read: RWL to Q 1.32 and 1.57 ns at ss_hot, 125 C,
+    no faster, and ff_cold, 125 C fell to 70 and -6 mV.
+14. From C, MN5 1.4/1.2 and 1.6/1.5: 126 to 265 and 125 to 262 mV, RWL to Q 1.13 and 1.17 ns,
+    start-up at ss_hot, -40 C 3.65 and 4.20 ns. MN5 1.8/1.5 (D): 124 to 239 mV, 1.19 ns, 2.74 ns.
+
+### Bench changes made with the divider
+
+- margin: the measured access cycle raises the word line of a cell storing 0, and margin_mv is
+  the lower of RBL at the end of precharge and RBL at RWL 50% after the hand-over, minus the RBL
+  level at which y crosses VDD/2. The ramp runs from 12.5 to 40 ns (about 0.8 V). A draw with no
+  trip leaves vtrip unmeasured, so margin_mv is not printed and signoff voids the run.
+- colread: two columns in one deck, the other cells storing 1 and storing 0, each with its own
+  phase resistors. swing_v is the worse of the two (swing_one_v, swing_zero_v), read_errors counts
+  both, t_rwl_q_ns stays on the background of 1s.
+- tracking: each draw prints every sense device's threshold (BSIM4 vth at the Vpre instant).
+  Vpre is fitted on them (a string's devices averaged) and share_DEVICE = b^2 var(Vth) / var(Vpre)
+  is printed for each.
+
+### Still open
+
+- The read is slower. The macro read bench (`read --corner ss_hot,ff_cold,sf_hot --at temp=125`,
+  then `--corner ff_cold,sf_hot,tt --at temp=-40`) gives t_access_ns 1.261 ns at ss_hot, 125 C,
+  against 0.987 ns recorded for the first cut: the access row (2.0 ns) holds, the stretch row
+  (1.2 ns) is missed there. At those six points swing_v is 0.590 to 0.812 V and read_errors 0.
+  The read bench was not run at the other four points.
+- Hold at 125 C (hold, every corner): output_errors 0, droop 7.7 mV at ss_hot against the 5 mV
+  leakage budget (5.6 mV recorded for the first cut); not analysed.
+- Power (`power --corner tt`): 0.903 mW against 0.806 mW recorded for the first cut, under the
+  1.0 mW limit but past the 0.91 mW of the budget without its reserve. The divider current is
+  17.4 uA at tt, 27 C, as before; the increase was not analysed. A likely part is MP3's current
+  into MN12 while y is low in every access phase, since u then sits only the margin above its
+  precharge level.
+
+## The divider on the extracted column
+
+Runs are `signoff sim signoff/nailrf.toml BENCH --corner C --samples 0` with the column drawn
+(`make layout`) and extracted, as signoff simulates it in the macro configuration, at both
+temperature ends of the five corners.
+
+**The schematic's divider missed the margin once drawn.** Seen: the first candidate (four 3/0.15
+in series, MN5 1/1) gave 54 mV at fs_cold, 125 C, 77 mV at ff_cold, 125 C and 78 mV at ss_hot,
+-40 C on the extracted column, against 86 mV or more on the schematic, and the coupling bench read
+a stored 0 as 1 at ff_cold, 125 C (y crept to 0.70 V, MN9 pulled X down over 4 ns). Cause: the
+drawn column carries 41 fF of wire on RBL (8 fF estimated) and 13 fF on u, 1.1 fF of it to SE_B,
+so u and RBL equalise over a larger u and SE_B's fall pulls u down at the hand-over; the margin
+is roughly the precharge drop times C_BL/(C_BL + C_u). Fix: the second candidate's trip sink MN12
+(the y creep is gone with it), then the divider sized on the extracted column (below). Run:
+margin, colread, startup, hold and coupling at the ten points.
+
+**Start-up 5.2 to 5.4 ns at ss_hot and sf_hot once drawn (limit 5.0).** Seen with the second
+candidate as sized on the schematic (MN5 2.4/2, MP4 2): 5.21 ns at ss_hot, -40 C, 5.41 ns at
+ss_hot, 125 C (RBL overshoots by 50 mV while u lags), 5.08 ns at sf_hot, -40 C. Cause: MN5's
+4.8 um2 of gate sits on u and the drawn column doubles C_BL. Attempts, startup worst and margin
+range: (1) MN6 L=2.5: 5.36 ns; (2) MP4 W=3: 5.27 ns; (3) MP4 3 and CC W=6: 5.62 ns, worse, as CC's
+channel adds to u; (4) MP4 3, MN5 1.2/1: 10.0 ns at ss_hot, -40 C (the strings are off there and a
+weak MN5 saturates); (5) MP4 3, MN5 1.8/1: margin 79 mV at ss_hot, -40 C; (6) MP4 3, MN5 1.8/1.5:
+5.61 ns; (7) MP4 3, MN5 1.5/1: 4.94 ns worst (tt, -40 C), margin 99 to 255 mV; (8) as (7) with MP3
+W=4: 4.83 ns, margin 96 to 268 mV, but MP3 is the device that tracking wants to dominate, so W=3
+was kept. Kept: (7). The balance of MN5 against the strings stays steep cold.
+
+**No trip in the margin bench at tt, -40 C.** Seen: vtrip not found, so the run gave no figure.
+Cause: the 1.2 uA ramp, 27 ns long, moves RBL and u together (about 100 fF once drawn) by only
+0.33 V. Fix: the same 1.2 uA ramp run for 62 ns. A 2 uA ramp found the trip as well but read
+every margin 10 to 15 mV higher (y lags a faster ramp), so the slow ramp was kept.
+
+**The MP5 strings and the trip sink did not fit the 5 um column.** Seen: the drawing script
+warned that the rows of four 0.42 um fingers end at 5.33 um and that MN12's L=4 row ends at
+8.2 um. Fix: three rows a stage (3, 3 and 2 fingers), the strings' inner nodes shared in each
+stage (the schematic follows the drawing), and MN12 as two L=2 devices in series. The sense is
+now 88 um tall, the column 139 um.
 
 ## Timing path (dff, decoder, wldrv, ctrl)
 
@@ -123,3 +294,23 @@ appending one; tests/test_tracking.py checks there is exactly one.
 Fix: `lt`. **A failed `.meas` in a `let` leaves the sum unchanged.** Seen: a missing Q left
 bit_errors at 0 in the pattern bench's own test. Fix: each sample also counts into `nok`, and
 samples not taken count as wrong bits (tests/test_pattern_measure.py).
+
+**The coupling bench read 50 mV of coupling at ss_hot, -40 C that was not coupling.** Seen: the
+lowest RBL fell 30 mV and then 20 mV from one cycle to the next with or without a write. Cause:
+the first version compared each cycle's lowest RBL with the reference cycle's, and the precharge
+level still drifts from cycle to cycle there. Fix: each cycle's own fall, from RBL at the end of
+precharge to its lowest in the access phase, against the reference cycle's fall (4 to 14 mV of
+which at the ten points is the written cell's MN1 turning on). Taking the fall from RWL 50%
+instead missed a write line that falls before RWL does. Runs: coupling at every corner;
+tests/test_coupling_measure.py.
+
+**The write bench gave no figure at all for a write driver that cannot write.** Seen: with the
+planted wdrv fault, t_write_ns's measures found nothing and signoff voided the run, so
+write_errors was never judged. Fix: the write times start at 1 s and are listed as may_fail,
+t_write_ns is printed only when all three writes complete, and write_errors also counts cell 5
+at the end of each write's access phase. Run: write at tt, with and without the fault (3 errors).
+
+**A first layout fault was floating metal.** Seen: a WBL strap drawn beside RBL and joined by a
+0.2 um via2 passed LVS but moved coupling by 1 mV. Cause: Magic's via2 needs 0.28 um; the strap was
+not on WBL at all, and the extraction tied it to ground through 1e15 ohm. Fix: 0.28 um vias with
+their pads; the strap then couples 120 to 164 mV. Run: coupling on a patched copy.
