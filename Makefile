@@ -16,7 +16,7 @@ C ?= tt
 
 .PHONY: all setup test generated unit signoff bench netlist decks layout clean
 
-all:
+all: layout
 	signoff sim signoff/nailrf.toml pattern --corner tt
 
 setup:
@@ -42,7 +42,7 @@ signoff:
 
 test: generated unit layout signoff
 
-bench:
+bench: layout
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
 
 layout:

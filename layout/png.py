@@ -9,8 +9,9 @@ GDS = os.path.join(ROOT, "build", "layout", "column.gds")
 PNG = os.path.join(ROOT, "doc", "column.png")
 LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-# layers shown: nwell, diffusion/tap, poly, licon, li, mcon, met1, via1, met2 (GDS layer, datatype)
-SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
+# layers shown: nwell, diffusion/tap, poly, licon, li, mcon, met1 to met4 and their vias (GDS layer, datatype)
+SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
+         (69, 44), (70, 20), (70, 44), (71, 20)}
 
 
 def main():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Makes doc/read_tt.png: one column read at tt (schematic with wire loads), from the stimulus of
+"""Makes doc/read_tt.png: one column read at tt (the extracted column), from the stimulus of
 benches/colread.sp with more nodes saved: RBL settling above the trip level in precharge, the
 discharge, RVG released when y rises, and RBL and RVG sharing charge.
 Run from the project's root: python3 doc/plots/read_waveform.py (runs signoff sim at tt)."""
@@ -48,10 +48,10 @@ def main():
         a.set_ylabel("V")
         a.legend(loc="upper right", fontsize=8)
     ax[2].set_xlabel("time (ns)")
-    ax[0].set_title("column read at tt, 27 C: 0, then 1 after 0, 1 after 1 (schematic, signoff sim colread stimulus)",
+    ax[0].set_title("column read at tt, 27 C: 0, then 1 after 0, 1 after 1 (extracted column, signoff sim, colread stimulus)",
                     fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "read_tt.png", dpi=90)
+    fig.savefig(ROOT / "doc" / "read_tt.png", dpi=90)
 
 
 if __name__ == "__main__":

@@ -65,14 +65,15 @@ a read of 1, RVG is released when y rises, and RBL and RVG then share charge.
 The project needs `signoff`, the machine's sign-off command (`signoff help`); `make test` runs
 `signoff run` whole on each configuration in `signoff/`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed stands in `signoff/pending`.
-It also needs ngspice and the SKY130 kit under `$PDK_ROOT`.
+It also needs ngspice, Magic and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | where | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top, by `gen_nailrf.py`) and `decoder.sp` (by `gen_decoder.py`). |
+| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the column's estimated wire loads, for the schematic benches), wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top, by `gen_nailrf.py`) and `decoder.sp` (by `gen_decoder.py`). |
+| `layout/` | `column.tcl`, the Magic script that draws the read column from the kit's device generators (`make layout` writes `build/layout/column.gds`), `sense.tcl`, the sense drawn from its device table, and `png.py`, the picture in `doc/column.png` |
 | `benches/` | plain ngspice decks and command benches, one a figure; `pattern.sp`, `pattern200.sp`, `read.sp` and `power.sp` are typed out by `gen_benches.py` |
-| `signoff/` | `nailrf.toml` (cells, benches, the project's own rows), `nailrf.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |
-| `tests/` | short tests of the project's own measurement code; `tests/cases/` their inputs |
-| `docs/` | `design-notes.md` (design failures met, with cause, fix and run), `review.md` (the design review's findings and their tests) |
+| `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and planted faults; the macro simulates the extracted column), `nailrf.limits.toml` (the locked limits, an equal copy), `column.toml` (the drawn column: DRC, LVS, extraction and a read through it alone), `pending` (what is not met or not built yet) |
+| `tests/` | short tests of the project's own measurement code; `tests/cases/` their inputs; `tests/faults/` the planted faults (patches applied to a copy) |
+| `doc/` | `design-notes.md` (design failures met, with cause, fix and run), `design_review.rst` (the review table: each finding, its case, severity, fix, test and state), the plots and the script that makes the read plot |
