@@ -1,4 +1,4 @@
-* colread: read swing and release of one column (column + dout), schematic with wire loads.
+colread: read swing and release of one column on both backgrounds
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0

@@ -1,6 +1,4 @@
-* column_read: reads of 0 and 1 through one column alone, extracted or schematic
-* Cycles (CLK rises at 1, 11, 21, 31 ns): row 1 (stores 0), row 0 (1), row 15 (0), row 14 (1).
-* The other cells store 1. read_errors: X wrong at the end of an access phase (high, low, high, low).
+column_read: reads of 0 and 1 through one column alone
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -41,6 +39,8 @@ Cw_x x 0 2f
 .ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)=0 v(x1.qb1)={vdd} v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)=0 v(x1.qb15)={vdd}
 .csparam vh={vdd/2}
 .save v(x)
+* rows 1, 0, 15, 14 read (0, 1, 0, 1), the other cells storing 1; read_errors: X wrong at
+* the end of an access phase
 .control
 tran 10p 40n
 

@@ -1,4 +1,4 @@
-* margin: bitline noise margin of one column (column + dout), schematic with wire loads.
+margin: bitline noise margin of one column, precharge level above the trip
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0

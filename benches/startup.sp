@@ -1,10 +1,4 @@
-* startup: start-up of the threshold-tracking precharge loop from a fully discharged bitline;
-* column + dout, schematic with wire loads.
-* Driven: PRE high, PRE_B low, SE_B high and PREX_B low (precharge) from t = 0 for 40 ns, each through
-* 300 ohm from a DC source; all word lines low, all cells storing 1 (.ic). RBL = u = 0 V at t = 0.
-* Loaded: X by dout, Q by 6.7 fF.
-* Prints: settle_ns = time from t = 0 (start of precharge) until RBL stays within 10 mV of its level
-* at 40 ns; v_final_v = that level; v_5ns_v = RBL at 5 ns.
+startup: settle time of the precharge loop from a discharged bitline
 Vdd vdd 0 {vdd}
 Vwoff wwloff 0 0
 Vroff rwloff 0 0
@@ -23,16 +17,22 @@ X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwlof
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 .ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)={vdd} v(x1.qb1)=0 v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(rbl)=0 v(x1.xsense.u)=0 v(x2.m)=0
-.save v(rbl)
+.save v(rbl) v(x1.xsense.u)
+* settle_ns: start of precharge to RBL within 10 mV of its 40 ns level for good;
+* RBL and u at 5 ns and 40 ns for the record
 .control
 tran 10p 40n
 meas tran vfin find v(rbl) at=40n
 meas tran v5 find v(rbl) at=5n
+meas tran u5 find v(x1.xsense.u) at=5n
+meas tran u40 find v(x1.xsense.u) at=40n
 let dev = abs(v(rbl) - vfin)
 meas tran tlast when dev=0.01 cross=last
 let settle_ns = tlast*1e9
 let v_final_v = vfin
 let v_5ns_v = v5
-print settle_ns v_final_v v_5ns_v
+let u_5ns_v = u5
+let u_40ns_v = u40
+print settle_ns v_final_v v_5ns_v u_5ns_v u_40ns_v
 .endc
 .end
