@@ -42,8 +42,9 @@ XMP5_d5 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1
 XMP5_d6 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5_d7 P5C  VSS RBL  RBL sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * divider top leg, cold: in triode at ss, 1.62 V, -40 C, where the strings are off. The balance
-* is steep on the extracted column: W=1.2 left start-up at 10 ns there, W=1.8 the margin at 79 mV
-XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* is steep on the extracted column: W=1.4 left start-up at 5.1 ns there, W=1.5 the margin at
+* 79 mV at sf, 1.62 V, -40 C
+XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 * CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,7 +9,7 @@ set sense_devices {
 
     # divider bottom leg and cold top leg beside the strings, gates all vertical
     2  XMN6_divbot  nfet  0.42  3  1  U  PRE  VSS  VSS
-    3  XMN5_divtop  nfet  1.5  1  1  RBL  VDD  U  VSS
+    3  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
 
     # hot top leg: four stages of eight 0.42/0.15 in parallel, all in n-wells on RBL, three
     # rows a stage, each finger one generator instance
