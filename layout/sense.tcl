@@ -40,8 +40,8 @@ set sense_devices {
     18 XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
     19 XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
     19 XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
-    20 XMN12a_trip   nfet 0.42 2    1  Y     G10   T12    VSS
-    21 XMN12b_trip   nfet 0.42 2    1  T12   G10   VSS    VSS
+    20 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
+    21 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
     22 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
     22 XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
     22 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS

@@ -243,6 +243,37 @@ warned that the rows of four 0.42 um fingers end at 5.33 um and that MN12's L=4 
 stage (the schematic follows the drawing), and MN12 as two L=2 devices in series. The sense is
 now 88 um tall, the column 139 um.
 
+## Crossings
+
+Each block's shortest bench ran once, outside CI, at the crossings of the supply and temperature
+ranges: `signoff sim signoff/nailrf.toml BENCH --corner C --at vdd=V --at temp=T --samples 0`.
+The column benches ran on the extracted column with MN5 at 1.5/1 (the sf row below with 1.45/1,
+after the mend); phases and write on the schematic. Phase steps are the smallest of the six.
+
+| crossing | margin | startup | colread swing, RWL to Q, errors | hold | coupling | phases: smallest step, stray WL | write time, errors |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 105.3 mV | 4.48 ns | 0.455 V, 1.43 ns, 0 | 0 | 6.2 mV | 309 ps, 0 | 0.238 ns, 0 |
+| ff, 1.62 V, 125 C | 105.5 mV | 1.51 ns | 0.612 V, 1.06 ns, 0 | 0 | 6.2 mV | 232 ps, 0 | 0.199 ns, 0 |
+| ss, 1.98 V, -40 C | 224.6 mV | 3.61 ns | 0.719 V, 1.08 ns, 0 | 0 | 7.2 mV | 214 ps, 0 | 0.159 ns, 0 |
+| fs, 1.98 V, 125 C | 125.7 mV | 1.45 ns | 0.651 V, 0.99 ns, 0 | 0 | 7.6 mV | 203 ps, 0 | 0.200 ns, 0 |
+| sf, 1.62 V, -40 C | 82.8 mV | 2.86 ns | 0.439 V, 1.07 ns, 0 | 0 | 7.3 mV | 255 ps, 0 | 0.195 ns, 0 |
+| ff_cold, wire loads 30% high | | | | | | 152 ps, 0 | 0.123 ns, 0 |
+
+**Margin 79.2 mV at sf, 1.62 V, -40 C (limit 80).** Seen at the crossing with MN5 at 1.5/1. Cause:
+fast NMOS cold makes MN5 strong against slow PMOS strings that are nearly off, so the drop is
+small. Attempts: MN6 L=2.5, 77.0 mV; MN5 1.4/1, 86.7 mV but start-up 5.14 ns at ss_hot, -40 C; MN5
+1.4/1 and MP4 W=4, 89.5 mV and 5.17 ns; MN5 1.45/1, 82.8 mV and 4.76 ns. Kept: 1.45/1, and the
+case is a row of the project's own (margin_sf_low_supply_cold). Run: margin and startup at the
+crossing and at the ten points.
+
+The hand-over cases of the review ran with the handover bench (a read of 1, then a read of 0 with
+SE_B starting to fall `skew` after PRE_B starts to rise, 200 ps in the ctrl's order): at sf_hot
+and at ff_cold, 125 C over skews of -100 to +300 ps, y peaked at 0.34 V and 0.51 V at -100 ps
+(0.25 V and 0.32 V at 200 ps) and X fell by 21 mV at most, no read error; after a read of 1, y, X
+and RVG at the next CLK rise were 0 V, VDD and 0 V at fs_cold and ss_hot, -40 C, and the read of 0
+returned 0. Runs: `handover --corner sf_hot --at skew=-100p,0,100p,200p,300p`, the same at
+`ff_cold --at temp=125`, and `handover --corner fs_cold,ss_hot --at temp=-40`.
+
 ## Timing path (dff, decoder, wldrv, ctrl)
 
 **CLK rise to RWL 1.53 ns at tt.** Cause: three stages a phase line (NOR, two inverters), tap loads
