@@ -243,6 +243,24 @@ warned that the rows of four 0.42 um fingers end at 5.33 um and that MN12's L=4 
 stage (the schematic follows the drawing), and MN12 as two L=2 devices in series. The sense is
 now 88 um tall, the column 139 um.
 
+**Power 1.18 mW at tt once the column is drawn (limit 1.0 mW).** Seen: `power --corner tt`
+gives 1.178 mW on the extracted column, 0.850 mW with the schematic column (no wire loads) and
+0.903 mW on the second step's schematic with its wire-load estimates (0.806 mW on the first cut).
+A copy of the macro with one zero-volt source in each block's supply (scratch, not committed)
+splits the average current at tt, extracted against the schematic column: columns 255 against
+191 uA, ctrl 197 against 149 uA (the phase lines into the drawn senses), dout 104 against 52 uA,
+registers 47, wdrv 31 against 17, decoders 13, wordline drivers 8 against 3.5 uA. Cause, as far
+as analysed: the drawn sense is 88 um tall, so RBL carries 77 fF of wiring, u 26 fF and each
+string node 15 fF, and all of it swings about 0.65 V on every read of 1 (a column bench at tt,
+colread's read of 1 after 0, draws 53 uA from the columns' supply extracted against 35 uA on the
+schematic); on top, the divider draws about 20 uA a column through every precharge phase. Why
+dout's current doubles in the macro was not found: colread's two douts draw 13.2 against 10.8 uA.
+Attempts (power at tt, extracted): (1) MN12 as two L=3, less trip-sink current: 1.193 mW; (2) MN6
+L=3.5, less divider current: 1.163 mW; (3) both: 1.177 mW; (4) MN7 W=1 and W=2, to end a
+suspected crowbar of the X precharge against MN9 at CLK fall sooner: 1.166 and 1.174 mW. None is
+kept. The row stands in signoff/pending. Next: a hand placement of the sense with the strings in
+fewer wells beside MP3 (less wiring on RBL and u), and SE_B enabled in read cycles only.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the supply and temperature
