@@ -176,6 +176,7 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - divider current over its 5 uA budget
      - 13 to 33 uA a column, about 0.25 mW of the power
      - moderate
-     - none: start-up at ss, 1.62 V, -40 C needs it (R13); power stays under 1.0 mW
+     - none: start-up at ss, 1.62 V, -40 C needs it (R13)
      - power at tt (row power); startup
-     - accepted
+     - open: power is 1.18 mW on the extracted column, over 1.0 mW, and stands in
+       signoff/pending; the drawn sense's wiring is the larger part (design notes)
