@@ -8,7 +8,8 @@ precharge), and the column's virtual-ground line is released as soon as the bit 
 the bitline swing ends early (Heselhaus and Noll, "A sensing circuit for single-ended read-ports
 of SRAM cells with bit-line power reduction and access-time enhancement", Sections 2 and 3,
 Fig. 2; the local release inverter of Fig. 9). Inputs are captured at CLK rise; CLK high is the
-access phase, CLK low the precharge phase.
+access phase, CLK low the precharge phase. One read column (16 cells and its sense) is drawn in
+Magic from the kit's device generators, and the macro's benches simulate its extraction.
 
 ```
  CLK ─► ctrl ─► PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B     (ordered phases)
