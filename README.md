@@ -23,38 +23,49 @@ Magic from the kit's device generators, and the macro's benches simulate its ext
 
 ## Results
 
-All figures come from the schematic (transistors with estimated wire loads; no block is drawn
-yet), from `signoff run -j 6 signoff/nailrf.toml` in `.ci/run` on a clean clone of commit
-"Bound signoff's parallel runs by memory" (SIGNOFF OPEN, CI wall time 13 min 20 s, 8 cores). "tt"
-is 1.8 V, 27 C; the worst is over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C where
-the row asks for both.
+All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Macro benches
+may run an hour at a corner" (`signoff/column.toml`: SIGNOFF PASS; `signoff/nailrf.toml`:
+SIGNOFF OPEN; CI wall time 29 min 17 s, 8 cores). The read column is the extracted layout
+(capacitance only); every other block is its schematic with estimated wire loads. Tracking and
+the loop use the column's schematic with its estimated wire loads. "tt" is 1.8 V, 27 C; the worst
+is over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C where the row asks for both.
 
-| row | limit | tt | worst (where) | state |
-|---|---|---|---|---|
-| pattern at 100 MHz, bits wrong of 768 read (function_tt, function_corners) | 0 | 0 | 0 (all five corners) | met |
-| pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | met |
-| read access, RWL 50% to Q 50% | 2.0 ns (stretch 1.2) | 0.670 ns (-40 C) | 0.987 ns (ss_hot, 125 C) | met on the schematic; the extracted column is pending |
-| bitline noise margin | 80 mV | 426 / 133 mV (-40 / 125 C) | 106 mV (fs_cold, 125 C) | met on the schematic |
-| hold at 125 C, output bits flipped | 0 | 0 | 0 | met on the schematic |
-| read bitline swing | 0.9 V | 0.891 / 0.765 V | 0.945 V (ff_cold, -40 C) | missed at ff_cold and sf_hot, -40 C: pending |
-| margin, mean - 3 sigma of 40 draws | 40 mV | 216 mV | tt only | met |
-| tracking: correlation of Vpre with the trip level, 40 draws | 0.6 | 0.036 | tt only | missed: pending |
-| average power, 100 MHz, write and read alternating | 1.0 mW | 0.806 mW | tt only | met |
-| precharge loop phase margin | 45 deg | 76.2 deg | 74.4 deg (ss_hot) | met |
-| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 1.50 ns | 1.74 ns (ss_hot) | met |
-| model agreement, self-test bench, reset test, flow slack and routing | | | | not built yet: pending |
+| row | limit | tt | worst (where) | source | state |
+|---|---|---|---|---|---|
+| pattern at 100 MHz, bits wrong of 768 read (function_tt, function_corners) | 0 | 0 | 0 (all five corners) | extracted column in the macro | met |
+| pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | extracted column in the macro | met |
+| read access, RWL 50% to Q 50% | 2.0 ns (stretch 1.2) | 1.117 / 1.187 ns (-40 / 125 C) | 1.831 ns (ss_hot, 125 C) | extracted column in the macro | met; stretch missed |
+| bitline noise margin | 80 mV | 248 / 132 mV | 99.0 mV (fs_cold, 125 C) | extracted column | met |
+| hold at 125 C, output bits flipped | 0 | 0 | 0 | extracted column | met |
+| read bitline swing | 0.9 V | 0.720 / 0.667 V | 0.789 V (ff_cold, -40 C) | extracted column in the macro | met |
+| margin, mean - 3 sigma of 40 draws | 40 mV | 179 mV | tt only | extracted column | met |
+| tracking: correlation of Vpre with the trip level, 40 draws | 0.6 | 0.920 | tt only | schematic column | met |
+| average power, 100 MHz, write and read alternating | 1.0 mW | 1.180 mW | tt only | extracted column in the macro | missed: pending |
+| precharge loop phase margin | 45 deg | 104.3 / 86.4 deg | 79.9 deg (ss_hot, 125 C) | schematic column | met |
+| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 4.72 / 2.74 ns | 4.76 ns (ss_hot, -40 C) | extracted column | met |
+| model agreement, self-test bench, reset test, flow slack and routing | | | | | not built yet: pending |
 
-The project's own rows (signoff/nailrf.toml) are all met in the same run: no stray or missed
+The project's own rows (`signoff/nailrf.toml`) are all met in the same run: no stray or missed
 wordline over the 7-to-8 and 15-to-0 address steps; every phase step at least 161 ps (ff_cold)
 against 150 ps; write 0.29 ns at worst (ss_hot) against 1.0 ns; no read error; Q holds through
-write and idle cycles; with CLK held high at 125 C, Q held for the whole 2 us run at every corner.
-`signoff/pending` lists every row not met and every part not built yet, with its figure.
+write and idle cycles; with CLK held high at 125 C, Q held for the whole 2 us run at every corner;
+a write of another row lowers a floating RBL by 7.7 mV at worst against 27 mV; the margin at sf,
+1.62 V, -40 C is 82.8 mV. Both planted faults (a write-driver gate slip and a WBL strap drawn
+beside RBL) are caught. `signoff/column.toml` passes DRC in both decks, LVS, and a read through
+the extracted column alone. `signoff/pending` lists every row not met and every part not built
+yet. Power is over its limit once the column is drawn: the drawn sense carries about 150 fF of
+wiring that swings on every read of 1 (see `doc/design-notes.md`).
 
-![read at tt](docs/read_tt.png)
+![read at tt](doc/read_tt.png)
 
-`docs/read_tt.png` (schematic, made by `docs/plots/read_waveform.py` from the colread bench's
-stimulus at tt): RBL settles above the trip level in precharge (u is the divided bitline), falls on
-a read of 1, RVG is released when y rises, and RBL and RVG then share charge.
+`doc/read_tt.png` (extracted column, made by `doc/plots/read_waveform.py` from the colread
+bench's stimulus at tt): RBL settles above the trip level in precharge (u is the divided
+bitline), falls on a read of 1, RVG is released when y rises, and RBL and RVG then share charge.
+
+![drawn column](doc/column.png)
+
+`doc/column.png` (made by `layout/png.py` from `make layout`): the 16 cells over the sense, 5 um
+wide and 139 um tall.
 
 ## Commands
 
