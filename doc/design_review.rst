@@ -28,14 +28,15 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
        is now narrow short strings (hot) with MN5 (cold)
      - margin and startup at ss_hot, -40 C and at ff, 1.62 V, 125 C (crossings); startup prints
        RBL at 5 ns and 40 ns; rows margin and startup at both temperature ends in CI
-     - closed: see the crossings table in the design notes
+     - closed: margin 82.8 to 225 mV and start-up 1.45 to 4.48 ns at the crossings; 99.0 mV and
+       4.76 ns worst in CI
    * - R2
      - hand-over at CLK rise unordered
      - SE_B falls while PRE_B is low, or n1's charge trips y: a false 1
      - serious
      - ordered phases 150 ps apart; C_y at least 3 C_n1
      - handover bench, SE_B swept -100 to +300 ps against PRE_B at sf_hot and at ff_cold, 125 C
-     - closed: see the design notes
+     - closed: y 0.51 V at most (ff_cold, 125 C, -100 ps), X down 21 mV at most, no read error
    * - R3
      - y not reset after a read of 1
      - the next read of 0 returns 1
@@ -43,7 +44,7 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - MN7 resets y in precharge
      - handover bench (a read of 0 after a read of 1, y, X and RVG at CLK rise) at fs_cold and
        ss_hot, -40 C
-     - closed: see the design notes
+     - closed: y and RVG 0 V, X at VDD at CLK rise; the read of 0 returns 0
    * - R4
      - swing above 0.9 V at 1.98 V
      - a late release from X with C_VG about C_BL
@@ -67,7 +68,8 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - WDEN and LAT wait for the register and decoder replica; LAT opens in read cycles only
      - pattern at every corner; power's q_hold_errors at tt and ff_cold (row q_holds); the pattern
        at ff_cold with WBL and WBLB saved (a one-off run outside CI)
-     - closed: see the design notes
+     - closed: 0 of 768 bits wrong at every corner; at ff_cold the undriven write line's lowest
+       level is 1.42 V of 1.98 V, none stayed low; q_hold_errors 0
    * - R7
      - start-up bench that cannot fail
      - a settle measured inside one phase always settles
@@ -88,7 +90,7 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - serious
      - short column benches; faults aimed at short benches; parallel runs bounded by memory
      - ``.ci/run`` prints its wall time
-     - covered: see the README
+     - covered: 29 min 17 s on 8 cores with the extracted column (13 min 20 s before it)
    * - R10
      - self-test to macro paths untimed
      - the flow closes only the self-test's own paths

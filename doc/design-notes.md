@@ -292,6 +292,12 @@ and RVG at the next CLK rise were 0 V, VDD and 0 V at fs_cold and ss_hot, -40 C,
 returned 0. Runs: `handover --corner sf_hot --at skew=-100p,0,100p,200p,300p`, the same at
 `ff_cold --at temp=125`, and `handover --corner fs_cold,ss_hot --at temp=-40`.
 
+The pattern at ff_cold ran once with every WBL and WBLB saved (a scratch copy of the pattern deck
+that also measures, in each write cycle, the lowest level of the line the write driver leaves
+high; `signoff sim` at ff_cold on the extracted column): 0 of 768 bits wrong, 512 undriven lines
+measured, the lowest at 1.42 V of 1.98 V. That dip was not analysed further; it is consistent
+with the written cell pulling its 0 side's line down until it flips, and no line stayed low.
+
 ## Timing path (dff, decoder, wldrv, ctrl)
 
 **CLK rise to RWL 1.53 ns at tt.** Cause: three stages a phase line (NOR, two inverters), tap loads
