@@ -182,3 +182,12 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - power at tt (row power); startup
      - open: power is 1.18 mW on the extracted column, over 1.0 mW, and stands in
        signoff/pending; the drawn sense's wiring is the larger part (design notes)
+
+Departures from the plan, each with its measured reason in ``doc/design-notes.md``: the bitcell's
+read stack is swapped (MN1, gate Q, on RBL; MN2, gate RWL, on RVG) so that stored 1s load RBL
+instead of RVG, and its storage nodes are ports so that benches reach them on the schematic and
+on the extracted column alike; the divider's top leg is four stages of eight 0.42/0.15 PMOS in
+n-wells on RBL (hot) beside MN5 (cold), and its current is about 17 uA a column at tt, not 5 uA;
+the sense adds CP_u (return of MN6's charge at the hand-over), a capacitor on y (C_y at least
+3 C_n1) and MN12, a trip sink gated by y's inverter, so that the trip asks MP3 for about the
+divider current.

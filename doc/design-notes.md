@@ -181,7 +181,7 @@ From A, one change at a time unless stated:
 
 - margin: the measured access cycle raises the word line of a cell storing 0, and margin_mv is
   the lower of RBL at the end of precharge and RBL at RWL 50% after the hand-over, minus the RBL
-  level at which y crosses VDD/2. The ramp runs from 12.5 to 40 ns (about 0.8 V). A draw with no
+  level at which y crosses VDD/2. The ramp then ran from 12.5 to 40 ns (62 ns since the column was drawn, below). A draw with no
   trip leaves vtrip unmeasured, so margin_mv is not printed and signoff voids the run.
 - colread: two columns in one deck, the other cells storing 1 and storing 0, each with its own
   phase resistors. swing_v is the worse of the two (swing_one_v, swing_zero_v), read_errors counts
