@@ -73,6 +73,9 @@ is only as good as its draws. The tracking figure quoted is signoff's run.
 
 ## Precharge divider and trip point (second step, schematic)
 
+The sizes chosen here were changed again on the extracted column (MN5 1.45/1, MP4 W=3, MN12 as
+two L=2 in series, the strings' inner nodes shared in each stage); see the next section.
+
 Runs are `signoff sim signoff/nailrf.toml BENCH --corner C` on the schematic with wire-load
 estimates, at both temperature ends (`--at temp=-40,125` for colread, startup and loop; the margin
 row runs both ends itself). Margins are from the rewritten margin bench (below). The ten points are
