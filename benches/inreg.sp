@@ -1,0 +1,242 @@
+inreg: setup and hold of the macro's input registers at the CLK and D pins
+* The edge under test is the CLK rise at 6 ns. A capture passes when Q crosses vdd/2 no later
+* than 1.1 times its settled clock-to-Q and still holds the new word 4.4 ns later. Four registers
+* are searched at once: RA0 (D rising) and RA1 (D falling) drive the read decoder, D0 (rising)
+* and D1 (falling) a write driver each, so both edges and both loads are covered.
+
+* supply
+Vdd vdd 0 {vdd}
+
+* clock: 50 ohm, 100 ps edges, into all 26 registers and ctrl as in the macro; the rise at 1 ns
+* loads the old word, the rise at 6 ns (source at 50 % at 6.00 ns) is the edge under test
+Vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd})
+Rclk clk_s clk 50
+
+* data under test: old word, new word from tn_*, old word again from to_*, 100 ps edges, 1 kohm
+.param tn_ra0=4n to_ra0=20n tn_ra1=4n to_ra1=20n tn_d0=4n to_d0=20n tn_d1=4n to_d1=20n
+Vra0 ra0_s 0 pwl(0 0 {tn_ra0} 0 {tn_ra0+0.1n} {vdd} {to_ra0} {vdd} {to_ra0+0.1n} 0)
+Rra0 ra0_s ra0 1k
+Vra1 ra1_s 0 pwl(0 {vdd} {tn_ra1} {vdd} {tn_ra1+0.1n} 0 {to_ra1} 0 {to_ra1+0.1n} {vdd})
+Rra1 ra1_s ra1 1k
+Vd0 d0_s 0 pwl(0 0 {tn_d0} 0 {tn_d0+0.1n} {vdd} {to_d0} {vdd} {to_d0+0.1n} 0)
+Rd0 d0_s d0 1k
+Vd1 d1_s 0 pwl(0 {vdd} {tn_d1} {vdd} {tn_d1+0.1n} 0 {to_d1} 0 {to_d1+0.1n} {vdd})
+Rd1 d1_s d1 1k
+
+* registers under test
+XREG_RA0 ra0 clk q_ra0 q_ra0_b vdd 0 dff
+XREG_RA1 ra1 clk q_ra1 q_ra1_b vdd 0 dff
+XREG_D0 d0 clk q_d0 q_d0_b vdd 0 dff
+XREG_D1 d1 clk q_d1 q_d1_b vdd 0 dff
+
+* the other 22 registers on CLK, inputs held low
+XREG_RE 0 clk req req_b vdd 0 dff
+XREG_WE 0 clk weq weq_b vdd 0 dff
+XREG_RA2 0 clk raq2 raq2_b vdd 0 dff
+XREG_RA3 0 clk raq3 raq3_b vdd 0 dff
+XREG_WA0 0 clk waq0 waq0_b vdd 0 dff
+XREG_WA1 0 clk waq1 waq1_b vdd 0 dff
+XREG_WA2 0 clk waq2 waq2_b vdd 0 dff
+XREG_WA3 0 clk waq3 waq3_b vdd 0 dff
+XREG_D2 0 clk dq2 dq2_b vdd 0 dff
+XREG_D3 0 clk dq3 dq3_b vdd 0 dff
+XREG_D4 0 clk dq4 dq4_b vdd 0 dff
+XREG_D5 0 clk dq5 dq5_b vdd 0 dff
+XREG_D6 0 clk dq6 dq6_b vdd 0 dff
+XREG_D7 0 clk dq7 dq7_b vdd 0 dff
+XREG_D8 0 clk dq8 dq8_b vdd 0 dff
+XREG_D9 0 clk dq9 dq9_b vdd 0 dff
+XREG_D10 0 clk dq10 dq10_b vdd 0 dff
+XREG_D11 0 clk dq11 dq11_b vdd 0 dff
+XREG_D12 0 clk dq12 dq12_b vdd 0 dff
+XREG_D13 0 clk dq13 dq13_b vdd 0 dff
+XREG_D14 0 clk dq14 dq14_b vdd 0 dff
+XREG_D15 0 clk dq15 dq15_b vdd 0 dff
+
+* phase generator on CLK, idle (RE and WE low)
+XCTRL clk req weq pre pre_b se_b prex_b lat ren wen wden prew_b vdd 0 ctrl
+
+* loads of the registers under test, as in the macro
+XDEC_R q_ra0 q_ra1 raq2 raq3 ren rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15 vdd 0 decoder
+XWD0 wbl0 wblb0 q_d0 wden prew_b vdd 0 wdrv
+XWD1 wbl1 wblb1 q_d1 wden prew_b vdd 0 wdrv
+
+.save v(vdd) v(clk) v(ra0) v(ra1) v(d0) v(d1) v(q_ra0) v(q_ra1) v(q_d0) v(q_d1)
+
+.control
+* edge under test at the clock source; search bounds: the low end fails, the high end passes
+let t_edge = 6n
+let setup_lo = -0.4n
+let setup_hi = 1.0n
+let hold_lo = -1.0n
+let hold_hi = 0.6n
+let steps = 10
+let errors = 0
+let sign_ra0 = 1
+let sign_ra1 = -1
+let sign_d0 = 1
+let sign_d1 = -1
+
+* every vector the loops keep is made here, ahead of the first run: a vector made after a run
+* belongs to that run's plot and is gone once the next run starts
+let vh = 0
+let tck = 0
+let tq = 0
+let td = 0
+let t = 0
+let t_late = 0
+let pass = 0
+let show = 0
+let worst = 0
+let tcq_worst = 0
+let setup_worst = 0
+let hold_worst = 0
+let search = 0
+let k = 0
+let bound_lo = 0
+let bound_hi = 0
+foreach r ra0 ra1 d0 d1
+  let tcq_$r = 0
+  let lo_$r = 0
+  let hi_$r = 0
+  let try_$r = 0
+  let at_pin_$r = 0
+end
+
+* settled clock-to-Q: new word 2 ns before the edge, held
+foreach r ra0 ra1 d0 d1
+  let t = t_edge - 2n - 0.05n
+  alterparam tn_$r = $&t
+  alterparam to_$r = 20n
+end
+reset
+tran 5p 10.5n
+meas tran vsup find v(vdd) at=1n
+let vh = vsup/2
+let tck = -1
+meas tran tck when v(clk)=$&vh rise=1 from=4.5n
+if tck lt 0
+  let errors = errors + 1
+end
+let tcq_worst = 0
+foreach r ra0 ra1 d0 d1
+  let tq = -1
+  if sign_$r gt 0
+    meas tran tq when v(q_$r)=$&vh rise=1 from=4.5n
+  else
+    meas tran tq when v(q_$r)=$&vh fall=1 from=4.5n
+  end
+  if tq lt 0
+    let errors = errors + 1
+  end
+  let tcq_$r = tq - tck
+  let tcq_worst = max(tcq_worst, tcq_$r)
+  let show = tcq_$r
+  echo inreg: settled clock-to-Q of $r $&show s
+end
+
+* setup then hold: both bounds first, then a bisection by count on every register at once
+let search = 0
+while search lt 2
+  if search = 0
+    let bound_lo = setup_lo
+    let bound_hi = setup_hi
+  else
+    let bound_lo = hold_lo
+    let bound_hi = hold_hi
+  end
+  let k = -2
+  while k lt steps
+    foreach r ra0 ra1 d0 d1
+      if k = -2
+        let lo_$r = bound_lo
+        let hi_$r = bound_hi
+        let try_$r = bound_lo
+      end
+      if k = -1
+        let try_$r = bound_hi
+      end
+      if k ge 0
+        let try_$r = (lo_$r + hi_$r)/2
+      end
+      if search = 0
+        let t = t_edge - try_$r - 0.05n
+        alterparam tn_$r = $&t
+        alterparam to_$r = 20n
+      else
+        let t = t_edge + try_$r - 0.05n
+        alterparam tn_$r = 4n
+        alterparam to_$r = $&t
+      end
+    end
+    reset
+    tran 5p 10.5n
+    let tck = -1
+    meas tran tck when v(clk)=$&vh rise=1 from=4.5n
+    if tck lt 0
+      let errors = errors + 1
+    end
+    foreach r ra0 ra1 d0 d1
+      let td = -1
+      meas tran td when v($r)=$&vh cross=1 from=4.5n
+      if td lt 0
+        let errors = errors + 1
+      end
+      let t_late = tck + 1.1*tcq_$r
+      meas tran q_late find v(q_$r) at=$&t_late
+      meas tran q_end find v(q_$r) at=10.4n
+      let pass = ((q_late - vh)*sign_$r gt 0) * ((q_end - vh)*sign_$r gt 0)
+      if k = -2
+        if pass
+          let errors = errors + 1
+          echo inreg: search $&search of $r passes at its failing bound
+        end
+      end
+      if k = -1
+        if pass = 0
+          let errors = errors + 1
+          echo inreg: search $&search of $r fails at its passing bound
+        end
+      end
+      if k ge 0
+        if pass
+          let hi_$r = try_$r
+        else
+          let lo_$r = try_$r
+        end
+      end
+      if pass
+        if search = 0
+          let at_pin_$r = tck - td
+        else
+          let at_pin_$r = td - tck
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let worst = -1
+  foreach r ra0 ra1 d0 d1
+    let show = at_pin_$r
+    echo inreg: search $&search of $r $&show s at the pins
+    let worst = max(worst, at_pin_$r)
+  end
+  if search = 0
+    let setup_worst = worst
+  else
+    let hold_worst = worst
+  end
+  let search = search + 1
+end
+
+if errors = 0
+  let setup_ns = setup_worst*1e9
+  let hold_ns = hold_worst*1e9
+  let clk_q_ns = tcq_worst*1e9
+  print setup_ns hold_ns clk_q_ns
+else
+  echo inreg: a search or measurement failed, no figure printed
+  print errors
+end
+.endc
+.end
