@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STAGE = Path("sky130hd") / "nailrf_bist" / "base"
 CORNERS = ("slow", "fast")
+# path sets of the slack reports: all paths, into the macro's inputs, from the macro's Q
+PATHS = ("all", "to_macro", "from_macro")
+CHECKS = {"setup": "max", "hold": "min"}
 
 SLACK_HEADER = re.compile(r"^Group\s+Slack\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -24,11 +27,23 @@ link_design nailrf_bist
 read_spef {spef}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
+set to_macro [get_ports {{RE RA[*] WE WA[*] D[*]}}]
+set from_macro [get_ports {{Q[*]}}]
 foreach corner {{slow fast}} {{
-  report_checks -path_delay max -scenes $corner -format slack_only -digits 4 > {out}/setup_$corner.rpt
-  report_checks -path_delay max -scenes $corner -group_path_count 5 -digits 4 > {out}/setup_paths_$corner.rpt
-  report_checks -path_delay min -scenes $corner -format slack_only -digits 4 > {out}/hold_$corner.rpt
-  report_checks -path_delay min -scenes $corner -group_path_count 5 -digits 4 > {out}/hold_paths_$corner.rpt
+  foreach {{check delay}} {{setup max hold min}} {{
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 \
+      > {out}/all_${{check}}_$corner.rpt
+    report_checks -path_delay $delay -scenes $corner -group_path_count 5 -digits 4 \
+      > {out}/all_${{check}}_paths_$corner.rpt
+    report_checks -path_delay $delay -scenes $corner -to $to_macro -format slack_only -digits 4 \
+      > {out}/to_macro_${{check}}_$corner.rpt
+    report_checks -path_delay $delay -scenes $corner -to $to_macro -digits 4 \
+      > {out}/to_macro_${{check}}_paths_$corner.rpt
+    report_checks -path_delay $delay -scenes $corner -from $from_macro -format slack_only -digits 4 \
+      > {out}/from_macro_${{check}}_$corner.rpt
+    report_checks -path_delay $delay -scenes $corner -from $from_macro -digits 4 \
+      > {out}/from_macro_${{check}}_paths_$corner.rpt
+  }}
 }}
 check_setup -verbose > {out}/check_setup.rpt
 set mark [open {out}/check_setup.rpt a]
@@ -143,11 +158,13 @@ def run_sta(results, out):
 def collect(out, route_log):
     """Figures from the slack reports in `out` and the detailed router's log."""
     slack = {}
-    for check in ("setup", "hold"):
-        for corner in CORNERS:
-            path = Path(out) / f"{check}_{corner}.rpt"
-            slack[check, corner] = worst_slack(read_report(path), str(path))
-            print(f"flow: {check} slack at {corner} {slack[check, corner]:.4f} ns", flush=True)
+    for paths in PATHS:
+        for check in CHECKS:
+            for corner in CORNERS:
+                path = Path(out) / f"{paths}_{check}_{corner}.rpt"
+                slack[paths, check, corner] = worst_slack(read_report(path), str(path))
+                print(f"flow: {check} slack of {paths.replace('_', ' ')} paths at {corner} "
+                      f"{slack[paths, check, corner]:.4f} ns", flush=True)
 
     problems = setup_problems(read_report(Path(out) / "check_setup.rpt"))
     if problems:
@@ -156,11 +173,15 @@ def collect(out, route_log):
     drc, antenna = route_violations(read_report(route_log), str(route_log))
 
     figures = {}
-    for corner in CORNERS:
-        figures[f"setup_slack_{corner}_ns"] = slack["setup", corner]
-        figures[f"hold_slack_{corner}_ns"] = slack["hold", corner]
-    figures["setup_slack_ns"] = min(slack["setup", corner] for corner in CORNERS)
-    figures["hold_slack_ns"] = min(slack["hold", corner] for corner in CORNERS)
+    for check in CHECKS:
+        for corner in CORNERS:
+            figures[f"{check}_slack_{corner}_ns"] = slack["all", check, corner]
+    for check in CHECKS:
+        figures[f"{check}_slack_ns"] = min(slack["all", check, corner] for corner in CORNERS)
+    for paths in PATHS[1:]:
+        for check in CHECKS:
+            figures[f"{paths}_{check}_slack_ns"] = min(slack[paths, check, corner]
+                                                      for corner in CORNERS)
     figures["drc_violations"] = drc
     figures["antenna_violations"] = antenna
     figures["route_violations"] = drc + antenna

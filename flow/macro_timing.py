@@ -26,7 +26,9 @@ def figures(log_path, names):
             try:
                 found[name] = float(value)
             except ValueError:
-                raise TimingError(f"{path}: {name} = {value} is not a number") from None
+                found[name] = float("nan")
+            if found[name] != found[name]:
+                raise TimingError(f"{path}: {name} = {value} is not a number")
     missing = [name for name in names if name not in found]
     if missing:
         raise TimingError(f"{path}: no {', '.join(missing)}")

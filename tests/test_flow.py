@@ -70,6 +70,18 @@ def test_liberty_files_from_config(monkeypatch, tmp_path):
         flow.liberty_files(text("flow_config_no_fast.mk"))
 
 
+def all_reports(setup_slow, setup_fast, hold_slow, hold_fast, macro="flow_setup_slow.rpt"):
+    """The bench's report files: all paths from the given cases, macro paths from `macro`."""
+    reports = {"all_setup_slow.rpt": setup_slow, "all_setup_fast.rpt": setup_fast,
+               "all_hold_slow.rpt": hold_slow, "all_hold_fast.rpt": hold_fast,
+               "check_setup.rpt": "flow_check_clean.rpt"}
+    for paths in ("to_macro", "from_macro"):
+        for check in ("setup", "hold"):
+            for corner in ("slow", "fast"):
+                reports[f"{paths}_{check}_{corner}.rpt"] = macro
+    return reports
+
+
 @pytest.mark.parametrize("setup_slow, setup_fast, hold_slow, hold_fast, setup, hold", [
     ("flow_setup_slow.rpt", "flow_hold_negative.rpt", "flow_setup_slow.rpt", "flow_hold_negative.rpt",
      -0.042, -0.042),
@@ -80,31 +92,38 @@ def test_liberty_files_from_config(monkeypatch, tmp_path):
 ])
 def test_collect_takes_the_worse_corner(tmp_path, setup_slow, setup_fast, hold_slow, hold_fast,
                                         setup, hold):
-    out = report_dir(tmp_path, {"setup_slow.rpt": setup_slow, "setup_fast.rpt": setup_fast,
-                                "hold_slow.rpt": hold_slow, "hold_fast.rpt": hold_fast,
-                                "check_setup.rpt": "flow_check_clean.rpt"})
+    out = report_dir(tmp_path, all_reports(setup_slow, setup_fast, hold_slow, hold_fast))
     figures = flow.collect(out, CASES / "flow_route_left.log")
     assert figures["setup_slack_ns"] == pytest.approx(setup, abs=1e-6)
     assert figures["hold_slack_ns"] == pytest.approx(hold, abs=1e-6)
+    assert figures["to_macro_hold_slack_ns"] == pytest.approx(2.9757, abs=1e-6)
     assert figures["route_violations"] == 5
 
 
+def test_collect_reports_the_macro_paths_apart(tmp_path):
+    reports = all_reports(*["flow_setup_slow.rpt"] * 4)
+    reports["from_macro_setup_fast.rpt"] = "flow_hold_negative.rpt"
+    out = report_dir(tmp_path, reports)
+    figures = flow.collect(out, CASES / "flow_route.log")
+    assert figures["from_macro_setup_slack_ns"] == pytest.approx(-0.042, abs=1e-6)
+    assert figures["to_macro_setup_slack_ns"] == pytest.approx(2.9757, abs=1e-6)
+    assert figures["setup_slack_ns"] == pytest.approx(2.9757, abs=1e-6)
+
+
 def test_collect_fails_on_missing_or_empty_report(tmp_path):
-    reports = {"setup_slow.rpt": "flow_setup_slow.rpt", "setup_fast.rpt": "flow_setup_slow.rpt",
-               "hold_slow.rpt": "flow_setup_slow.rpt", "check_setup.rpt": "flow_check_clean.rpt"}
+    reports = all_reports(*["flow_setup_slow.rpt"] * 4)
+    del reports["all_hold_fast.rpt"]
     out = report_dir(tmp_path, reports)
     with pytest.raises(flow.FlowError, match="missing"):
         flow.collect(out, CASES / "flow_route.log")
-    (out / "hold_fast.rpt").write_text("")
+    (out / "all_hold_fast.rpt").write_text("")
     with pytest.raises(flow.FlowError, match="empty"):
         flow.collect(out, CASES / "flow_route.log")
 
 
 def test_collect_fails_on_untimed_endpoint(tmp_path):
-    out = report_dir(tmp_path, {"setup_slow.rpt": "flow_setup_slow.rpt",
-                                "setup_fast.rpt": "flow_setup_slow.rpt",
-                                "hold_slow.rpt": "flow_setup_slow.rpt",
-                                "hold_fast.rpt": "flow_setup_slow.rpt",
-                                "check_setup.rpt": "flow_check_untimed.rpt"})
+    reports = all_reports(*["flow_setup_slow.rpt"] * 4)
+    reports["check_setup.rpt"] = "flow_check_untimed.rpt"
+    out = report_dir(tmp_path, reports)
     with pytest.raises(flow.FlowError, match="unconstrained"):
         flow.collect(out, CASES / "flow_route.log")
