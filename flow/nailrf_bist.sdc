@@ -25,13 +25,15 @@ set_load 0.005 $macro_inputs
 set macro_outputs [get_ports {Q[*]}]
 set_input_delay -clock clk -max $macro_clk_q_max_ns $macro_outputs
 set_input_delay -clock clk -min $macro_clk_q_min_ns $macro_outputs
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $macro_outputs
+# Q's driver (1.26/0.63) is about an inv_1; the delays above already carry 6.7 fF of load
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $macro_outputs
 
-# user port and test controls, launched by the user's registers at CLK rise: a dfxtp_1's
-# clock-to-Q at the fast corner for the least, 30 % of the period for the most
+# user port and test controls, launched by the user's registers at CLK rise: the least is under
+# a dfxtp_1's 0.18 ns clock-to-Q at the fast corner, the most leaves 2.4 ns of the user's logic
+# after its 0.56 ns at the slow corner
 set user_inputs [get_ports {RE_I RA_I[*] WE_I WA_I[*] D_I[*] TEST_EN RST_N}]
 set_input_delay -clock clk -max 3.0 $user_inputs
-set_input_delay -clock clk -min 0.2 $user_inputs
+set_input_delay -clock clk -min 0.15 $user_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $user_inputs
 
 # status outputs to the tester's registers
