@@ -36,15 +36,17 @@ def figures(log_path, names):
 
 
 def read_runs(folder):
-    """CLK rise to Q at 50 % (t_clk_rwl_ns + t_access_ns) for each corner and temperature end."""
+    """(CLK rise to RWL, CLK rise to Q) at 50 %, in ns, for each corner and temperature end."""
     delays = {}
     for corner in CORNERS:
         for temp in TEMPS:
             run = f"{corner}_temp_{temp}"
             found = figures(Path(folder) / run / "run.log", ("t_clk_rwl_ns", "t_access_ns"))
-            delays[run] = found["t_clk_rwl_ns"] + found["t_access_ns"]
-            if not 0.1 < delays[run] < 10:
-                raise TimingError(f"{run}: clock-to-Q {delays[run]} ns is out of range")
+            rwl = found["t_clk_rwl_ns"]
+            q = rwl + found["t_access_ns"]
+            if not 0.1 < rwl < q < 10:
+                raise TimingError(f"{run}: CLK to RWL {rwl} ns and to Q {q} ns are out of range")
+            delays[run] = (rwl, q)
     return delays
 
 
@@ -61,8 +63,8 @@ def inreg_runs(folder):
 
 
 def sdc_text(delays, timing, source):
-    q_max = max(delays, key=delays.get)
-    q_min = min(delays, key=delays.get)
+    q_max = max(delays, key=lambda run: delays[run][1])
+    q_min = min(delays, key=lambda run: delays[run][0])
     setup = max(timing, key=lambda c: timing[c]["setup_ns"])
     hold = max(timing, key=lambda c: timing[c]["hold_ns"])
     lines = [
@@ -70,17 +72,19 @@ def sdc_text(delays, timing, source):
         f"# From the read bench at {', '.join(CORNERS)}, at -40 and 125 C, and the inreg bench",
         f"# at the same corners: {source}.",
         "#",
-        "# read run            CLK to Q (ns)",
+        "# read run            CLK to RWL (ns)  CLK to Q (ns)",
     ]
-    lines += [f"#   {run:<18}{delay:8.3f}" for run, delay in delays.items()]
+    lines += [f"#   {run:<18}{rwl:10.3f}{q:15.3f}" for run, (rwl, q) in delays.items()]
     lines += ["#", "# inreg run      setup (ns)  hold (ns)"]
     lines += [f"#   {corner:<13}{timing[corner]['setup_ns']:9.3f}{timing[corner]['hold_ns']:11.3f}"
               for corner in timing]
     lines += [
         "",
-        f"# latest Q ({q_max}) and earliest ({q_min})",
-        f"set macro_clk_q_max_ns {delays[q_max]:.3f}",
-        f"set macro_clk_q_min_ns {delays[q_min]:.3f}",
+        f"# latest Q: the slowest discharging read ({q_max})",
+        f"set macro_clk_q_max_ns {delays[q_max][1]:.3f}",
+        "# earliest Q: a read of 0 after a read of 1 moves Q as LAT opens, with the read wordline,",
+        f"# well before any discharging read, so the least CLK to RWL stands for it ({q_min})",
+        f"set macro_clk_q_min_ns {delays[q_min][0]:.3f}",
         f"# input registers: worst setup ({setup}) and worst hold ({hold})",
         f"set macro_setup_ns {timing[setup]['setup_ns']:.3f}",
         f"set macro_hold_ns {timing[hold]['hold_ns']:.3f}",

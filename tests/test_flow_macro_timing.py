@@ -50,12 +50,15 @@ def test_figures_from_a_read_log():
 @pytest.mark.parametrize("slow, fast", [("ss_hot_temp_125", "ff_cold_temp_-40"),
                                         ("ff_cold_temp_-40", "ss_hot_temp_125")])
 def test_clock_to_q_spans_all_runs(tmp_path, slow, fast):
-    delays = mt.read_runs(read_folder(tmp_path, {slow: (1.5, 1.8), fast: (0.7, 0.8)}))
-    assert delays[slow] == pytest.approx(3.3)
+    # the least CLK to RWL (fast) is not in the run with the least CLK to Q (sf_hot, 125 C)
+    delays = mt.read_runs(read_folder(tmp_path, {slow: (1.5, 1.8), fast: (0.7, 0.9),
+                                                 "sf_hot_temp_125": (0.8, 0.6)}))
+    assert delays[slow] == (pytest.approx(1.5), pytest.approx(3.3))
     text = mt.sdc_text(delays, mt.inreg_runs(inreg_folder(tmp_path, {})), "test")
     assert "set macro_clk_q_max_ns 3.300\n" in text
-    assert "set macro_clk_q_min_ns 1.500\n" in text
-    assert f"latest Q ({slow}) and earliest ({fast})" in text
+    assert "set macro_clk_q_min_ns 0.700\n" in text
+    assert f"slowest discharging read ({slow})" in text
+    assert f"stands for it ({fast})" in text
 
 
 @pytest.mark.parametrize("setup_corner, hold_corner", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
