@@ -1,5 +1,6 @@
 # macro_timing: the macro's port timing for the self-test's SDC, from the corner runs
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -62,6 +63,16 @@ def inreg_runs(folder):
     return timing
 
 
+def up(value):
+    """Rounded up to the picosecond."""
+    return f"{math.ceil(round(value * 1000, 6)) / 1000:.3f}"
+
+
+def down(value):
+    """Rounded down to the picosecond."""
+    return f"{math.floor(round(value * 1000, 6)) / 1000:.3f}"
+
+
 def sdc_text(delays, timing, source):
     q_max = max(delays, key=lambda run: delays[run][1])
     q_min = min(delays, key=lambda run: delays[run][0])
@@ -80,14 +91,15 @@ def sdc_text(delays, timing, source):
               for corner in timing]
     lines += [
         "",
+        "# each figure rounded to the picosecond on its safe side",
         f"# latest Q: the slowest discharging read ({q_max})",
-        f"set macro_clk_q_max_ns {delays[q_max][1]:.3f}",
+        f"set macro_clk_q_max_ns {up(delays[q_max][1])}",
         "# earliest Q: a read of 0 after a read of 1 moves Q as LAT opens, with the read wordline,",
         f"# well before any discharging read, so the least CLK to RWL stands for it ({q_min})",
-        f"set macro_clk_q_min_ns {delays[q_min][0]:.3f}",
+        f"set macro_clk_q_min_ns {down(delays[q_min][0])}",
         f"# input registers: worst setup ({setup}) and worst hold ({hold})",
-        f"set macro_setup_ns {timing[setup]['setup_ns']:.3f}",
-        f"set macro_hold_ns {timing[hold]['hold_ns']:.3f}",
+        f"set macro_setup_ns {up(timing[setup]['setup_ns'])}",
+        f"set macro_hold_ns {up(timing[hold]['hold_ns'])}",
     ]
     return "\n".join(lines) + "\n"
 

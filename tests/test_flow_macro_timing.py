@@ -70,6 +70,19 @@ def test_worst_setup_and_hold(tmp_path, setup_corner, hold_corner):
     assert "set macro_hold_ns 0.090\n" in text
 
 
+def test_rounding_on_the_safe_side(tmp_path):
+    delays = mt.read_runs(read_folder(tmp_path, {"ss_hot_temp_125": (1.4870600, 1.8314200),
+                                                 "ff_cold_temp_-40": (0.7067600, 0.8002500)}))
+    inreg = {corner: (0.01, -0.05) for corner in mt.CORNERS}
+    inreg.update({"ss_hot": (0.040213, -0.047047), "fs_cold": (0.036456, -0.041182)})
+    text = mt.sdc_text(delays, mt.inreg_runs(inreg_folder(tmp_path, inreg)), "test")
+    assert "set macro_clk_q_max_ns 3.319\n" in text
+    assert "set macro_clk_q_min_ns 0.706\n" in text
+    assert "set macro_setup_ns 0.041\n" in text
+    # a negative hold rounds up, towards zero
+    assert "set macro_hold_ns -0.041\n" in text
+
+
 def test_missing_or_failed_runs_fail(tmp_path):
     with pytest.raises(mt.TimingError, match="no t_clk_rwl_ns, t_access_ns"):
         mt.read_runs(read_folder(tmp_path / "a", {}, broken="fs_cold_temp_125"))
