@@ -1,8 +1,4 @@
 inreg: setup and hold of the macro's input registers at the CLK and D pins
-* The edge under test is the CLK rise at 6 ns. A capture passes when Q crosses vdd/2 no later
-* than 1.1 times its settled clock-to-Q and still holds the new word 4.4 ns later. Four registers
-* are searched at once: RA0 (D rising) and RA1 (D falling) drive the read decoder, D0 (rising)
-* and D1 (falling) a write driver each, so both edges and both loads are covered.
 
 * supply
 Vdd vdd 0 {vdd}
@@ -23,7 +19,8 @@ Rd0 d0_s d0 1k
 Vd1 d1_s 0 pwl(0 {vdd} {tn_d1} {vdd} {tn_d1+0.1n} 0 {to_d1} 0 {to_d1+0.1n} {vdd})
 Rd1 d1_s d1 1k
 
-* registers under test
+* registers under test: RA0 (D rising) and RA1 (falling) drive the read decoder, D0 (rising) and
+* D1 (falling) a write driver, so both edges and both loads are searched at once
 XREG_RA0 ra0 clk q_ra0 q_ra0_b vdd 0 dff
 XREG_RA1 ra1 clk q_ra1 q_ra1_b vdd 0 dff
 XREG_D0 d0 clk q_d0 q_d0_b vdd 0 dff
@@ -182,6 +179,8 @@ while search lt 2
       if td lt 0
         let errors = errors + 1
       end
+      * a capture passes when Q is past vdd/2 by 1.1 times its settled clock-to-Q and still
+      * holds the new word 4.4 ns after the edge
       let t_late = tck + 1.1*tcq_$r
       meas tran q_late find v(q_$r) at=$&t_late
       meas tran q_end find v(q_$r) at=10.4n

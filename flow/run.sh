@@ -20,7 +20,7 @@ make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     OPENROAD_EXE="$(command -v openroad)" OPENSTA_EXE="$(command -v sta)" \
     YOSYS_EXE="$(command -v yosys)" \
-    finish 2>&1 | tee "$work/flow.log" | grep --line-buffered -E '^(Elapsed|Error|\[ERROR|make.*Error)'
+    finish 2>&1 | tee "$work/flow.log" | grep --line-buffered -E '^(Running |Error|\[ERROR|make.*Error)'
 status=${PIPESTATUS[0]}
 set -e
 echo "flow: $(( $(date +%s) - start )) s, exit $status"
