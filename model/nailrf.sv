@@ -1,0 +1,138 @@
+// nailrf: real-number model of the 16 x 16 register file
+`timescale 1ns/1ps
+
+module nailrf #(
+  // typical corner (tt, 1.8 V, 27 C); BEGIN typical
+  parameter real VDD       = 1.8,      // V
+  parameter real V_PRE     = 1.15,     // V, RBL at the end of precharge
+  parameter real V_TRIP    = 0.96,     // V, RBL where y crosses VDD/2
+  parameter real V_REL     = 0.55,     // V, RBL where RVG is released
+  parameter real C_BL      = 100.0,    // fF, RBL with its cells and sense
+  parameter real C_VG      = 25.0,     // fF, RVG with its cells and clamp
+  parameter real I_CELL    = 40.0,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
+  parameter real I_LEAK    = 1.0e-6,   // uA, one unselected cell storing 1
+  parameter real T_WL      = 0.10,     // ns, RWL 50% to the cell current's equivalent step
+  parameter real T_SENSE   = 0.50,     // ns, RBL at V_TRIP to Q 50%
+  parameter real T_CLK_RWL = 1.20      // ns, CLK 50% to RWL 50%
+  // END typical
+) (
+  input  logic        CLK, RE,
+  input  logic [3:0]  RA,
+  input  logic        WE,
+  input  logic [3:0]  WA,
+  input  logic [15:0] D,
+  output logic [15:0] Q
+);
+
+  // Units: fF * V / uA = ns, and uA * ns / fF = V.
+
+  // bitline noise margin
+  real margin    = V_PRE - V_TRIP;
+
+  // discharge of RBL from V_PRE to V_TRIP by the cell
+  real t_bitline = C_BL * margin / I_CELL;
+
+  // access, RWL 50% to Q 50%
+  real t_access  = T_WL + t_bitline + T_SENSE;
+
+  // charge sharing of RBL with RVG once RVG is released
+  real v_shared  = V_REL * C_BL / (C_BL + C_VG);
+  real swing     = V_PRE - v_shared;
+
+  // stored words: index = row, bit = column
+  logic [15:0] mem [0:15];
+
+  // write captured at CLK rise, landing as WWL falls
+  logic        w_pending = 1'b0;
+  logic        w_enable;
+  logic [3:0]  w_addr;
+  logic [15:0] w_data;
+
+  // time from CLK rise at which each held 0 is lost to leakage
+  real  t_hold [0:15];
+  event read_done;
+
+  initial Q = 'x;
+
+  // access phase: inputs captured at CLK rise
+  always @(posedge CLK) begin : access
+    logic        unknown;
+    logic [15:0] word;
+    real         t_read;
+
+    unknown = (^{RE, RA, WE, WA, D} === 1'bx);
+    t_read  = T_CLK_RWL + t_access;
+    for (int b = 0; b < 16; b++) t_hold[b] = 0.0;
+
+    // read
+    if (unknown) begin
+      Q <= #(t_read) 'x;
+    end else if (RE) begin
+      word = mem[RA];
+      if (WE && WA == RA) word = 'x;
+      if (margin <= 0.0) word = 'x;
+      for (int b = 0; b < 16; b++) begin
+        if (word[b] === 1'b0) begin
+          t_hold[b] = hold_time(b, RA);
+          if (t_hold[b] <= t_read) word[b] = 1'bx;
+        end
+      end
+      Q <= #(t_read) word;
+      -> read_done;
+    end
+
+    // write
+    w_pending = (WE !== 1'b0);
+    w_enable  = WE;
+    w_addr    = WA;
+    w_data    = D;
+  end
+
+  // hold of a read 0: droop = n_leak * I_LEAK * t / C_BL against the margin
+  function automatic real hold_time(input int b, input logic [3:0] row);
+    int  n_leak = 0;
+    real droop_rate;
+    for (int r = 0; r < 16; r++)
+      if (r != row && mem[r][b] !== 1'b0) n_leak++;
+    droop_rate = n_leak * I_LEAK / C_BL;             // V/ns
+    if (droop_rate <= 0.0) return 1.0e30;
+    return margin / droop_rate;
+  endfunction
+
+  // a held 0 turns unknown if CLK stays high past its hold time
+  for (genvar b = 0; b < 16; b++) begin : droop
+    always begin
+      @(read_done);
+      if (t_hold[b] > 0.0) begin
+        fork
+          #(t_hold[b]) Q[b] = 1'bx;
+          @(negedge CLK);
+        join_any
+        disable fork;
+      end
+    end
+  end
+
+  // write; an unknown enable, address or data leaves unknown every bit it might change
+  always @(negedge CLK) begin
+    if (w_pending) begin
+      for (int r = 0; r < 16; r++) begin
+        if (!may_address(r[3:0], w_addr)) continue;
+        if (w_enable === 1'b1 && ^w_addr !== 1'bx) mem[r] = w_data;
+        else
+          for (int b = 0; b < 16; b++)
+            if (mem[r][b] !== w_data[b] || w_data[b] === 1'bx || w_data[b] === 1'bz)
+              mem[r][b] = 1'bx;
+      end
+      w_pending = 1'b0;
+    end
+  end
+
+  // row matches every known bit of the address
+  function automatic bit may_address(input logic [3:0] row, input logic [3:0] addr);
+    for (int i = 0; i < 4; i++)
+      if ((addr[i] === 1'b0 || addr[i] === 1'b1) && addr[i] !== row[i]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+endmodule
