@@ -52,3 +52,13 @@ layout:
 
 clean:
 	rm -rf build
+
+# the model's parameters at each corner, copied from the model bench's run folders; the model's
+# own defaults are then set equal to the typical corner's
+MODEL_CORNERS := tt ss_hot ff_cold fs_cold sf_hot
+model-params: layout
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/nailrf.toml model --corner $$c --samples 0 -j 1 --out build/model-params/$$c; \
+	  cp build/model-params/$$c/spec/model/$$c/params.svh model/params/$$c.svh; \
+	done
+	$(PY) benches/model.py --defaults model/params/tt.svh

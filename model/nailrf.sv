@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module nailrf #(
-  // typical corner (tt, 1.8 V, 27 C); BEGIN typical
+  // BEGIN typical: tt, 1.8 V, 27 C, written by benches/model.py from model/params/tt.svh
   parameter real VDD       = 1.8,      // V
   parameter real V_PRE     = 1.15,     // V, RBL at the end of precharge
   parameter real V_TRIP    = 0.96,     // V, RBL where y crosses VDD/2

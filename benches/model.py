@@ -1,0 +1,475 @@
+"""model: the real-number model's read access against the extracted transistors' at one corner"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import gen_benches  # noqa: E402
+from measure import MeasureError, check_log, read_figure  # noqa: E402
+
+# model parameters in the order the model declares them, with their units
+PARAMS = [
+    ("VDD", "V"), ("V_PRE", "V"), ("V_TRIP", "V"), ("V_REL", "V"), ("C_BL", "fF"),
+    ("C_VG", "fF"), ("I_CELL", "uA"), ("I_LEAK", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"),
+    ("T_CLK_RWL", "ns"),
+]
+BEGIN, END = "// BEGIN typical", "// END typical"
+ROWS = gen_benches.N_ROWS
+V_POINTS = 40             # steps of the read-current sweep over the swing
+T_SENSE_DECK_END = 14e-9  # s, where model_sense.sp ends its cell-current integral
+T_CELL_START = 11.5e-9    # s, where it starts it
+PARALLEL = 3              # ngspice runs at once, one of them the whole macro
+# the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
+LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
+
+
+# --- deck text ---------------------------------------------------------------------------------
+
+def fill(template, fields):
+    """template with each @NAME@ replaced by fields[NAME]; every field used, none left."""
+    names = set(re.findall(r"@([A-Z0-9_]+)@", template))
+    if names != set(fields):
+        raise MeasureError("deck fields %s, given %s" % (sorted(names), sorted(fields)))
+    for name, value in fields.items():
+        template = template.replace("@%s@" % name, str(value))
+    return template
+
+
+def cell_states(instance, ones):
+    """.ic/.nodeset text for the 16 cells of a column instance: rows in `ones` store 1."""
+    out = []
+    for r in range(ROWS):
+        q = r in ones
+        out.append("v(%s.q%d)=%s v(%s.qb%d)=%s" % (instance, r, "{vdd}" if q else "0",
+                                                   instance, r, "0" if q else "{vdd}"))
+    return " ".join(out)
+
+
+def flat_probes(deck_text, netlist_text):
+    """The deck with probes of the sense's nets (INSTANCE.xsense.NET) renamed as the extraction
+    names them (INSTANCE.xsense_NET) when signoff's column is the flat extracted one."""
+    body = re.search(r"^\.subckt\s+column\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("no .subckt column in the netlist")
+    if re.search(r"^\s*xsense\s", body.group(0), re.M | re.I):
+        return deck_text
+    if not re.search(r"\bxsense_\w+", body.group(0), re.I):
+        raise MeasureError("the column has neither a sense instance nor its extracted nets")
+    return re.sub(r"\b(\w+)\.xsense\.(\w+)", r"\1.xsense_\2", deck_text)
+
+
+def cell_library(netlist_text, root):
+    """signoff's netlist plus the schematic of each leaf cell that it does not define."""
+    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    if "column" not in defined:
+        raise MeasureError("signoff's netlist has no column")
+    parts = [netlist_text]
+    for cell in LEAF_CELLS:
+        if cell in defined:
+            continue
+        with open(os.path.join(root, "cells", cell + ".sp")) as f:
+            text = f.read()
+        if not re.search(r"^\s*\.subckt\s+%s\b" % cell, text, re.M | re.I):
+            raise MeasureError("cells/%s.sp does not define %s" % (cell, cell))
+        parts.append(text)
+    return "\n".join(parts) + "\n"
+
+
+def with_includes(deck_text, includes, root):
+    """A deck of the project with signoff's header and netlist after its title, $ROOT resolved."""
+    lines = deck_text.splitlines()
+    if not lines or lines[0].lstrip().startswith((".", "*")) or not lines[0].strip():
+        raise MeasureError("deck has no title line")
+    body = "\n".join(lines[1:]).replace("$ROOT", root)
+    return "%s\n%s\n%s\n" % (lines[0], includes, body)
+
+
+def read_case_prints(cases):
+    """Control lines that print each discharging read's access, RWL 50% to Q 50%, in ns."""
+    out = []
+    for k, b in cases:
+        out.append("let acc_%d_%d = (q%d_%d - tw%d)*1e9" % (k, b, k, b, k))
+        out.append("print acc_%d_%d" % (k, b))
+    return out
+
+
+def with_case_prints(read_text, cases):
+    head, sep, tail = read_text.rpartition("\n.endc")
+    if not sep:
+        raise MeasureError("read deck has no .endc")
+    return head + "\n" + "\n".join(read_case_prints(cases)) + sep + tail
+
+
+def access_cases():
+    """(cycle, bit) of the read bench's access cases: a 1 after 0 on the stored-1 background."""
+    return [(k, b) for k, b, case in gen_benches.read_cases()
+            if case == "1a0" and gen_benches.background(b)]
+
+
+# --- measurements ------------------------------------------------------------------------------
+
+def read_columns(path, ncols):
+    """Rows of a whitespace table of exactly ncols numbers each (ngspice wrdata)."""
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip():
+                continue
+            words = line.split()
+            if len(words) != ncols:
+                raise MeasureError("%s line %d: %d columns, expected %d" % (path, n, len(words), ncols))
+            try:
+                rows.append([float(w) for w in words])
+            except ValueError:
+                raise MeasureError("%s line %d: not a number" % (path, n)) from None
+    if len(rows) < 3:
+        raise MeasureError("%s: %d rows, at least 3 needed" % (path, len(rows)))
+    return rows
+
+
+def effective_current(levels, currents):
+    """The constant current that discharges a fixed capacitance over the same levels in the same
+    time: (V_hi - V_lo) / integral of dV / I(V) (trapezoids). Raises on a current that is not
+    positive or on levels that do not rise."""
+    if len(levels) != len(currents) or len(levels) < 3:
+        raise MeasureError("need at least 3 equal-length levels and currents")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise MeasureError("levels must rise")
+    if any(i <= 0 for i in currents):
+        raise MeasureError("read current not positive over the swing")
+    time_per_farad = sum((v1 - v0) * (1 / i0 + 1 / i1) / 2
+                         for v0, v1, i0, i1 in zip(levels, levels[1:], currents, currents[1:]))
+    return (levels[-1] - levels[0]) / time_per_farad
+
+
+def cell_current(levels, i_on, i_off, v_lo, v_hi):
+    """I_CELL and the idle column's current at v_hi, from the model_cell sweep: the RBL levels,
+    the current into the reading column and the one into the idle column (ngspice's sign: into
+    the column is positive). The idle column's 15 cells storing 1 leak what the reading column's
+    other 14 do, plus one."""
+    if abs(levels[0] - v_lo) > 1e-3 or abs(levels[-1] - v_hi) > 1e-3:
+        raise MeasureError("sweep runs from %g to %g V, not %g to %g V"
+                           % (levels[0], levels[-1], v_lo, v_hi))
+    cell = [on - off * 14 / 15 for on, off in zip(i_on, i_off)]
+    return effective_current(levels, cell), i_off[-1]
+
+
+def capacitance(charge, swing):
+    """C = Q / dV, both signed; raises unless the result is positive."""
+    if swing == 0:
+        raise MeasureError("zero swing")
+    c = charge / swing
+    if not c > 0:
+        raise MeasureError("charge %g C over %g V is not a positive capacitance" % (charge, swing))
+    return c
+
+
+def word_line_delay(t_rwl, t_end, q_cell, i_end):
+    """T_WL: RWL 50% to the step of current that delivers the cell's charge by t_end."""
+    if not i_end > 0:
+        raise MeasureError("cell current %g A at the end is not positive" % i_end)
+    return (t_end - t_rwl) - q_cell / i_end
+
+
+def parse_cases(text, prefix, cases):
+    """{(cycle, bit): value} from lines `PREFIX_k_b = value`; every case must be there once."""
+    out = {}
+    for k, b in cases:
+        out[(k, b)] = read_figure(text, "%s_%d_%d" % (prefix, k, b))
+    return out
+
+
+def agreement(model, spice):
+    """(worst absolute error in %, worst model access, worst transistor access) over the cases;
+    both maps must hold the same cases."""
+    if not spice or set(model) != set(spice):
+        raise MeasureError("model cases %s and transistor cases %s differ"
+                           % (sorted(model), sorted(spice)))
+    errors = []
+    for case in spice:
+        if not spice[case] > 0 or not model[case] > 0:
+            raise MeasureError("access time not positive in case %s" % (case,))
+        errors.append(abs(model[case] - spice[case]) / spice[case] * 100)
+    return max(errors), max(model.values()), max(spice.values())
+
+
+# --- the model's parameters --------------------------------------------------------------------
+
+def params_text(params, corner):
+    """The model's parameter list at a corner, as named overrides for an instance of nailrf."""
+    missing = [n for n, _ in PARAMS if n not in params]
+    if missing:
+        raise MeasureError("parameters missing: %s" % missing)
+    lines = ["// nailrf model parameters at %s: generated by benches/model.py from its block" % corner,
+             "// simulations (make model-params copies them here); do not edit"]
+    for n, (name, unit) in enumerate(PARAMS):
+        comma = "," if n < len(PARAMS) - 1 else ""
+        lines.append(".%-10s(%.6g)%s  // %s" % (name, params[name], comma, unit))
+    return "\n".join(lines) + "\n"
+
+
+def parse_params(text):
+    """{NAME: value} from a parameter file written by params_text."""
+    found = dict((m.group(1), float(m.group(2))) for m in
+                 re.finditer(r"^\.(\w+)\s*\(([-+0-9.eE]+)\)", text, re.M))
+    names = [n for n, _ in PARAMS]
+    if sorted(found) != sorted(names):
+        raise MeasureError("parameter file names %s, expected %s" % (sorted(found), sorted(names)))
+    return found
+
+
+def with_defaults(sv_text, params):
+    """The model's source with its typical block holding these values."""
+    start, end = sv_text.find(BEGIN), sv_text.find(END)
+    if start < 0 or end < start:
+        raise MeasureError("model has no %s ... %s block" % (BEGIN, END))
+    block = sv_text[start:end]
+    for name, _ in PARAMS:
+        pattern = re.compile(r"(parameter real %s\s*=\s*)([-+0-9.eE]+)" % name)
+        if len(pattern.findall(block)) != 1:
+            raise MeasureError("typical block does not declare %s once" % name)
+        block = pattern.sub(lambda m: m.group(1) + "%.6g" % params[name], block)
+    return sv_text[:start] + block + sv_text[end:]
+
+
+# --- the model in Icarus -----------------------------------------------------------------------
+
+def model_bench(contents, rows_read, cases):
+    """An Icarus bench that reads the rows in order, one a 10 ns cycle as the read bench does,
+    and prints each case's access (CLK rise + T_CLK_RWL to Q) and Q at each access phase's end."""
+    lines = ["`timescale 1ns/1ps", "module model_read;",
+             "  logic CLK = 0, RE = 0, WE = 0;",
+             "  logic [3:0] RA = 0, WA = 0;",
+             "  logic [15:0] D = 0, Q;",
+             "  int cycle = -1;",
+             "  real t_rise;",
+             "  nailrf #(", '`include "params.svh"', "  ) u_macro (.*);", "",
+             "  initial begin"]
+    for r in range(ROWS):
+        word = "".join(str(contents[r][b]) for b in reversed(range(16)))
+        lines.append("    u_macro.mem[%d] = 16'b%s;" % (r, word))
+    for k, r in enumerate(rows_read):
+        lines += ["    #5 RE = 1; RA = %d;" % r,
+                  "    #5 CLK = 1; cycle = %d; t_rise = $realtime;" % k,
+                  "    #4.95 $display(\"q_%d = %%b\", Q);" % k,
+                  "    #0.05 CLK = 0;"]
+    lines += ["    $display(\"swing_v = %f\", u_macro.swing);", "    $finish;", "  end", ""]
+    for b in sorted({b for _, b in cases}):
+        lines.append("  always @(posedge Q[%d]) $display(\"acc_%%0d_%d = %%.6f\", cycle, "
+                     "$realtime - t_rise - u_macro.T_CLK_RWL);" % (b, b))
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def model_words(text, rows_read):
+    """{cycle: word string, bit 15 first} from the model bench's q_k lines."""
+    out = {}
+    for k in range(len(rows_read)):
+        m = re.findall(r"^q_%d = ([01xz]{16})\s*$" % k, text, re.M)
+        if len(m) != 1:
+            raise MeasureError("model bench printed q_%d %d times" % (k, len(m)))
+        out[k] = m[0]
+    return out
+
+
+def read_errors(words, contents, rows_read):
+    """Bits the model read wrong (an unknown bit is wrong)."""
+    n = 0
+    for k, r in enumerate(rows_read):
+        expect = "".join(str(contents[r][b]) for b in reversed(range(16)))
+        n += sum(a != e for a, e in zip(words[k], expect))
+    return n
+
+
+# --- runs --------------------------------------------------------------------------------------
+
+def ngspice(folder, name, deck):
+    """Runs one deck in its own folder and returns its log; raises on any failure."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    print("model: ngspice %s" % name, flush=True)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(log)
+    if proc.returncode != 0:
+        raise MeasureError("%s: ngspice exited with %d" % (name, proc.returncode))
+    check_log(log)
+    return log
+
+
+def icarus(folder, model_path, bench_text):
+    path = os.path.join(folder, "model_read.sv")
+    with open(path, "w") as f:
+        f.write(bench_text)
+    print("model: iverilog and vvp", flush=True)
+    out = os.path.join(folder, "model_read.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", out, path, model_path],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError("iverilog failed:\n" + build.stdout + build.stderr)
+    run = subprocess.run(["vvp", "-n", out], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "model_read.log"), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"error|warning", run.stderr, re.I):
+        raise MeasureError("vvp failed:\n" + run.stdout + run.stderr)
+    return run.stdout
+
+
+def template(name):
+    with open(os.path.join(HERE, name)) as f:
+        return f.read()
+
+
+def block_params(d, includes, netlist_text, root):
+    """The model's parameters from the block simulations, in its units, with further figures."""
+    ones = set(range(ROWS - 1))
+    fig = {}
+
+    # precharge and trip levels: the margin bench's own deck
+    log = ngspice(os.path.join(d, "margin"), "margin",
+                  flat_probes(with_includes(template("margin.sp"), includes, root), netlist_text))
+    v_pre = round(min(read_figure(log, "v_pre_v"), read_figure(log, "v_start_v")), 4)
+    v_trip = round(read_figure(log, "v_trip_v"), 4)
+    if not v_pre > v_trip:
+        raise MeasureError("no margin: V_PRE %.4f V at or below V_TRIP %.4f V" % (v_pre, v_trip))
+
+    # read current over the swing, and leakage at V_PRE
+    folder = os.path.join(d, "cell")
+    out = os.path.join(folder, "sweep.txt")
+    ngspice(folder, "model_cell", fill(template("model_cell.sp"), {
+        "INCLUDES": includes, "V_PRE": "%.4f" % v_pre, "V_TRIP": "%.4f" % v_trip,
+        "V_STEP": "%.6f" % ((v_pre - v_trip) / V_POINTS), "OUT": out,
+        "CELLS_ON": cell_states("xon", ones), "CELLS_OFF": cell_states("xoff", ones)}))
+    rows = read_columns(out, 4)
+    i_cell, i_off = cell_current([r[0] for r in rows], [r[1] for r in rows],
+                                 [r[3] for r in rows], v_trip, v_pre)
+    i_leak = i_off / 15
+
+    # capacitances by charge: RBL ramped over the swing in about the read's time
+    folder = os.path.join(d, "cap")
+    c_guess = 100e-15
+    t_ramp = c_guess * (v_pre - v_trip) / i_cell
+    log = ngspice(folder, "model_cap", fill(template("model_cap.sp"), {
+        "INCLUDES": includes, "V_PRE": "%.4f" % v_pre, "V_TRIP": "%.4f" % v_trip,
+        "T_RAMP_END": "%.4gn" % (1 + t_ramp * 1e9), "T_STOP": "%.4gn" % (2.5 + t_ramp * 1e9),
+        "V_VG": "%.4f" % (v_pre / 2),
+        "CELLS_BL": cell_states("xbl", ones), "CELLS_VG": cell_states("xvg", ones),
+        "CELLS_WL": cell_states("xwl", ones)}))
+    c_bl = capacitance(read_figure(log, "q_bl"), v_trip - v_pre)
+    c_vg = capacitance(read_figure(log, "q_vg"), v_pre / 2)
+    c_rwl = capacitance(read_figure(log, "q_wl"), float(os.environ["SIGNOFF_VDD"]))
+    fig["t_ramp_ns"] = t_ramp * 1e9
+
+    # sense delay, release level and word-line edge
+    folder = os.path.join(d, "sense")
+    log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), {
+        "INCLUDES": includes, "V_TRIP": "%.4f" % v_trip, "V_MID": "%.4f" % ((v_pre + v_trip) / 2),
+        "C_RWL14": "%.4gf" % (14 * c_rwl * 1e15),
+        "CELLS_RD": cell_states("xrd", ones), "CELLS_WL": cell_states("xwl", ones),
+        "CELLS_REF": cell_states("xref", ones)}), netlist_text))
+    if read_figure(log, "q_first") > float(os.environ["SIGNOFF_VDD"]) / 2:
+        raise MeasureError("model_sense: the read of 0 returned 1")
+    t_rwl, t_trip, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_q"))
+    if not t_rwl < t_trip < t_q:
+        raise MeasureError("model_sense: RWL %.4g, trip %.4g and Q %.4g s out of order" % (t_rwl, t_trip, t_q))
+    t_wl = word_line_delay(t_rwl, T_SENSE_DECK_END, read_figure(log, "q_cell"),
+                           read_figure(log, "i_end"))
+    fig["column_access_ns"] = (t_q - t_rwl) * 1e9
+
+    params = {"VDD": float(os.environ["SIGNOFF_VDD"]), "V_PRE": v_pre, "V_TRIP": v_trip,
+              "V_REL": read_figure(log, "v_rel"), "C_BL": c_bl * 1e15, "C_VG": c_vg * 1e15,
+              "I_CELL": i_cell * 1e6, "I_LEAK": i_leak * 1e6, "T_WL": t_wl * 1e9,
+              "T_SENSE": (t_q - t_trip) * 1e9}
+    fig["c_rwl_ff"] = c_rwl * 1e15
+    return params, fig
+
+
+def main():
+    root = os.getcwd()
+    d = os.environ["SIGNOFF_DIR"]
+    corner = "%s (%s V, %s C)" % (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
+                                  os.environ["SIGNOFF_TEMP"])
+    header = os.environ["SIGNOFF_HEADER"]
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        netlist_text = f.read()
+    # signoff's netlist holds the column; the macro's other leaf cells are their schematics
+    library = os.path.join(d, "library.spice")
+    with open(library, "w") as f:
+        f.write(cell_library(netlist_text, root))
+    includes = ".include %s\n.include %s" % (header, library)
+    cases = access_cases()
+    print("model: %s, %d access cases" % (corner, len(cases)), flush=True)
+
+    # the transistor read and the word-line path beside the block runs
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        read = pool.submit(ngspice, os.path.join(d, "read"), "read",
+                           with_case_prints(with_includes(template("read.sp"), includes, root), cases))
+        phases = pool.submit(ngspice, os.path.join(d, "phases"), "phases",
+                             with_includes(template("phases.sp"), includes, root))
+        blocks = pool.submit(block_params, d, includes, netlist_text, root)
+        params, fig = blocks.result()
+        params["T_CLK_RWL"] = read_figure(phases.result(), "t_clk_rwl_ns")
+        read_log = read.result()
+
+    with open(os.path.join(d, "params.svh"), "w") as f:
+        f.write(params_text(params, corner))
+
+    spice = parse_cases(read_log, "acc", cases)
+    contents, rows_read = gen_benches.read_contents(), gen_benches.READ_ROWS
+    text = icarus(d, os.path.join(root, "model", "nailrf.sv"), model_bench(contents, rows_read, cases))
+    model = parse_cases(text, "acc", cases)
+    n_wrong = read_errors(model_words(text, rows_read), contents, rows_read)
+    if n_wrong:
+        raise MeasureError("the model read %d bits wrong" % n_wrong)
+    error, model_worst, spice_worst = agreement(model, spice)
+
+    print("access_error_pct = %.3f" % error)
+    print("model_access_ns = %.4f" % model_worst)
+    print("spice_access_ns = %.4f" % spice_worst)
+    print("read_t_access_ns = %.4f" % read_figure(read_log, "t_access_ns"))
+    print("model_swing_v = %.4f" % read_figure(text, "swing_v"))
+    print("spice_swing_v = %.4f" % read_figure(read_log, "swing_v"))
+    print("spice_t_clk_rwl_ns = %.4f" % read_figure(read_log, "t_clk_rwl_ns"))
+    print("v_pre_v = %.4f" % params["V_PRE"])
+    print("v_trip_v = %.4f" % params["V_TRIP"])
+    print("v_rel_v = %.4f" % params["V_REL"])
+    print("c_bl_ff = %.3f" % params["C_BL"])
+    print("c_vg_ff = %.3f" % params["C_VG"])
+    print("i_cell_ua = %.3f" % params["I_CELL"])
+    print("i_leak_pa = %.4g" % (params["I_LEAK"] * 1e6))
+    print("t_wl_ns = %.4f" % params["T_WL"])
+    print("t_sense_ns = %.4f" % params["T_SENSE"])
+    print("t_clk_rwl_ns = %.4f" % params["T_CLK_RWL"])
+    for name, value in sorted(fig.items()):
+        print("%s = %.4f" % (name, value))
+
+
+def write_defaults(params_path, model_path):
+    """Writes the typical block of the model from a parameter file (make model-params)."""
+    with open(params_path) as f:
+        params = parse_params(f.read())
+    with open(model_path) as f:
+        source = f.read()
+    with open(model_path, "w") as f:
+        f.write(with_defaults(source, params))
+    print("model: %s defaults from %s" % (model_path, params_path))
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--defaults"] and len(sys.argv) == 3:
+            write_defaults(sys.argv[2], os.path.join(os.path.dirname(HERE), "model", "nailrf.sv"))
+        elif len(sys.argv) > 1:
+            raise MeasureError("usage: model.py [--defaults model/params/tt.svh]")
+        else:
+            main()
+    except (MeasureError, OSError, KeyError, concurrent.futures.CancelledError) as e:
+        sys.stderr.write("model: %s\n" % e)
+        sys.exit(1)

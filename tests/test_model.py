@@ -1,0 +1,253 @@
+"""Tests of the model bench's measurements, its parameter files and the model's X cases."""
+import importlib.util
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
+CASES = os.path.join(HERE, "cases")
+_spec = importlib.util.spec_from_file_location("model", os.path.join(ROOT, "benches", "model.py"))
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
+MeasureError = model.MeasureError
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+# read current over the swing
+
+def test_effective_current_of_a_constant_current():
+    levels = [0.9 + 0.005 * i for i in range(41)]
+    assert model.effective_current(levels, [50e-6] * 41) == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_effective_current_is_the_harmonic_mean():
+    # I = k V from 1 to 2 V: (2 - 1) / integral(dV / kV) = k / ln 2, not the mean 1.5 k
+    levels = [1 + i / 400 for i in range(401)]
+    k = 40e-6
+    got = model.effective_current(levels, [k * v for v in levels])
+    assert got == pytest.approx(k / math.log(2), rel=1e-4)
+    assert got < 1.5 * k * 0.97
+
+
+def test_effective_current_refuses_bad_sweeps():
+    with pytest.raises(MeasureError):
+        model.effective_current([1.0, 1.1, 1.2], [1e-6, 0.0, 1e-6])
+    with pytest.raises(MeasureError):
+        model.effective_current([1.2, 1.1, 1.0], [1e-6] * 3)
+    with pytest.raises(MeasureError):
+        model.effective_current([1.0, 1.1], [1e-6] * 2)
+
+
+def test_cell_current_takes_the_idle_column_off():
+    levels = [0.9, 1.0, 1.1]
+    off = [1e-12, 2e-12, 3e-12]
+    on = [50e-6 + i * 14 / 15 for i in off]
+    i_cell, i_off = model.cell_current(levels, on, off, 0.9, 1.1)
+    assert i_cell == pytest.approx(50e-6, rel=1e-9)
+    assert i_off == 3e-12
+
+
+def test_cell_current_refuses_a_wrong_range_or_sign():
+    with pytest.raises(MeasureError):
+        model.cell_current([0.9, 1.0, 1.1], [5e-5] * 3, [0.0] * 3, 0.9, 1.2)
+    with pytest.raises(MeasureError):
+        model.cell_current([0.9, 1.0, 1.1], [-5e-5] * 3, [0.0] * 3, 0.9, 1.1)
+
+
+# capacitance and word-line edge
+
+def test_capacitance_by_charge():
+    assert model.capacitance(-2e-14, 0.9 - 1.1) == pytest.approx(100e-15)
+    assert model.capacitance(1e-14, 0.5) == pytest.approx(20e-15)
+    with pytest.raises(MeasureError):
+        model.capacitance(2e-14, 0.9 - 1.1)
+    with pytest.raises(MeasureError):
+        model.capacitance(2e-14, 0.0)
+
+
+def test_word_line_delay_of_a_step_and_a_ramp():
+    # a step of 80 uA at 12.2 ns, RWL 50% at 12.1 ns: 0.1 ns
+    t_rwl, t_end, i = 12.1e-9, 14e-9, 80e-6
+    assert model.word_line_delay(t_rwl, t_end, i * (t_end - 12.2e-9), i) == pytest.approx(0.1e-9)
+    # a ramp from 12.1 to 12.5 ns delivers what a step at 12.3 ns does: 0.2 ns
+    q = i * (t_end - 12.5e-9) + i * 0.4e-9 / 2
+    assert model.word_line_delay(t_rwl, t_end, q, i) == pytest.approx(0.2e-9)
+    with pytest.raises(MeasureError):
+        model.word_line_delay(t_rwl, t_end, q, 0.0)
+
+
+# agreement over the cases
+
+def test_agreement_worst_in_both_orders():
+    spice = {(1, 1): 1.0, (2, 0): 1.25}
+    for model_times in ({(1, 1): 1.1, (2, 0): 1.25}, {(1, 1): 1.0, (2, 0): 1.375}):
+        error, model_worst, spice_worst = model.agreement(model_times, spice)
+        assert error == pytest.approx(10.0)
+        assert spice_worst == 1.25
+    assert model.agreement({(1, 1): 0.9, (2, 0): 1.25}, spice)[0] == pytest.approx(10.0)
+    assert model.agreement({(1, 1): 1.0, (2, 0): 1.0}, spice)[0] == pytest.approx(20.0)
+
+
+def test_agreement_refuses_unequal_cases():
+    with pytest.raises(MeasureError):
+        model.agreement({(1, 1): 1.0}, {(1, 1): 1.0, (2, 0): 1.0})
+    with pytest.raises(MeasureError):
+        model.agreement({}, {})
+    with pytest.raises(MeasureError):
+        model.agreement({(1, 1): -1.0}, {(1, 1): 1.0})
+
+
+def test_cases_from_the_read_log():
+    got = model.parse_cases(case("model_read_ok.log"), "acc", [(1, 1), (2, 0)])
+    assert got == {(1, 1): 1.2, (2, 0): 1.25}
+    with pytest.raises(MeasureError):
+        model.parse_cases(case("model_read_ok.log"), "acc", [(1, 1), (3, 5)])
+    with pytest.raises(MeasureError):
+        model.parse_cases(case("model_read_garbled.log"), "acc", [(1, 1), (2, 0)])
+
+
+def test_access_cases_are_the_read_benchs():
+    cases = model.access_cases()
+    assert len(cases) == 16
+    assert all(b % 4 < 2 for _, b in cases)
+    assert (1, 1) in cases and (2, 0) in cases and (1, 0) not in cases
+
+
+def test_case_prints_go_inside_the_control_block():
+    text = model.with_case_prints("read\n.control\nrun\n.endc\n.end\n", [(1, 1)])
+    assert text.index("print acc_1_1") < text.index(".endc")
+    assert "let acc_1_1 = (q1_1 - tw1)*1e9" in text
+    with pytest.raises(MeasureError):
+        model.with_case_prints("read\n.end\n", [(1, 1)])
+
+
+# decks
+
+def test_fill_needs_every_field_once():
+    assert model.fill("a @X@ b @Y@", {"X": 1, "Y": "2"}) == "a 1 b 2"
+    with pytest.raises(MeasureError):
+        model.fill("a @X@ b @Y@", {"X": 1})
+    with pytest.raises(MeasureError):
+        model.fill("a @X@", {"X": 1, "Y": 2})
+
+
+def test_probes_follow_the_extraction():
+    flat = ".subckt column RBL\nX1 xsense_y RBL 0 0 n\n.ends\n"
+    hier = ".subckt column RBL\nXsense RBL 0 sense\n.ends\n"
+    deck = "meas tran t when v(x1.xsense.y)=0.9\n"
+    assert "v(x1.xsense_y)" in model.flat_probes(deck, flat)
+    assert model.flat_probes(deck, hier) == deck
+    with pytest.raises(MeasureError):
+        model.flat_probes(deck, ".subckt column RBL\nR1 RBL 0 1\n.ends\n")
+    with pytest.raises(MeasureError):
+        model.flat_probes(deck, ".subckt dout X\n.ends\n")
+
+
+def test_cell_states():
+    text = model.cell_states("x1", {0})
+    assert "v(x1.q0)={vdd} v(x1.qb0)=0" in text
+    assert "v(x1.q15)=0 v(x1.qb15)={vdd}" in text
+    assert len(re.findall(r"v\(x1\.q\d+\)", text)) == 16
+
+
+def test_with_includes_needs_a_title():
+    text = model.with_includes("read: title\n.include $ROOT/cells/nailrf.sp\n", ".include h", "/r")
+    assert text.splitlines()[:3] == ["read: title", ".include h", ".include /r/cells/nailrf.sp"]
+    with pytest.raises(MeasureError):
+        model.with_includes(".include x\n", ".include h", "/r")
+
+
+# parameter files and the model's defaults
+
+PARAMS = {"VDD": 1.8, "V_PRE": 1.1, "V_TRIP": 0.9, "V_REL": 0.5, "C_BL": 100.0, "C_VG": 25.0,
+          "I_CELL": 50.0, "I_LEAK": 1e-6, "T_WL": 0.1, "T_SENSE": 0.5, "T_CLK_RWL": 1.2}
+
+
+def test_params_round_trip():
+    text = model.params_text(PARAMS, "tt")
+    assert text.splitlines()[0].startswith("// nailrf model parameters at tt: generated by")
+    assert model.parse_params(text) == PARAMS
+    assert model.parse_params(case("model_params.svh")) == PARAMS
+
+
+def test_params_refuse_missing_or_garbled():
+    with pytest.raises(MeasureError):
+        model.params_text({k: v for k, v in PARAMS.items() if k != "C_BL"}, "tt")
+    with pytest.raises(MeasureError):
+        model.parse_params(case("model_params.svh").replace(".C_VG", ".C_XX"))
+    with pytest.raises(MeasureError):
+        model.parse_params(case("model_params.svh").replace("(100)", "(abc)"))
+
+
+def test_defaults_written_into_the_model():
+    with open(os.path.join(ROOT, "model", "nailrf.sv")) as f:
+        source = f.read()
+    text = model.with_defaults(source, PARAMS)
+    assert "parameter real C_BL      = 100," in text
+    assert "parameter real T_CLK_RWL = 1.2 " in text
+    assert model.with_defaults(text, PARAMS) == text
+    with pytest.raises(MeasureError):
+        model.with_defaults(source.replace(model.BEGIN, ""), PARAMS)
+
+
+def test_model_defaults_equal_the_typical_file():
+    with open(os.path.join(ROOT, "model", "nailrf.sv")) as f:
+        source = f.read()
+    with open(os.path.join(ROOT, "model", "params", "tt.svh")) as f:
+        typical = model.parse_params(f.read())
+    assert model.with_defaults(source, typical) == source
+
+
+# the model in Icarus
+
+def icarus(tmp_path, top_text, params_file=None):
+    bench = tmp_path / "bench.sv"
+    bench.write_text(top_text)
+    if params_file:
+        (tmp_path / "params.svh").write_text(case(params_file))
+    out = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(out), str(bench),
+                    os.path.join(ROOT, "model", "nailrf.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(out)], check=True, capture_output=True,
+                          text=True).stdout
+
+
+def test_model_bench_known_access(tmp_path):
+    # 0.1 + 100 fF * 0.2 V / 50 uA + 0.5 = 1.0 ns; swing 1.1 - 0.5 * 100 / 125 = 0.7 V
+    import gen_benches
+    contents, rows = gen_benches.read_contents(), gen_benches.READ_ROWS
+    cases = model.access_cases()
+    out = icarus(tmp_path, model.model_bench(contents, rows, cases), "model_params.svh")
+    times = model.parse_cases(out, "acc", cases)
+    assert all(t == pytest.approx(1.0, abs=1e-3) for t in times.values())
+    assert float(re.search(r"swing_v = (\S+)", out).group(1)) == pytest.approx(0.7, abs=1e-6)
+    assert model.read_errors(model.model_words(out, rows), contents, rows) == 0
+
+
+def test_read_errors_count_unknown_and_wrong_bits():
+    contents = [[0] * 16 for _ in range(16)]
+    contents[3][0] = 1
+    words = {0: "0" * 15 + "1", 1: "x" + "0" * 14 + "0"}
+    assert model.read_errors(words, contents, [3, 3]) == 2
+    with pytest.raises(MeasureError):
+        model.model_words("q_0 = 0000000000000000\n", [3, 3])
+
+
+def test_model_x_cases(tmp_path):
+    out = icarus(tmp_path, case("model_x.sv"))
+    got = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    assert got["read_3"] == "0001001000110100"
+    assert got["read_written_row"] == "x" * 16
+    assert got["read_after_write"] == "1" * 16
+    assert got["unknown_re"] == "x" * 16
+    assert got["read_3_after_unknown_wa"] == "x" * 8 + "1" * 8
+    assert got["held_early"] == "0" * 8 + "1" * 8
+    assert got["held_late"] == "x" * 8 + "1" * 8
