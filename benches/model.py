@@ -19,10 +19,11 @@ PARAMS = [
 ]
 BEGIN, END = "// BEGIN typical", "// END typical"
 ROWS = gen_benches.N_ROWS
-V_POINTS = 40             # steps of the read-current sweep over the swing
 T_SENSE_DECK_END = 14e-9  # s, where model_sense.sp ends its cell-current integral
 T_CELL_START = 11.5e-9    # s, where it starts it
 PARALLEL = 3              # ngspice runs at once, one of them the whole macro
+# bits whose waves the transistor read writes out, to split its access at V_TRIP
+WAVE_BITS = (0, 1)
 # the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
 LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
 
@@ -97,11 +98,64 @@ def read_case_prints(cases):
     return out
 
 
-def with_case_prints(read_text, cases):
+def with_case_prints(read_text, cases, waves=None):
+    """The read deck printing each case's access and, when `waves` names a file, writing the
+    word lines, bitlines and outputs of WAVE_BITS there."""
     head, sep, tail = read_text.rpartition("\n.endc")
     if not sep:
         raise MeasureError("read deck has no .endc")
-    return head + "\n" + "\n".join(read_case_prints(cases)) + sep + tail
+    lines = read_case_prints(cases)
+    if waves:
+        lines.append("wrdata %s %s" % (waves, " ".join(wave_vectors())))
+    return head + "\n" + "\n".join(lines) + sep + tail
+
+
+def wave_vectors():
+    """The read deck's saved vectors that wave_split reads: the rows read, then RBL and Q of
+    each of WAVE_BITS."""
+    rows = sorted(set(gen_benches.READ_ROWS))
+    return (["v(xdut.rwl%d)" % r for r in rows]
+            + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(q%d)" % b)])
+
+
+def crossing(times, values, level, rising, t_from, t_to):
+    """First time in [t_from, t_to] at which values pass level in the given direction (linear
+    between points); raises if there is none."""
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if t1 < t_from or t0 > t_to:
+            continue
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if t_from <= t <= t_to:
+                return t
+    raise MeasureError("no %s crossing of %g V between %g and %g s"
+                       % ("rising" if rising else "falling", level, t_from, t_to))
+
+
+def split_access(rows, cases, v_trip, vdd):
+    """Worst bitline time (RWL 50% to RBL at V_TRIP) and worst sense time (RBL at V_TRIP to Q
+    50%) of the transistor read, over the cases on WAVE_BITS, from the rows of its wrdata file
+    (time and value of each of wave_vectors())."""
+    names = wave_vectors()
+    if any(len(r) != 2 * len(names) for r in rows):
+        raise MeasureError("wave rows must hold %d columns" % (2 * len(names)))
+    t = [r[0] for r in rows]
+    wave = {n: [r[2 * i + 1] for r in rows] for i, n in enumerate(names)}
+    bitline, sense = [], []
+    for k, b in cases:
+        if b not in WAVE_BITS:
+            continue
+        start = gen_benches.T_IDLE + 10.0 * k
+        t_from, t_to = (start - 1.0) * 1e-9, (start + 5.0) * 1e-9
+        row = gen_benches.READ_ROWS[k]
+        t_rwl = crossing(t, wave["v(xdut.rwl%d)" % row], vdd / 2, True, t_from, t_to)
+        t_trip = crossing(t, wave["v(xdut.rbl%d)" % b], v_trip, False, t_rwl, t_to)
+        t_q = crossing(t, wave["v(q%d)" % b], vdd / 2, True, t_trip, t_to)
+        bitline.append(t_trip - t_rwl)
+        sense.append(t_q - t_trip)
+    if not bitline:
+        raise MeasureError("no case on the bits %s" % (WAVE_BITS,))
+    return max(bitline), max(sense)
 
 
 def access_cases():
@@ -147,15 +201,25 @@ def effective_current(levels, currents):
 
 
 def cell_current(levels, i_on, i_off, v_lo, v_hi):
-    """I_CELL and the idle column's current at v_hi, from the model_cell sweep: the RBL levels,
-    the current into the reading column and the one into the idle column (ngspice's sign: into
-    the column is positive). The idle column's 15 cells storing 1 leak what the reading column's
-    other 14 do, plus one."""
-    if abs(levels[0] - v_lo) > 1e-3 or abs(levels[-1] - v_hi) > 1e-3:
+    """I_CELL and the idle column's current at v_hi, from the model_cell sweep: the RBL levels
+    (falling from v_hi to v_lo after a hold at v_hi), the current into the reading column and the
+    one into the idle column (ngspice's sign: into the column is positive). The idle column's 15
+    cells storing 1 leak what the reading column's other 14 do, plus one. A current that jumps
+    by more than 2x over the swing is a simulation gone wrong, not a read current."""
+    if abs(max(levels) - v_hi) > 1e-3 or abs(min(levels) - v_lo) > 1e-3:
         raise MeasureError("sweep runs from %g to %g V, not %g to %g V"
-                           % (levels[0], levels[-1], v_lo, v_hi))
-    cell = [on - off * 14 / 15 for on, off in zip(i_on, i_off)]
-    return effective_current(levels, cell), i_off[-1]
+                           % (max(levels), min(levels), v_hi, v_lo))
+    points = sorted((v, on - off * 14 / 15) for v, on, off in zip(levels, i_on, i_off)
+                    if v_lo < v < v_hi)
+    if len(points) < 3:
+        raise MeasureError("fewer than 3 points inside the swing")
+    cell = [i for _, i in points]
+    if min(cell) < 0.5 * max(cell):
+        raise MeasureError("read current jumps from %g to %g A over the swing" % (min(cell), max(cell)))
+    at_hi = [off for v, off in zip(levels, i_off) if abs(v - v_hi) < 1e-6]
+    if not at_hi:
+        raise MeasureError("no point at %g V" % v_hi)
+    return effective_current([v for v, _ in points], cell), at_hi[-1]
 
 
 def capacitance(charge, swing):
@@ -345,11 +409,11 @@ def block_params(d, includes, netlist_text, root):
     out = os.path.join(folder, "sweep.txt")
     ngspice(folder, "model_cell", fill(template("model_cell.sp"), {
         "INCLUDES": includes, "V_PRE": "%.4f" % v_pre, "V_TRIP": "%.4f" % v_trip,
-        "V_STEP": "%.6f" % ((v_pre - v_trip) / V_POINTS), "OUT": out,
+        "OUT": out,
         "CELLS_ON": cell_states("xon", ones), "CELLS_OFF": cell_states("xoff", ones)}))
-    rows = read_columns(out, 4)
-    i_cell, i_off = cell_current([r[0] for r in rows], [r[1] for r in rows],
-                                 [r[3] for r in rows], v_trip, v_pre)
+    rows = read_columns(out, 6)
+    i_cell, i_off = cell_current([r[1] for r in rows], [r[3] for r in rows],
+                                 [r[5] for r in rows], v_trip, v_pre)
     i_leak = i_off / 15
 
     # capacitances by charge: RBL ramped over the swing in about the read's time
@@ -409,8 +473,10 @@ def main():
 
     # the transistor read and the word-line path beside the block runs
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        waves = os.path.join(d, "read", "waves.txt")
         read = pool.submit(ngspice, os.path.join(d, "read"), "read",
-                           with_case_prints(with_includes(template("read.sp"), includes, root), cases))
+                           with_case_prints(with_includes(template("read.sp"), includes, root),
+                                            cases, waves))
         phases = pool.submit(ngspice, os.path.join(d, "phases"), "phases",
                              with_includes(template("phases.sp"), includes, root))
         blocks = pool.submit(block_params, d, includes, netlist_text, root)
@@ -422,6 +488,8 @@ def main():
         f.write(params_text(params, corner))
 
     spice = parse_cases(read_log, "acc", cases)
+    spice_bitline, spice_sense = split_access(read_columns(waves, 2 * len(wave_vectors())), cases,
+                                              params["V_TRIP"], params["VDD"])
     contents, rows_read = gen_benches.read_contents(), gen_benches.READ_ROWS
     text = icarus(d, os.path.join(root, "model", "nailrf.sv"), model_bench(contents, rows_read, cases))
     model = parse_cases(text, "acc", cases)
@@ -437,6 +505,9 @@ def main():
     print("model_swing_v = %.4f" % read_figure(text, "swing_v"))
     print("spice_swing_v = %.4f" % read_figure(read_log, "swing_v"))
     print("spice_t_clk_rwl_ns = %.4f" % read_figure(read_log, "t_clk_rwl_ns"))
+    print("spice_t_bitline_ns = %.4f" % (spice_bitline * 1e9))
+    print("spice_t_sense_ns = %.4f" % (spice_sense * 1e9))
+    print("model_t_bitline_ns = %.4f" % (params["T_WL"] + params["C_BL"] * (params["V_PRE"] - params["V_TRIP"]) / params["I_CELL"]))
     print("v_pre_v = %.4f" % params["V_PRE"])
     print("v_trip_v = %.4f" % params["V_TRIP"])
     print("v_rel_v = %.4f" % params["V_REL"])

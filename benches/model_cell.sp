@@ -17,8 +17,8 @@ Vlat lat 0 0
 Rwbl wbl vdd 1k
 Rwblb wblb vdd 1k
 
-* RBL forced, one ammeter a column
-Vrbl rbls 0 @V_PRE@
+* RBL held at V_PRE for 2 ns, then swept slowly down to V_TRIP, one ammeter a column
+Vrbl rbls 0 pwl(0 @V_PRE@ 2n @V_PRE@ 22n @V_TRIP@)
 Vm_on rbls rbl_on 0
 Vm_off rbls rbl_off 0
 
@@ -29,11 +29,14 @@ Xoff wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwl
 Xdoff x_off prexb lat q_off vdd 0 dout
 
 * rows 0 to 14 store 1, row 15 stores 0, as on the read bench's stored-1 background
-.nodeset @CELLS_ON@
-.nodeset @CELLS_OFF@
+.ic @CELLS_ON@
+.ic @CELLS_OFF@
+.save v(rbls) i(vm_on) i(vm_off)
 
+* a slow transient and not a DC sweep: the sweep jumped to another state of the column at one
+* level at ff_cold; both columns carry the same 1 uA of charging current, which cancels
 .control
-dc Vrbl @V_TRIP@ @V_PRE@ @V_STEP@
-wrdata @OUT@ i(vm_on) i(vm_off)
+tran 20p 22n
+wrdata @OUT@ v(rbls) i(vm_on) i(vm_off)
 .endc
 .end

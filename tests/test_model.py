@@ -47,19 +47,23 @@ def test_effective_current_refuses_bad_sweeps():
 
 
 def test_cell_current_takes_the_idle_column_off():
-    levels = [0.9, 1.0, 1.1]
-    off = [1e-12, 2e-12, 3e-12]
+    levels = [1.1, 1.1, 1.05, 1.0, 0.95, 0.9]
+    off = [3e-12, 3e-12, 2.5e-12, 2e-12, 1.5e-12, 1e-12]
     on = [50e-6 + i * 14 / 15 for i in off]
     i_cell, i_off = model.cell_current(levels, on, off, 0.9, 1.1)
     assert i_cell == pytest.approx(50e-6, rel=1e-9)
     assert i_off == 3e-12
 
 
-def test_cell_current_refuses_a_wrong_range_or_sign():
+def test_cell_current_refuses_a_wrong_range_sign_or_jump():
+    levels = [1.1, 1.05, 1.0, 0.95, 0.9]
     with pytest.raises(MeasureError):
-        model.cell_current([0.9, 1.0, 1.1], [5e-5] * 3, [0.0] * 3, 0.9, 1.2)
+        model.cell_current(levels, [5e-5] * 5, [0.0] * 5, 0.9, 1.2)
     with pytest.raises(MeasureError):
-        model.cell_current([0.9, 1.0, 1.1], [-5e-5] * 3, [0.0] * 3, 0.9, 1.1)
+        model.cell_current(levels, [-5e-5] * 5, [0.0] * 5, 0.9, 1.1)
+    # the jump seen once in a DC sweep: 7 uA at one level among 150 uA
+    with pytest.raises(MeasureError):
+        model.cell_current(levels, [1.5e-4, 1.5e-4, 7e-6, 1.5e-4, 1.5e-4], [0.0] * 5, 0.9, 1.1)
 
 
 # capacitance and word-line edge
@@ -251,3 +255,60 @@ def test_model_x_cases(tmp_path):
     assert got["read_3_after_unknown_wa"] == "x" * 8 + "1" * 8
     assert got["held_early"] == "0" * 8 + "1" * 8
     assert got["held_late"] == "x" * 8 + "1" * 8
+
+
+# the transistor read split at V_TRIP
+
+def synthetic_waves(t_rwl, t_trip, t_q, vdd=1.8, v_pre=1.1, v_trip=0.9):
+    """Rows of the read deck's wave file: every word line, RBL and Q moving once in each
+    cycle at the given offsets from its CLK rise, linear over 20 ps."""
+    names = model.wave_vectors()
+    times = [i * 10e-12 for i in range(7001)]
+    rows = []
+    for t in times:
+        k = int((t * 1e9 - 10.0) // 10) if t >= 10e-9 else -1
+        rise = (10.0 + 10.0 * k) * 1e-9
+        def step(at, lo, hi):
+            if k < 0:
+                return lo
+            x = min(max((t - rise - at) / 20e-12 + 0.5, 0.0), 1.0)
+            return lo + (hi - lo) * x
+        values = []
+        for n in names:
+            if n.startswith("v(xdut.rwl"):
+                row = int(n[len("v(xdut.rwl"):-1])
+                on = k >= 0 and model.gen_benches.READ_ROWS[k] == row
+                values.append(step(t_rwl, 0.0, vdd) if on else 0.0)
+            elif n.startswith("v(xdut.rbl"):
+                values.append(step(t_trip, v_pre, 2 * v_trip - v_pre))
+            else:
+                values.append(step(t_q, 0.0, vdd))
+        row_out = []
+        for v in values:
+            row_out += [t, v]
+        rows.append(row_out)
+    return rows
+
+
+def test_split_access_known_answer():
+    rows = synthetic_waves(1.0e-9, 1.3e-9, 2.1e-9)
+    bitline, sense = model.split_access(rows, model.access_cases(), 0.9, 1.8)
+    assert bitline == pytest.approx(0.3e-9, abs=2e-12)
+    assert sense == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_split_access_refuses_missing_edges():
+    rows = synthetic_waves(1.0e-9, 1.3e-9, 9.0e-9)
+    with pytest.raises(MeasureError):
+        model.split_access(rows, model.access_cases(), 0.9, 1.8)
+    with pytest.raises(MeasureError):
+        model.split_access([r[:-2] for r in rows], model.access_cases(), 0.9, 1.8)
+
+
+def test_crossing_directions():
+    t, v = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
+    assert model.crossing(t, v, 0.5, True, 0.0, 3.0) == pytest.approx(0.5)
+    assert model.crossing(t, v, 0.5, False, 0.0, 3.0) == pytest.approx(1.5)
+    assert model.crossing(t, v, 0.5, True, 1.0, 3.0) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        model.crossing(t, v, 2.0, True, 0.0, 3.0)
