@@ -272,7 +272,7 @@ def params_text(params, corner):
              "// simulations (make model-params copies them here); do not edit"]
     for n, (name, unit) in enumerate(PARAMS):
         comma = "," if n < len(PARAMS) - 1 else ""
-        lines.append(".%-10s(%.6g)%s  // %s" % (name, params[name], comma, unit))
+        lines.append(".%-10s%s// %s" % (name, ("(%.6g)%s" % (params[name], comma)).ljust(16), unit))
     return "\n".join(lines) + "\n"
 
 
@@ -287,16 +287,17 @@ def parse_params(text):
 
 
 def with_defaults(sv_text, params):
-    """The model's source with its typical block holding these values."""
+    """The model's source with its typical block holding these values, comments aligned."""
     start, end = sv_text.find(BEGIN), sv_text.find(END)
     if start < 0 or end < start:
         raise MeasureError("model has no %s ... %s block" % (BEGIN, END))
     block = sv_text[start:end]
     for name, _ in PARAMS:
-        pattern = re.compile(r"(parameter real %s\s*=\s*)([-+0-9.eE]+)" % name)
+        pattern = re.compile(r"^(\s*parameter real %s\s*=\s*)[-+0-9.eE]+(,?)\s*(//.*)$" % name, re.M)
         if len(pattern.findall(block)) != 1:
             raise MeasureError("typical block does not declare %s once" % name)
-        block = pattern.sub(lambda m: m.group(1) + "%.6g" % params[name], block)
+        block = pattern.sub(lambda m: m.group(1) + ("%.6g" % params[name] + m.group(2)).ljust(13)
+                            + m.group(3), block)
     return sv_text[:start] + block + sv_text[end:]
 
 
@@ -507,7 +508,8 @@ def main():
     print("spice_t_clk_rwl_ns = %.4f" % read_figure(read_log, "t_clk_rwl_ns"))
     print("spice_t_bitline_ns = %.4f" % (spice_bitline * 1e9))
     print("spice_t_sense_ns = %.4f" % (spice_sense * 1e9))
-    print("model_t_bitline_ns = %.4f" % (params["T_WL"] + params["C_BL"] * (params["V_PRE"] - params["V_TRIP"]) / params["I_CELL"]))
+    model_bitline = params["T_WL"] + params["C_BL"] * (params["V_PRE"] - params["V_TRIP"]) / params["I_CELL"]
+    print("model_t_bitline_ns = %.4f" % model_bitline)
     print("v_pre_v = %.4f" % params["V_PRE"])
     print("v_trip_v = %.4f" % params["V_TRIP"])
     print("v_rel_v = %.4f" % params["V_REL"])

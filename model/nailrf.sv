@@ -3,17 +3,17 @@
 
 module nailrf #(
   // BEGIN typical: tt, 1.8 V, 27 C, written by benches/model.py from model/params/tt.svh
-  parameter real VDD       = 1.8,      // V
-  parameter real V_PRE     = 1.15,     // V, RBL at the end of precharge
-  parameter real V_TRIP    = 0.96,     // V, RBL where y crosses VDD/2
-  parameter real V_REL     = 0.55,     // V, RBL where RVG is released
-  parameter real C_BL      = 100.0,    // fF, RBL with its cells and sense
-  parameter real C_VG      = 25.0,     // fF, RVG with its cells and clamp
-  parameter real I_CELL    = 40.0,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
-  parameter real I_LEAK    = 1.0e-6,   // uA, one unselected cell storing 1
-  parameter real T_WL      = 0.10,     // ns, RWL 50% to the cell current's equivalent step
-  parameter real T_SENSE   = 0.50,     // ns, RBL at V_TRIP to Q 50%
-  parameter real T_CLK_RWL = 1.20      // ns, CLK 50% to RWL 50%
+  parameter real VDD       = 1.8,         // V
+  parameter real V_PRE     = 1.0873,      // V, RBL as evaluation starts, the margin bench's lower level
+  parameter real V_TRIP    = 0.9002,      // V, RBL where y crosses VDD/2
+  parameter real V_REL     = 0.453763,    // V, RBL where RVG is released
+  parameter real C_BL      = 112.103,     // fF, RBL with its cells and sense
+  parameter real C_VG      = 18.3709,     // fF, RVG with its cells and clamp
+  parameter real I_CELL    = 87.3562,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
+  parameter real I_LEAK    = 1.85296e-06, // uA, out of RBL a cell storing 1, word lines low; below 0 leaks up
+  parameter real T_WL      = 0.0324484,   // ns, RWL 50% to the cell current's equivalent step
+  parameter real T_SENSE   = 0.86651,     // ns, RBL at V_TRIP to Q 50%
+  parameter real T_CLK_RWL = 0.99853      // ns, CLK 50% to RWL 50%
   // END typical
 ) (
   input  logic        CLK, RE,
