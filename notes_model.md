@@ -102,4 +102,24 @@ changes by more than 2x over the swing. ff_cold: I_CELL 151.6 uA, error 5.36%.
 
 `tests/faults/mn5_short.patch` draws and netlists MN5 (the divider's cold top leg) at L=0.5
 instead of L=1, a slip in one field of `cells/sense.sp` and of `layout/sense.tcl`, so LVS still
-matches. It is aimed at the margin row.
+matches. It is aimed at the margin row. Run by hand on a copy of commit 58162b5 with the patch
+applied and `make layout` (`signoff sim signoff/nailrf.toml model margin --corner tt` and `model
+--corner fs_cold`, `--samples 0 -j 1`), the model bench's parameters moved as follows:
+
+| corner | case | V_PRE V | V_TRIP V | margin mV | C_BL fF | V_REL V | T_SENSE ns | model ns | extracted ns | error % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | clean | 1.0873 | 0.9002 | 187.1 | 112.1 | 0.454 | 0.867 | 1.140 | 1.198 | 4.91 |
+| tt | MN5 at L=0.5 | 1.0842 | 0.8998 | 184.4 | 109.2 | 0.472 | 0.818 | 1.082 | 1.136 | 4.83 |
+| fs_cold | clean | 0.9494 | 0.6910 | 258.4 | 107.9 | 0.345 | 1.055 | 1.591 | 1.610 | 1.53 |
+| fs_cold | MN5 at L=0.5 | 0.9403 | 0.6913 | 249.0 | 104.9 | 0.357 | 0.998 | 1.503 | 1.544 | 2.62 |
+
+The model follows the faulty circuit: both reads are about 60 to 90 ps faster, as u follows RBL
+through the stronger top leg. The margin falls most where MN5 conducts hardest: the margin bench
+at tt gave 147.3 mV at -40 C (248.3 mV clean) and 83.5 mV at 1.62 V, -40 C (167.0 mV clean), and
+132.5 mV at 125 C, where MN5 is off (131.7 mV clean).
+
+`signoff run signoff/nailrf.toml --only faults -j 3` caught it: under the patch the margin row
+reads 60.2 mV at ss_hot, -40 C (limit 80; 10 values from 60.2 to 249.0 mV), in 123 s. The same
+run also reran the two earlier faults (write_function and write_coupling caught), then started
+signoff's clean-copy run of the whole spec with one core (`--only =spec -j 1`, the macro's
+pattern first); that part was stopped after about 10 minutes, so the run gave no verdict.
