@@ -69,3 +69,13 @@ macro-timing: layout
 	signoff sim -j 2 --out build/macro_timing/inreg --corner $(MACRO_CORNERS) signoff/nailrf.toml inreg
 	$(PY) flow/macro_timing.py --read build/macro_timing/read/spec/read \
 	    --inreg build/macro_timing/inreg/spec/inreg flow/macro_timing.sdc
+
+# the model's parameters at each corner, copied from the model bench's run folders; the model's
+# own defaults are then set equal to the typical corner's
+MODEL_CORNERS := tt ss_hot ff_cold fs_cold sf_hot
+model-params: layout
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/nailrf.toml model --corner $$c --samples 0 -j 1 --out build/model-params/$$c; \
+	  cp build/model-params/$$c/spec/model/$$c/params.svh model/params/$$c.svh; \
+	done
+	$(PY) benches/model.py --defaults model/params/tt.svh
