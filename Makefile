@@ -4,6 +4,8 @@
 #   make test       what CI runs: generator checks, short tests, signoff run on each configuration
 #   make bench B=margin C=ss_hot   one bench at one corner while designing
 #   make layout     draws the read column into build/layout/column.gds (Magic, the kit's generators)
+#   make flow       the self-test through the stock ORFS flow at 100 MHz (build/flow/)
+#   make plots      the datasheet's plots from the last signoff run (build/signoff/nailrf)
 SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,7 +16,7 @@ JOBS ?= $(shell $(PY) -c "import os; m=[int(l.split()[1]) for l in open('/proc/m
 B ?= pattern
 C ?= tt
 
-.PHONY: all setup test generated unit signoff bench netlist decks layout clean
+.PHONY: all setup test generated unit signoff bench netlist decks layout plots clean
 
 all: layout
 	signoff sim signoff/nailrf.toml pattern --corner tt
@@ -40,7 +42,7 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run -j $(JOBS) $$c"; signoff run -j $(JOBS) $$c; done
 
-test: generated unit layout signoff
+test: generated unit layout flow signoff
 
 bench: layout
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
@@ -49,6 +51,9 @@ layout:
 	rm -f build/layout/column.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl < /dev/null
 	test -s build/layout/column.gds
+
+plots: layout
+	$(PY) doc/plots/datasheet.py
 
 clean:
 	rm -rf build
@@ -59,7 +64,7 @@ clean:
 #                       and the inreg bench at every corner (about an hour)
 MACRO_CORNERS := tt,ss_hot,ff_cold,fs_cold,sf_hot
 
-.PHONY: flow macro-timing
+.PHONY: flow macro-timing model-params
 
 flow:
 	bash flow/run.sh
