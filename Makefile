@@ -52,3 +52,15 @@ layout:
 
 clean:
 	rm -rf build
+
+# The self-test on transistors: the RTL in Icarus through ngspice's d_cosim, driving the macro with
+# the extracted column at tt for a whole March (about an hour; outside CI)
+.PHONY: rtl bist-spice
+
+rtl:
+	mkdir -p build/bist
+	iverilog -g2012 -o build/bist/nailrf_bist.vvp rtl/nailrf_bist.sv
+
+bist-spice: layout rtl
+	$(PY) benches/gen_bist_spice.py --check
+	signoff sim signoff/nailrf.toml bist_spice --corner tt
