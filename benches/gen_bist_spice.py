@@ -9,6 +9,7 @@ macro benches (benches/gen_benches.py). The bridges add no delay of their own (1
 launches its outputs T_LAUNCH after its clock input crosses VDD/2.
 """
 import pathlib
+import re
 import sys
 
 from gen_benches import (C_Q, N_BITS, N_ROWS, R_SRC, T_EDGE, T_IDLE, T_LAUNCH, checkerboard,
@@ -26,11 +27,35 @@ def vector(name, width):
     return [f"{name}{i}" for i in reversed(range(width))]
 
 
-# ports of nailrf_bist in declaration order (d_cosim maps them by position)
-BIST_INPUTS = (["d_clk", "d_rst_n", "d_test_en", "d_re_i"] + vector("d_ra_i", 4) + ["d_we_i"]
-               + vector("d_wa_i", 4) + vector("d_d_i", 16) + vector("d_q", 16))
-BIST_OUTPUTS = (["d_re"] + vector("d_ra", 4) + ["d_we"] + vector("d_wa", 4) + vector("d_d", 16)
-                + ["d_done", "d_fail"] + vector("d_fail_addr", 4) + vector("d_fail_bit", 4))
+def rtl_ports(text, module="nailrf_bist"):
+    """(direction, name, width) of each port of `module`, in declaration order, from its ANSI
+    header (`input logic [3:0] RA_I,`). d_cosim maps its node vectors to the ports by position,
+    so the deck takes the order from the RTL itself; anything else in the header is an error."""
+    m = re.search(r"\bmodule\s+" + module + r"\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise ValueError(f"no ANSI header of module {module}")
+    header = re.sub(r"//[^\n]*", "", m.group(1))
+    ports = []
+    for entry in header.split(","):
+        p = re.fullmatch(r"\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)\s*", entry)
+        if not p:
+            raise ValueError(f"port declaration not understood: {entry.strip()!r}")
+        ports.append((p.group(1), p.group(3), int(p.group(2)) + 1 if p.group(2) else 1))
+    return ports
+
+
+def cosim_nodes(ports, direction):
+    """d_cosim's digital nodes for the ports of one direction: d_<name>, one a bit, MSB first."""
+    nodes = []
+    for d, name, width in ports:
+        if d == direction:
+            nodes += [f"d_{name.lower()}"] if width == 1 else vector(f"d_{name.lower()}", width)
+    return nodes
+
+
+PORTS = rtl_ports((pathlib.Path(__file__).parent.parent / "rtl" / "nailrf_bist.sv").read_text())
+BIST_INPUTS = cosim_nodes(PORTS, "input")
+BIST_OUTPUTS = cosim_nodes(PORTS, "output")
 MACRO_PINS = ["RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)] \
     + [f"D{b}" for b in range(N_BITS)]
 STATUS = ["done", "fail"] + vector("fail_addr", 4) + vector("fail_bit", 4)
@@ -63,6 +88,11 @@ def wrap(prefix, groups, width=100):
 def deck():
     t_end = T_IDLE + CYCLES * PERIOD
     user = ["d_re_i"] + vector("d_ra_i", 4) + ["d_we_i"] + vector("d_wa_i", 4) + vector("d_d_i", 16)
+    drive = ["d_re"] + [f"d_ra{i}" for i in range(4)] + ["d_we"] + [f"d_wa{i}" for i in range(4)] \
+        + [f"d_d{b}" for b in range(N_BITS)]
+    tied = ["d_clk", "d_rst_n", "d_test_en"] + user + vector("d_q", N_BITS)
+    if sorted(tied) != sorted(BIST_INPUTS) or not set(drive + [f"d_{s}" for s in STATUS]) <= set(BIST_OUTPUTS):
+        raise ValueError("the ports of rtl/nailrf_bist.sv are not the self-test's contract")
     lines = [
         "bist_spice: March C- self-test through d_cosim on the transistor macro at 100 MHz "
         "(typed out by benches/gen_bist_spice.py)",
@@ -105,8 +135,6 @@ def deck():
         "",
         f"* to the macro's inputs: {T_EDGE * 1000:.0f} ps edges through {R_SRC}",
     ]
-    drive = ["d_re"] + [f"d_ra{i}" for i in range(4)] + ["d_we"] + [f"d_wa{i}" for i in range(4)] \
-        + [f"d_d{b}" for b in range(N_BITS)]
     lines += wrap("adrive", [bracket(drive), bracket(f"{p.lower()}_src" for p in MACRO_PINS) + ["to_pin"]])
     lines += [f".model to_pin dac_bridge out_low=0 out_high={{vdd}} t_rise={T_EDGE * 1000:.0f}p "
               f"t_fall={T_EDGE * 1000:.0f}p"]
