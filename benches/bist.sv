@@ -256,7 +256,8 @@ module bist_tb;
 
   // mode changes with the user's RE_I = WE_I = 1: the change-over cycle gives RE = WE = 0
   task automatic mode_case();
-    logic [1:0] captured [8];
+    logic [1:0] captured [9];
+    logic       done_after_abort;
     int         cycles;
     string      seen;
     logic       ok;
@@ -279,22 +280,23 @@ module bist_tb;
     #(T_LAUNCH) TEST_EN = 1'b0;
     for (int k = 0; k < 4; k++) begin
       @(posedge CLK);
-      captured[4 + k] = {RE, WE};
+      captured[5 + k] = {RE, WE};
     end
-    ok = ok && (captured[4 + 0] === 2'b10 || captured[4 + 0] === 2'b01) &&
-         (captured[4 + 1] === 2'b10 || captured[4 + 1] === 2'b01) && captured[4 + 2] === 2'b00 &&
-         captured[4 + 3] === 2'b11;
+    ok = ok && (captured[5] === 2'b10 || captured[5] === 2'b01) &&
+         (captured[6] === 2'b10 || captured[6] === 2'b01) && captured[7] === 2'b00 &&
+         captured[8] === 2'b11;
     $sformat(seen, "RE,WE at rises in: %b %b %b %b %b; out: %b %b %b %b", captured[0], captured[1],
-             captured[2], captured[3], captured[4], captured[4], captured[5], captured[6], captured[7]);
+             captured[2], captured[3], captured[4], captured[5], captured[6], captured[7], captured[8]);
     check("mode_change", ok, seen, "in: 11 11 00 00 01; out: 10|01 10|01 00 11");
 
     // after the abort no DONE, then a whole March passes again
     repeat (200) @(posedge CLK);
-    ok = DONE === 1'b0;
+    done_after_abort = DONE;
     {RE_I, WE_I} = 2'b00;
     run_march(cycles);
-    $sformat(seen, "DONE after abort %b, then fail %b after %0d cycles", ok ? 1'b0 : 1'b1, FAIL, cycles);
-    check("restart_after_abort", ok && cycles > 0 && FAIL === 1'b0, seen, "0, then pass");
+    $sformat(seen, "DONE after abort %b, then fail %b after %0d cycles", done_after_abort, FAIL, cycles);
+    check("restart_after_abort", done_after_abort === 1'b0 && cycles > 0 && FAIL === 1'b0, seen,
+          "0, then pass");
     TEST_EN = 1'b0;
   endtask
 
