@@ -103,3 +103,19 @@ toggling TEST_EN with pulses shorter than the synchroniser, a whole March (which
 reports FAIL, since Q is unknown) and an abort. Reset is then asserted in the middle of a cycle
 during a March and released again, and 300 more cycles are sampled. With the reset of FAIL_ADDR
 removed from a scratch copy of the RTL, the same test counts 24 unknown samples.
+
+## Design notes
+
+**An unknown read must fail.** A compare written as a vector equality (a bit is good where
+`~(Q ^ expected)` is 1) lets an unknown Q bit through in simulation: the unknown condition of the
+status register's `if` is taken as false, FAIL stays low and FAIL_BIT is never written. A scratch
+copy of the RTL with that compare passes the bist bench's unknown_read case as a good March
+(failures = 1). The RTL marks each bit good only on an exact match, in an if-else, so an unknown bit
+is a failing bit and FAIL, FAIL_ADDR and FAIL_BIT stay known (unknown_read reports 14, 0;
+bist_reset counts no unknown status bit with Q unknown throughout).
+
+**The bench must see the order of the elements.** Single-cell stuck-at and transition faults are
+found whatever the address order, so they cannot tell an up element from a down one. The two
+coupling cases can: a scratch copy with up(r0,w1) run downwards reports no failure for
+coupling_rise_up, and the march_sequence case counts 32 operations out of order (failures = 2).
+A scratch copy that skips the change-over cycle is caught by mode_change (failures = 1).
