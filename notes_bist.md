@@ -95,6 +95,7 @@ directions, and a restart after an abort.
 | bist_reset (Icarus 13) | `signoff sim signoff/nailrf.toml bist_reset --corner tt` | 57,564 output-bit samples, unknown_outputs = 0 |
 | logic fault (FAIL_ADDR overwritten by later failures) | `signoff run signoff/nailrf.toml --only faults` | caught by logic_bench: failures = 1 |
 | synthesis | `yosys -p "read_slang rtl/nailrf_bist.sv; synth -top nailrf_bist"` | 0 errors, 0 warnings; 213 generic cells, 39 flip-flops |
+| bist_spice: the RTL in Icarus through d_cosim, driving the transistor macro with the extracted column, tt (1.8 V, 27 C), 100 MHz | `make bist-spice` | done = 1, fail = 0, fail_addr = 0, fail_bit = 0; DONE rose at 1670.2 ns; 68 minutes of one ngspice run, 3.5 GB |
 
 The reset test holds RST_N low with every other input unknown and TEST_EN toggling every 3.3 ns,
 releases it 1 ns after a CLK rise, and then samples every output bit (36) at every CLK edge for 500
@@ -103,6 +104,16 @@ toggling TEST_EN with pulses shorter than the synchroniser, a whole March (which
 reports FAIL, since Q is unknown) and an abort. Reset is then asserted in the middle of a cycle
 during a March and released again, and 300 more cycles are sampled. With the reset of FAIL_ADDR
 removed from a scratch copy of the RTL, the same test counts 24 unknown samples.
+
+In the transistor run the clock (50 ohm, 100 ps edges, first rise at 10 ns) is shared by the
+macro and, through an ADC bridge at VDD/2, by the self-test. The self-test's outputs reach the
+macro's inputs through DAC bridges with 100 ps edges and 1 kohm, changing 150 ps after its CLK
+input crosses VDD/2, as in the macro's other benches; Q returns through an ADC bridge that reads
+unknown between 30 and 70 % of VDD. Every cell starts from the inverse of the checkerboard, so each
+w0 flips its cell. Reset is released 1 ns after the first CLK rise and TEST_EN raised 1 ns after the
+second; DONE rose 150 ps after the 167th rise (1.65 us of March after TEST_EN), as in the Icarus
+bench. The run covers the 80 writes and 80 reads of the March, among them a read of the row written
+in the cycle before at each element boundary (rows 15 and 0). It was run once, at tt only.
 
 ## Design notes
 
