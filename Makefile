@@ -35,6 +35,7 @@ generated:
 	$(PY) cells/gen_nailrf.py --check || { echo "cells/nailrf.sp differs from cells/gen_nailrf.py"; exit 1; }
 	$(PY) cells/gen_decoder.py --check || { echo "cells/decoder.sp differs from cells/gen_decoder.py"; exit 1; }
 	$(PY) benches/gen_benches.py --check
+	$(PY) benches/gen_bist_spice.py --check
 
 unit:
 	$(PY) -m pytest -q tests
@@ -84,3 +85,15 @@ model-params: layout
 	  cp build/model-params/$$c/spec/model/$$c/params.svh model/params/$$c.svh; \
 	done
 	$(PY) benches/model.py --defaults model/params/tt.svh
+
+# The self-test on transistors: the RTL in Icarus through ngspice's d_cosim, driving the macro with
+# the extracted column at tt for a whole March (about an hour; outside CI)
+.PHONY: rtl bist-spice
+
+rtl:
+	mkdir -p build/bist
+	iverilog -g2012 -o build/bist/nailrf_bist.vvp rtl/nailrf_bist.sv
+
+bist-spice: layout rtl
+	$(PY) benches/gen_bist_spice.py --check
+	signoff sim signoff/nailrf.toml bist_spice --corner tt
