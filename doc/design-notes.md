@@ -372,3 +372,295 @@ at the end of each write's access phase. Run: write at tt, with and without the 
 0.2 um via2 passed LVS but moved coupling by 1 mV. Cause: Magic's via2 needs 0.28 um; the strap was
 not on WBL at all, and the extraction tied it to ground through 1e15 ohm. Fix: 0.28 um vias with
 their pads; the strap then couples 120 to 164 mV. Run: coupling on a patched copy.
+
+## Self-test (rtl/nailrf_bist.sv)
+
+### The self-test
+
+`rtl/nailrf_bist.sv` (module `nailrf_bist`) sits between your logic and the macro. While TEST_EN
+is low, your port (RE_I, RA_I, WE_I, WA_I, D_I) reaches the macro's inputs through a multiplexer
+with no register, so the macro's timing is unchanged. When TEST_EN is raised, the self-test takes
+the macro's inputs, runs a March C- test over the 16 words and reports DONE, FAIL and the address
+and bit of the first failing read.
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | the macro's clock |
+| RST_N | in | reset, active low; asserted asynchronously, released synchronously outside the block |
+| TEST_EN | in | test mode; synchronised in two flip-flops |
+| RE_I, RA_I[3:0], WE_I, WA_I[3:0], D_I[15:0] | in | your port, passed to the macro while test mode is off |
+| Q[15:0] | in | the macro's read data |
+| RE, RA[3:0], WE, WA[3:0], D[15:0] | out | to the macro's inputs |
+| DONE | out | the March has finished |
+| FAIL | out | at least one read differed from the expected word |
+| FAIL_ADDR[3:0], FAIL_BIT[3:0] | out | word address and lowest differing bit of the first failing read |
+
+#### Mode change
+
+TEST_EN passes through two flip-flops, then a third holds the last mode. The macro's inputs come
+from your port while the synchronised mode and the last mode are both off, and from the self-test
+while both are on. In the one cycle in which they differ (the change-over) RE = WE = 0, so the
+macro neither reads nor writes while its inputs switch source. Raising TEST_EN after a CLK rise
+gives your port two more rises, the change-over at the third, an idle cycle, and the first write
+of the March at the fifth rise. Lowering TEST_EN in the middle of a March aborts it: DONE stays
+low, and the macro is back on your port at the fourth rise.
+
+#### Algorithm and cycles
+
+March C- over the 16 words, one macro operation a cycle:
+
+| element | operations | order | cycles |
+|---|---|---|---|
+| M0 | w0 | up | 16 |
+| M1 | r0, w1 | up | 32 |
+| M2 | r1, w0 | up | 32 |
+| M3 | r0, w1 | down | 32 |
+| M4 | r1, w0 | down | 32 |
+| M5 | r0 | up | 16 |
+
+w0 writes the word's data background and w1 its inverse. The background is a checkerboard: bit b
+of word a holds (a + b) mod 2 for w0 (0xAAAA in even words, 0x5555 in odd words), so neighbouring
+columns and neighbouring rows hold opposite data, the pattern that the macro's own pattern bench
+writes first. The self-test never reads and writes in the same cycle, so it never reads the row
+being written.
+
+A read launched by the self-test in cycle n is captured by the macro at the next CLK rise, its data
+appears on Q within that CLK-high phase and holds, and the self-test compares Q with the expected
+word at the rise after that. The whole March takes 165 CLK rises from the rise after TEST_EN is
+raised to DONE (1.65 us at 100 MHz): two for the synchroniser, the change-over, one idle cycle,
+160 operations, and the last compare.
+
+#### Status
+
+FAIL, FAIL_ADDR and FAIL_BIT are set by the first read that differs from the expected word. When
+several bits of that word differ, FAIL_BIT is the lowest of them. Later failing reads never change
+them. A Q bit that is unknown (X in simulation, for example the model's read with no margin) counts
+as a failing bit. DONE, FAIL, FAIL_ADDR and FAIL_BIT hold until the next start of a March or a
+reset; reset clears them to 0.
+
+#### Faults detected
+
+March C- detects every stuck-at fault, every transition fault, address decoder faults, and
+inversion, idempotent and state coupling faults between any two cells. The bist bench plants these
+cell faults in the model's storage and checks the reported address and bit against the first
+failing read worked out from the March elements (in `benches/bist.sv`, one line each):
+
+| case | planted fault (row, bit) | first failing read | reported |
+|---|---|---|---|
+| stuck_at_0 | (5, 3) stuck at 0; w0 stores 0 there | M2 r1 at row 5 | 5, 3 |
+| stuck_at_1 | (12, 8) stuck at 1; w0 stores 0 there | M1 r0 at row 12 | 12, 8 |
+| transition_no_fall | (10, 5) cannot fall; w0 stores 1 | M2 r1 at row 10 | 10, 5 |
+| transition_no_rise | (3, 12) cannot rise; w0 stores 1 | M3 r0 at row 3 | 3, 12 |
+| coupling_rise_up | a rise of (6, 2) forces (7, 2) to 0 | M1 r0 at row 7 | 7, 2 |
+| coupling_fall_up | a fall of (11, 9) forces (12, 9) to 1 | M2 r1 at row 12 | 12, 9 |
+| two_bits_lowest | (9, 13) and (9, 3) stuck at 0 | M2 r1 at row 9 | 9, 3 |
+| first_failure_kept | no-fall (10, 5) and no-rise (3, 12) | M2 r1 at row 10 (row 3 fails last, in M5) | 10, 5 |
+| unknown_read | (14, 0) reads unknown | M1 r0 at row 14 | 14, 0 |
+
+The bench also checks that the fault-free March issues exactly the 160 March C- operations in
+consecutive cycles, that your port reaches the macro unchanged in functional mode (200 random
+cycles, then 16 words written and read back through the model), the change-over cycles in both
+directions, and a restart after an abort.
+
+### Runs and results
+
+| run | command | result |
+|---|---|---|
+| bist (Icarus 13, around the model of branch m7, commit a69f074) | `signoff sim signoff/nailrf.toml bist --corner tt` | 14 cases, failures = 0 |
+| bist_reset (Icarus 13) | `signoff sim signoff/nailrf.toml bist_reset --corner tt` | 57,564 output-bit samples, unknown_outputs = 0 |
+| logic fault (FAIL_ADDR overwritten by later failures) | `signoff run signoff/nailrf.toml --only faults` | caught by logic_bench: failures = 1 |
+| synthesis | `yosys -p "read_slang rtl/nailrf_bist.sv; synth -top nailrf_bist"` | 0 errors, 0 warnings; 213 generic cells, 39 flip-flops |
+| bist_spice: the RTL in Icarus through d_cosim, driving the transistor macro with the extracted column, tt (1.8 V, 27 C), 100 MHz | `make bist-spice` | done = 1, fail = 0, fail_addr = 0, fail_bit = 0; DONE rose at 1670.2 ns; 68 minutes of one ngspice run, 3.5 GB |
+
+The reset test holds RST_N low with every other input unknown and TEST_EN toggling every 3.3 ns,
+releases it 1 ns after a CLK rise, and then samples every output bit (36) at every CLK edge for 500
+cycles, toggling your port at random times within each cycle, keeping Q unknown throughout, and
+toggling TEST_EN with pulses shorter than the synchroniser, a whole March (which completes and
+reports FAIL, since Q is unknown) and an abort. Reset is then asserted in the middle of a cycle
+during a March and released again, and 300 more cycles are sampled. With the reset of FAIL_ADDR
+removed from a scratch copy of the RTL, the same test counts 24 unknown samples.
+
+In the transistor run the clock (50 ohm, 100 ps edges, first rise at 10 ns) is shared by the
+macro and, through an ADC bridge at VDD/2, by the self-test. The self-test's outputs reach the
+macro's inputs through DAC bridges with 100 ps edges and 1 kohm, changing 150 ps after its CLK
+input crosses VDD/2, as in the macro's other benches; Q returns through an ADC bridge that reads
+unknown between 30 and 70 % of VDD. Every cell starts from the inverse of the checkerboard, so each
+w0 flips its cell. Reset is released 1 ns after the first CLK rise and TEST_EN raised 1 ns after the
+second; DONE rose 150 ps after the 167th rise (1.65 us of March after TEST_EN), as in the Icarus
+bench. The run covers the 80 writes and 80 reads of the March, among them a read of the row written
+in the cycle before at each element boundary (rows 15 and 0). It was run once, at tt only.
+
+### Failures met
+
+**An unknown read must fail.** A compare written as a vector equality (a bit is good where
+`~(Q ^ expected)` is 1) lets an unknown Q bit through in simulation: the unknown condition of the
+status register's `if` is taken as false, FAIL stays low and FAIL_BIT is never written. A scratch
+copy of the RTL with that compare passes the bist bench's unknown_read case as a good March
+(failures = 1). The RTL marks each bit good only on an exact match, in an if-else, so an unknown bit
+is a failing bit and FAIL, FAIL_ADDR and FAIL_BIT stay known (unknown_read reports 14, 0;
+bist_reset counts no unknown status bit with Q unknown throughout).
+
+**The bench must see the order of the elements.** Single-cell stuck-at and transition faults are
+found whatever the address order, so they cannot tell an up element from a down one. The two
+coupling cases can: a scratch copy with up(r0,w1) run downwards reports no failure for
+coupling_rise_up, and the march_sequence case counts 32 operations out of order (failures = 2).
+A scratch copy that skips the change-over cycle is caught by mode_change (failures = 1).
+
+## Self-test flow (flow/)
+
+The self-test `rtl/nailrf_bist.sv` goes through the kit's stock OpenROAD-flow-scripts (ORFS) on
+sky130_fd_sc_hd at 100 MHz, from RTL to a routed and finished layout. The constraints carry the
+macro's own timing on the ports between the self-test and the macro, so that the flow closes the
+paths into and out of the macro as well as its own.
+
+### Running it
+
+    make flow              # flow/run.sh: ORFS in $FLOW_HOME, work area build/flow/
+    signoff sim signoff/nailrf.toml flow --corner tt
+    make macro-timing      # flow/macro_timing.sdc from the read and inreg benches at every corner
+
+`make flow` empties `build/flow/` and runs ORFS's `finish` target with `flow/config.mk`, on two
+cores. ORFS writes nothing into `$FLOW_HOME`. The `flow` bench (`benches/flow.py`, a command bench
+with no corners) then times the finished netlist `6_final.v` with its extracted parasitics
+`6_final.spef` in OpenSTA, at both corners with the project's SDC, and reads the detailed router's
+log. It prints the worst setup and hold slack over the two corners, the same for the paths into
+the macro's inputs and out of its Q, and the violations left after detailed routing (router DRC
+plus antenna nets). It fails without a figure when a report is missing, empty or unparsed, or when
+`check_setup` finds an unconstrained endpoint, a missing clock or a loop.
+
+### Flow settings (`flow/config.mk`)
+
+| setting | value | reason |
+|---|---|---|
+| platform, design | sky130hd, nailrf_bist | |
+| HDL front end | slang | SystemVerilog as written |
+| CORNERS | slow fast | the stock flow repairs one corner unless both are listed |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the kit's hottest ss view; the macro's slow corner is 1.62 V, 125 C |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | the kit's highest-supply ff view; the macro's fast corner is 1.98 V, -40 C |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.55 | about 270 cells and 92 pins |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | repair beyond zero, so the routed parasitics keep both slacks positive |
+| OR_SEED | 42 | fixed seed for the detailed router |
+| NUM_CORES | 2 | |
+
+Synthesis maps to the typical view, as the platform does. The stock clock-tree repair step is kept:
+no constraint follows the tree (see below), so the SDC needs no second reading after the tree is
+built.
+
+### Constraints (`flow/nailrf_bist.sdc`)
+
+| item | value |
+|---|---|
+| clock CLK | 10 ns; uncertainty 0.2 ns setup, 0.05 ns hold |
+| derate | 5 % on cells and nets, early 0.95 and late 1.05, at both corners |
+| outputs to the macro (RE, RA, WE, WA, D) | -max = macro setup, -min = minus macro hold; 5 fF load |
+| inputs from the macro (Q) | -max and -min = latest and earliest CLK rise to Q at 50 %; driven as by an inv_1 |
+| user port and test controls (RE_I, RA_I, WE_I, WA_I, D_I, TEST_EN, RST_N) | 0.15 ns to 3.0 ns; driven by a dfxtp_1 |
+| status outputs (DONE, FAIL, FAIL_ADDR, FAIL_BIT) | 0 to 3.0 ns; 10 fF |
+
+The macro's CLK pin is tied to the self-test's CLK pin, ahead of the self-test's clock tree, so the
+port delays count from the ideal clock edge at the pin. The user's least input delay is under a
+dfxtp_1's clock-to-Q at the fast corner (0.18 ns into 5 fF); the largest leaves 2.4 ns of the
+user's logic after its 0.56 ns at the slow corner. ORFS copies the SDC into its results folder, so
+the SDC finds the generated macro figures through the environment (`NAILRF_FLOW`, set by
+`flow/config.mk` and by the flow bench).
+
+### Macro timing (`flow/macro_timing.sdc`)
+
+`flow/macro_timing.py` writes this file from the runs of `make macro-timing`:
+
+- Clock-to-Q: `t_clk_rwl_ns + t_access_ns` of the read bench (extracted column in the macro), at
+  each corner and both temperature ends; the largest is the SDC's -max, the smallest its -min.
+- Setup and hold: the inreg bench (`benches/inreg.sp`) at each corner; the largest of each.
+
+Figures of `make macro-timing` (read bench on the extracted column in the macro; inreg on the
+schematic registers), as written to `flow/macro_timing.sdc`:
+
+| corner | CLK to RWL, -40 / 125 C (ns) | CLK to Q, -40 / 125 C (ns) | setup (ns) | hold (ns) |
+|---|---|---|---|---|
+| tt | 0.966 / 1.065 | 2.083 / 2.252 | 0.021 | 0.024 |
+| ss_hot | 1.446 / 1.487 | 2.957 / 3.318 | 0.040 | 0.037 |
+| ff_cold | 0.707 / 0.826 | 1.507 / 1.650 | 0.020 | 0.016 |
+| fs_cold | 1.186 / 1.278 | 2.796 / 2.787 | 0.036 | 0.041 |
+| sf_hot | 0.840 / 0.934 | 1.685 / 1.910 | 0.018 | 0.017 |
+
+| SDC figure | value | from |
+|---|---|---|
+| macro_clk_q_max_ns | 3.319 | ss_hot, 125 C: 1.487 + 1.831 |
+| macro_clk_q_min_ns | 0.706 | ff_cold, -40 C: the least CLK to RWL |
+| macro_setup_ns | 0.041 | ss_hot |
+| macro_hold_ns | 0.042 | fs_cold |
+
+Each figure is rounded to the picosecond on its safe side. The read figures equal those of the
+clean-clone CI run to the last digit. The settled clock-to-Q of the input registers is 0.13 ns
+(ff_cold) to 0.29 ns (ss_hot).
+
+The earliest Q is not taken from a discharging read. A read of 0 after a read of 1 moves Q as LAT
+opens, with the read wordline. A copy of the read deck at ff_cold, -40 C, with a measure of every
+Q crossing after each CLK rise added (run outside the project, once), found the earliest at
+0.728 ns against 1.507 ns for the discharging reads. The generator therefore takes the least
+CLK-to-RWL time (0.707 ns there) as the SDC's -min.
+
+The inreg bench drives CLK through 50 ohm with 100 ps edges into all 26 input registers and ctrl,
+as the macro's benches do, and each data input through 1 kohm with 100 ps edges. Four registers are
+searched at once: RA0 (data rising) and RA1 (falling) load the read decoder, D0 (rising) and D1
+(falling) a write driver. A capture passes when Q crosses VDD/2 no later than 1.1 times its
+settled clock-to-Q (measured with the data 2 ns before the edge) and Q still holds the new word
+4.4 ns after the edge. Each search checks its two bounds first (setup -0.4 to 1.0 ns, hold -1.0
+to 0.6 ns), then bisects ten times (1.4 ps). Setup and hold are stated between the 50 % points of
+D and CLK at the macro's pins, from the last passing run.
+
+### Results
+
+Run on the self-test RTL of branch b7 at commit 2d050ba, with the macro timing above.
+
+| slack (ns) | slow setup | fast setup | slow hold | fast hold |
+|---|---|---|---|---|
+| all paths | 3.263 | 5.484 | 0.305 | 0.157 |
+| into the macro (RE, RA, WE, WA, D) | 5.661 | 6.377 | 0.910 | 0.351 |
+| out of the macro (Q) | 3.263 | 5.484 | 1.341 | 0.843 |
+
+| figure | value |
+|---|---|
+| worst setup slack, logic_setup | 3.263 ns (slow: Q[4] to a FAIL_ADDR register) |
+| worst hold slack, logic_hold | 0.157 ns (fast: op_addr[1] to check_addr[1]) |
+| violations after detailed routing, logic_route | 0 (router DRC 0, antenna nets 0) |
+| cells after synthesis | 270, 2437 um2 |
+| cells in the layout | 452 without fill: 39 registers, 80 port buffers, 10 repair buffers (2 for hold), 102 taps; 3457 um2 |
+| die | 92.1 x 92.1 um, 44 % utilised |
+| run time of `make flow` | 2 min 4 s to 2 min 17 s on 2 cores (machine shared with other runs) |
+
+The worst setup path runs from Q, where the macro's slowest read (3.319 ns) leaves 6.7 ns for the
+compare and first-failure logic. The worst hold path is a register-to-register copy of the address
+in the self-test; the paths through the user's mux into the macro keep 0.351 ns at the fast
+corner. ORFS's own final report gives the same slacks (3.263 and 0.157 ns), since it times the
+same SPEF with the same SDC. Two runs of `make flow` gave the same figures to the last digit.
+
+`doc/flow_layout.png` is ORFS's placement picture of the finished layout (`final_placement` in
+`build/flow/reports/`): the pins of the macro's ports and the user's port on all four sides.
+
+### Traps met
+
+- This build's OpenSTA reports per corner through scenes: `report_worst_slack` has no `-corner`,
+  so the bench reads `report_checks -scenes CORNER -format slack_only`, whose table has one row for
+  each path group (clk, and asynchronous for the reset's recovery and removal).
+- `check_setup -verbose` writes nothing when the design is clean, so the bench's script appends an
+  end mark, and a report without it fails.
+- ORFS copies the SDC to `results/.../1_2_yosys.sdc` and reads it from there, so a path relative to
+  `[info script]` misses the generated file.
+- ngspice's control language: a vector made after a run belongs to that run's plot and is gone at
+  the next run, so every vector a search keeps is made before the first run; `<` and `>` in an
+  `if` line are taken as redirections, so the bench compares with `lt`, `gt` and `ge`.
+- `signoff sim` empties its folder at each call, so `make macro-timing` gives each bench its own
+  `--out` and all five corners in one call; the read bench runs with `-j 1` (one whole-macro run
+  at a time).
+- The read bench measures Q on discharging reads only. On a read of 0 after a read of 1, Q falls as
+  LAT opens, 0.78 ns before the discharging reads' Q at ff_cold, -40 C, so the earliest Q comes
+  from the CLK-to-RWL time (above).
+
+### What CI needs
+
+CI must run `make flow` before `signoff run`, with ORFS in `$FLOW_HOME` (`/opt/orfs/flow`),
+`openroad`, `yosys` (with its built-in slang front end) and OpenSTA's `sta` on PATH, the kit's
+sky130_fd_sc_hd Liberty under `$PDK_ROOT`, and the self-test RTL at `rtl/nailrf_bist.sv`. The flow
+takes about 2 minutes. `make macro-timing` is not part of CI: it takes about 40 minutes and its
+output is committed.
