@@ -1,6 +1,7 @@
 """model: the real-number model's read access against the extracted transistors' at one corner"""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -14,14 +15,17 @@ from measure import MeasureError, check_log, read_figure  # noqa: E402
 # model parameters in the order the model declares them, with their units
 PARAMS = [
     ("VDD", "V"), ("V_PRE", "V"), ("V_TRIP", "V"), ("V_REL", "V"), ("C_BL", "fF"),
-    ("C_VG", "fF"), ("I_CELL", "uA"), ("I_LEAK", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"),
-    ("T_CLK_RWL", "ns"),
+    ("C_VG", "fF"), ("I_CELL", "uA"), ("V_EQ", "V"), ("V_MID", "V"), ("I_IDLE", "uA"), ("I_SEL", "uA"),
+    ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_CLK_RWL", "ns"),
 ]
 BEGIN, END = "// BEGIN typical", "// END typical"
 ROWS = gen_benches.N_ROWS
 T_SENSE_DECK_END = 14e-9  # s, where model_sense.sp ends its cell-current integral
 T_CELL_START = 11.5e-9    # s, where it starts it
 PARALLEL = 3              # ngspice runs at once, one of them the whole macro
+T_LEAK_WINDOW = 100e-9    # s, model_leak.sp's charge window, as long as the hold bench's
+T_HOLD_WINDOW = 100e-9    # s, model_hold.sp's RWL edge to its late means
+T_HOT = 125               # C, where the hold bench's droop rate is compared
 # bits whose waves the transistor read writes out, to split its access at V_TRIP
 WAVE_BITS = (0, 1)
 # the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
@@ -239,6 +243,41 @@ def word_line_delay(t_rwl, t_end, q_cell, i_end):
     return (t_end - t_rwl) - q_cell / i_end
 
 
+def leak_terms(q_idle, q_sel, q_one, window):
+    """(I_IDLE, I_SEL, I_ONE) in A from model_leak's charges over the window: the idle column's
+    own, the read cell's addition and each of the other 15 cells' addition when they store 1."""
+    if not window > 0:
+        raise MeasureError("leak window %g s is not positive" % window)
+    for name, q in (("q_idle", q_idle), ("q_sel", q_sel), ("q_one", q_one)):
+        if not math.isfinite(q):
+            raise MeasureError("%s = %r is not a charge" % (name, q))
+    return q_idle / window, (q_sel - q_idle) / window, (q_one - q_sel) / window / 15
+
+
+def midpoint_step(v_one_end, v_zero_end, i_one, window, c_bl):
+    """V_MID (V): RBL's rise a cell storing 1 gives it as its stack's midpoint returns the charge
+    left from precharge. From the two free columns' levels at the window's end (rows 1 to 15
+    storing 1 against storing 0), with the 15 cells' extra leakage over the window added back."""
+    if not c_bl > 0 or not window > 0:
+        raise MeasureError("C_BL %g F over %g s" % (c_bl, window))
+    for name, v in (("v_one_end", v_one_end), ("v_zero_end", v_zero_end), ("i_one", i_one)):
+        if not math.isfinite(v):
+            raise MeasureError("%s = %r is not a number" % (name, v))
+    return (v_one_end - v_zero_end) / 15 + i_one * window / c_bl
+
+
+def hold_droop(params, n_one, window_ns):
+    """RBL's droop in mV/us over the first window_ns of a held read of 0 with n_one other cells
+    storing 1, by the model's terms: u's equalisation step less the midpoints' return, then the
+    leakage into C_BL."""
+    if not window_ns > 0 or not 0 <= n_one <= ROWS - 1:
+        raise MeasureError("window %g ns with %d cells storing 1" % (window_ns, n_one))
+    i_hold = params["I_IDLE"] + params["I_SEL"] + n_one * params["I_ONE"]      # uA
+    step = params["V_EQ"] - n_one * params["V_MID"]                           # V
+    droop = step + i_hold * window_ns / params["C_BL"]                        # V
+    return droop / window_ns * 1e6
+
+
 def parse_cases(text, prefix, cases):
     """{(cycle, bit): value} from lines `PREFIX_k_b = value`; every case must be there once."""
     out = {}
@@ -392,6 +431,35 @@ def template(name):
         return f.read()
 
 
+def hold_params(folder, includes, temp_line, c_bl):
+    """V_EQ, V_MID (V) and I_IDLE, I_SEL, I_ONE (uA) from model_hold.sp and model_leak.sp, at the
+    corner's temperature or at the one that temp_line sets; c_bl in F."""
+    log = ngspice(folder, "model_hold", fill(template("model_hold.sp"), {
+        "INCLUDES": includes, "TEMP": temp_line, "CELLS_ZERO": cell_states("xz", set()),
+        "CELLS_ONE": cell_states("xo", set(range(1, ROWS)))}))
+    log_hold = log
+    v_start, v_hold = read_figure(log, "v_start"), read_figure(log, "v_hold")
+    log = ngspice(folder, "model_leak", fill(template("model_leak.sp"), {
+        "INCLUDES": includes, "TEMP": temp_line, "V_HOLD": "%.4f" % v_hold,
+        "CELLS_IDLE": cell_states("xidle", set()), "CELLS_SEL": cell_states("xsel", set()),
+        "CELLS_ONE": cell_states("xone", set(range(1, ROWS)))}))
+    i_idle, i_sel, i_one = leak_terms(read_figure(log, "q_idle"), read_figure(log, "q_sel"),
+                                      read_figure(log, "q_one"), T_LEAK_WINDOW)
+    v_mid = midpoint_step(read_figure(log_hold, "v_one_end"), read_figure(log_hold, "v_zero_end"),
+                          i_one, T_HOLD_WINDOW, c_bl)
+    return {"V_EQ": v_start - v_hold, "V_MID": v_mid, "I_IDLE": i_idle * 1e6,
+            "I_SEL": i_sel * 1e6, "I_ONE": i_one * 1e6}
+
+
+def hold_at_hot(d, includes, root, c_bl):
+    """The model's hold terms and the hold bench's droop rate (mV/us), both at T_HOT."""
+    temp_line = ".temp %d" % T_HOT
+    terms = hold_params(os.path.join(d, "hold_hot"), includes, temp_line, c_bl)
+    deck = with_includes(template("holdlong.sp"), includes + "\n" + temp_line, root)
+    log = ngspice(os.path.join(d, "holdlong_hot"), "holdlong", deck)
+    return terms, read_figure(log, "droop_mv_per_us")
+
+
 def block_params(d, includes, netlist_text, root):
     """The model's parameters from the block simulations, in its units, with further figures."""
     ones = set(range(ROWS - 1))
@@ -413,9 +481,8 @@ def block_params(d, includes, netlist_text, root):
         "OUT": out,
         "CELLS_ON": cell_states("xon", ones), "CELLS_OFF": cell_states("xoff", ones)}))
     rows = read_columns(out, 6)
-    i_cell, i_off = cell_current([r[1] for r in rows], [r[3] for r in rows],
-                                 [r[5] for r in rows], v_trip, v_pre)
-    i_leak = i_off / 15
+    i_cell, _ = cell_current([r[1] for r in rows], [r[3] for r in rows],
+                             [r[5] for r in rows], v_trip, v_pre)
 
     # capacitances by charge: RBL ramped over the swing in about the read's time
     folder = os.path.join(d, "cap")
@@ -431,6 +498,9 @@ def block_params(d, includes, netlist_text, root):
     c_vg = capacitance(read_figure(log, "q_vg"), v_pre / 2)
     c_rwl = capacitance(read_figure(log, "q_wl"), float(os.environ["SIGNOFF_VDD"]))
     fig["t_ramp_ns"] = t_ramp * 1e9
+
+    # hold of a read of 0: u's equalisation step, the midpoints' return and the leakage terms
+    hold = hold_params(os.path.join(d, "hold"), includes, "* at the corner's temperature", c_bl)
 
     # sense delay, release level and word-line edge
     folder = os.path.join(d, "sense")
@@ -450,8 +520,8 @@ def block_params(d, includes, netlist_text, root):
 
     params = {"VDD": float(os.environ["SIGNOFF_VDD"]), "V_PRE": v_pre, "V_TRIP": v_trip,
               "V_REL": read_figure(log, "v_rel"), "C_BL": c_bl * 1e15, "C_VG": c_vg * 1e15,
-              "I_CELL": i_cell * 1e6, "I_LEAK": i_leak * 1e6, "T_WL": t_wl * 1e9,
-              "T_SENSE": (t_q - t_trip) * 1e9}
+              "I_CELL": i_cell * 1e6, "T_WL": t_wl * 1e9, "T_SENSE": (t_q - t_trip) * 1e9}
+    params.update(hold)
     fig["c_rwl_ff"] = c_rwl * 1e15
     return params, fig
 
@@ -482,6 +552,8 @@ def main():
                              with_includes(template("phases.sp"), includes, root))
         blocks = pool.submit(block_params, d, includes, netlist_text, root)
         params, fig = blocks.result()
+        hot = pool.submit(hold_at_hot, d, includes, root, params["C_BL"] * 1e-15)
+        hot_terms, spice_droop = hot.result()
         params["T_CLK_RWL"] = read_figure(phases.result(), "t_clk_rwl_ns")
         read_log = read.result()
 
@@ -516,7 +588,15 @@ def main():
     print("c_bl_ff = %.3f" % params["C_BL"])
     print("c_vg_ff = %.3f" % params["C_VG"])
     print("i_cell_ua = %.3f" % params["I_CELL"])
-    print("i_leak_pa = %.4g" % (params["I_LEAK"] * 1e6))
+    print("v_eq_mv = %.3f" % (params["V_EQ"] * 1e3))
+    print("v_mid_mv = %.4f" % (params["V_MID"] * 1e3))
+    print("i_idle_pa = %.4g" % (params["I_IDLE"] * 1e6))
+    print("i_sel_pa = %.4g" % (params["I_SEL"] * 1e6))
+    print("i_one_pa = %.4g" % (params["I_ONE"] * 1e6))
+    # the hold bench's condition at T_HOT: the other 15 cells store 1, over its 100 ns
+    window_ns = T_LEAK_WINDOW * 1e9
+    print("model_droop_hot_mv_per_us = %.3f" % hold_droop(dict(params, **hot_terms), ROWS - 1, window_ns))
+    print("spice_droop_hot_mv_per_us = %.3f" % spice_droop)
     print("t_wl_ns = %.4f" % params["T_WL"])
     print("t_sense_ns = %.4f" % params["T_SENSE"])
     print("t_clk_rwl_ns = %.4f" % params["T_CLK_RWL"])

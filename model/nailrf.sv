@@ -10,7 +10,11 @@ module nailrf #(
   parameter real C_BL      = 112.103,     // fF, RBL with its cells and sense
   parameter real C_VG      = 18.3709,     // fF, RVG with its cells and clamp
   parameter real I_CELL    = 87.3562,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
-  parameter real I_LEAK    = 1.85296e-06, // uA, out of RBL a cell storing 1, word lines low; below 0 leaks up
+  parameter real V_EQ      = 0.0,         // V, RBL's fall as u joins it after the hand-over, a held 0
+  parameter real V_MID     = 0.0,         // V, RBL's rise from each other cell storing 1, its stack's midpoint
+  parameter real I_IDLE    = 0.0,         // uA, out of RBL in evaluation, every cell storing 0, no word line
+  parameter real I_SEL     = 0.0,         // uA, added by the read cell storing 0, its stack half on
+  parameter real I_ONE     = 0.0,         // uA, added by each other cell storing 1; below 0 leaks up
   parameter real T_WL      = 0.0324484,   // ns, RWL 50% to the cell current's equivalent step
   parameter real T_SENSE   = 0.86651,     // ns, RBL at V_TRIP to Q 50%
   parameter real T_CLK_RWL = 0.99853      // ns, CLK 50% to RWL 50%
@@ -88,15 +92,18 @@ module nailrf #(
     w_data    = D;
   end
 
-  // hold of a read 0: droop = n_leak * I_LEAK * t / C_BL against the margin
+  // hold of a read 0: droop = V_EQ - n_one * V_MID + (I_IDLE + I_SEL + n_one * I_ONE) * t / C_BL
   function automatic real hold_time(input int b, input logic [3:0] row);
-    int  n_leak = 0;
-    real droop_rate;
+    int  n_one = 0;
+    real step, i_hold, droop_rate;
     for (int r = 0; r < 16; r++)
-      if (r != row && mem[r][b] !== 1'b0) n_leak++;
-    droop_rate = n_leak * I_LEAK / C_BL;             // V/ns
+      if (r != row && mem[r][b] !== 1'b0) n_one++;
+    step       = V_EQ - n_one * V_MID;               // V
+    i_hold     = I_IDLE + I_SEL + n_one * I_ONE;     // uA
+    droop_rate = i_hold / C_BL;                      // V/ns
+    if (margin <= step) return 0.0;
     if (droop_rate <= 0.0) return 1.0e30;
-    return margin / droop_rate;
+    return (margin - step) / droop_rate;
   endfunction
 
   // a held 0 turns unknown if CLK stays high past its hold time

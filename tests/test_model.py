@@ -169,10 +169,58 @@ def test_with_includes_needs_a_title():
         model.with_includes(".include x\n", ".include h", "/r")
 
 
+# hold of a read of 0
+
+def test_leak_terms_known_answer():
+    # idle 2 fC, read cell 0.5 fC more, 15 cells storing 1 another 1.5 fC, over 100 ns
+    i_idle, i_sel, i_one = model.leak_terms(2e-15, 2.5e-15, 4e-15, 100e-9)
+    assert i_idle == pytest.approx(20e-9)
+    assert i_sel == pytest.approx(5e-9)
+    assert i_one == pytest.approx(1e-9)
+
+
+def test_leak_terms_keep_the_sign_of_each_order():
+    # cells storing 1 that lift RBL give a negative term, not a positive one
+    _, i_sel, i_one = model.leak_terms(2e-15, 1e-15, -0.5e-15, 100e-9)
+    assert i_sel == pytest.approx(-10e-9)
+    assert i_one == pytest.approx(-1e-9)
+
+
+def test_leak_terms_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        model.leak_terms(float("nan"), 1e-15, 1e-15, 100e-9)
+    with pytest.raises(MeasureError):
+        model.leak_terms(1e-15, 1e-15, 1e-15, 0)
+
+
+def test_midpoint_step_known_answer():
+    # 15 cells storing 1 leave RBL 3 mV higher after 100 ns, and leaked 1 pA each more into 100 fF
+    v_mid = model.midpoint_step(1.003, 1.000, 1e-12, 100e-9, 100e-15)
+    assert v_mid == pytest.approx(0.2e-3 + 1e-6)
+    # the other order: a lower level is a negative step
+    assert model.midpoint_step(1.000, 1.003, 0.0, 100e-9, 100e-15) == pytest.approx(-0.2e-3)
+    with pytest.raises(MeasureError):
+        model.midpoint_step(float("nan"), 1.0, 0.0, 100e-9, 100e-15)
+    with pytest.raises(MeasureError):
+        model.midpoint_step(1.0, 1.0, 0.0, 100e-9, 0.0)
+
+
+def test_hold_droop_known_answer():
+    # 10 mV step less 15 * 0.2 mV, then (0.2 + 0.01 + 15 * 0.01) nA into 100 fF: 0.36 mV in 100 ns
+    droop = model.hold_droop(PARAMS, 15, 100.0)
+    assert droop == pytest.approx((10.0 - 3.0 + 0.36) / 0.1)
+    assert model.hold_droop(PARAMS, 0, 100.0) == pytest.approx((10.0 + 0.21) / 0.1)
+    with pytest.raises(MeasureError):
+        model.hold_droop(PARAMS, 16, 100.0)
+    with pytest.raises(MeasureError):
+        model.hold_droop(PARAMS, 15, 0.0)
+
+
 # parameter files and the model's defaults
 
 PARAMS = {"VDD": 1.8, "V_PRE": 1.1, "V_TRIP": 0.9, "V_REL": 0.5, "C_BL": 100.0, "C_VG": 25.0,
-          "I_CELL": 50.0, "I_LEAK": 1e-6, "T_WL": 0.1, "T_SENSE": 0.5, "T_CLK_RWL": 1.2}
+          "I_CELL": 50.0, "V_EQ": 0.01, "V_MID": 2e-4, "I_IDLE": 2e-4, "I_SEL": 1e-5, "I_ONE": 1e-5,
+          "T_WL": 0.1, "T_SENSE": 0.5, "T_CLK_RWL": 1.2}
 
 
 def test_params_round_trip():

@@ -4,7 +4,7 @@ module model_x;
   logic CLK = 0, RE = 0, WE = 0;
   logic [3:0] RA = 0, WA = 0;
   logic [15:0] D = 0, Q;
-  nailrf #(.I_LEAK(0.01)) u_macro (.*);
+  nailrf #(.I_ONE(0.01)) u_macro (.*);
 
   // one cycle of 10 ns; Q printed just before CLK falls
   task automatic cycle(input logic re, input logic [3:0] ra, input logic we,
