@@ -28,6 +28,9 @@ T_HOLD_WINDOW = 100e-9    # s, model_hold.sp's RWL edge to its late means
 T_HOT = 125               # C, where the hold bench's droop rate is compared
 # bits whose waves the transistor read writes out, to split its access at V_TRIP
 WAVE_BITS = (0, 1)
+# phase lines (model_load.sp's charges) and the columns that model_sense.sp loads each with
+PHASE_LINES = ("PRE", "PREB", "SEB", "PREX", "LAT")
+COLUMNS_ELSEWHERE = 13
 # the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
 LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
 
@@ -224,6 +227,20 @@ def cell_current(levels, i_on, i_off, v_lo, v_hi):
     if not at_hi:
         raise MeasureError("no point at %g V" % v_hi)
     return effective_current([v for v, _ in points], cell), at_hi[-1]
+
+
+def phase_loads(charges, vdd, n_columns):
+    """{LINE: capacitance in F} that n_columns columns and douts put on each phase line, from one
+    column's charges over each full edge; the sign of each charge is the edge's, so only its
+    magnitude counts, and a zero or missing line fails."""
+    if sorted(charges) != sorted(PHASE_LINES):
+        raise MeasureError("phase charges for %s, expected %s" % (sorted(charges), sorted(PHASE_LINES)))
+    out = {}
+    for line, q in charges.items():
+        if not math.isfinite(q) or q == 0:
+            raise MeasureError("%s: charge %r is not a load" % (line, q))
+        out[line] = n_columns * abs(q) / vdd
+    return out
 
 
 def capacitance(charge, swing):
@@ -502,14 +519,25 @@ def block_params(d, includes, netlist_text, root):
     # hold of a read of 0: u's equalisation step, the midpoints' return and the leakage terms
     hold = hold_params(os.path.join(d, "hold"), includes, "* at the corner's temperature", c_bl)
 
-    # sense delay, release level and word-line edge
+    # phase-line loads of the columns that the sense deck leaves out
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = ngspice(os.path.join(d, "load"), "model_load", fill(template("model_load.sp"), {
+        "INCLUDES": includes, "CELLS": cell_states("x1", ones)}))
+    loads = phase_loads({line: read_figure(log, "q_" + line.lower()) for line in PHASE_LINES},
+                        vdd, COLUMNS_ELSEWHERE)
+    for line in PHASE_LINES:
+        fig["c_%s_column_ff" % line.lower()] = loads[line] / COLUMNS_ELSEWHERE * 1e15
+
+    # sense delay, release level and word-line edge, the phases and word line from ctrl, the
+    # decoder and wldrv
     folder = os.path.join(d, "sense")
-    log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), {
+    fields = {"C_%s13" % line: "%.4gf" % (loads[line] * 1e15) for line in PHASE_LINES}
+    log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), dict(fields, **{
         "INCLUDES": includes, "V_TRIP": "%.4f" % v_trip, "V_MID": "%.4f" % ((v_pre + v_trip) / 2),
-        "C_RWL14": "%.4gf" % (14 * c_rwl * 1e15),
+        "C_RWL14": "%.4gf" % (14 * c_rwl * 1e15), "C_RWL16": "%.4gf" % (16 * c_rwl * 1e15),
         "CELLS_RD": cell_states("xrd", ones), "CELLS_WL": cell_states("xwl", ones),
-        "CELLS_REF": cell_states("xref", ones)}), netlist_text))
-    if read_figure(log, "q_first") > float(os.environ["SIGNOFF_VDD"]) / 2:
+        "CELLS_REF": cell_states("xref", ones)})), netlist_text))
+    if read_figure(log, "q_first") > vdd / 2:
         raise MeasureError("model_sense: the read of 0 returned 1")
     t_rwl, t_trip, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_q"))
     if not t_rwl < t_trip < t_q:

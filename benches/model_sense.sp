@@ -11,25 +11,67 @@ Vroff rwloff 0 0
 Rwbl wbl vdd 1k
 Rwblb wblb vdd 1k
 
-* phases through 300 ohm, 200 ps steps; CLK rises at 1 and 11 ns, falls at 6 and 16 ns
-Vpre pre_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 6.7n 0 6.8n {vdd} 11.3n {vdd} 11.4n 0 16.7n 0 16.8n {vdd})
-Vpreb preb_s 0 pwl(0 0 1.3n 0 1.4n {vdd} 6.7n {vdd} 6.8n 0 11.3n 0 11.4n {vdd} 16.7n {vdd} 16.8n 0)
-Vseb seb_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 6.7n 0 6.8n {vdd} 11.5n {vdd} 11.6n 0 16.7n 0 16.8n {vdd})
-Vprex prex_s 0 pwl(0 0 1.7n 0 1.8n {vdd} 6.7n {vdd} 6.8n 0 11.7n 0 11.8n {vdd} 16.7n {vdd} 16.8n 0)
-Vlat lat_s 0 pwl(0 0 1.9n 0 2.0n {vdd} 6.5n {vdd} 6.6n 0 11.9n 0 12.0n {vdd} 16.5n {vdd} 16.6n 0)
-Rpre pre_s pre 300
-Rpreb preb_s preb 300
-Rseb seb_s seb 300
-Rprex prex_s prex 300
-Rlat lat_s lat 300
+* clock through 50 ohm, 100 ps edges; CLK rises at 1 and 11 ns, falls at 6 and 16 ns
+Vclk clk_s 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 4.9n 10n)
+Rclk clk_s clk 50
 
-* row selects: row 15 (stores 0) read in the first cycle, row 0 (stores 1) in the second
-Vsel15 sel15_s 0 pwl(0 {vdd} 2.0n {vdd} 2.1n 0 6.3n 0 6.4n {vdd})
-Vsel0 sel0_s 0 pwl(0 {vdd} 12.0n {vdd} 12.1n 0 16.3n 0 16.4n {vdd})
-Rsel15 sel15_s selb15 300
-Rsel0 sel0_s selb0 300
+* registered inputs: read in both cycles, row 15 then row 0, launched 0.3 ns after a rise
+Vre re_s 0 {vdd}
+Rre re_s re 1k
+Vwe we_s 0 0
+Rwe we_s we 1k
+Vra ra_s 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0)
+Rra ra_s ra 1k
+Xreg_re re clk req req_b vdd 0 dff
+Xreg_we we clk weq weq_b vdd 0 dff
+Xreg_ra0 ra clk raq0 raq0_b vdd 0 dff
+Xreg_ra1 ra clk raq1 raq1_b vdd 0 dff
+Xreg_ra2 ra clk raq2 raq2_b vdd 0 dff
+Xreg_ra3 ra clk raq3 raq3_b vdd 0 dff
 
-* word-line drivers, each loaded by two columns and 14 more columns' RWL pins
+* phases from ctrl, each line loaded by the 13 columns and douts not in this deck (model_load.sp)
+* and the write lines as the phases bench loads them
+Xctrl clk req weq pre preb seb prex lat ren wen wden prewb vdd 0 ctrl
+Cl_pre pre 0 @C_PRE13@
+Cl_preb preb 0 @C_PREB13@
+Cl_seb seb 0 @C_SEB13@
+Cl_prex prex 0 @C_PREX13@
+Cl_lat lat 0 @C_LAT13@
+Cl_wden wden 0 96f
+Cl_prewb prewb 0 64f
+
+* read decoder and word-line drivers; rows 1 to 14 each loaded by 16 columns' RWL pins
+Xdec raq0 raq1 raq2 raq3 ren selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 decoder
+Xwl1 selb1 rwl1 vdd 0 wldrv
+Cwl1 rwl1 0 @C_RWL16@
+Xwl2 selb2 rwl2 vdd 0 wldrv
+Cwl2 rwl2 0 @C_RWL16@
+Xwl3 selb3 rwl3 vdd 0 wldrv
+Cwl3 rwl3 0 @C_RWL16@
+Xwl4 selb4 rwl4 vdd 0 wldrv
+Cwl4 rwl4 0 @C_RWL16@
+Xwl5 selb5 rwl5 vdd 0 wldrv
+Cwl5 rwl5 0 @C_RWL16@
+Xwl6 selb6 rwl6 vdd 0 wldrv
+Cwl6 rwl6 0 @C_RWL16@
+Xwl7 selb7 rwl7 vdd 0 wldrv
+Cwl7 rwl7 0 @C_RWL16@
+Xwl8 selb8 rwl8 vdd 0 wldrv
+Cwl8 rwl8 0 @C_RWL16@
+Xwl9 selb9 rwl9 vdd 0 wldrv
+Cwl9 rwl9 0 @C_RWL16@
+Xwl10 selb10 rwl10 vdd 0 wldrv
+Cwl10 rwl10 0 @C_RWL16@
+Xwl11 selb11 rwl11 vdd 0 wldrv
+Cwl11 rwl11 0 @C_RWL16@
+Xwl12 selb12 rwl12 vdd 0 wldrv
+Cwl12 rwl12 0 @C_RWL16@
+Xwl13 selb13 rwl13 vdd 0 wldrv
+Cwl13 rwl13 0 @C_RWL16@
+Xwl14 selb14 rwl14 vdd 0 wldrv
+Cwl14 rwl14 0 @C_RWL16@
+
+* rows 0 and 15, each loaded by two columns here and 14 more columns' RWL pins
 Xwl15 selb15 rwl15 vdd 0 wldrv
 Xwl0 selb0 rwl0 vdd 0 wldrv
 Cwl15 rwl15 0 @C_RWL14@

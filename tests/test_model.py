@@ -169,6 +169,28 @@ def test_with_includes_needs_a_title():
         model.with_includes(".include x\n", ".include h", "/r")
 
 
+# phase-line loads
+
+def test_phase_loads_known_answer():
+    # 18 fC over 1.8 V is 10 fF a column, 130 fF for 13; falling edges count as rising ones
+    charges = {"PRE": -18e-15, "PREB": 18e-15, "SEB": -9e-15, "PREX": 1.8e-15, "LAT": 3.6e-15}
+    loads = model.phase_loads(charges, 1.8, 13)
+    assert loads["PRE"] == pytest.approx(130e-15)
+    assert loads["PREB"] == pytest.approx(130e-15)
+    assert loads["SEB"] == pytest.approx(65e-15)
+    assert loads["PREX"] == pytest.approx(13e-15)
+
+
+def test_phase_loads_refuse_missing_or_zero_lines():
+    charges = {"PRE": -18e-15, "PREB": 18e-15, "SEB": -9e-15, "PREX": 1.8e-15, "LAT": 3.6e-15}
+    with pytest.raises(MeasureError):
+        model.phase_loads({k: v for k, v in charges.items() if k != "LAT"}, 1.8, 13)
+    with pytest.raises(MeasureError):
+        model.phase_loads(dict(charges, SEB=0.0), 1.8, 13)
+    with pytest.raises(MeasureError):
+        model.phase_loads(dict(charges, SEB=float("nan")), 1.8, 13)
+
+
 # hold of a read of 0
 
 def test_leak_terms_known_answer():
