@@ -271,16 +271,17 @@ def leak_terms(q_idle, q_sel, q_one, window):
     return q_idle / window, (q_sel - q_idle) / window, (q_one - q_sel) / window / 15
 
 
-def midpoint_step(v_one_end, v_zero_end, i_one, window, c_bl):
+def midpoint_step(drop_one, drop_zero, i_one, window, c_bl):
     """V_MID (V): RBL's rise a cell storing 1 gives it as its stack's midpoint returns the charge
-    left from precharge. From the two free columns' levels at the window's end (rows 1 to 15
-    storing 1 against storing 0), with the 15 cells' extra leakage over the window added back."""
+    left from precharge. From the two free columns' falls from RWL's edge to the window's end
+    (rows 1 to 15 storing 1 against storing 0), with the 15 cells' extra leakage over the window
+    added back."""
     if not c_bl > 0 or not window > 0:
         raise MeasureError("C_BL %g F over %g s" % (c_bl, window))
-    for name, v in (("v_one_end", v_one_end), ("v_zero_end", v_zero_end), ("i_one", i_one)):
+    for name, v in (("drop_one", drop_one), ("drop_zero", drop_zero), ("i_one", i_one)):
         if not math.isfinite(v):
             raise MeasureError("%s = %r is not a number" % (name, v))
-    return (v_one_end - v_zero_end) / 15 + i_one * window / c_bl
+    return (drop_zero - drop_one) / 15 + i_one * window / c_bl
 
 
 def hold_droop(params, n_one, window_ns):
@@ -462,8 +463,9 @@ def hold_params(folder, includes, temp_line, c_bl):
         "CELLS_ONE": cell_states("xone", set(range(1, ROWS)))}))
     i_idle, i_sel, i_one = leak_terms(read_figure(log, "q_idle"), read_figure(log, "q_sel"),
                                       read_figure(log, "q_one"), T_LEAK_WINDOW)
-    v_mid = midpoint_step(read_figure(log_hold, "v_one_end"), read_figure(log_hold, "v_zero_end"),
-                          i_one, T_HOLD_WINDOW, c_bl)
+    drop_one = read_figure(log_hold, "v_one_start") - read_figure(log_hold, "v_one_end")
+    drop_zero = v_start - read_figure(log_hold, "v_zero_end")
+    v_mid = midpoint_step(drop_one, drop_zero, i_one, T_HOLD_WINDOW, c_bl)
     return {"V_EQ": v_start - v_hold, "V_MID": v_mid, "I_IDLE": i_idle * 1e6,
             "I_SEL": i_sel * 1e6, "I_ONE": i_one * 1e6}
 

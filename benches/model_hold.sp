@@ -45,9 +45,10 @@ Cqo q_o 0 6.7f
 .control
 tran 20p 104n
 meas tran v_start find v(rbl_z) at=2.1n
+meas tran v_one_start find v(rbl_o) at=2.1n
 meas tran v_hold avg v(rbl_z) from=10n to=14n
 meas tran v_zero_end avg v(rbl_z) from=100n to=104n
 meas tran v_one_end avg v(rbl_o) from=100n to=104n
-print v_start v_hold v_zero_end v_one_end
+print v_start v_one_start v_hold v_zero_end v_one_end
 .endc
 .end

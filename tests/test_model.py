@@ -216,15 +216,15 @@ def test_leak_terms_refuse_garbled_input():
 
 
 def test_midpoint_step_known_answer():
-    # 15 cells storing 1 leave RBL 3 mV higher after 100 ns, and leaked 1 pA each more into 100 fF
-    v_mid = model.midpoint_step(1.003, 1.000, 1e-12, 100e-9, 100e-15)
+    # 15 cells storing 1 make RBL fall 3 mV less in 100 ns, and leaked 1 pA each more into 100 fF
+    v_mid = model.midpoint_step(0.010, 0.013, 1e-12, 100e-9, 100e-15)
     assert v_mid == pytest.approx(0.2e-3 + 1e-6)
-    # the other order: a lower level is a negative step
-    assert model.midpoint_step(1.000, 1.003, 0.0, 100e-9, 100e-15) == pytest.approx(-0.2e-3)
+    # the other order: a larger fall is a negative step
+    assert model.midpoint_step(0.013, 0.010, 0.0, 100e-9, 100e-15) == pytest.approx(-0.2e-3)
     with pytest.raises(MeasureError):
-        model.midpoint_step(float("nan"), 1.0, 0.0, 100e-9, 100e-15)
+        model.midpoint_step(float("nan"), 0.01, 0.0, 100e-9, 100e-15)
     with pytest.raises(MeasureError):
-        model.midpoint_step(1.0, 1.0, 0.0, 100e-9, 0.0)
+        model.midpoint_step(0.01, 0.01, 0.0, 100e-9, 0.0)
 
 
 def test_hold_droop_known_answer():
