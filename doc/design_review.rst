@@ -1,13 +1,14 @@
 nailrf design review table
 ==========================
 
-Each finding of the design reviews, its failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its state. R1 to R11 come from the review of the plan,
-S1 and S2 from the second reading of the plan, R12 to R15 and C1 to C4 from the review of the
-first cut. "Open" means no run yet shows the finding closed. Unless a row says otherwise, runs are
-``signoff sim signoff/nailrf.toml BENCH --corner C`` with the column drawn and extracted (the
-macro configuration simulates its extraction) and the other blocks as schematics with their
-estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
+Each finding of the design reviews, its failing case, its severity, the fix or the reason for none,
+the test or run that covers it, and its state. R1 to R11 come from the review of the plan, S1 and S2
+from the second reading of the plan, R12 to R15 and C1 to C4 from the review of the first cut, M1 to
+M5 from the runs of the model, the self-test and its flow. "Open" means no run yet shows the finding
+closed. Unless a row says otherwise, runs are ``signoff sim signoff/nailrf.toml BENCH --corner C``
+with the column drawn and extracted (the macro configuration simulates its extraction) and the other
+blocks as schematics with their estimated wire loads. The figures of each run are in
+``doc/design-notes.md``.
 
 .. list-table::
    :header-rows: 1
@@ -90,14 +91,19 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - serious
      - short column benches; faults aimed at short benches; parallel runs bounded by memory
      - ``.ci/run`` prints its wall time
-     - covered: 29 min 17 s on 8 cores with the extracted column (13 min 20 s before it)
+     - open: 38 min 34 s on 8 cores with the model bench's five whole-macro reads and the flow (29 min
+       17 s before them), over the 30 minutes aimed at
    * - R10
      - self-test to macro paths untimed
      - the flow closes only the self-test's own paths
      - serious
      - the SDC carries the macro's setup, hold and clock-to-Q
-     - the flow's report; the reset test toggling TEST_EN
-     - open: comes with the self-test
+     - flow bench (rows logic_setup, logic_hold, logic_route), which reports the paths into and
+       out of the macro apart; bist_reset toggles TEST_EN around and after reset; the bist bench's
+       mode_change case checks RE = WE = 0 in the change-over cycle
+     - closed: macro setup 0.041 ns, hold 0.042 ns, CLK to Q 0.706 to 3.319 ns in
+       ``flow/macro_timing.sdc``; slack into the macro 5.661 / 0.351 ns (setup slow / hold fast),
+       out of it 3.263 / 0.843 ns; unknown_outputs 0
    * - R11
      - bitline leakage at 125 C
      - claimed 30 nA a cell; measured 74 to 110 pA
@@ -182,6 +188,49 @@ estimated wire loads. The figures of each run are in ``doc/design-notes.md``.
      - power at tt (row power); startup
      - open: power is 1.18 mW on the extracted column, over 1.0 mW, and stands in
        signoff/pending; the drawn sense's wiring is the larger part (design notes)
+   * - M1
+     - earliest Q change unmeasured
+     - a read of 0 after a read of 1 moves Q as LAT opens, 0.78 ns before any discharging read's Q
+       (ff_cold, -40 C); a hold constraint on Q from the read bench alone would be false
+     - serious
+     - the SDC's earliest CLK to Q is the least CLK-to-RWL time (0.706 ns), not a read's access
+     - ``flow/macro_timing.py`` and its tests; flow bench (hold out of the macro)
+     - closed: hold slack on Q 0.843 ns at the fast corner
+   * - M2
+     - model hold from the wrong condition
+     - the model's leakage, taken with every word line low and y reset, was negative at ss_hot and
+       sf_hot, so the model predicted no droop where the hold bench drooped 126 mV/us
+     - moderate
+     - hold terms measured in the hold condition: the hand-over step, the cells' midpoint charge and
+       three leakage terms
+     - model bench, which prints its droop beside the hold bench's at 125 C
+     - closed: within 3 % of the hold bench at every corner
+   * - M3
+     - phase lines loaded beyond their drivers' sizing
+     - PRE_B carries 165 fF of columns against the 32 fF that ctrl was sized for (600 ps edge),
+       PRE 138 fF and SE_B 118 fF against 48 fF; the read starts 5 to 8 mV higher and y trips
+       20 ps later at tt
+     - minor
+     - none yet: every phase-step, pattern and access row is met with it; the model's sense read
+       now runs behind ctrl so that the model carries the effect
+     - phases bench (rows phase_steps_*); model bench
+     - open: ctrl's PRE_B, PRE and SE_B drivers not resized
+   * - M4
+     - unknown read passed as good
+     - a compare by vector equality takes an unknown Q bit as a match; FAIL stays low
+     - serious
+     - each bit good only on an exact match; an unknown bit fails
+     - bist bench, case unknown_read; bist_reset with Q unknown throughout
+     - closed: unknown_read reports row 14, bit 0
+   * - M5
+     - margin taken before the hand-over step
+     - once PRE turns MN6 off, u equalises with RBL and a held 0 steps down 1.4 to 14.5 mV at
+       125 C (holdlong's deck in the model bench); the margin bench takes Vpre at RWL 50%, before it
+     - minor
+     - none yet: the step is 3.9 mV at fs_cold, 125 C, where the margin is lowest (99.0 mV), so a
+       held 0 keeps about 95 mV against the 80 mV row (an estimate from two runs, not one bench)
+     - model bench (V_EQ, V_MID at each corner); margin bench unchanged
+     - open: the margin bench does not yet take the level after the step
 
 Departures from the plan, each with its measured reason in ``doc/design-notes.md``: the bitcell's
 read stack is swapped (MN1, gate Q, on RBL; MN2, gate RWL, on RVG) so that stored 1s load RBL

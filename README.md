@@ -9,7 +9,10 @@ the bitline swing ends early (Heselhaus and Noll, "A sensing circuit for single-
 of SRAM cells with bit-line power reduction and access-time enhancement", Sections 2 and 3,
 Fig. 2; the local release inverter of Fig. 9). Inputs are captured at CLK rise; CLK high is the
 access phase, CLK low the precharge phase. One read column (16 cells and its sense) is drawn in
-Magic from the kit's device generators, and the macro's benches simulate its extraction.
+Magic from the kit's device generators, and the macro's benches simulate its extraction. A
+real-number SystemVerilog model (`model/nailrf.sv`) takes its timing and margin from block
+simulations at each corner, and a March C- self-test (`rtl/nailrf_bist.sv`), closed at 100 MHz on
+sky130_fd_sc_hd, reaches the macro through TEST_EN. `doc/datasheet.md` is the user guide.
 
 ```
  CLK ─► ctrl ─► PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B     (ordered phases)
@@ -23,9 +26,10 @@ Magic from the kit's device generators, and the macro's benches simulate its ext
 
 ## Results
 
-All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Macro benches
-may run an hour at a corner" (`signoff/column.toml`: SIGNOFF PASS; `signoff/nailrf.toml`:
-SIGNOFF OPEN; CI wall time 29 min 17 s, 8 cores). The read column is the extracted layout
+All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Model notes join
+the design notes" (`signoff/column.toml`: SIGNOFF PASS; `signoff/nailrf.toml`: SIGNOFF OPEN, 32 of
+33 rows met, all four planted faults caught; CI wall time 38 min 34 s, 8 cores, over the 30 minutes
+aimed at). The read column is the extracted layout
 (capacitance only); every other block is its schematic with estimated wire loads. Tracking and
 the loop use the column's schematic with its estimated wire loads. "tt" is 1.8 V, 27 C; the worst
 is over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C where the row asks for both.
@@ -43,22 +47,28 @@ is over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C where the row 
 | average power, 100 MHz, write and read alternating | 1.0 mW | 1.180 mW | tt only | extracted column in the macro | missed: pending |
 | precharge loop phase margin | 45 deg | 104.3 / 86.4 deg | 79.9 deg (ss_hot, 125 C) | schematic column | met |
 | precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 4.72 / 2.74 ns | 4.76 ns (ss_hot, -40 C) | extracted column | met |
-| model agreement, self-test bench, reset test, flow slack and routing | | | | | not built yet: pending |
+| model agreement: model access against the extracted transistors' | 15 % | 3.08 % | 5.23 % (ff_cold) | model against extracted column in the macro | met |
+| self-test around the model: checks that fail (logic_bench) | 0 | 0 | no corner | model (Icarus) | met |
+| self-test reset: unknown outputs after reset (logic_reset) | 0 | 0 | no corner | RTL (Icarus) | met |
+| self-test flow, worst setup / hold slack at 100 MHz, 5% derate (logic_setup, logic_hold) | 0 ns | | 3.263 / 0.157 ns (slow / fast sky130_fd_sc_hd) | routed self-test (ORFS) | met |
+| self-test flow, violations after detailed routing (logic_route) | 0 | | 0 | routed self-test (ORFS) | met |
 
 The project's own rows (`signoff/nailrf.toml`) are all met in the same run: no stray or missed
 wordline over the 7-to-8 and 15-to-0 address steps; every phase step at least 161 ps (ff_cold)
 against 150 ps; write 0.29 ns at worst (ss_hot) against 1.0 ns; no read error; Q holds through
 write and idle cycles; with CLK held high at 125 C, Q held for the whole 2 us run at every corner;
 a write of another row lowers a floating RBL by 7.7 mV at worst against 27 mV; the margin at sf,
-1.62 V, -40 C is 82.8 mV. Both planted faults (a write-driver gate slip and a WBL strap drawn
-beside RBL) are caught. `signoff/column.toml` passes DRC in both decks, LVS, and a read through
+1.62 V, -40 C is 82.8 mV. All four planted faults (a write-driver gate slip, a WBL strap drawn
+beside RBL, the divider's MN5 drawn at half its length, and the self-test's first failure
+overwritten by a later one) are caught. The self-test, run once through d_cosim on the transistor
+macro with the extracted column at tt (`make bist-spice`), reached DONE at 1670.2 ns with FAIL low. `signoff/column.toml` passes DRC in both decks, LVS, and a read through
 the extracted column alone. `signoff/pending` lists every row not met and every part not built
 yet. Power is over its limit once the column is drawn: the drawn sense carries about 150 fF of
 wiring that swings on every read of 1 (see `doc/design-notes.md`).
 
 ![read at tt](doc/read_tt.png)
 
-`doc/read_tt.png` (extracted column, made by `doc/plots/read_waveform.py` from the colread
+`doc/read_tt.png` (extracted column, made by `doc/plots/datasheet.py` from the colread
 bench's stimulus at tt): RBL settles above the trip level in precharge (u is the divided
 bitline), falls on a read of 1, RVG is released when y rises, and RBL and RVG then share charge.
 
@@ -72,12 +82,17 @@ wide and 139 um tall.
     make setup && make      # installs what the project uses, then the main job: the pattern at tt
     make test               # what CI runs: generator checks, short tests, signoff run on each configuration
 
-`make bench B=margin C=ss_hot` runs one bench at one corner while designing.
+`make bench B=margin C=ss_hot` runs one bench at one corner while designing. Longer runs, outside
+CI, with their results recorded in `doc/design-notes.md`: `make model-params` (the model's
+parameters at the five corners), `make macro-timing` (the macro's setup, hold and clock-to-Q for the
+self-test's SDC) and `make bist-spice` (the self-test driving the transistor macro through
+ngspice's d_cosim at tt, about an hour).
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`); `make test` runs
 `signoff run` whole on each configuration in `signoff/`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed stands in `signoff/pending`.
-It also needs ngspice, Magic and the SKY130 kit under `$PDK_ROOT`.
+It also needs ngspice, Magic, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Yosys
+and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -88,4 +103,7 @@ It also needs ngspice, Magic and the SKY130 kit under `$PDK_ROOT`.
 | `benches/` | plain ngspice decks and command benches, one a figure; `pattern.sp`, `pattern200.sp`, `read.sp` and `power.sp` are typed out by `gen_benches.py` |
 | `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and planted faults; the macro simulates the extracted column), `nailrf.limits.toml` (the locked limits, an equal copy), `column.toml` (the drawn column: DRC, LVS, extraction and a read through it alone), `pending` (what is not met or not built yet) |
 | `tests/` | short tests of the project's own measurement code; `tests/cases/` their inputs; `tests/faults/` the planted faults (patches applied to a copy) |
-| `doc/` | `design-notes.md` (design failures met, with cause, fix and run), `design_review.rst` (the review table: each finding, its case, severity, fix, test and state), the plots and the script that makes the read plot |
+| `model/` | `nailrf.sv`, the real-number SystemVerilog model of the macro; `params/CORNER.svh`, its parameters at each corner, written by the model bench (`make model-params`) |
+| `rtl/` | `nailrf_bist.sv`, the March C- self-test |
+| `flow/` | the self-test's stock ORFS flow at 100 MHz on sky130_fd_sc_hd (`make flow`): `config.mk`, `run.sh`, the SDC, and `macro_timing.sdc`, the macro's setup, hold and clock-to-Q written by `macro_timing.py` from the corner runs (`make macro-timing`) |
+| `doc/` | `datasheet.md` (the user guide), `design-notes.md` (design failures met, with cause, fix and run), `design_review.rst` (the review table: each finding, its case, severity, fix, test and state), the plots and `plots/datasheet.py`, which makes them (`make plots`) |

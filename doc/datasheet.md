@@ -97,19 +97,85 @@ held at 0 at the macro. Lowering TEST_EN during a March aborts it. DONE, FAIL, F
 FAIL_BIT hold until the next March or reset, and reset clears them. An unknown Q bit counts as a
 failing bit.
 
-SELFTEST_RESULTS
+| run | what | result |
+|---|---|---|
+| bist bench (Icarus, CI) | the self-test around the real-number model at its typical parameters: the fault-free March, the exact 160 operations, functional mode, mode changes, and planted stuck-at, transition and row-to-row coupling faults | 14 cases, 0 failures; each fault reports its expected address and bit |
+| bist_reset (Icarus, CI) | every output sampled at every CLK edge for 800 cycles after two resets, with Q unknown and TEST_EN toggling | 0 unknown samples |
+| flow bench (CI) | the routed self-test at the slow and fast sky130_fd_sc_hd corners, 5% derate, 100 MHz, with the macro's timing above | setup slack 3.263 ns, hold slack 0.157 ns, 0 violations |
+| `make bist-spice` (once, outside CI) | the RTL in Icarus through ngspice's d_cosim, driving the transistor macro with the extracted column at tt, 100 MHz | DONE at 1670.2 ns, FAIL low (68 minutes of one ngspice run) |
+
+The planted cell faults and the address and bit each reports:
+
+| fault | row, bit | first failing read | reported |
+|---|---|---|---|
+| stuck at 0 | 5, 3 | up(r1,w0) at row 5 | 5, 3 |
+| stuck at 1 | 12, 8 | up(r0,w1) at row 12 | 12, 8 |
+| cannot fall | 10, 5 | up(r1,w0) at row 10 | 10, 5 |
+| cannot rise | 3, 12 | down(r0,w1) at row 3 | 3, 12 |
+| a rise of (6, 2) forces (7, 2) to 0 | 7, 2 | up(r0,w1) at row 7 | 7, 2 |
+| a fall of (11, 9) forces (12, 9) to 1 | 12, 9 | up(r1,w0) at row 12 | 12, 9 |
+
+The self-test synthesises to 270 cells (2437 um2) and routes in a 92 by 92 um block.
 
 ## Power
 
-POWER_TEXT
+Average supply power at tt (1.8 V, 27 C), 100 MHz, with write and read cycles alternating and
+the data changing, is 1.180 mW on the extracted column in the macro (power bench, CI run). This is
+over the 1.0 mW target, and the row stands open. Split by block in a scratch copy of the macro with
+a current probe in each block's supply (extracted column, tt), the columns draw 255 uA, ctrl
+197 uA, the output stages 104 uA, the input registers 47 uA, the write drivers 31 uA, the decoders
+13 uA and the wordline drivers 8 uA. The drawn sense carries about 150 fF of wiring on RBL, u and
+the divider strings, which swings on every read of 1, and the divider draws about 20 uA a column
+during precharge. `doc/design-notes.md` records the attempts to lower it.
 
 ## Results by corner
 
-RESULTS_TABLE
+Every figure comes from the CI run (`.ci/run`, `signoff run` whole) on a clean clone of commit
+"Model notes join the design notes", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
+fs_cold), at -40 and 125 C where two are given, else at the corner's own temperature (tt 27 C,
+ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says whether it is the
+extracted column, a schematic or the model, and which bench made it.
+
+| figure | tt | ss_hot | ff_cold | fs_cold | sf_hot | source |
+|---|---|---|---|---|---|---|
+| read access, RWL 50% to Q 50% (ns), -40 / 125 C | 1.117 / 1.187 | 1.512 / 1.831 | 0.800 / 0.824 | 1.610 / 1.509 | 0.845 / 0.976 | extracted column in the macro; read |
+| bitline margin (mV), -40 / 125 C | 248 / 132 | 111 / 152 | 196 / 130 | 258 / 99 | 199 / 175 | extracted column; margin |
+| read bitline swing (V), -40 / 125 C | 0.720 / 0.667 | 0.461 / 0.575 | 0.789 / 0.750 | 0.648 / 0.548 | 0.726 / 0.777 | extracted column in the macro; read |
+| start-up from 0 V (ns), -40 / 125 C | 4.72 / 2.74 | 4.76 / 4.71 | 1.73 / 1.64 | 3.02 / 1.38 | 4.44 / 2.85 | extracted column; startup |
+| precharge loop phase margin (deg), -40 / 125 C | 104.3 / 86.4 | 100.5 / 79.9 | 100.3 / 92.0 | 83.6 / 88.1 | 106.9 / 89.3 | schematic column; loop |
+| write, WWL 50% to Q 50% (ns) | 0.176 | 0.292 | 0.121 | 0.227 | 0.158 | schematic; write |
+| pattern at 100 MHz, bits wrong of 768 | 0 | 0 | 0 | 0 | 0 | extracted column in the macro; pattern |
+| hold at 125 C, outputs flipped | 0 | 0 | 0 | 0 | 0 | extracted column; hold |
+| coupling of a write into a floating RBL (mV), -40 / 125 C | 6.8 / 6.8 | 6.2 / 6.1 | 7.1 / 7.7 | 6.1 / 6.2 | 7.5 / 7.4 | extracted column; coupling |
+| model access error (%) | 3.08 | 1.19 | 5.23 | 4.15 | 4.08 | model against extracted column in the macro; model |
+| model / extracted access, worst case (ns) | 1.161 / 1.198 | 1.835 / 1.831 | 0.758 / 0.800 | 1.632 / 1.610 | 0.936 / 0.976 | model; model bench |
+
+At tt alone: tracking of the precharge level with the sense threshold 0.920 over 40 mismatch draws
+and the margin's mean minus three sigma 179 mV (schematic column with wire loads and extracted
+column; tracking and margin benches), the 200 MHz pattern with 0 errors, and power 1.180 mW (above).
 
 ## Real-number model
 
-MODEL_TEXT
+`model/nailrf.sv` is a real-number SystemVerilog model with the macro's ports and cycle. A read
+puts the word on Q at CLK rise + T_CLK_RWL + t_access, with
+
+    t_access = T_WL + C_BL (V_PRE - V_TRIP) / I_CELL + T_SENSE
+
+Its swing is V_PRE - V_REL C_BL / (C_BL + C_VG). A held 0 droops by the hand-over step, the charge
+that cells storing 1 return from their stacks, and the leakage, and Q turns X for that bit when
+the droop reaches the margin while CLK stays high. Q is also X for a read with no margin, a read
+of the row being written, and any unknown input at CLK rise. Stored words are in `mem[0:15]`.
+
+The defaults are the typical corner's. For another corner, pass its file as parameter overrides:
+
+    nailrf #(
+    `include "model/params/ss_hot.svh"
+    ) u_macro (.CLK(clk), .RE(re), .RA(ra), .WE(we), .WA(wa), .D(d), .Q(q));
+
+Each parameter comes from a block simulation at that corner by the model bench
+(`benches/model.py`), never from the transistor read it is compared with. The model's access agrees
+with the extracted column in the macro within 5.3 % at every corner (row model_agreement, limit
+15 %), and its droop agrees with the hold bench within 3 % at 125 C.
 
 ## Plots
 

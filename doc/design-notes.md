@@ -776,7 +776,7 @@ terms (`model_hold.sp`, `model_leak.sp`, table above). A transient with RBL held
 integration rang on the cells' midpoints. `model_leak.sp` therefore takes each current as charge
 over 100 ns. Its RBL is held from the start, so its midpoints never rise above RBL; the return
 is measured by `model_hold.sp`'s free columns. Note that the margin row takes V_PRE at RWL 50%,
-before the step: a held 0 settles V_EQ - 15 V_MID lower (16 mV at tt, 27 C; 11 mV at ss_hot).
+before the step: a held 0 settles V_EQ - 15 V_MID lower (17 mV at tt, 27 C; 12 mV at ss_hot).
 
 ### The sense-path gap
 
