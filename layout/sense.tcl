@@ -8,7 +8,8 @@ set sense_devices {
     1  XCC_u  pfet  4  1  1  U  RBL  U  U
 
     # divider bottom leg and cold top leg beside the strings, gates all vertical
-    2  XMN6_divbot  nfet  0.42  3  1  U  PRE  VSS  VSS
+    2  XMN13_divsw  nfet  1  0.15  1  U  PRE  NDIV  VSS
+    2  XMN6_divbot  nfet  0.42  3  1  NDIV  VDD  VSS  VSS
     3  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
 
     # hot top leg: four stages of eight 0.42/0.15 in parallel, all in n-wells on RBL, three
@@ -31,9 +32,6 @@ set sense_devices {
     16  XMP3_sense  pfet  3  0.15  1  N1  U  VDD  VDD
     16  XMP4_pre  pfet  3  0.15  1  N1  PRE_B  RBL  VDD
     16 XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
-
-    # charge return capacitor in its own well on PRE_B
-    17 XCP_u         pfet 1.2  0.35 1  PRE_B U     PRE_B  PRE_B
 
     # sense output, y reset, keeper and trip sink, local inverter and RVG clamp
     18 XMP11_yinv    pfet 0.42 0.15 1  G10   Y     VDD    VDD
