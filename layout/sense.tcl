@@ -4,45 +4,44 @@
 # W is the total width, drawn as one generator instance of W/fingers a finger. A row holds
 # one well; a dummy has every terminal on one net.
 set sense_devices {
-    # coupling capacitor in its own well on u
-    1  XCC_u  pfet  4  1  1  U  RBL  U  U
+    # output stage: domino pull-down, local inverter of y and RVG clamp
+    1  XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    1  XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
+    1  XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
 
-    # divider bottom leg and cold top leg beside the strings, gates all vertical
-    2  XMN13_divsw  nfet  1  0.15  1  U  PRE  NDIV  VSS
-    2  XMN6_divbot  nfet  0.42  3  1  NDIV  VDD  VSS  VSS
-    3  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
+    # trip sink, y keeper and reset
+    2  XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
+    3  XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
+    4  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
+    4  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
 
-    # hot top leg: four stages of eight 0.42/0.15 in parallel, all in n-wells on RBL, three
-    # rows a stage, each finger one generator instance
-    4  XMP5a_0       pfet 1.26 0.15 3  P5A   VSS   U      RBL
-    5  XMP5a_1       pfet 1.26 0.15 3  P5A   VSS   U      RBL
-    6  XMP5a_2       pfet 0.84 0.15 2  P5A   VSS   U      RBL
-    7  XMP5b_0       pfet 1.26 0.15 3  P5B   VSS   P5A    RBL
-    8  XMP5b_1       pfet 1.26 0.15 3  P5B   VSS   P5A    RBL
-    9  XMP5b_2       pfet 0.84 0.15 2  P5B   VSS   P5A    RBL
-    10 XMP5c_0       pfet 1.26 0.15 3  P5C   VSS   P5B    RBL
-    11 XMP5c_1       pfet 1.26 0.15 3  P5C   VSS   P5B    RBL
-    12 XMP5c_2       pfet 0.84 0.15 2  P5C   VSS   P5B    RBL
-    13 XMP5d_0       pfet 1.26 0.15 3  RBL   VSS   P5C    RBL
-    14 XMP5d_1       pfet 1.26 0.15 3  RBL   VSS   P5C    RBL
-    15 XMP5d_2       pfet 0.84 0.15 2  RBL   VSS   P5C    RBL
+    # inverter of y, C_y and output enable; sense PMOS between two dummies and the precharge
+    # device, n1 between the two rows
+    5  XMP11_yinv    pfet 0.42 0.15 1  G10   Y     VDD    VDD
+    5  XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
+    5  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+    6  XMP3_dummy_a  pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP3_sense    pfet 3    0.15 1  N1    U     VDD    VDD
+    6  XMP3_dummy_b  pfet 3    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP4_pre      pfet 3    0.15 1  N1    PRE_B RBL    VDD
 
-    # sense PMOS with a dummy at its free end, precharge and enable devices on n1
-    16  XMP3_dummy  pfet  3  0.15  1  VDD  VDD  VDD  VDD
-    16  XMP3_sense  pfet  3  0.15  1  N1  U  VDD  VDD
-    16  XMP4_pre  pfet  3  0.15  1  N1  PRE_B  RBL  VDD
-    16 XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
+    # divider: cold top leg, bottom leg and its switch, coupling capacitor in its own well on u,
+    # all under the string block
+    7  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
+    8  XMN13_divsw   nfet 1    0.15 1  U     PRE   NDIV   VSS
+    8  XMN6_divbot   nfet 0.42 3    1  NDIV  VDD   VSS    VSS
+    9  XCC_u         pfet 4    1    1  U     RBL   U      U
 
-    # sense output, y reset, keeper and trip sink, local inverter and RVG clamp
-    18 XMP11_yinv    pfet 0.42 0.15 1  G10   Y     VDD    VDD
-    18 XCY_y         pfet 1.2  0.6  1  VDD   Y     VDD    VDD
-    19 XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
-    19 XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
-    20 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
-    21 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
-    22 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
-    22 XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
-    22 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
+    # hot top leg: four stages of eight 0.42/0.15, as eight rows of four fingers in one n-well
+    # on RBL over the rows above (string block, rows s0 to s7, stages d c b a a b c d)
+    s0 XMP5d_0       pfet 1.68 0.15 4  RBL   VSS   P5C    RBL
+    s1 XMP5c_0       pfet 1.68 0.15 4  P5B   VSS   P5C    RBL
+    s2 XMP5b_0       pfet 1.68 0.15 4  P5B   VSS   P5A    RBL
+    s3 XMP5a_0       pfet 1.68 0.15 4  U     VSS   P5A    RBL
+    s4 XMP5a_1       pfet 1.68 0.15 4  U     VSS   P5A    RBL
+    s5 XMP5b_1       pfet 1.68 0.15 4  P5B   VSS   P5A    RBL
+    s6 XMP5c_1       pfet 1.68 0.15 4  P5B   VSS   P5C    RBL
+    s7 XMP5d_1       pfet 1.68 0.15 4  RBL   VSS   P5C    RBL
 }
 
 # nets labelled at the left edge, and inner nets labelled for the benches
@@ -50,6 +49,8 @@ set sense_ports {PRE PRE_B SE_B X}
 # nets common to every column: wells on them may reach the side edges
 set sense_shared {VDD VSS PRE PRE_B SE_B}
 set sense_probes {Y xsense_y U xsense_u}
+# phase lines common to every column
+set sense_phases {PRE PRE_B SE_B}
 
 # drawing rules (um)
 array set sense_rule {
@@ -90,7 +91,7 @@ proc sense_tap {type x y} {
 }
 
 proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
-    global sense_devices sense_ports sense_probes sense_shared sense_rule
+    global sense_devices sense_ports sense_probes sense_shared sense_rule sense_phases
     array set R [array get sense_rule]
     set saved_units [units]
     set saved_snap [snap]
@@ -103,6 +104,10 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
         lassign $line row name type w l fingers drain gate source body
         if {$type ne "nfet" && $type ne "pfet"} {error "sense: $name has type $type"}
+        if {[string index $row 0] eq "s"} {
+            set string_rows([string range $row 1 end]) [list $name $w $l $fingers $drain $gate $source $body]
+            continue
+        }
         if {$type eq "nfet" && $body ne "VSS"} {error "sense: $name has its body on $body"}
         if {[expr {$w / $fingers}] < 0.42 || $l < 0.15} {error "sense: $name is under minimum size"}
         if {![dict exists $rows $row]} {
@@ -272,8 +277,16 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     }
     set top [expr {max($y - ($R(slot) - $R(track)) / 2.0 + $R(top), [lindex $last 1] + $R(top))}]
 
+    # string block over the pin channel; u joins the rows' u riser through a track at its middle
+    set block [sense_strings $x0 [expr {$y0 + $top}] [array get string_rows] $x_vss $x_rvg $x_rbl $x_vdd]
+    set t [expr {[dict get $block u_y] - $y0}]
+    lappend tracks [list U $t]
+    set block_u [list "U $t" [expr {[dict get $block u_x] - $x0}]]
+    set block_top [expr {[dict get $block top] - $y0}]
+
     # stubs: met2 from each terminal's via1 to its net's track; x extent of every track
     set track_x {}
+    dict lappend track_x {*}$block_u
     foreach row $row_order {
         set cy [dict get $rows $row cy]
         set gate_y [dict get $rows $row gate_y]
@@ -380,9 +393,16 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     set lane_top {}
     set lane_of {}
     set lane_x {}
+    # u takes the first lane alone, beside the block's left edge, clear of its string risers
+    foreach sp $order {
+        if {[lindex $sp 0] eq "U"} {
+            lappend lane_top [lindex $sp 2]
+            dict set lane_of U [list 1 {*}[lrange $sp 1 2]]
+        }
+    }
     foreach sp [lsort -real -index 1 $order] {
         lassign $sp net lo hi
-        if {$net eq "VSS" || $net eq "VDD"} continue
+        if {$net eq "VSS" || $net eq "VDD" || $net eq "U"} continue
         set k 0
         while {$k < [llength $lane_top] && [lindex $lane_top $k] + $R(slot) > $lo + 0.001} {incr k}
         if {$k == [llength $lane_top]} {lappend lane_top $hi} else {lset lane_top $k $hi}
@@ -422,10 +442,16 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
         set lo [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - $R(track) / 2.0)}]
         set hi [expr {[tcl::mathfunc::max {*}$xs] + $R(track) / 2.0}]
         if {[lsearch $sense_ports $net] >= 0 && [lsearch $labelled $net] < 0} {set lo 0.0}
+        # phase lines run from edge to edge, so abutted columns share them
+        set phase [expr {[lsearch $sense_phases $net] >= 0}]
+        if {$phase} {
+            set lo 0.0
+            set hi $col_w
+        }
         # min area: lengthen a short track to the left
         if {$hi - $lo < 1.0} {set lo [expr {max(0.0, $hi - 1.0)}]}
         if {$hi - $lo < 1.0} {set hi [expr {$lo + 1.0}]}
-        if {$hi > $col_w - $R(edge)} {puts stdout "sense: $net track ends at $hi um, over [expr {$col_w - $R(edge)}] um"}
+        if {!$phase && $hi > $col_w - $R(edge)} {puts stdout "sense: $net track ends at $hi um, over [expr {$col_w - $R(edge)}] um"}
         set ya [expr {$y0 + $t}]
         sense_paint metal3 [expr {$x0 + $lo}] [expr {$ya - $R(track) / 2.0}] [expr {$x0 + $hi}] \
             [expr {$ya + $R(track) / 2.0}]
@@ -444,7 +470,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     box values ${x0}um ${y0}um ${x0}um ${y0}um
     units {*}$saved_units
     snap $saved_snap
-    return [dict create height [sense_snap $top] width [sense_snap $width] lanes $lanes]
+    return [dict create height [sense_snap $block_top] width [sense_snap $width] lanes $lanes]
 }
 
 # via1 on a met1 pad, met2 up to a track, via2 on the track
@@ -454,4 +480,148 @@ proc sense_stub_up {x y t} {
     sense_paint metal2 [expr {$x - $sense_rule(stub) / 2.0}] [expr {$y - 0.16}] \
         [expr {$x + $sense_rule(stub) / 2.0}] [expr {$t + 0.185}]
     sense_square via2 $x $t $sense_rule(via2)
+}
+
+# string block: eight rows of four 0.42/0.15 fingers at a 1.06 um pitch in one n-well on RBL.
+# Neighbouring rows share one net (d c b a a b c d from the foot), joined in met1 straight
+# across the gap between them; the gates of all rows meet in poly bars over the gaps, on VSS.
+# RBL runs along the foot and the head, u leaves from the middle gap to the left.
+proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
+    global sense_rule
+    array set S $rows
+    set pitch 1.06
+    set xc [expr {$x0 + $x_rbl}]
+    set fp 0.48
+    set half [expr {2 * $fp + 0.145}]
+
+    # jogs of RVG to the left and VDD to the right edge around the block, RBL up into its foot
+    set yj [expr {$yb + 0.34}]
+    set y0r [expr {$yb + 1.62}]
+    set y7r [expr {$y0r + 7 * $pitch}]
+    set yt [expr {$y7r + 1.56}]
+    set top [expr {$y7r + 1.96}]
+    set x_rvg2 [expr {$x0 + 0.75}]
+    set x_vdd2 [expr {$x0 + 4.75}]
+    set x_link [expr {$x0 + 4.15}]
+    foreach {xa xb} [list [expr {$x0 + $x_rvg}] $x_rvg2 [expr {$x0 + $x_vdd}] $x_vdd2] {
+        sense_paint metal2 [expr {$xa - 0.1}] $yb [expr {$xa + 0.1}] [expr {$yj + 0.14}]
+        sense_paint metal2 [expr {min($xa, $xb) - 0.1}] [expr {$yj - 0.14}] [expr {max($xa, $xb) + 0.1}] [expr {$yj + 0.14}]
+        sense_paint metal2 [expr {$xb - 0.1}] [expr {$yj - 0.14}] [expr {$xb + 0.1}] [expr {$yt + 0.14}]
+        sense_paint metal2 [expr {min($xa, $xb) - 0.1}] [expr {$yt - 0.14}] [expr {max($xa, $xb) + 0.1}] [expr {$yt + 0.14}]
+        sense_paint metal2 [expr {$xa - 0.1}] [expr {$yt - 0.14}] [expr {$xa + 0.1}] $top
+    }
+    sense_paint metal2 [expr {$x0 + $x_vss - 0.1}] $yb [expr {$x0 + $x_vss + 0.1}] $top
+
+    # rows: one generator device of four fingers each, drains on the even contacts
+    set names {}
+    for {set r 0} {$r < 8} {incr r} {
+        lassign $S($r) name w l fingers drain gate source body
+        if {$fingers != 4 || $l != 0.15 || $gate ne "VSS" || $body ne "RBL"} {
+            error "sense: string row $r ($name) is not four 0.42/0.15 fingers on VSS in RBL"
+        }
+        set y [expr {$y0r + $r * $pitch}]
+        set inst xsense_${name}
+        box values ${xc}um ${y}um ${xc}um ${y}um
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $inst w [expr {$w / $fingers}] l $l \
+            nf $fingers m 1 guard 0 topc 1 botc 1 full_metal 0 viasrc 0 viadrn 0 viagate 0
+        select cell $inst
+        lassign [box values] bx1 by1 bx2 by2
+        move e [sense_snap [expr {$xc - ($bx1 + $bx2) / 2.0}]]um
+        move n [sense_snap [expr {$y - ($by1 + $by2) / 2.0}]]um
+        for {set k 0} {$k <= 4} {incr k} {
+            set nets($r,$k) [expr {$k % 2 == 0 ? $drain : $source}]
+            sense_square viali [expr {$xc + ($k - 2) * $fp}] $y 0.17
+        }
+    }
+
+    # met1 across each gap on the contacts that both rows share (odd and even contacts in
+    # turn), met2 along the gap
+    set straps {}
+    for {set r 0} {$r < 7} {incr r} {
+        set y [expr {$y0r + $r * $pitch}]
+        set yg [expr {$y + $pitch / 2.0}]
+        set xs {}
+        for {set k 0} {$k <= 4} {incr k} {
+            if {$k % 2 == $r % 2} continue
+            if {$nets($r,$k) ne $nets([expr {$r + 1}],$k)} {error "sense: string rows $r and [expr {$r + 1}] differ at contact $k"}
+            set net $nets($r,$k)
+            set x [expr {$xc + ($k - 2) * $fp}]
+            sense_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + $pitch + 0.145}]
+            sense_square via1 $x $yg 0.26
+            lappend xs $x
+        }
+        dict set straps $r [list $net $yg $xs]
+    }
+
+    # RBL at the foot and the head: met1 bars over the end contacts, the head's over the well tap
+    set yf [expr {$y0r - 0.87}]
+    set yh [expr {$y7r + 0.97}]
+    foreach {r yr ybar} [list 0 $y0r $yf 7 $y7r $yh] {
+        for {set k 0} {$k <= 4} {incr k 2} {
+            set x [expr {$xc + ($k - 2) * $fp}]
+            sense_paint metal1 [expr {$x - 0.13}] [expr {min($yr, $ybar) - 0.145}] [expr {$x + 0.13}] [expr {max($yr, $ybar) + 0.145}]
+        }
+        sense_paint metal1 [expr {$xc - 2 * $fp - 0.13}] [expr {$ybar - 0.13}] [expr {$x_link + 0.16}] [expr {$ybar + 0.13}]
+        sense_square via1 $x_link $ybar 0.26
+        sense_square via1 $xc $ybar 0.26
+    }
+    sense_paint metal2 [expr {$x_link - 0.1}] [expr {$yf - 0.16}] [expr {$x_link + 0.1}] [expr {$yh + 0.16}]
+    sense_paint metal2 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] [expr {$yf + 0.16}]
+    sense_paint metal2 [expr {$xc - 0.1}] [expr {$yh - 0.16}] [expr {$xc + 0.1}] $top
+    sense_paint nsubdiff [expr {$xc - 2 * $fp - 0.1}] [expr {$yh - 0.17}] [expr {$xc + 2 * $fp + 0.1}] [expr {$yh + 0.17}]
+    sense_paint locali [expr {$xc - 2 * $fp - 0.1}] [expr {$yh - 0.085}] [expr {$xc + 2 * $fp + 0.1}] [expr {$yh + 0.085}]
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xc + ($k - 2) * $fp}]
+        sense_square nsubdiffcont $x $yh 0.17
+        sense_square viali $x $yh 0.17
+    }
+    sense_paint nwell [expr {$xc - $half - 0.18}] [expr {$y0r - 0.8}] [expr {$xc + $half + 0.18}] [expr {$yh + 0.36}]
+
+    # inner nodes: a met3 riser joins the two gaps of each, to the right of the middle
+    set riser_x [dict create P5A [expr {$xc - 0.2}] P5B [expr {$xc + 0.5}] P5C [expr {$xc + 1.2}]]
+    set u_x [expr {$xc - $half - 0.05}]
+    set spans {}
+    dict for {r strap} $straps {
+        lassign $strap net yg xs
+        if {[dict exists $riser_x $net]} {
+            set xr [dict get $riser_x $net]
+            lappend xs $xr
+            sense_square via2 $xr $yg 0.28
+            sense_paint metal2 [expr {$xr - 0.185}] [expr {$yg - 0.185}] [expr {$xr + 0.185}] [expr {$yg + 0.185}]
+            dict lappend spans $net $yg
+        } elseif {$net eq "U"} {
+            lappend xs $u_x
+            sense_square via2 $u_x $yg 0.28
+            sense_paint metal2 [expr {$u_x - 0.185}] [expr {$yg - 0.185}] [expr {$u_x + 0.185}] [expr {$yg + 0.185}]
+            set u_y $yg
+        } else {
+            error "sense: string gap $r on $net"
+        }
+        sense_paint metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$yg - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$yg + 0.16}]
+    }
+    dict for {net ys} $spans {
+        set xr [dict get $riser_x $net]
+        sense_paint metal3 [expr {$xr - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+            [expr {$xr + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    }
+
+    # gates: poly bars over the gaps, a poly spine on the left, tied to the VSS track
+    set gx [expr {1.5 * $fp + 0.165}]
+    set xs1 [expr {$xc - $half - 0.375}]
+    set xs0 [expr {$xs1 - 0.3}]
+    for {set r 0} {$r < 7} {incr r} {
+        set y [expr {$y0r + $r * $pitch}]
+        sense_paint poly $xs0 [expr {$y + 0.34}] [expr {$xc + $gx}] [expr {$y + $pitch - 0.34}]
+    }
+    sense_paint poly $xs0 [expr {$y0r + 0.34}] $xs1 [expr {$y0r + 6 * $pitch + $pitch - 0.34}]
+    set yv [expr {$y0r + 0.53}]
+    set xv [expr {($xs0 + $xs1) / 2.0}]
+    sense_square polycont $xv $yv 0.17
+    sense_paint locali [expr {$xv - 0.085}] [expr {$yv - 0.165}] [expr {$xv + 0.085}] [expr {$yv + 0.165}]
+    sense_square viali $xv $yv 0.17
+    sense_paint metal1 [expr {$x0 + $x_vss - 0.13}] [expr {$yv - 0.13}] [expr {$xv + 0.145}] [expr {$yv + 0.13}]
+    sense_square via1 [expr {$x0 + $x_vss}] $yv 0.26
+
+    return [dict create top $top u_x $u_x u_y $u_y]
 }
