@@ -93,6 +93,7 @@ proc sense_tap {type x y} {
 proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     global sense_devices sense_ports sense_probes sense_shared sense_rule sense_phases
     array set R [array get sense_rule]
+    set ::sense_via2 {}
     set saved_units [units]
     set saved_snap [snap]
     units microns
@@ -332,6 +333,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             sense_paint metal2 [expr {$xa - $R(stub) / 2.0}] [expr {$y0 + $t - 0.185}] \
                 [expr {$xa + $R(stub) / 2.0}] [expr {$yg + 0.16}]
             sense_square via2 $xa [expr {$y0 + $t}] $R(via2)
+            lappend ::sense_via2 [list $xa [expr {$y0 + $t}]]
             dict lappend track_x "$gate $t" $xc
         }
 
@@ -358,6 +360,19 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set well [list $key $left $right [dict get $rows $row top]]
         } else {
             unset -nocomplain well
+        }
+    }
+
+    # two stubs landing close together on one track: one wide via2 and met2 between them
+    set vias [lsort -real -index 0 $::sense_via2]
+    foreach a $vias {
+        foreach b $vias {
+            lassign $a xa ya
+            lassign $b xb yb
+            if {abs($ya - $yb) < 0.001 && $xb > $xa && $xb - $xa < 0.5} {
+                sense_paint via2 [expr {$xa - 0.14}] [expr {$ya - 0.14}] [expr {$xb + 0.14}] [expr {$ya + 0.14}]
+                sense_paint metal2 [expr {$xa - 0.14}] [expr {$ya - 0.185}] [expr {$xb + 0.14}] [expr {$ya + 0.185}]
+            }
         }
     }
 
@@ -480,6 +495,7 @@ proc sense_stub_up {x y t} {
     sense_paint metal2 [expr {$x - $sense_rule(stub) / 2.0}] [expr {$y - 0.16}] \
         [expr {$x + $sense_rule(stub) / 2.0}] [expr {$t + 0.185}]
     sense_square via2 $x $t $sense_rule(via2)
+    lappend ::sense_via2 [list $x $t]
 }
 
 # string block: eight rows of four 0.42/0.15 fingers at a 1.06 um pitch in one n-well on RBL.
@@ -495,11 +511,11 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     set half [expr {2 * $fp + 0.145}]
 
     # jogs of RVG to the left and VDD to the right edge around the block, RBL up into its foot
-    set yj [expr {$yb + 0.34}]
-    set y0r [expr {$yb + 1.62}]
+    set yj [expr {$yb + 0.3}]
+    set y0r [expr {$yb + 1.75}]
     set y7r [expr {$y0r + 7 * $pitch}]
-    set yt [expr {$y7r + 1.56}]
-    set top [expr {$y7r + 1.96}]
+    set yt [expr {$y7r + 1.75}]
+    set top [expr {$y7r + 2.15}]
     set x_rvg2 [expr {$x0 + 0.75}]
     set x_vdd2 [expr {$x0 + 4.75}]
     set x_link [expr {$x0 + 4.15}]
@@ -555,27 +571,29 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
 
     # RBL at the foot and the head: met1 bars over the end contacts, the head's over the well tap
     set yf [expr {$y0r - 0.87}]
-    set yh [expr {$y7r + 0.97}]
+    set yh [expr {$y7r + 1.06}]
     foreach {r yr ybar} [list 0 $y0r $yf 7 $y7r $yh] {
         for {set k 0} {$k <= 4} {incr k 2} {
             set x [expr {$xc + ($k - 2) * $fp}]
             sense_paint metal1 [expr {$x - 0.13}] [expr {min($yr, $ybar) - 0.145}] [expr {$x + 0.13}] [expr {max($yr, $ybar) + 0.145}]
         }
         sense_paint metal1 [expr {$xc - 2 * $fp - 0.13}] [expr {$ybar - 0.13}] [expr {$x_link + 0.16}] [expr {$ybar + 0.13}]
-        sense_square via1 $x_link $ybar 0.26
-        sense_square via1 $xc $ybar 0.26
+        foreach x [list $x_link $xc] {
+            sense_square via1 $x $ybar 0.26
+            sense_square metal2 $x $ybar 0.32
+        }
     }
     sense_paint metal2 [expr {$x_link - 0.1}] [expr {$yf - 0.16}] [expr {$x_link + 0.1}] [expr {$yh + 0.16}]
     sense_paint metal2 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] [expr {$yf + 0.16}]
     sense_paint metal2 [expr {$xc - 0.1}] [expr {$yh - 0.16}] [expr {$xc + 0.1}] $top
-    sense_paint nsubdiff [expr {$xc - 2 * $fp - 0.1}] [expr {$yh - 0.17}] [expr {$xc + 2 * $fp + 0.1}] [expr {$yh + 0.17}]
-    sense_paint locali [expr {$xc - 2 * $fp - 0.1}] [expr {$yh - 0.085}] [expr {$xc + 2 * $fp + 0.1}] [expr {$yh + 0.085}]
+    sense_paint nsubdiff [expr {$xc - 2 * $fp - 0.145}] [expr {$yh - 0.205}] [expr {$xc + 2 * $fp + 0.145}] [expr {$yh + 0.205}]
+    sense_paint locali [expr {$xc - 2 * $fp - 0.085}] [expr {$yh - 0.165}] [expr {$xc + 2 * $fp + 0.085}] [expr {$yh + 0.165}]
     for {set k 0} {$k <= 4} {incr k} {
         set x [expr {$xc + ($k - 2) * $fp}]
         sense_square nsubdiffcont $x $yh 0.17
         sense_square viali $x $yh 0.17
     }
-    sense_paint nwell [expr {$xc - $half - 0.18}] [expr {$y0r - 0.8}] [expr {$xc + $half + 0.18}] [expr {$yh + 0.36}]
+    sense_paint nwell [expr {$xc - $half - 0.18}] [expr {$y0r - 0.8}] [expr {$xc + $half + 0.18}] [expr {$yh + 0.39}]
 
     # inner nodes: a met3 riser joins the two gaps of each, to the right of the middle
     set riser_x [dict create P5A [expr {$xc - 0.2}] P5B [expr {$xc + 0.5}] P5C [expr {$xc + 1.2}]]
@@ -606,13 +624,15 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
             [expr {$xr + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
     }
 
-    # gates: poly bars over the gaps, a poly spine on the left, tied to the VSS track
+    # gates: poly bars over the gaps (li over their pads), a poly spine on the left, tied to the
+    # VSS track
     set gx [expr {1.5 * $fp + 0.165}]
     set xs1 [expr {$xc - $half - 0.375}]
     set xs0 [expr {$xs1 - 0.3}]
     for {set r 0} {$r < 7} {incr r} {
         set y [expr {$y0r + $r * $pitch}]
         sense_paint poly $xs0 [expr {$y + 0.34}] [expr {$xc + $gx}] [expr {$y + $pitch - 0.34}]
+        sense_paint locali [expr {$xc - $gx}] [expr {$y + 0.445}] [expr {$xc + $gx}] [expr {$y + 0.615}]
     }
     sense_paint poly $xs0 [expr {$y0r + 0.34}] $xs1 [expr {$y0r + 6 * $pitch + $pitch - 0.34}]
     set yv [expr {$y0r + 0.53}]
@@ -620,8 +640,9 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     sense_square polycont $xv $yv 0.17
     sense_paint locali [expr {$xv - 0.085}] [expr {$yv - 0.165}] [expr {$xv + 0.085}] [expr {$yv + 0.165}]
     sense_square viali $xv $yv 0.17
-    sense_paint metal1 [expr {$x0 + $x_vss - 0.13}] [expr {$yv - 0.13}] [expr {$xv + 0.145}] [expr {$yv + 0.13}]
+    sense_paint metal1 [expr {$x0 + $x_vss - 0.16}] [expr {$yv - 0.16}] [expr {$xv + 0.145}] [expr {$yv + 0.16}]
     sense_square via1 [expr {$x0 + $x_vss}] $yv 0.26
+    sense_square metal2 [expr {$x0 + $x_vss}] $yv 0.32
 
     return [dict create top $top u_x $u_x u_y $u_y]
 }
