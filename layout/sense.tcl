@@ -1,8 +1,9 @@
 # sense: threshold-tracking precharge and sense of one read bitline
 
 # device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body.
-# W is the total width, drawn as one generator instance of W/fingers a finger. A row holds
-# one well; a dummy has every terminal on one net.
+# W is the total width, drawn as one generator instance of W/fingers a finger (rows s0 to s7:
+# one generator device of that many fingers). A row holds one well; a dummy has every terminal
+# on one net.
 set sense_devices {
     # output stage: domino pull-down, local inverter of y and RVG clamp
     1  XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
