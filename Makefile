@@ -32,7 +32,7 @@ decks:
 	$(PY) benches/gen_benches.py
 
 generated:
-	$(PY) cells/gen_nailrf.py --check || { echo "cells/nailrf.sp differs from cells/gen_nailrf.py"; exit 1; }
+	$(PY) cells/gen_nailrf.py --check
 	$(PY) cells/gen_decoder.py --check || { echo "cells/decoder.sp differs from cells/gen_decoder.py"; exit 1; }
 	$(PY) benches/gen_benches.py --check
 	$(PY) benches/gen_bist_spice.py --check

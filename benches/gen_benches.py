@@ -13,6 +13,9 @@ registers' hold is exercised at every corner. Each Q is loaded with C_Q: the D p
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "cells"))
+from gen_nailrf import SPLIT_SUPPLIES  # noqa: E402
+
 N_ROWS, N_BITS = 16, 16
 T_EDGE = 0.1      # ns, clock and input edges
 T_LAUNCH = 0.15   # ns after CLK rise
@@ -116,6 +119,18 @@ def dut_lines():
     return lines
 
 
+def split_dut_lines():
+    """The macro with one supply port a block group (cells/nailrf_split.sp), each fed from VDD
+    through its own 0 V ammeter Vsup_GROUP."""
+    rails = list(SPLIT_SUPPLIES.values())
+    ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+             + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + rails + ["0"])
+    lines = ["XDUT " + " ".join(ports) + " nailrf_split"]
+    lines += [f"Vsup_{group} VDD {rail} 0" for group, rail in SPLIT_SUPPLIES.items()]
+    lines += [f"CQ{b} Q{b} 0 {C_Q}" for b in range(N_BITS)]
+    return lines
+
+
 def ic_lines(contents):
     out = []
     for r in range(N_ROWS):
@@ -126,12 +141,12 @@ def ic_lines(contents):
     return out
 
 
-def header(title):
+def header(title, top="nailrf"):
     return [f"{title} (typed out by benches/gen_benches.py)",
             "* cells start from .ic, every other node from 0 V (uic); KLU and device bypass gave the",
             "* read bench's figures within 0.3 % of the plain solver",
             ".option klu bypass=1",
-            ".include $ROOT/cells/nailrf.sp",
+            f".include $ROOT/cells/{top}.sp",
             "",
             "* supply",
             "Vdd VDD 0 {vdd}",
@@ -200,7 +215,8 @@ def pattern_deck(period, title, dut=None):
 
 
 def power_deck(dut=None):
-    """dut(stimulus, reads) gives the circuit under test in place of the macro (tests)."""
+    """dut(stimulus, reads) gives the circuit under test in place of the macro (tests): it feeds
+    each block group's supply port from VDD through an ammeter Vsup_GROUP, as split_dut_lines()."""
     period = 10.0
     s = Stimulus(period)
     words = [[(r * 7 + b * 3 + r * b) % 2 for b in range(N_BITS)] for r in range(4)]
@@ -214,13 +230,18 @@ def power_deck(dut=None):
     s.add(write=(2, words[1]))  # and a write after the idle cycle
     initial = [checkerboard(r) for r in range(N_ROWS)]
     reads = s.expected_reads(initial)
-    lines = header("power: average supply power, write and read alternating at 100 MHz")
-    lines += s.sources() + ["", "* macro: writes and reads alternating, then an idle cycle and a write"]
-    lines += dut(s, reads) if dut else dut_lines() + ic_lines(initial)
+    lines = header("power: average supply power and its split by block group, write and read alternating at 100 MHz",
+                   "nailrf_split")
+    lines += s.sources() + ["", "* macro: writes and reads alternating, then an idle cycle and a write;",
+                            "* each block group's supply through its own ammeter"]
+    lines += dut(s, reads) if dut else split_dut_lines() + ic_lines(initial)
     lines.append("")
-    lines.append("* avg_power_mw over whole cycles from the third; q_hold_errors: Q bits that differ")
-    lines.append("* from the last word read at the end of each later write or idle cycle")
-    lines.append(".save i(vdd) v(vdd) " + " ".join(f"v(q{b})" for b in range(N_BITS)))
+    lines.append("* avg_power_mw over whole cycles from the third; p_GROUP_mw: the same average of each")
+    lines.append("* block group's supply current times VDD, printed only when every group was measured,")
+    lines.append("* with split_sum_mw their sum; q_hold_errors: Q bits that differ from the last word")
+    lines.append("* read at the end of each later write or idle cycle")
+    amps = " ".join(f"i(vsup_{group})" for group in SPLIT_SUPPLIES)
+    lines.append(f".save i(vdd) v(vdd) {amps} " + " ".join(f"v(q{b})" for b in range(N_BITS)))
     lines.append(f".tran 100p {s.t_end():.3f}n uic")
     lines.append(".control")
     lines.append("run")
@@ -229,6 +250,23 @@ def power_deck(dut=None):
     lines.append("meas tran vsup find v(vdd) at=1n")
     lines.append("let vh = vsup/2")
     lines.append("let avg_power_mw = -iavg*vsup*1e3")
+    lines.append("print avg_power_mw")
+    lines.append("")
+    lines.append("* split: each group's current flows from VDD into its own port")
+    lines.append("let ngroups = 0")
+    lines.append("let split = 0")
+    for group in SPLIT_SUPPLIES:
+        lines.append(f"meas tran i_{group} avg i(vsup_{group}) from={t0:.3f}n to={t1:.3f}n")
+        lines.append(f"let p_{group}_mw = i_{group}*vsup*1e3")
+        lines.append(f"let split = split + p_{group}_mw")
+        lines.append(f"let ngroups = ngroups + 1 + 0*i_{group}")
+    lines.append(f"if ngroups = {len(SPLIT_SUPPLIES)}")
+    lines.append("  let split_sum_mw = split")
+    lines.append("  print " + " ".join(f"p_{group}_mw" for group in SPLIT_SUPPLIES) + " split_sum_mw")
+    lines.append("else")
+    lines.append("  echo power: a block group's supply current is missing, no split printed")
+    lines.append("end")
+    lines.append("")
     lines.append("let nerr = 0")
     lines.append("let nok = 0")
     checks = 0
@@ -246,7 +284,6 @@ def power_deck(dut=None):
             lines.append(f"let nok = nok + 1 + 0*h{k}_{b}")
             checks += 1
     lines.append(f"let q_hold_errors = nerr + ({checks} - nok)")
-    lines.append("print avg_power_mw")
     lines.append("print q_hold_errors")
     lines.append(".endc")
     lines.append(".end")

@@ -1,8 +1,8 @@
-power: average supply power, write and read alternating at 100 MHz (typed out by benches/gen_benches.py)
+power: average supply power and its split by block group, write and read alternating at 100 MHz (typed out by benches/gen_benches.py)
 * cells start from .ic, every other node from 0 V (uic); KLU and device bypass gave the
 * read bench's figures within 0.3 % of the plain solver
 .option klu bypass=1
-.include $ROOT/cells/nailrf.sp
+.include $ROOT/cells/nailrf_split.sp
 
 * supply
 Vdd VDD 0 {vdd}
@@ -63,8 +63,16 @@ RD14 d14_src D14 1k
 VD15 d15_src 0 pwl(0.000n {vdd})
 RD15 d15_src D15 1k
 
-* macro: writes and reads alternating, then an idle cycle and a write
-XDUT CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 nailrf
+* macro: writes and reads alternating, then an idle cycle and a write;
+* each block group's supply through its own ammeter
+XDUT CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD_REG VDD_CTRL VDD_DEC VDD_WL VDD_WDRV VDD_COL VDD_DOUT 0 nailrf_split
+Vsup_registers VDD VDD_REG 0
+Vsup_ctrl VDD VDD_CTRL 0
+Vsup_decoders VDD VDD_DEC 0
+Vsup_wldrv VDD VDD_WL 0
+Vsup_wdrv VDD VDD_WDRV 0
+Vsup_columns VDD VDD_COL 0
+Vsup_dout VDD VDD_DOUT 0
 CQ0 Q0 0 6.7f
 CQ1 Q1 0 6.7f
 CQ2 Q2 0 6.7f
@@ -338,9 +346,11 @@ CQ15 Q15 0 6.7f
 .ic v(xdut.xcol14.q15)={vdd} v(xdut.xcol14.qb15)=0
 .ic v(xdut.xcol15.q15)=0 v(xdut.xcol15.qb15)={vdd}
 
-* avg_power_mw over whole cycles from the third; q_hold_errors: Q bits that differ
-* from the last word read at the end of each later write or idle cycle
-.save i(vdd) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* avg_power_mw over whole cycles from the third; p_GROUP_mw: the same average of each
+* block group's supply current times VDD, printed only when every group was measured,
+* with split_sum_mw their sum; q_hold_errors: Q bits that differ from the last word
+* read at the end of each later write or idle cycle
+.save i(vdd) v(vdd) i(vsup_registers) i(vsup_ctrl) i(vsup_decoders) i(vsup_wldrv) i(vsup_wdrv) i(vsup_columns) i(vsup_dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 100p 150.000n uic
 .control
 run
@@ -348,6 +358,46 @@ meas tran iavg avg i(vdd) from=30.000n to=130.000n
 meas tran vsup find v(vdd) at=1n
 let vh = vsup/2
 let avg_power_mw = -iavg*vsup*1e3
+print avg_power_mw
+
+* split: each group's current flows from VDD into its own port
+let ngroups = 0
+let split = 0
+meas tran i_registers avg i(vsup_registers) from=30.000n to=130.000n
+let p_registers_mw = i_registers*vsup*1e3
+let split = split + p_registers_mw
+let ngroups = ngroups + 1 + 0*i_registers
+meas tran i_ctrl avg i(vsup_ctrl) from=30.000n to=130.000n
+let p_ctrl_mw = i_ctrl*vsup*1e3
+let split = split + p_ctrl_mw
+let ngroups = ngroups + 1 + 0*i_ctrl
+meas tran i_decoders avg i(vsup_decoders) from=30.000n to=130.000n
+let p_decoders_mw = i_decoders*vsup*1e3
+let split = split + p_decoders_mw
+let ngroups = ngroups + 1 + 0*i_decoders
+meas tran i_wldrv avg i(vsup_wldrv) from=30.000n to=130.000n
+let p_wldrv_mw = i_wldrv*vsup*1e3
+let split = split + p_wldrv_mw
+let ngroups = ngroups + 1 + 0*i_wldrv
+meas tran i_wdrv avg i(vsup_wdrv) from=30.000n to=130.000n
+let p_wdrv_mw = i_wdrv*vsup*1e3
+let split = split + p_wdrv_mw
+let ngroups = ngroups + 1 + 0*i_wdrv
+meas tran i_columns avg i(vsup_columns) from=30.000n to=130.000n
+let p_columns_mw = i_columns*vsup*1e3
+let split = split + p_columns_mw
+let ngroups = ngroups + 1 + 0*i_columns
+meas tran i_dout avg i(vsup_dout) from=30.000n to=130.000n
+let p_dout_mw = i_dout*vsup*1e3
+let split = split + p_dout_mw
+let ngroups = ngroups + 1 + 0*i_dout
+if ngroups = 7
+  let split_sum_mw = split
+  print p_registers_mw p_ctrl_mw p_decoders_mw p_wldrv_mw p_wdrv_mw p_columns_mw p_dout_mw split_sum_mw
+else
+  echo power: a block group's supply current is missing, no split printed
+end
+
 let nerr = 0
 let nok = 0
 meas tran h2_0 find v(q0) at=39.950n
@@ -687,7 +737,6 @@ meas tran h13_15 find v(q15) at=149.950n
 let nerr = nerr + abs((h13_15 gt vh) - 1)
 let nok = nok + 1 + 0*h13_15
 let q_hold_errors = nerr + (112 - nok)
-print avg_power_mw
 print q_hold_errors
 .endc
 .end

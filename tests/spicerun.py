@@ -9,7 +9,8 @@ import tempfile
 def run_deck(text, names):
     """Runs `text` in ngspice -b; returns ({name: value} for each of `names` printed as
     'name = number', the whole output). A name not printed is absent."""
-    text = text.replace(".include $ROOT/cells/nailrf.sp", ".param vdd=1.8")
+    for top in ("nailrf", "nailrf_split"):
+        text = text.replace(f".include $ROOT/cells/{top}.sp", ".param vdd=1.8")
     with tempfile.TemporaryDirectory() as d:
         p = pathlib.Path(d) / "deck.sp"
         p.write_text(text)
