@@ -264,7 +264,7 @@ def power_deck(dut=None):
     lines.append("  let split_sum_mw = split")
     lines.append("  print " + " ".join(f"p_{group}_mw" for group in SPLIT_SUPPLIES) + " split_sum_mw")
     lines.append("else")
-    lines.append("  echo power: a block group's supply current is missing, no split printed")
+    lines.append("  echo power: no split printed as the supply current of a block group is missing")
     lines.append("end")
     lines.append("")
     lines.append("let nerr = 0")

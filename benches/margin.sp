@@ -30,29 +30,46 @@ X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwlof
 X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 
-* slow ramp: 1.2 uA sink on RBL and u (about 100 fF), about 12 mV/ns for 62 ns
-Iramp rbl 0 pwl(0 0 12.5n 0 12.6n 1.2u)
+* slow ramp: 1.2 uA sink on RBL and u (about 100 fF), about 12 mV/ns for 62 ns; it starts once
+* RWL1 has been high 20 ns, so the settled level is read before it
+Iramp rbl 0 pwl(0 0 32.5n 0 32.6n 1.2u)
 
 * row 1 stores 0, all others 1
 .ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)=0 v(x1.qb1)={vdd} v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(x2.m)=0
 .csparam vh={vdd/2}
 .save v(rbl) v(rwl1) v(x1.xsense.y)
 .control
-tran 10p 75n
+tran 10p 95n
 
-* RBL at the end of precharge and at RWL 50% after the hand-over
+* RBL at the end of precharge, at RWL 50%, and its lowest from the end of precharge until the
+* hand-over has settled (RWL 50% + 20 ns)
 meas tran vpre find v(rbl) at=11.29n
 meas tran twl when v(rwl1)=$&vh rise=1 from=11n
+let tsettled = twl + 20n
 meas tran vstart find v(rbl) at=$&twl
+meas tran vsettled min v(rbl) from=11.29n to=$&tsettled
 
 * trip level: y through VDD/2 on the ramp, none before it
 meas tran vtrip find v(rbl) when v(x1.xsense.y)=$&vh cross=1 from=11.3n
 meas tran ttrip when v(x1.xsense.y)=$&vh cross=1 from=11.3n
-let margin_mv = (min(vpre, vstart) - vtrip)*1e3
-let v_pre_v = vpre
-let v_start_v = vstart
-let v_trip_v = vtrip
-let t_trip_ns = ttrip*1e9
-print margin_mv v_pre_v v_start_v v_trip_v t_trip_ns
+
+* figures only when every level was found
+let nfound = 0
+let nfound = nfound + 1 + 0*vpre
+let nfound = nfound + 1 + 0*vstart
+let nfound = nfound + 1 + 0*vsettled
+let nfound = nfound + 1 + 0*vtrip
+let nfound = nfound + 1 + 0*ttrip
+if nfound = 5
+  let margin_mv = (vsettled - vtrip)*1e3
+  let v_pre_v = vpre
+  let v_start_v = vstart
+  let v_settled_v = vsettled
+  let v_trip_v = vtrip
+  let t_trip_ns = ttrip*1e9
+  print margin_mv v_pre_v v_start_v v_settled_v v_trip_v t_trip_ns
+else
+  echo margin: no figure printed as a level or the trip was not found
+end
 .endc
 .end

@@ -395,7 +395,7 @@ if ngroups = 7
   let split_sum_mw = split
   print p_registers_mw p_ctrl_mw p_decoders_mw p_wldrv_mw p_wdrv_mw p_columns_mw p_dout_mw split_sum_mw
 else
-  echo power: a block group's supply current is missing, no split printed
+  echo power: no split printed as the supply current of a block group is missing
 end
 
 let nerr = 0
