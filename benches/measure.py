@@ -78,18 +78,31 @@ def pearson(xs, ys):
 def margin_statistics(vpre, vtrip):
     """Tracking figures from per-draw precharge and trip levels in volts.
 
-    The margin of a draw is Vpre - Vtrip; returns correlation (Pearson, Vpre with Vtrip),
+    The margin of a draw is Vpre - Vtrip; returns correlation_trip (Pearson, Vpre with Vtrip),
     mean_margin_mv, sigma_margin_mv, sigma_vpre_mv, sigma_vtrip_mv and n_draws."""
     vpre, vtrip = list(vpre), list(vtrip)
     margins = [p - t for p, t in zip(vpre, vtrip)]
     return {
-        "correlation": pearson(vpre, vtrip),
+        "correlation_trip": pearson(vpre, vtrip),
         "mean_margin_mv": mean(margins) * 1e3,
         "sigma_margin_mv": stdev(margins) * 1e3,
         "sigma_vpre_mv": stdev(vpre) * 1e3,
         "sigma_vtrip_mv": stdev(vtrip) * 1e3,
         "n_draws": len(vpre),
     }
+
+
+def threshold_headroom(vdd, vth):
+    """VDD - |Vth| of a PMOS in each draw, from the supply and the model's threshold (in volts,
+    either sign, but the same sign in every draw)."""
+    vdd, vth = [float(v) for v in vdd], [float(v) for v in vth]
+    if len(vdd) != len(vth):
+        raise MeasureError("%d supply levels for %d thresholds" % (len(vdd), len(vth)))
+    if not all(math.isfinite(v) for v in vdd + vth):
+        raise MeasureError("a supply level or threshold is not finite")
+    if not (all(v > 0 for v in vth) or all(v < 0 for v in vth)):
+        raise MeasureError("the thresholds change sign between draws")
+    return [d - abs(v) for d, v in zip(vdd, vth)]
 
 
 def variance_shares(vpre, regressors):

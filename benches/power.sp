@@ -348,8 +348,9 @@ CQ15 Q15 0 6.7f
 
 * avg_power_mw over whole cycles from the third; p_GROUP_mw: the same average of each
 * block group's supply current times VDD, printed only when every group was measured,
-* with split_sum_mw their sum; q_hold_errors: Q bits that differ from the last word
-* read at the end of each later write or idle cycle
+* with split_sum_mw their sum; a line's charge counts in the group that drives it (the
+* phase lines in ctrl, the wordlines in wldrv); q_hold_errors: Q bits that differ from
+* the last word read at the end of each later write or idle cycle
 .save i(vdd) v(vdd) i(vsup_registers) i(vsup_ctrl) i(vsup_decoders) i(vsup_wldrv) i(vsup_wdrv) i(vsup_columns) i(vsup_dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 100p 150.000n uic
 .control

@@ -7,12 +7,15 @@ includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH
 .option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
 netlist and the other cells (bitcell, dout, column, column_wires) from cells/. ngspice runs with signoff's
 .spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
-Each draw also prints the threshold (BSIM4 vth) of every sense MOS that is not a capacitor, at
-the margin deck's Vpre instant; Vpre is fitted on the devices' thresholds (a stack's devices
-averaged into one regressor) and each device's share of Vpre's variance is printed.
-Prints: correlation (Pearson, Vpre with Vtrip over the draws), sigma_margin_mv and
-mean_margin_mv (of Vpre - Vtrip; sample sigma), sigma_vpre_mv, sigma_vtrip_mv, n_draws, and
-share_DEVICE for each sense device plus share_unexplained (1 - R^2 of the fit).
+Each draw also prints VDD and the threshold (BSIM4 vth at its bias then) of every sense MOS that
+is not a capacitor, at the margin deck's Vpre instant, the end of precharge, where the loop has
+settled; Vpre is fitted on the devices' thresholds (a stack's devices averaged into one
+regressor) and each device's share of Vpre's variance is printed. Only the sense PMOS MP3 is
+named here; the other devices are whatever the sense netlist holds.
+Prints: correlation (Pearson, Vpre with VDD - |Vth| of MP3 over the draws), correlation_trip
+(Pearson, Vpre with Vtrip), sigma_margin_mv and mean_margin_mv (of Vpre - Vtrip; sample sigma),
+sigma_vpre_mv, sigma_vtrip_mv, sigma_vth_mp3_mv, n_draws, and share_DEVICE for each sense device
+plus share_unexplained (1 - R^2 of the fit).
 Any draw that fails or prints no figure fails the whole bench (exit 1); nothing is printed then.
 """
 
@@ -23,8 +26,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, check_log, margin_statistics, read_figure,  # noqa: E402
-                     variance_shares)
+from measure import (MeasureError, check_log, margin_statistics, pearson, read_figure,  # noqa: E402
+                     stdev, threshold_headroom, variance_shares)
 
 SEEDS = range(1, 41)
 PARALLEL = 2
@@ -45,6 +48,8 @@ _MOS = re.compile(r"^\s*(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(
 _VPRE_AT = re.compile(r"^\s*meas\s+tran\s+vpre\s+find\s+v\(rbl\)\s+at\s*=\s*(\S+)\s*$",
                       re.MULTILINE | re.IGNORECASE)
 SENSE_PATH = "x1.xsense"
+# the sense PMOS whose threshold the precharge level tracks
+TRACKED_DEVICE = "mp3"
 
 
 def sense_devices(netlist_text):
@@ -67,8 +72,17 @@ def device_group(instance):
     return name[1:name.index("_")]
 
 
+def tracked_instance(devices):
+    """The one instance of the sense PMOS MP3 among the sense devices."""
+    found = [instance for instance, fet in devices if device_group(instance) == TRACKED_DEVICE]
+    if len(found) != 1 or dict(devices)[found[0]] != "pfet":
+        raise MeasureError("the sense has not exactly one PMOS %s" % TRACKED_DEVICE.upper())
+    return found[0]
+
+
 def threshold_probes(margin_text, devices):
-    """The margin deck with each device's threshold saved and printed at the Vpre instant."""
+    """The margin deck with VDD and each device's threshold saved and printed at the Vpre
+    instant."""
     at = _VPRE_AT.findall(margin_text)
     if len(at) != 1:
         raise MeasureError("margin deck has not exactly one 'meas tran vpre find v(rbl) at=' line")
@@ -78,7 +92,9 @@ def threshold_probes(margin_text, devices):
         saves.append(".save %s" % vector)
         lines.append("let th_%s = %s" % (instance, vector))
         lines.append("meas tran vth_%s find th_%s at=%s" % (instance, instance, at[0]))
-    lines.append("print " + " ".join("vth_%s" % instance for instance, _ in devices))
+    saves.append(".save v(vdd)")
+    lines.append("meas tran v_supply_v find v(vdd) at=%s" % at[0])
+    lines.append("print v_supply_v " + " ".join("vth_%s" % instance for instance, _ in devices))
     head, sep, tail = margin_text.partition("\n.control")
     body, end, rest = tail.rpartition("\n.endc")
     if not sep or not end:
@@ -150,13 +166,14 @@ def draw_deck(margin_text, root, seed, header_path, cells_path):
 
 
 def parse_draw(log_text, returncode, devices=()):
-    """(Vpre, Vtrip, {instance: threshold}) in volts from one draw's ngspice log; raises on any
-    failure."""
+    """(Vpre, Vtrip, VDD, {instance: threshold}) in volts from one draw's ngspice log; raises on
+    any failure."""
     if returncode != 0:
         raise MeasureError("ngspice exited with %d" % returncode)
     check_log(log_text)
     thresholds = {instance: read_figure(log_text, "vth_%s" % instance) for instance, _ in devices}
-    return read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v"), thresholds
+    return (read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v"),
+            read_figure(log_text, "v_supply_v"), thresholds)
 
 
 def group_thresholds(draws):
@@ -171,6 +188,15 @@ def group_thresholds(draws):
     return out
 
 
+def tracking_statistics(vpre, vtrip, vdd, vth_mp3):
+    """The bench's figures from each draw's Vpre, Vtrip, VDD and MP3 threshold (volts):
+    correlation of Vpre with VDD - |Vth| of MP3, and margin_statistics()."""
+    stats = margin_statistics(vpre, vtrip)
+    stats["correlation"] = pearson(vpre, threshold_headroom(vdd, vth_mp3))
+    stats["sigma_vth_mp3_mv"] = stdev(vth_mp3) * 1e3
+    return stats
+
+
 def run_draw(folder, seed, devices):
     path = os.path.join(folder, "run.sp")
     with open(os.path.join(folder, "run.log"), "w") as log:
@@ -179,9 +205,12 @@ def run_draw(folder, seed, devices):
     with open(os.path.join(folder, "run.log")) as f:
         text = f.read()
     try:
-        return parse_draw(text, proc.returncode, devices)
+        result = parse_draw(text, proc.returncode, devices)
     except MeasureError as e:
         raise MeasureError("draw %d (%s): %s" % (seed, folder, e)) from None
+    print("tracking: draw %d, Vpre %.4f V, Vtrip %.4f V" % (seed, result[0], result[1]),
+          file=sys.stderr, flush=True)
+    return result
 
 
 def main():
@@ -199,6 +228,7 @@ def main():
             cell_texts.append(f.read())
 
     devices = sense_devices(netlist_text)
+    tracked = tracked_instance(devices)
     probed_text = threshold_probes(margin_text, devices)
     cells_path = os.path.join(out, "tracking_cells.spice")
     with open(cells_path, "w") as f:
@@ -224,16 +254,17 @@ def main():
 
     vpre = [results[s][0] for s in SEEDS]
     vtrip = [results[s][1] for s in SEEDS]
+    vdd = [results[s][2] for s in SEEDS]
     names = [instance for instance, _ in devices]
     with open(os.path.join(out, "tracking_draws.csv"), "w") as f:
-        f.write(",".join(["seed", "v_pre_v", "v_trip_v"] + ["vth_" + n for n in names]) + "\n")
+        f.write(",".join(["seed", "v_pre_v", "v_trip_v", "v_supply_v"] + ["vth_" + n for n in names]) + "\n")
         for s in SEEDS:
-            f.write(",".join(["%d" % s, "%.6f" % results[s][0], "%.6f" % results[s][1]]
-                             + ["%.6f" % results[s][2][n] for n in names]) + "\n")
-    stats = margin_statistics(vpre, vtrip)
-    shares = variance_shares(vpre, group_thresholds([results[s][2] for s in SEEDS]))
-    for name in ("correlation", "mean_margin_mv", "sigma_margin_mv", "sigma_vpre_mv",
-                 "sigma_vtrip_mv"):
+            f.write(",".join(["%d" % s] + ["%.6f" % v for v in results[s][:3]]
+                             + ["%.6f" % results[s][3][n] for n in names]) + "\n")
+    stats = tracking_statistics(vpre, vtrip, vdd, [results[s][3][tracked] for s in SEEDS])
+    shares = variance_shares(vpre, group_thresholds([results[s][3] for s in SEEDS]))
+    for name in ("correlation", "correlation_trip", "mean_margin_mv", "sigma_margin_mv",
+                 "sigma_vpre_mv", "sigma_vtrip_mv", "sigma_vth_mp3_mv"):
         print("%s = %.4f" % (name, stats[name]))
     print("n_draws = %d" % stats["n_draws"])
     for name in sorted(shares):

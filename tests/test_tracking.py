@@ -26,16 +26,23 @@ def case(name):
 # --- figures from an ngspice log ------------------------------------------------------------
 
 def test_parse_draw_reads_printed_figures_not_meas_lines():
-    vpre, vtrip, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
+    vpre, vtrip, vdd, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
     # the printed values, not the meas lines vpre/vtrip nor the look-alike v_pre_v_end
     assert vpre == pytest.approx(0.94812345678, abs=1e-12)
     assert vtrip == pytest.approx(0.81234567890, abs=1e-12)
+    assert vdd == pytest.approx(1.8, abs=1e-12)
     assert th == {}
+
+
+def test_parse_draw_fails_without_the_supply():
+    text = case("tracking_draw_ok.log").replace("v_supply_v = 1.8000000000e+00\n", "")
+    with pytest.raises(MeasureError):
+        tracking.parse_draw(text, 0)
 
 
 def test_parse_draw_reads_each_threshold_not_a_look_alike():
     devices = [("xmp3_sense", "pfet"), ("xmp5_a0", "pfet")]
-    _, _, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0, devices)
+    _, _, _, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0, devices)
     assert th["xmp3_sense"] == pytest.approx(0.7327698, abs=1e-12)
     assert th["xmp5_a0"] == pytest.approx(0.691, abs=1e-12)
 
@@ -89,11 +96,51 @@ def test_margin_statistics_known_answer():
     assert s["sigma_margin_mv"] == pytest.approx(math.sqrt(12800 / 3), abs=1e-9)
     assert s["sigma_vpre_mv"] == pytest.approx(math.sqrt(20000 / 3), abs=1e-9)
     assert s["sigma_vtrip_mv"] == pytest.approx(math.sqrt(800 / 3), abs=1e-9)
-    assert s["correlation"] == pytest.approx(1.0, abs=1e-12)
+    assert s["correlation_trip"] == pytest.approx(1.0, abs=1e-12)
     assert s["n_draws"] == 4
     # Vpre and Vtrip swapped: the margin changes sign
     swapped = measure.margin_statistics(vtrip, vpre)
     assert swapped["mean_margin_mv"] == pytest.approx(-100.0, abs=1e-9)
+
+
+def test_threshold_headroom_known_answer_either_sign():
+    vdd = [1.8, 1.8, 1.9]
+    # VDD - |Vth|: a sum or a doubled threshold would give other values
+    assert measure.threshold_headroom(vdd, [-0.7, -0.8, -0.75]) == pytest.approx([1.1, 1.0, 1.15])
+    assert measure.threshold_headroom(vdd, [0.7, 0.8, 0.75]) == pytest.approx([1.1, 1.0, 1.15])
+
+
+@pytest.mark.parametrize("vdd, vth", [
+    ([1.8, 1.8, 1.8], [-0.7, 0.8, -0.75]),          # a sign flipped in one draw
+    ([1.8, 1.8], [-0.7, -0.8, -0.75]),              # a draw short
+    ([1.8, float("nan"), 1.8], [-0.7, -0.8, -0.75]),
+])
+def test_threshold_headroom_rejects_bad_input(vdd, vth):
+    with pytest.raises(MeasureError):
+        measure.threshold_headroom(vdd, vth)
+
+
+def test_tracking_statistics_correlates_with_the_headroom_not_the_trip():
+    a = PAT_A
+    b = PAT_B
+    vpre = [0.95 + 0.008 * x + 0.006 * y for x, y in zip(a, b)]
+    vtrip = [0.80 + 0.005 * y for y in b]
+    vth = [-(0.75 - 0.002 * x) for x in a]
+    s = tracking.tracking_statistics(vpre, vtrip, [1.8] * 40, vth)
+    assert s["correlation"] == pytest.approx(0.8, abs=1e-9)
+    assert s["correlation_trip"] == pytest.approx(0.6, abs=1e-9)
+    assert s["sigma_vth_mp3_mv"] == pytest.approx(2.0 * math.sqrt(40 / 39), abs=1e-9)
+    # |Vth| rising with Vpre: the precharge level does not track, the sign says so
+    anti = tracking.tracking_statistics(vpre, vtrip, [1.8] * 40, [-(0.75 + 0.002 * x) for x in a])
+    assert anti["correlation"] == pytest.approx(-0.8, abs=1e-9)
+
+
+def test_tracked_instance_is_the_one_pmos_mp3():
+    assert tracking.tracked_instance([("xmn7_yreset", "nfet"), ("xmp3_sense", "pfet")]) == "xmp3_sense"
+    for devices in ([("xmn7_yreset", "nfet")], [("xmp3_sense", "nfet")],
+                    [("xmp3_a", "pfet"), ("xmp3_b", "pfet")]):
+        with pytest.raises(MeasureError):
+            tracking.tracked_instance(devices)
 
 
 @pytest.mark.parametrize("xs, ys", [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 2, 3], [5, 5, 5])])
@@ -170,7 +217,9 @@ def test_threshold_probes_save_and_print_at_the_vpre_instant():
     vector = "@m.x1.xsense.xmn7_yreset.msky130_fd_pr__nfet_01v8[vth]"
     assert deck.index(".save %s" % vector) < deck.index(".control")
     assert "meas tran vth_xmn7_yreset find th_xmn7_yreset at=11.29n" in deck
-    assert deck.index("print vth_xmn7_yreset") < deck.index(".endc")
+    assert "meas tran v_supply_v find v(vdd) at=11.29n" in deck
+    assert deck.index(".save v(vdd)") < deck.index(".control")
+    assert deck.index("print v_supply_v vth_xmn7_yreset") < deck.index(".endc")
     with pytest.raises(MeasureError):
         tracking.threshold_probes(case("tracking_margin.sp").replace("meas tran vpre", "* "),
                                   devices)
@@ -260,7 +309,8 @@ def _project(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_HEADER=str(out / "header.spice"),
                SIGNOFF_NETLIST=str(out / "cells.spice"),
                PATH="%s%s%s" % (bindir, os.pathsep, os.environ["PATH"]))
-    env.pop("TRACKING_FAKE_FAIL", None)
+    for name in ("TRACKING_FAKE_FAIL", "TRACKING_FAKE_ANTI", "TRACKING_FAKE_VTH_SIGN"):
+        env.pop(name, None)
     return proj, out, env
 
 
@@ -276,21 +326,43 @@ def _figures(stdout):
 
 def test_command_prints_known_figures(tmp_path):
     proj, out, env = _project(tmp_path)
-    proc = _run(proj, env)
-    assert proc.returncode == 0, proc.stderr
-    f = _figures(proc.stdout)
-    # a = +-1 alternating over 40 seeds: margin 150 + 5a mV, Vpre and Vtrip move together
-    assert f["n_draws"] == 40
-    assert f["correlation"] == pytest.approx(1.0, abs=1e-3)
-    assert f["mean_margin_mv"] == pytest.approx(150.0, abs=1e-3)
-    assert f["sigma_margin_mv"] == pytest.approx(5.0 * math.sqrt(40 / 39), abs=1e-3)
-    assert f["sigma_vpre_mv"] == pytest.approx(10.0 * math.sqrt(40 / 39), abs=1e-3)
-    # Vpre = 0.95 + 0.01 a against vth = 0.5 + 0.002 a + 0.001 b: slope 4, share 16 * 5e-6 / 1e-4
-    assert f["share_mn7"] == pytest.approx(0.8, abs=1e-3)
-    assert f["share_unexplained"] == pytest.approx(0.2, abs=1e-3)
+    for sign in ("1", "-1"):
+        env["TRACKING_FAKE_VTH_SIGN"] = sign
+        proc = _run(proj, env)
+        assert proc.returncode == 0, proc.stderr
+        f = _figures(proc.stdout)
+        # a, b = +-1 patterns over 40 seeds: Vpre = 0.95 + 8a + 6b mV, VDD - |Vth| = 1.05 + 2a mV,
+        # Vtrip = 0.80 + 5b mV; either sign of the model's PMOS threshold
+        assert f["n_draws"] == 40
+        assert f["correlation"] == pytest.approx(0.8, abs=1e-3)
+        assert f["correlation_trip"] == pytest.approx(0.6, abs=1e-3)
+        assert f["mean_margin_mv"] == pytest.approx(150.0, abs=1e-3)
+        assert f["sigma_margin_mv"] == pytest.approx(math.sqrt(65 * 40 / 39), abs=1e-3)
+        assert f["sigma_vpre_mv"] == pytest.approx(10.0 * math.sqrt(40 / 39), abs=1e-3)
+        assert f["sigma_vth_mp3_mv"] == pytest.approx(2.0 * math.sqrt(40 / 39), abs=1e-3)
+        # Vpre = 0.95 - 4 (|Vth3| - 0.75) + 3 (vth7 - 0.5): shares 0.64 and 0.36, nothing left
+        assert f["share_mp3"] == pytest.approx(0.64, abs=1e-3)
+        assert f["share_mn7"] == pytest.approx(0.36, abs=1e-3)
+        assert f["share_unexplained"] == pytest.approx(0.0, abs=1e-3)
     # each draw has its own seed in its own folder
     assert ".option seed=40\n" in (out / "draw_40" / "header.spice").read_text()
     assert (out / "tracking_draws.csv").read_text().count("\n") == 41
+
+
+def test_command_anticorrelation_is_negative(tmp_path):
+    proj, out, env = _project(tmp_path)
+    env["TRACKING_FAKE_ANTI"] = "1"
+    proc = _run(proj, env)
+    assert proc.returncode == 0, proc.stderr
+    assert _figures(proc.stdout)["correlation"] == pytest.approx(-0.8, abs=1e-3)
+
+
+def test_command_fails_without_mp3(tmp_path):
+    proj, out, env = _project(tmp_path)
+    netlist = out / "cells.spice"
+    netlist.write_text(netlist.read_text().replace("XMP3_sense", "XMP4_pre"))
+    proc = _run(proj, env)
+    assert proc.returncode != 0 and "correlation" not in proc.stdout
 
 
 def test_command_fails_on_one_failed_draw(tmp_path):
