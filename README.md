@@ -98,7 +98,7 @@ and the SKY130 kit under `$PDK_ROOT`.
 
 | where | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the column's estimated wire loads, for the schematic benches), wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top, by `gen_nailrf.py`) and `decoder.sp` (by `gen_decoder.py`). |
+| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the column's estimated wire loads, for the schematic benches), wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top) and `nailrf_split.sp` (the same top with one supply port a block group, for the power bench's split), both by `gen_nailrf.py` and `decoder.sp` (by `gen_decoder.py`). |
 | `layout/` | `column.tcl`, the Magic script that draws the read column from the kit's device generators (`make layout` writes `build/layout/column.gds`), `sense.tcl`, the sense drawn from its device table, and `png.py`, the picture in `doc/column.png` |
 | `benches/` | plain ngspice decks and command benches, one a figure; `pattern.sp`, `pattern200.sp`, `read.sp` and `power.sp` are typed out by `gen_benches.py` |
 | `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and planted faults; the macro simulates the extracted column), `nailrf.limits.toml` (the locked limits, an equal copy), `column.toml` (the drawn column: DRC, LVS, extraction and a read through it alone), `pending` (what is not met or not built yet) |
