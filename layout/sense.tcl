@@ -10,9 +10,13 @@ set sense_devices {
     1  XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
     1  XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
 
-    # trip sink, y keeper and reset
-    2  XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
-    3  XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
+    # trip sink beside the divider's bottom leg and its switch (matched pair block)
+    m2 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
+    m2 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
+    m2 XMN6_divbot   nfet 0.42 3    1  NDIV  VDD   VSS    VSS
+    m2 XMN13_divsw   nfet 1    0.15 1  U     PRE   NDIV   VSS
+
+    # y keeper and reset
     4  XMN8_keep     nfet 0.42 1    1  Y     RBL   VSS    VSS
     4  XMN7_rst      nfet 0.42 0.15 1  Y     SE_B  VSS    VSS
 
@@ -29,8 +33,6 @@ set sense_devices {
     # divider: cold top leg, bottom leg and its switch, coupling capacitor in its own well on u,
     # all under the string block
     7  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
-    8  XMN13_divsw   nfet 1    0.15 1  U     PRE   NDIV   VSS
-    8  XMN6_divbot   nfet 0.42 3    1  NDIV  VDD   VSS    VSS
     9  XCC_u         pfet 4    1    1  U     RBL   U      U
 
     # hot top leg: four stages of eight 0.42/0.15, as eight rows of four fingers in one n-well
@@ -110,6 +112,11 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
             set string_rows([string range $row 1 end]) [list $name $w $l $fingers $drain $gate $source $body]
             continue
         }
+        if {[string index $row 0] eq "m"} {
+            set pair_row [string range $row 1 end]
+            set pair_devices($name) [list $w $l $drain $gate $source]
+            continue
+        }
         if {$type eq "nfet" && $body ne "VSS"} {error "sense: $name has its body on $body"}
         if {[expr {$w / $fingers}] < 0.42 || $l < 0.15} {error "sense: $name is under minimum size"}
         if {![dict exists $rows $row]} {
@@ -125,11 +132,16 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
                 $drain $gate $source]
         }
     }
+    if {[info exists pair_row]} {
+        dict set rows $pair_row [dict create type pair body VSS items {} width 0.0 \
+            height 0.0 gate_nets {} sd_nets {}]
+    }
     set row_order [lsort -integer [dict keys $rows]]
 
     # draw the instances well away, 10 um a row, to be moved into place below
     set y_draw [expr {$y0 - 1000.0}]
     foreach row $row_order {
+        if {[dict get $rows $row type] eq "pair"} continue
         set type [dict get $rows $row type]
         set body [dict get $rows $row body]
         # an n-well on a net of this column alone keeps half the well spacing from each side
@@ -175,6 +187,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
 
     # nets of each row's gates and of its drains, sources and tap
     foreach row $row_order {
+        if {[dict get $rows $row type] eq "pair"} continue
         set height 0.0
         set gate_nets {}
         set sd_nets {}
@@ -201,10 +214,29 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     # takes that row's top track, so the stubs from above and below never overlap.
     set y [expr {-($R(slot) - $R(track)) / 2.0}]
     set tracks {}
+    set track_x {}
     set width 0.0
     set last {}
     set shared_y {}
     foreach row $row_order next [lrange $row_order 1 end] {
+        if {[dict get $rows $row type] eq "pair"} {
+            # the matched pair block, drawn in place with its tracks over it
+            set bottom [expr {max($y, [lindex $last 1] + 0.4)}]
+            set pair [sense_pair [expr {$x0}] [expr {$y0 + $bottom}] [array get pair_devices]]
+            foreach tr [dict get $pair tracks] {
+                lassign $tr n t xs
+                set t [expr {$t - $y0}]
+                lappend tracks [list $n $t]
+                foreach xv $xs {dict lappend track_x "$n $t" [expr {$xv - $x0}]}
+            }
+            set row_top [expr {[dict get $pair top] - $y0}]
+            dict set rows $row bottom $bottom
+            dict set rows $row top $row_top
+            set y [expr {max($row_top, [dict get $pair track_top] - $y0)}]
+            set last [list "nfet VSS" $row_top]
+            set shared_y {}
+            continue
+        }
         set key "[dict get $rows $row type] [dict get $rows $row body]"
         set height [dict get $rows $row height]
         set gate_nets [dict get $rows $row gate_nets]
@@ -287,9 +319,12 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     set block_top [expr {[dict get $block top] - $y0}]
 
     # stubs: met2 from each terminal's via1 to its net's track; x extent of every track
-    set track_x {}
     dict lappend track_x {*}$block_u
     foreach row $row_order {
+        if {[dict get $rows $row type] eq "pair"} {
+            unset -nocomplain well
+            continue
+        }
         set cy [dict get $rows $row cy]
         set gate_y [dict get $rows $row gate_y]
         set sd_y [dict get $rows $row sd_y]
@@ -646,4 +681,101 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     sense_square metal2 [expr {$x0 + $x_vss}] $yv 0.32
 
     return [dict create top $top u_x $u_x u_y $u_y]
+}
+
+# via1 on a met1 pad at (x, y), met2 up or down to a track at t, via2 on the track
+proc sense_stub {x y t} {
+    global sense_rule
+    sense_square via1 $x $y $sense_rule(via1)
+    sense_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sense_paint metal2 [expr {$x - $sense_rule(stub) / 2.0}] [expr {min($y - 0.16, $t - 0.185)}] \
+        [expr {$x + $sense_rule(stub) / 2.0}] [expr {max($y + 0.16, $t + 0.185)}]
+    sense_square via2 $x $t $sense_rule(via2)
+    lappend ::sense_via2 [list $x $t]
+}
+
+# one generator device turned a quarter (drain up), its gate centred on (x, y); the gate
+# contact on the left or the right
+proc sense_turned {name type w l x y side} {
+    set top [expr {$side eq "right" ? 1 : 0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
+        guard 0 topc $top botc [expr {1 - $top}] full_metal 1 viasrc 100 viadrn 100 viagate 100
+    select cell $name
+    clockwise 90
+    lassign [box values] bx1 by1 bx2 by2
+    # the gate sits 0.13 um of poly end from the side without a contact
+    set gx [expr {$side eq "right" ? $bx1 + $w / 2.0 + 0.13 : $bx2 - $w / 2.0 - 0.13}]
+    move e [sense_snap [expr {$x - $gx}]]um
+    move n [sense_snap [expr {$y - ($by1 + $by2) / 2.0}]]um
+}
+
+# trip sink and divider bottom leg side by side, drains up, sources on one VSS bar at the foot:
+# MN12 as two devices sharing T12's diffusion, MN6 under its switch MN13. MN12 asks MP3 for
+# MN6's current, so both long legs are drawn alike from one foot.
+proc sense_pair {x0 yb devices} {
+    global sense_rule
+    array set D $devices
+    foreach n {XMN12_tripa XMN12_tripb XMN6_divbot XMN13_divsw} {
+        if {![info exists D($n)]} {error "sense: matched pair has no $n"}
+    }
+    lassign $D(XMN12_tripa) wa la ya_net ga ta
+    lassign $D(XMN12_tripb) wb lb tb gb vb
+    lassign $D(XMN6_divbot) w6 l6 n6 g6 v6
+    lassign $D(XMN13_divsw) w13 l13 u13 g13 n13
+    if {$ta ne $tb || $n13 ne $n6 || $vb ne $v6 || $ga ne $gb || $wa != $wb || $la != $lb} {
+        error "sense: matched pair is not MN12 (two alike in series) beside MN6 under MN13"
+    }
+    set xa [expr {$x0 + 1.25}]
+    set xb [expr {$x0 + 2.45}]
+    set yv [expr {$yb + 0.7}]
+
+    # MN12: two devices on one diffusion, gates contacted on the left
+    set da [expr {$la / 2.0 + 0.145}]
+    sense_turned xsense_XMN12_tripb_1 nfet $wb $lb $xa [expr {$yv + $da}] left
+    sense_turned xsense_XMN12_tripa_1 nfet $wa $la $xa [expr {$yv + 3 * $da}] left
+    set y_a [expr {$yv + 4 * $da}]
+    set xg12 [expr {$xa - $wa / 2.0 - 0.275}]
+    sense_paint locali [expr {$xg12 - 0.085}] [expr {$yv + $da}] [expr {$xg12 + 0.085}] [expr {$yv + 3 * $da}]
+
+    # MN6, then MN13 over it, NDIV joined in met1; gates contacted on the right
+    set d6 [expr {$l6 / 2.0 + 0.145}]
+    sense_turned xsense_XMN6_divbot_1 nfet $w6 $l6 $xb [expr {$yv + $d6}] right
+    set yn [expr {$yv + 2 * $d6}]
+    set yn2 [expr {$yn + 0.6}]
+    set d13 [expr {$l13 / 2.0 + 0.145}]
+    sense_turned xsense_XMN13_divsw_1 nfet $w13 $l13 $xb [expr {$yn2 + $d13}] right
+    set y_u [expr {$yn2 + 2 * $d13}]
+    sense_paint metal1 [expr {$xb - 0.13}] [expr {$yn - 0.1}] [expr {$xb + 0.13}] [expr {$yn2 + 0.1}]
+    set xg6 [expr {$xb + $w6 / 2.0 + 0.275}]
+    set xg13 [expr {$xb + $w13 / 2.0 + 0.275}]
+    set yg13 [expr {$yn2 + $d13}]
+
+    # VSS bar under both sources, clear of MN12's gate contacts, to the tap on the left
+    set xt [expr {$x0 + 0.275}]
+    set ys [expr {$yv - 0.3}]
+    sense_tap nfet $xt $ys
+    sense_paint metal1 $xt [expr {$ys - 0.15}] [expr {$xb + 0.21}] $yv
+
+    # stubs to tracks over the block, one x a net
+    set top [expr {max($y_a, $y_u) + 0.4}]
+    set slot $sense_rule(slot)
+    set t0 [expr {$yv + 0.9}]
+    set stubs [list \
+        $vb  $xt  $ys \
+        $g6  $xg6 [expr {$yv + $d6}] \
+        $ga  $xg12 [expr {$yv + $da}] \
+        $g13 [expr {$xg13 + 0.42}] $yg13 \
+        $ya_net $xa $y_a \
+        $u13 $xb $y_u]
+    sense_paint metal1 $xg13 [expr {$yg13 - 0.13}] [expr {$xg13 + 0.58}] [expr {$yg13 + 0.13}]
+    set tracks {}
+    set k 0
+    foreach {net x y} $stubs {
+        set t [expr {$t0 + $k * $slot}]
+        sense_stub $x $y $t
+        lappend tracks [list $net $t [list $x]]
+        incr k
+    }
+    return [dict create tracks $tracks top $top track_top [expr {$t0 + ($k - 0.5) * $slot}]]
 }
