@@ -2,14 +2,9 @@
 
 # device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body.
 # W is the total width, drawn as one generator instance of W/fingers a finger (rows s0 to s7:
-# one generator device of that many fingers). A row holds one well; a dummy has every terminal
-# on one net.
+# one generator device of that many fingers; rows m: the matched block, drawn by sense_pair).
+# A row holds one well; a dummy has every terminal on one net.
 set sense_devices {
-    # output stage: domino pull-down, local inverter of y and RVG clamp
-    1  XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
-    1  XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
-    1  XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
-
     # trip sink beside the divider's bottom leg and its switch (matched pair block)
     m2 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
     m2 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
@@ -30,13 +25,19 @@ set sense_devices {
     6  XMP3_dummy_b  pfet 3    0.15 1  VDD   VDD   VDD    VDD
     6  XMP4_pre      pfet 3    0.15 1  N1    PRE_B RBL    VDD
 
-    # divider: cold top leg, bottom leg and its switch, coupling capacitor in its own well on u,
-    # all under the string block
+    # divider: cold top leg and coupling capacitor in its own well on u, under the output stage
     7  XMN5_divtop   nfet 1.45 1    1  RBL   VDD   U      VSS
     9  XCC_u         pfet 4    1    1  U     RBL   U      U
 
-    # hot top leg: four stages of eight 0.42/0.15, as eight rows of four fingers in one n-well
-    # on RBL over the rows above (string block, rows s0 to s7, stages d c b a a b c d)
+    # output stage: domino pull-down, local inverter of y and RVG clamp, at the top under the pin
+    # channel so RVG's riser stays short
+    10 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
+    10 XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
+    10 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
+
+    # hot top leg: four stages of eight 0.42/0.15, as eight rows of four fingers (three or four
+    # drawn) in one n-well on RBL over the rows above (string block, rows s0 to s7, stages
+    # d c b a a b c d)
     s0 XMP5d_0       pfet 1.68 0.15 4  RBL   VSS   P5C    RBL
     s1 XMP5c_0       pfet 1.68 0.15 4  P5B   VSS   P5C    RBL
     s2 XMP5b_0       pfet 1.68 0.15 4  P5B   VSS   P5A    RBL
@@ -221,7 +222,8 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     foreach row $row_order next [lrange $row_order 1 end] {
         if {[dict get $rows $row type] eq "pair"} {
             # the matched pair block, drawn in place with its tracks over it
-            set bottom [expr {max($y, [lindex $last 1] + 0.4)}]
+            set bottom $y
+            if {$last ne ""} {set bottom [expr {max($y, [lindex $last 1] + 0.4)}]}
             set pair [sense_pair [expr {$x0}] [expr {$y0 + $bottom}] [array get pair_devices]]
             foreach tr [dict get $pair tracks] {
                 lassign $tr n t xs
@@ -534,8 +536,8 @@ proc sense_stub_up {x y t} {
     lappend ::sense_via2 [list $x $t]
 }
 
-# string block: eight rows of four 0.42/0.15 fingers at a 1.06 um pitch in one n-well on RBL.
-# Neighbouring rows share one net (d c b a a b c d from the foot), joined in met1 straight
+# string block: eight rows of three or four 0.42/0.15 fingers at a 1.06 um pitch in one n-well
+# on RBL. Neighbouring rows share one net (d c b a a b c d from the foot), joined in met1 straight
 # across the gap between them; the gates of all rows meet in poly bars over the gaps, on VSS.
 # RBL runs along the foot and the head, u leaves from the middle gap to the left.
 proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
@@ -544,7 +546,10 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     set pitch 1.06
     set xc [expr {$x0 + $x_rbl}]
     set fp 0.48
-    set half [expr {2 * $fp + 0.145}]
+    set nf [lindex $S(0) 3]
+    if {$nf != 3 && $nf != 4} {error "sense: string rows of $nf fingers, not 3 or 4"}
+    set c [expr {$nf / 2.0}]
+    set half [expr {$c * $fp + 0.145}]
 
     # jogs of RVG to the left and VDD to the right edge around the block, RBL up into its foot
     set yj [expr {$yb + 0.3}]
@@ -564,12 +569,12 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     }
     sense_paint metal2 [expr {$x0 + $x_vss - 0.1}] $yb [expr {$x0 + $x_vss + 0.1}] $top
 
-    # rows: one generator device of four fingers each, drains on the even contacts
+    # rows: one generator device of three or four fingers each, drains on the even contacts
     set names {}
     for {set r 0} {$r < 8} {incr r} {
         lassign $S($r) name w l fingers drain gate source body
-        if {$fingers != 4 || $l != 0.15 || $gate ne "VSS" || $body ne "RBL"} {
-            error "sense: string row $r ($name) is not four 0.42/0.15 fingers on VSS in RBL"
+        if {$fingers != $nf || $l != 0.15 || $gate ne "VSS" || $body ne "RBL"} {
+            error "sense: string row $r ($name) is not $nf 0.42/0.15 fingers on VSS in RBL"
         }
         set y [expr {$y0r + $r * $pitch}]
         set inst xsense_${name}
@@ -580,9 +585,9 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
         lassign [box values] bx1 by1 bx2 by2
         move e [sense_snap [expr {$xc - ($bx1 + $bx2) / 2.0}]]um
         move n [sense_snap [expr {$y - ($by1 + $by2) / 2.0}]]um
-        for {set k 0} {$k <= 4} {incr k} {
+        for {set k 0} {$k <= $nf} {incr k} {
             set nets($r,$k) [expr {$k % 2 == 0 ? $drain : $source}]
-            sense_square viali [expr {$xc + ($k - 2) * $fp}] $y 0.17
+            sense_square viali [expr {$xc + ($k - $c) * $fp}] $y 0.17
         }
     }
 
@@ -593,11 +598,11 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
         set y [expr {$y0r + $r * $pitch}]
         set yg [expr {$y + $pitch / 2.0}]
         set xs {}
-        for {set k 0} {$k <= 4} {incr k} {
+        for {set k 0} {$k <= $nf} {incr k} {
             if {$k % 2 == $r % 2} continue
             if {$nets($r,$k) ne $nets([expr {$r + 1}],$k)} {error "sense: string rows $r and [expr {$r + 1}] differ at contact $k"}
             set net $nets($r,$k)
-            set x [expr {$xc + ($k - 2) * $fp}]
+            set x [expr {$xc + ($k - $c) * $fp}]
             sense_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + $pitch + 0.145}]
             sense_square via1 $x $yg 0.26
             lappend xs $x
@@ -609,11 +614,11 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     set yf [expr {$y0r - 0.87}]
     set yh [expr {$y7r + 1.06}]
     foreach {r yr ybar} [list 0 $y0r $yf 7 $y7r $yh] {
-        for {set k 0} {$k <= 4} {incr k 2} {
-            set x [expr {$xc + ($k - 2) * $fp}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set x [expr {$xc + ($k - $c) * $fp}]
             sense_paint metal1 [expr {$x - 0.13}] [expr {min($yr, $ybar) - 0.145}] [expr {$x + 0.13}] [expr {max($yr, $ybar) + 0.145}]
         }
-        sense_paint metal1 [expr {$xc - 2 * $fp - 0.13}] [expr {$ybar - 0.13}] [expr {$x_link + 0.16}] [expr {$ybar + 0.13}]
+        sense_paint metal1 [expr {$xc - $c * $fp - 0.13}] [expr {$ybar - 0.13}] [expr {$x_link + 0.16}] [expr {$ybar + 0.13}]
         foreach x [list $x_link $xc] {
             sense_square via1 $x $ybar 0.26
             sense_square metal2 $x $ybar 0.32
@@ -622,10 +627,10 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
     sense_paint metal2 [expr {$x_link - 0.1}] [expr {$yf - 0.16}] [expr {$x_link + 0.1}] [expr {$yh + 0.16}]
     sense_paint metal2 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] [expr {$yf + 0.16}]
     sense_paint metal2 [expr {$xc - 0.1}] [expr {$yh - 0.16}] [expr {$xc + 0.1}] $top
-    sense_paint nsubdiff [expr {$xc - 2 * $fp - 0.145}] [expr {$yh - 0.205}] [expr {$xc + 2 * $fp + 0.145}] [expr {$yh + 0.205}]
-    sense_paint locali [expr {$xc - 2 * $fp - 0.085}] [expr {$yh - 0.165}] [expr {$xc + 2 * $fp + 0.085}] [expr {$yh + 0.165}]
-    for {set k 0} {$k <= 4} {incr k} {
-        set x [expr {$xc + ($k - 2) * $fp}]
+    sense_paint nsubdiff [expr {$xc - $c * $fp - 0.145}] [expr {$yh - 0.205}] [expr {$xc + $c * $fp + 0.145}] [expr {$yh + 0.205}]
+    sense_paint locali [expr {$xc - $c * $fp - 0.085}] [expr {$yh - 0.165}] [expr {$xc + $c * $fp + 0.085}] [expr {$yh + 0.165}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$xc + ($k - $c) * $fp}]
         sense_square nsubdiffcont $x $yh 0.17
         sense_square viali $x $yh 0.17
     }
@@ -662,7 +667,7 @@ proc sense_strings {x0 yb rows x_vss x_rvg x_rbl x_vdd} {
 
     # gates: poly bars over the gaps (li over their pads), a poly spine on the left, tied to the
     # VSS track
-    set gx [expr {1.5 * $fp + 0.165}]
+    set gx [expr {($c - 0.5) * $fp + 0.165}]
     set xs1 [expr {$xc - $half - 0.375}]
     set xs0 [expr {$xs1 - 0.3}]
     for {set r 0} {$r < 7} {incr r} {
