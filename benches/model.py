@@ -557,6 +557,8 @@ def block_params(d, includes, netlist_text, root):
 
 
 def main():
+    # the phases bench, with its line loads from the extracted column, gives T_CLK_RWL
+    import phases as phases_bench
     root = os.getcwd()
     d = os.environ["SIGNOFF_DIR"]
     corner = "%s (%s V, %s C)" % (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
@@ -578,13 +580,13 @@ def main():
         read = pool.submit(ngspice, os.path.join(d, "read"), "read",
                            with_case_prints(with_includes(template("read.sp"), includes, root),
                                             cases, waves))
-        phases = pool.submit(ngspice, os.path.join(d, "phases"), "phases",
-                             with_includes(template("phases.sp"), includes, root))
+        phases = pool.submit(phases_bench.run_phases, os.path.join(d, "phases"), includes, root,
+                             float(os.environ["SIGNOFF_VDD"]))
         blocks = pool.submit(block_params, d, includes, netlist_text, root)
         params, fig = blocks.result()
         hot = pool.submit(hold_at_hot, d, includes, root, params["C_BL"] * 1e-15)
         hot_terms, spice_droop = hot.result()
-        params["T_CLK_RWL"] = read_figure(phases.result(), "t_clk_rwl_ns")
+        params["T_CLK_RWL"] = phases.result()["t_clk_rwl_ns"]
         read_log = read.result()
 
     with open(os.path.join(d, "params.svh"), "w") as f:

@@ -1,4 +1,5 @@
-phases: phase order, address path and wordlines at CLK rise and fall
+phases: phase order, gating, address path and wordlines at CLK rise and fall
+* fields between @ signs are filled in by benches/phases.py
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -7,45 +8,8 @@ Vss vss 0 0
 Vclk clk_s 0 PULSE(0 {vdd} 10n 100p 100p 4.9n 10n)
 Rclk clk_s clk 50
 
-* registered inputs (values captured at the rise of cycles 0..8, launched 0.3 ns after the rise before)
-Vre re_s 0 PWL(0 {vdd} 60.3n {vdd} 60.4n 0 70.3n 0 70.4n {vdd})
-Rre re_s re 1k
-Vwe we_s 0 PWL(0 {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Rwe we_s we 1k
-Vra0 ra0_s 0 PWL(0 {vdd} 10.3n {vdd} 10.4n 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0 40.3n 0 40.4n {vdd} 50.3n {vdd} 50.4n 0 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Rra0 ra0_s ra0 1k
-Vwa0 wa0_s 0 PWL(0 0 10.3n 0 10.4n {vdd} 20.3n {vdd} 20.4n 0 30.3n 0 30.4n {vdd} 40.3n {vdd} 40.4n 0 50.3n 0 50.4n {vdd} 60.3n {vdd} 60.4n 0 70.3n 0 70.4n {vdd} 80.3n {vdd} 80.4n 0)
-Rwa0 wa0_s wa0 1k
-Vra1 ra1_s 0 PWL(0 {vdd} 10.3n {vdd} 10.4n 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0 40.3n 0 40.4n {vdd} 50.3n {vdd} 50.4n 0 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Rra1 ra1_s ra1 1k
-Vwa1 wa1_s 0 PWL(0 0 10.3n 0 10.4n {vdd} 20.3n {vdd} 20.4n 0 30.3n 0 30.4n {vdd} 40.3n {vdd} 40.4n 0 50.3n 0 50.4n {vdd} 60.3n {vdd} 60.4n 0 70.3n 0 70.4n {vdd} 80.3n {vdd} 80.4n 0)
-Rwa1 wa1_s wa1 1k
-Vra2 ra2_s 0 PWL(0 {vdd} 10.3n {vdd} 10.4n 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0 40.3n 0 40.4n {vdd} 50.3n {vdd} 50.4n 0 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Rra2 ra2_s ra2 1k
-Vwa2 wa2_s 0 PWL(0 0 10.3n 0 10.4n {vdd} 20.3n {vdd} 20.4n 0 30.3n 0 30.4n {vdd} 40.3n {vdd} 40.4n 0 50.3n 0 50.4n {vdd} 60.3n {vdd} 60.4n 0 70.3n 0 70.4n {vdd} 80.3n {vdd} 80.4n 0)
-Rwa2 wa2_s wa2 1k
-Vra3 ra3_s 0 PWL(0 0 10.3n 0 10.4n {vdd} 30.3n {vdd} 30.4n 0 50.3n 0 50.4n {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Rra3 ra3_s ra3 1k
-Vwa3 wa3_s 0 PWL(0 {vdd} 10.3n {vdd} 10.4n 0 30.3n 0 30.4n {vdd} 40.3n {vdd} 40.4n 0 60.3n 0 60.4n {vdd} 80.3n {vdd} 80.4n 0)
-Rwa3 wa3_s wa3 1k
-Vdev dev_s 0 PWL(0 {vdd} 10.3n {vdd} 10.4n 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0 40.3n 0 40.4n {vdd} 50.3n {vdd} 50.4n 0 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0 80.3n 0 80.4n {vdd})
-Vdod dod_s 0 PWL(0 0 10.3n 0 10.4n {vdd} 20.3n {vdd} 20.4n 0 30.3n 0 30.4n {vdd} 40.3n {vdd} 40.4n 0 50.3n 0 50.4n {vdd} 60.3n {vdd} 60.4n 0 70.3n 0 70.4n {vdd} 80.3n {vdd} 80.4n 0)
-Rd0 dev_s d0 1k
-Rd1 dod_s d1 1k
-Rd2 dev_s d2 1k
-Rd3 dod_s d3 1k
-Rd4 dev_s d4 1k
-Rd5 dod_s d5 1k
-Rd6 dev_s d6 1k
-Rd7 dod_s d7 1k
-Rd8 dev_s d8 1k
-Rd9 dod_s d9 1k
-Rd10 dev_s d10 1k
-Rd11 dod_s d11 1k
-Rd12 dev_s d12 1k
-Rd13 dod_s d13 1k
-Rd14 dev_s d14 1k
-Rd15 dod_s d15 1k
+* registered inputs, captured at each CLK rise of the cycle plan (benches/phases.py)
+@STIMULUS@
 
 * 26 input registers on the one clock
 Xreg_re re clk req req_b vdd vss dff
@@ -92,15 +56,10 @@ Cdq13 dq13 vss 4f
 Cdq14 dq14 vss 4f
 Cdq15 dq15 vss 4f
 
-* phase generator and its column loads (16 columns' gates; line wire is inside ctrl)
+* phase generator, each line loaded by 16 columns with their douts and write drivers: the
+* charge that phases_load.sp measures on signoff's column at this corner, over VDD
 Xctrl clk req weq pre pre_b se_b prex_b lat ren wen wden prew_b vdd vss ctrl
-Cl_pre pre vss 48f
-Cl_pre_b pre_b vss 32f
-Cl_se_b se_b vss 48f
-Cl_prex_b prex_b vss 32f
-Cl_lat lat vss 48f
-Cl_wden wden vss 96f
-Cl_prew_b prew_b vss 64f
+@LOADS@
 
 * row decoders and wordline drivers
 Xdec_r raq0 raq1 raq2 raq3 ren rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15 vdd vss decoder
@@ -183,254 +142,14 @@ Xwl13 wwl13 wwlf13 vss wl_line ctot=45f
 Xwl14 wwl14 wwlf14 vss wl_line ctot=45f
 Xwl15 wwl15 wwlf15 vss wl_line ctot=45f
 
-* measured nodes
-.save v(vdd) v(clk) v(pre) v(pre_b) v(se_b) v(prex_b) v(lat) v(ren) v(wen) v(wden) v(prew_b)
-.save v(rwlf0) v(rwlf1) v(rwlf2) v(rwlf3) v(rwlf4) v(rwlf5) v(rwlf6) v(rwlf7) v(rwlf8) v(rwlf9) v(rwlf10) v(rwlf11) v(rwlf12) v(rwlf13) v(rwlf14) v(rwlf15)
-.save v(wwlf0) v(wwlf1) v(wwlf2) v(wwlf3) v(wwlf4) v(wwlf5) v(wwlf6) v(wwlf7) v(wwlf8) v(wwlf9) v(wwlf10) v(wwlf11) v(wwlf12) v(wwlf13) v(wwlf14) v(wwlf15)
-.save v(xdec_r.p0_3) v(xdec_r.p1_1) v(xdec_r.p1_3) v(xdec_w.p0_3) v(xdec_w.p1_1) v(xdec_w.p1_3)
+* waves of the measured nodes, for benches/phases.py
+.save @SAVE@
 
-.tran 10p 100n
+.tran 10p @TSTOP@
 
 .control
 run
-meas tran vsup find v(vdd) at=1n
-let vh = vsup/2
-* cycle plan: read enable and row, write enable and row (cycles 0..8 from the rise at 10 ns)
-compose re values 1 1 1 1 1 1 0 1 1
-compose ra values 7 8 15 0 7 8 15 0 15
-compose we values 1 1 1 1 1 1 1 0 1
-compose wa values 8 7 0 15 0 7 8 15 0
-let g_pre_seb = 1
-let g_seb_prexb = 1
-let g_prexb_en = 1
-let g_rwl_lat = 1
-let g_wwl_wden = 1
-let g_en_pre = 1
-let t_rwl = 0
-let t_wwl = 0
-let t_seq = 0
-let k = 0
-while k < 9
-  let tr = 10e-9 + k*10e-9
-  let tw1 = tr - 0.1e-9
-  let tw2 = tr + 4.5e-9
-  let tw3 = tr + 4.9e-9
-  let tw4 = tr + 9.5e-9
-  let rek = re[k]
-  let wek = we[k]
-  let rak = ra[k]
-  let wak = wa[k]
-  * every name is cleared before its measure, so a failed one leaves no old value to be used
-  unlet tclkr tpreb tpre tprewb tseb tprexb tren tlat twen twden trwl twwl
-  meas tran tclkr when v(clk)=$&vh rise=1 from=$&tw1 to=$&tw2
-  meas tran tpreb when v(pre_b)=$&vh rise=1 from=$&tw1 to=$&tw2
-  meas tran tpre when v(pre)=$&vh fall=1 from=$&tw1 to=$&tw2
-  meas tran tprewb when v(prew_b)=$&vh rise=1 from=$&tw1 to=$&tw2
-  meas tran tseb when v(se_b)=$&vh fall=1 from=$&tw1 to=$&tw2
-  meas tran tprexb when v(prex_b)=$&vh rise=1 from=$&tw1 to=$&tw2
-  let step1 = tpreb
-  if tpre > step1
-    let step1 = tpre
-  end
-  if tprewb > step1
-    let step1 = tprewb
-  end
-  let g = tseb - step1
-  if g < g_pre_seb
-    let g_pre_seb = g
-  end
-  let g = tprexb - tseb
-  if g < g_seb_prexb
-    let g_seb_prexb = g
-  end
-  let first4 = 1
-  if rek > 0.5
-    meas tran tren when v(ren)=$&vh rise=1 from=$&tw1 to=$&tw2
-    meas tran tlat when v(lat)=$&vh rise=1 from=$&tw1 to=$&tw2
-    meas tran trwl when v(rwlf$&rak)=$&vh rise=1 from=$&tw1 to=$&tw2
-    let first4 = tren
-    if tlat < first4
-      let first4 = tlat
-    end
-    if trwl - tclkr > t_rwl
-      let t_rwl = trwl - tclkr
-    end
-  end
-  if wek > 0.5
-    meas tran twen when v(wen)=$&vh rise=1 from=$&tw1 to=$&tw2
-    meas tran twden when v(wden)=$&vh rise=1 from=$&tw1 to=$&tw2
-    meas tran twwl when v(wwlf$&wak)=$&vh rise=1 from=$&tw1 to=$&tw2
-    if twen < first4
-      let first4 = twen
-    end
-    if twden < first4
-      let first4 = twden
-    end
-    if twwl - tclkr > t_wwl
-      let t_wwl = twwl - tclkr
-    end
-  end
-  let g = first4 - tprexb
-  if g < g_prexb_en
-    let g_prexb_en = g
-  end
-  * CLK fall
-  unlet tclkf fpreb fpre fseb fprexb fprewb frwl flat fwwl fwden
-  meas tran tclkf when v(clk)=$&vh fall=1 from=$&tw3 to=$&tw4
-  meas tran fpreb when v(pre_b)=$&vh fall=1 from=$&tw3 to=$&tw4
-  meas tran fpre when v(pre)=$&vh rise=1 from=$&tw3 to=$&tw4
-  meas tran fseb when v(se_b)=$&vh rise=1 from=$&tw3 to=$&tw4
-  meas tran fprexb when v(prex_b)=$&vh fall=1 from=$&tw3 to=$&tw4
-  meas tran fprewb when v(prew_b)=$&vh fall=1 from=$&tw3 to=$&tw4
-  let first3 = fpreb
-  let last3 = fpreb
-  let s3 = fpre
-  if s3 < first3
-    let first3 = s3
-  end
-  if s3 > last3
-    let last3 = s3
-  end
-  let s3 = fseb
-  if s3 < first3
-    let first3 = s3
-  end
-  if s3 > last3
-    let last3 = s3
-  end
-  let s3 = fprexb
-  if s3 < first3
-    let first3 = s3
-  end
-  if s3 > last3
-    let last3 = s3
-  end
-  let s3 = fprewb
-  if s3 < first3
-    let first3 = s3
-  end
-  if s3 > last3
-    let last3 = s3
-  end
-  if last3 - tclkf > t_seq
-    let t_seq = last3 - tclkf
-  end
-  let last2 = 0
-  if rek > 0.5
-    meas tran frwl when v(rwlf$&rak)=$&vh fall=1 from=$&tw3 to=$&tw4
-    meas tran flat when v(lat)=$&vh fall=1 from=$&tw3 to=$&tw4
-    let g = flat - frwl
-    if g < g_rwl_lat
-      let g_rwl_lat = g
-    end
-    let last2 = flat
-  end
-  if wek > 0.5
-    meas tran fwwl when v(wwlf$&wak)=$&vh fall=1 from=$&tw3 to=$&tw4
-    meas tran fwden when v(wden)=$&vh fall=1 from=$&tw3 to=$&tw4
-    let g = fwden - fwwl
-    if g < g_wwl_wden
-      let g_wwl_wden = g
-    end
-    if fwden > last2
-      let last2 = fwden
-    end
-  end
-  let g = first3 - last2
-  if g < g_en_pre
-    let g_en_pre = g
-  end
-  let k = k + 1
-end
-* wordlines: any other than the addressed one above vdd/2 in a cycle, and addressed ones missing
-let wrong_wl = 0
-let missed_wl = 0
-let k = 0
-while k < 9
-  let tw1 = 10e-9 + k*10e-9
-  let tw2 = tw1 + 9.9e-9
-  let rek = re[k]
-  let wek = we[k]
-  let rak = ra[k]
-  let wak = wa[k]
-  let j = 0
-  while j < 16
-    unlet vr vw
-    meas tran vr max v(rwlf$&j) from=$&tw1 to=$&tw2
-    meas tran vw max v(wwlf$&j) from=$&tw1 to=$&tw2
-    let hit = rek * (abs(j - rak) lt 0.5)
-    if hit > 0.5
-      if vr < vh
-        let missed_wl = missed_wl + 1
-      end
-    else
-      if vr > vh
-        let wrong_wl = wrong_wl + 1
-      end
-    end
-    let hit = wek * (abs(j - wak) lt 0.5)
-    if hit > 0.5
-      if vw < vh
-        let missed_wl = missed_wl + 1
-      end
-    else
-      if vw > vh
-        let wrong_wl = wrong_wl + 1
-      end
-    end
-    let j = j + 1
-  end
-  let k = k + 1
-end
-* LAT in the cycle without a read (6), WDEN in the cycle without a write (7)
-meas tran lat_idle_v max v(lat) from=70n to=79.9n
-meas tran wden_idle_v max v(wden) from=80n to=89.9n
-* address settling: old predecode line below vdd/2 to EN above it, on the all-bit steps
-* read: cycles 1, 5 (7->8: P0_3, P1_1 fall), 3, 7 (15->0: P0_3, P1_3 fall)
-* write: cycles 2 (7->0: P0_3, P1_1), 6 (7->8: P0_3, P1_1), 4, 8 (15->0: P0_3, P1_3)
-let addr_slack = 1
-compose sk_cyc values 1 5 3 7 2 6 4 8
-compose sk_hi values 1 1 3 3 1 1 3 3
-compose sk_w values 0 0 0 0 1 1 1 1
-let m = 0
-while m < 8
-  let k = sk_cyc[m]
-  let hi = sk_hi[m]
-  let iw = sk_w[m]
-  let tw1 = 10e-9 + k*10e-9 - 0.1e-9
-  let tw2 = tw1 + 4.6e-9
-  unlet ta tb te
-  if iw > 0.5
-    meas tran ta when v(xdec_w.p0_3)=$&vh fall=1 from=$&tw1 to=$&tw2
-    meas tran tb when v(xdec_w.p1_$&hi)=$&vh fall=1 from=$&tw1 to=$&tw2
-    meas tran te when v(wen)=$&vh rise=1 from=$&tw1 to=$&tw2
-  else
-    meas tran ta when v(xdec_r.p0_3)=$&vh fall=1 from=$&tw1 to=$&tw2
-    meas tran tb when v(xdec_r.p1_$&hi)=$&vh fall=1 from=$&tw1 to=$&tw2
-    meas tran te when v(ren)=$&vh rise=1 from=$&tw1 to=$&tw2
-  end
-  let s = te - ta
-  if te - tb < s
-    let s = te - tb
-  end
-  if s < addr_slack
-    let addr_slack = s
-  end
-  let m = m + 1
-end
-let gap_pre_seb_ps = g_pre_seb*1e12
-let gap_seb_prexb_ps = g_seb_prexb*1e12
-let gap_prexb_en_ps = g_prexb_en*1e12
-let gap_rwl_lat_fall_ps = g_rwl_lat*1e12
-let gap_wwl_wden_fall_ps = g_wwl_wden*1e12
-let gap_en_pre_fall_ps = g_en_pre*1e12
-let t_clk_rwl_ns = t_rwl*1e9
-let t_clk_wwl_ns = t_wwl*1e9
-let t_fall_seq_ns = t_seq*1e9
-let addr_slack_ps = addr_slack*1e12
-print gap_pre_seb_ps gap_seb_prexb_ps gap_prexb_en_ps
-print gap_rwl_lat_fall_ps gap_wwl_wden_fall_ps gap_en_pre_fall_ps
-print t_clk_rwl_ns t_clk_wwl_ns t_fall_seq_ns addr_slack_ps
-print wrong_wl missed_wl lat_idle_v wden_idle_v
+set wr_singlescale
+wrdata @WAVES@ @SAVE@
 .endc
 .end
