@@ -10,6 +10,9 @@
 * SE_B and PREX_B switch only in read cycles, PREW_B only in write cycles: REQ (WEQ) gates the
 * one term that holds both edges of each (TSO = TSE or TOFF, TPXO = TPX or TOFF2), so no edge is
 * left from the other term. TSO rises with the old TSE, after the registers have settled.
+* As run in benches/phases.py on the extracted column's loads: CLK-rise steps of 196, 156 and
+* 162 ps at ff_cold, SE_B at 90% 67 ps ahead of PRE_B and 122 ps ahead of PREX_B at ff_cold,
+* REQ 60 ps ahead of TSO at ff_cold, CLK rise to far-end RWL 1.49 ns at ss_hot.
 *
 * clock input: 4.0/2.0 (about 9 fF on the pin; with PRE's NOR2 and the replica clock ctrl puts
 * about 25 fF beside the 26 registers' 40 fF) for C0B's 40 fF
@@ -45,10 +48,10 @@ XMN_dl8 D8 D7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 
 XMP_dl9 D9 D8 VDD VDD sky130_fd_pr__pfet_01v8 L=0.23 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl9 D9 D8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * D9 -> D11 (TOFF): at CLK fall PRE one step after LAT and WDEN
-XMP_dl10 D10 D9 VDD VDD sky130_fd_pr__pfet_01v8 L=0.22 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_dl10 D10 D9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.22 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_dl11 D11 D10 VDD VDD sky130_fd_pr__pfet_01v8 L=0.22 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_dl11 D11 D10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.22 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl10 D10 D9 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl10 D10 D9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl11 D11 D10 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl11 D11 D10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * D11 -> D12 (TOFFB): SE_B rises one step after LAT and WDEN
 XMP_dl12 D12 D11 VDD VDD sky130_fd_pr__pfet_01v8 L=0.28 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl12 D12 D11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.28 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,14 +162,14 @@ XMP_pre_o NPRE TOFF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.43
 XMP_pre_c PRE CLK NPRE VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.435 as=0.87 pd=3.29 ps=6.58
 
 * TSO = TSE or TOFF = not (TSEB and TOFFB): rises at CLK rise with TSEB, falls at CLK fall with
-* TOFFB; drives SE_B's and PREW_B's NAND2 (about 13 um)
+* TOFFB; drives SE_B's and PREW_B's NAND2 (about 17 um), so its edges are kept sharp
 XMP_tso_s TSO TSEB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP_tso_o TSO TOFFB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_tso_o TSO TOFFB NTSO VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.435 pd=6.58 ps=3.29
 XMN_tso_s NTSO TSEB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.435 as=0.87 pd=3.29 ps=6.58
-* SE_B = not (REQ and TSO): the rise at CLK fall is the one that orders the precharge, so it goes
-* through one PMOS on TSO, 6.0 (about 110 ps 10-90% at tt); PMOS 0.6 on REQ only holds SE_B high
-* in cycles without a read; NMOS pair 4.0, REQ at the bottom so that its gate load stays small
+* SE_B = not (REQ and TSO): the rise at CLK fall orders the precharge, so it goes through one
+* PMOS on TSO, 8.0; PMOS 0.6 on REQ only holds SE_B high in cycles without a read; NMOS pair 6.0,
+* REQ (settled first) at the bottom
 XMP_seb_t SE_B TSO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_seb_q SE_B REQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMN_seb_t SE_B TSO NSEB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.0 ad=1.74 as=0.87 pd=12.58 ps=6.29
@@ -182,7 +185,9 @@ XMN_prewb PREW_B PWN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.5
 
 * TPXO = TPX or TOFF2 = not (TPXB and TOFF2B): rises at CLK rise with TPXB, falls at CLK fall
 * with TOFF2B
-XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L=0.3 on TPXB's PMOS sets the CLK-rise step after SE_B (about 40 ps at ff_cold) without a
+* chain stage, so TEND and the wordline are not delayed
+XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_tpxo_o TPXO TOFF2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMN_tpxo_o TPXO TOFF2B NTPXO VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMN_tpxo_t NTPXO TPXB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.145 as=0.29 pd=1.29 ps=2.58
