@@ -53,7 +53,7 @@ XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 p
 * gate instead of MN6's 1.26 um2, and no charge-return capacitor is needed. W=1 trims the margin:
 * the switch's charge at the hand-over lifts u and so the settled level
 XMN13_divsw  U   PRE   NDIV VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN6_divbot  NDIV VDD  VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN6_divbot  NDIV VDD  VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense output enable
 XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.29 pd=4.58 ps=2.29

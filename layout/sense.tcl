@@ -8,7 +8,7 @@ set sense_devices {
     # trip sink beside the divider's bottom leg and its switch (matched pair block)
     m2 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
     m2 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
-    m2 XMN6_divbot   nfet 0.42 3    1  NDIV  VDD   VSS    VSS
+    m2 XMN6_divbot   nfet 0.42 6    1  NDIV  VDD   VSS    VSS
     m2 XMN13_divsw   nfet 1    0.15 1  U     PRE   NDIV   VSS
 
     # y keeper and reset
