@@ -1,8 +1,9 @@
 * sense: threshold-tracking precharge and sense of one read bitline
 *.PININFO RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
-* sense PMOS, sets the trip at VDD - |Vth3|
-XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* sense PMOS, sets the trip at VDD - |Vth3|. W=4 so y rises and RVG is released before RBL falls
+* far on the compact column (swing 0.836 against 0.876 V with W=3 at ff_cold, 125 C)
+XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * precharge path: W=3 so the extracted column starts up in 5 ns at ss, -40 C (W=2: 5.3 ns); n1
 * stays near RBL, so MP3 and not MP4 sets the settled point
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -61,19 +62,20 @@ XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.2
 XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
 XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trip sink, gated by G10 until y trips: like MN6 (L=4 against L=3) it asks MP3 for about the
-* divider current, so the trip follows the precharge level cold instead of tripping 0.1 V early;
-* two L=2 in series, as L=4 does not fit the 5 um column
+* trip sink, gated by G10 until y trips: drawn beside MN6 (L=4 against L=6) it asks MP3 for a
+* current of the divider's order, so the trip follows the precharge level cold instead of tripping
+* 0.1 V early; two L=2 in series, as L=4 does not fit the 5 um column
 XMN12_tripa  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* C_y >= 3 C_n1 so n1's charge does not trip y when MP7 opens (12.1 fF against 3.7 fF, AC run at tt)
-XCY_y        VDD Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.6 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* no capacitor on y: MN7 still holds y as SE_B falls and MP7 opens, so n1's charge lifts y by
+* 0.24 V at most (handover at ff_cold, 125 C), and a lighter y releases RVG sooner
 
 * domino pull-down of the digit line
 XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* local inverter of y: skewed N 1.0, P 0.42 so MN10's gate falls 12 ps after y crosses VDD/2
+* local inverter of y: skewed N 2, P 0.42 so MN10's gate falls early in y's rise and RBL is
+* released higher (swing 39 mV less than with N 1 at ff_cold, 125 C)
 XMP11_yinv   G10 Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN11_yinv   G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN11_yinv   G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RVG clamp
 XMN10_vg     RVG G10   VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense
