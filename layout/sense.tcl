@@ -8,7 +8,8 @@ set sense_devices {
     # trip sink beside the divider's bottom leg and its switch (matched pair block)
     m2 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
     m2 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
-    m2 XMN6_divbot   nfet 0.42 6    1  NDIV  VDD   VSS    VSS
+    m2 XMN6_divbota  nfet 0.42 2    1  NDIV  VDD   N6M    VSS
+    m2 XMN6_divbotb  nfet 0.42 2    1  N6M   VDD   VSS    VSS
     m2 XMN13_divsw   nfet 1    0.15 1  U     PRE   NDIV   VSS
 
     # y keeper and reset
@@ -720,15 +721,17 @@ proc sense_turned {name type w l x y side} {
 proc sense_pair {x0 yb devices} {
     global sense_rule
     array set D $devices
-    foreach n {XMN12_tripa XMN12_tripb XMN6_divbot XMN13_divsw} {
+    foreach n {XMN12_tripa XMN12_tripb XMN6_divbota XMN6_divbotb XMN13_divsw} {
         if {![info exists D($n)]} {error "sense: matched pair has no $n"}
     }
     lassign $D(XMN12_tripa) wa la ya_net ga ta
     lassign $D(XMN12_tripb) wb lb tb gb vb
-    lassign $D(XMN6_divbot) w6 l6 n6 g6 v6
+    lassign $D(XMN6_divbota) w6 l6 n6 g6 m6
+    lassign $D(XMN6_divbotb) w6b l6b m6b g6b v6
     lassign $D(XMN13_divsw) w13 l13 u13 g13 n13
-    if {$ta ne $tb || $n13 ne $n6 || $vb ne $v6 || $ga ne $gb || $wa != $wb || $la != $lb} {
-        error "sense: matched pair is not MN12 (two alike in series) beside MN6 under MN13"
+    if {$ta ne $tb || $n13 ne $n6 || $vb ne $v6 || $ga ne $gb || $wa != $wb || $la != $lb ||
+            $m6 ne $m6b || $g6 ne $g6b || $w6 != $wa || $w6b != $wa || $l6 != $la || $l6b != $la} {
+        error "sense: matched pair is not MN12 and MN6 (each two alike in series, the same) under MN13"
     }
     set xa [expr {$x0 + 1.25}]
     set xb [expr {$x0 + 2.45}]
@@ -742,16 +745,19 @@ proc sense_pair {x0 yb devices} {
     set xg12 [expr {$xa - $wa / 2.0 - 0.275}]
     sense_paint locali [expr {$xg12 - 0.085}] [expr {$yv + $da}] [expr {$xg12 + 0.085}] [expr {$yv + 3 * $da}]
 
-    # MN6, then MN13 over it, NDIV joined in met1; gates contacted on the right
+    # MN6: two devices on one diffusion as MN12, then MN13 over it, NDIV joined in met1; gates
+    # contacted on the right
     set d6 [expr {$l6 / 2.0 + 0.145}]
-    sense_turned xsense_XMN6_divbot_1 nfet $w6 $l6 $xb [expr {$yv + $d6}] right
-    set yn [expr {$yv + 2 * $d6}]
+    sense_turned xsense_XMN6_divbotb_1 nfet $w6 $l6 $xb [expr {$yv + $d6}] right
+    sense_turned xsense_XMN6_divbota_1 nfet $w6 $l6 $xb [expr {$yv + 3 * $d6}] right
+    set yn [expr {$yv + 4 * $d6}]
     set yn2 [expr {$yn + 0.6}]
     set d13 [expr {$l13 / 2.0 + 0.145}]
     sense_turned xsense_XMN13_divsw_1 nfet $w13 $l13 $xb [expr {$yn2 + $d13}] right
     set y_u [expr {$yn2 + 2 * $d13}]
     sense_paint metal1 [expr {$xb - 0.13}] [expr {$yn - 0.1}] [expr {$xb + 0.13}] [expr {$yn2 + 0.1}]
     set xg6 [expr {$xb + $w6 / 2.0 + 0.275}]
+    sense_paint locali [expr {$xg6 - 0.085}] [expr {$yv + $d6}] [expr {$xg6 + 0.085}] [expr {$yv + 3 * $d6}]
     set xg13 [expr {$xb + $w13 / 2.0 + 0.275}]
     set yg13 [expr {$yn2 + $d13}]
 
