@@ -64,9 +64,9 @@ XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.2
 XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
 XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trip sink, gated by G10 until y trips: drawn beside MN6 (L=4 against L=6) it asks MP3 for a
-* current of the divider's order, so the trip follows the precharge level cold instead of tripping
-* 0.1 V early; two L=2 in series, as L=4 does not fit the 5 um column
+* trip sink, gated by G10 until y trips: the same two 0.42/2 in series as MN6 and drawn beside
+* it, so it asks MP3 for about the divider current and the trip follows the precharge level cold
+* instead of tripping 0.1 V early
 XMN12_tripa  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * no capacitor on y: MN7 still holds y as SE_B falls and MP7 opens, so n1's charge lifts y by
