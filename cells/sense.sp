@@ -50,10 +50,10 @@ XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.45 ad=0.4205 as=0
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * divider bottom leg: two 0.42/2 in series on VDD, the same devices as the trip sink MN12 and
-* drawn beside it, set 9 to 15 uA at tt (125 to -40 C); L=6 halved the current again but left
-* start-up at ss_hot, 125 C at 5.0 ns and the swing at 0.83 V. Only the short switch MN13 at u is
-* gated by PRE, so the edge injects 0.15 um2 of gate charge and no charge-return capacitor is
-* needed; W=1 trims the margin through that charge
+* drawn beside it: 9.5 to 16.6 uA at tt (125 to -40 C). L=6 halved the current again but left
+* start-up at ss_hot, 125 C at 5.0 ns. Only the short switch MN13 at u is gated by PRE, so the
+* edge injects 0.15 um2 of gate charge and no charge-return capacitor is needed; W=1 trims the
+* margin through that charge
 XMN13_divsw  U   PRE   NDIV VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN6_divbota NDIV VDD N6M VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6_divbotb N6M VDD  VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
