@@ -4,7 +4,7 @@ Driven: the column in precharge (PRE high, PRE_B low, SE_B high, word lines low,
 from DC sources; the loop MP3 -> n1 -> MP4 -> RBL -> divider -> u is broken at MP3's gate: a copy of
 the sense in $SIGNOFF_DIR takes MP3's gate to its own port UIN, u is closed onto UIN for DC through
 1 MH and driven in AC through 1 F. u keeps MP3's gate load through a copy of MP3 whose drain is held
-at the operating point's n1. Loaded: X by dout, and the column by its estimated wire loads (column_wires:
+at the operating point's n1. Loaded: X by dout, and the column by its drawn wire loads (column_wires:
 the schematic column, not the extracted one, is broken open). Two ngspice runs: the closed loop's operating point,
 then AC from 1 kHz to 100 GHz.
 Prints: loop_gain_db (|T| at 1 kHz), unity_ghz (where |T| falls through 1) and phase_margin_deg
@@ -152,7 +152,7 @@ Vprex prex 0 0
 Vlat lat 0 0
 X2 x prex lat q vdd 0 dout
 """
-    # the column's estimated wire loads beside its schematic
+    # the drawn column's wire loads beside its schematic
     bias += f"XW wbl wblb {ww} {ww} rbl rvg 0 column_wires\n"
     ic = " ".join(f"v(x1.q{i})={{vdd}} v(x1.qb{i})=0" for i in range(16))
     # 1: closed loop, operating point

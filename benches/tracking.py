@@ -1,7 +1,7 @@
 """tracking: 40 fixed-seed mismatch draws of column + dout at the corner signoff gives (tt).
 
 Driven and loaded: each draw runs the margin bench's own deck, benches/margin.sp, taken as text at
-run time (the column's schematic with its estimated wire loads, column_wires, + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
+run time (the column's schematic with its drawn wire loads, column_wires, + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
 evaluation), so Vpre and Vtrip are measured exactly as that bench measures them. Each draw's deck
 includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH=1) and
 .option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
@@ -33,7 +33,7 @@ SEEDS = range(1, 41)
 PARALLEL = 2
 DRAW_TIMEOUT_S = 600
 MARGIN_DECK = "benches/margin.sp"
-# sense comes from signoff's netlist; the column is simulated as its schematic with its estimated
+# sense comes from signoff's netlist; the column is simulated as its schematic with its drawn
 # wire loads, not as the extracted view that signoff's netlist also carries
 LEAF_CELLS = ("bitcell", "dout", "column", "column_wires")
 COLUMN_PORTS = 42

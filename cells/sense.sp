@@ -70,7 +70,8 @@ XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0
 XMN12_tripa  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * no capacitor on y: MN7 still holds y as SE_B falls and MP7 opens, so n1's charge lifts y by
-* 0.24 V at most (handover at ff_cold, 125 C), and a lighter y releases RVG sooner
+* 0.30 V at ff_cold, 125 C (0.48 V with SE_B 100 ps before PRE_B, no read error), and a lighter
+* y releases RVG sooner
 
 * domino pull-down of the digit line
 XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,8 @@ nailrf design review table
 Each finding of the design reviews, its failing case, its severity, the fix or the reason for none,
 the test or run that covers it, and its state. R1 to R11 come from the review of the plan, S1 and S2
 from the second reading of the plan, R12 to R15 and C1 to C4 from the review of the first cut, M1 to
-M5 from the runs of the model, the self-test and its flow. "Open" means no run yet shows the finding
+M5 from the runs of the model, the self-test and its flow, F1 to F5 and T1 from the review of the
+drawn macro, R16 to R19 from the review of the power and access change. "Open" means no run yet shows the finding
 closed. Unless a row says otherwise, runs are ``signoff sim signoff/nailrf.toml BENCH --corner C``
 with the column drawn and extracted (the macro configuration simulates its extraction) and the other
 blocks as schematics with their estimated wire loads. The figures of each run are in
@@ -35,9 +36,11 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - hand-over at CLK rise unordered
      - SE_B falls while PRE_B is low, or n1's charge trips y: a false 1
      - serious
-     - ordered phases 150 ps apart; C_y at least 3 C_n1
-     - handover bench, SE_B swept -100 to +300 ps against PRE_B at sf_hot and at ff_cold, 125 C
-     - closed: y 0.51 V at most (ff_cold, 125 C, -100 ps), X down 21 mV at most, no read error
+     - ordered phases 150 ps apart; MN7 holds y while MP7 opens (the capacitor on y was removed on
+       the compact column)
+     - handover bench, SE_B swept -100 to +300 ps against PRE_B at sf_hot and ff_cold, -40 and
+       125 C
+     - closed: y 0.48 V at most (ff_cold, 125 C, -100 ps), X down 24 mV at most, no read error
    * - R3
      - y not reset after a read of 1
      - the next read of 0 returns 1
@@ -211,10 +214,9 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
        PRE 138 fF and SE_B 118 fF against 48 fF; the read starts 5 to 8 mV higher and y trips
        20 ps later at tt
      - minor
-     - none yet: every phase-step, pattern and access row is met with it; the model's sense read
-       now runs behind ctrl so that the model carries the effect
-     - phases bench (rows phase_steps_*); model bench
-     - open: ctrl's PRE_B, PRE and SE_B drivers not resized
+     - ctrl resized on the loads measured on the extracted column (F1)
+     - phases bench, loaded from the extraction's charge (rows phase_steps_*, phase_order_*)
+     - closed: see F1
    * - M4
      - unknown read passed as good
      - a compare by vector equality takes an unknown Q bit as a match; FAIL stays low
@@ -227,16 +229,103 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - once PRE turns MN6 off, u equalises with RBL and a held 0 steps down 1.4 to 14.5 mV at
        125 C (holdlong's deck in the model bench); the margin bench takes Vpre at RWL 50%, before it
      - minor
-     - none yet: the step is 3.9 mV at fs_cold, 125 C, where the margin is lowest (99.0 mV), so a
-       held 0 keeps about 95 mV against the 80 mV row (an estimate from two runs, not one bench)
-     - model bench (V_EQ, V_MID at each corner); margin bench unchanged
-     - open: the margin bench does not yet take the level after the step
+     - the margin bench takes the lowest RBL to 20 ns after RWL rises (F4)
+     - margin bench and its tests
+     - closed: see F4
+   * - F1
+     - CLK-fall order inverted by the drawn loads
+     - ctrl alone with the measured line loads at tt: SE_B reaches 50% 362 ps after PREX_B falls
+       (0.87 ns rise), so dout's X precharge fights MN9 on every read of 1; PRE_B to SE_B 60 ps at
+       ff_cold at CLK rise
+     - serious
+     - SE_B rises through one 8 um PMOS from TOFFB; PRE_B and PREX_B fall from a later tap
+       (TOFF2B); drivers sized for the loads measured on the extracted column
+     - phases, now a command bench that loads each line with 16 times the charge the extracted
+       column, dout and wdrv take on its edges; rows phase_order_fall_seb_preb and
+       phase_order_fall_seb_prexb (at least 50 ps) and phase_steps_* at every corner
+     - closed: SE_B leads PRE_B by 81.7 ps and PREX_B by 132.9 ps at ff_cold, every CLK-rise step
+       at least 159.6 ps; dout 0.067 mW against 0.187 mW in the power split
+   * - F2
+     - RBL carries the strings' well and an 87 um riser
+     - 46 fF of RBL to the supplies, 0.22 ns at ss_hot, 125 C and 22 fC a read of 1
+     - serious
+     - sense redrawn compact: the strings in one n-well block at the top of the sense, RBL landing
+       on it from the array
+     - ``signoff extract signoff/column.toml column``; colread; power
+     - partly closed: RBL wiring 74.5 to 37.0 fF, access 1.625 ns at ss_hot, 125 C (1.831 ns); the
+       25 fF aim is not reached (the array's track alone is 15.9 fF)
+   * - F3
+     - MN6 switches 1.26 um2 of gate beside u
+     - CP_u cannot return MN6's charge over temperature (hand-over -112 to +49 mV)
+     - moderate
+     - MN6 gated by VDD behind a 1/0.15 switch MN13 gated by PRE; CP_u removed
+     - margin at every corner and margin_sf_low_supply_cold
+     - closed: margin 119.8 to 225.7 mV settled at the ten points, 110.7 mV at sf, 1.62 V, -40 C
+   * - F4
+     - margin taken before the hand-over settles
+     - u and RBL keep equalising about 10 ns after RWL rises; 82.7 against 80.9 mV settled at sf,
+       1.62 V, -40 C on the third step's column
+     - moderate
+     - margin bench takes the lowest RBL to 20 ns after RWL rises (the locked definition)
+     - margin bench and its tests (tests/test_margin_measure.py)
+     - closed: the bench reads the settled level
+   * - F5
+     - matching as drawn
+     - MN12 and MN6 67 um apart with different lengths, MP3 with a dummy on one side, string stages
+       40 um apart
+     - moderate
+     - MN12 and MN6 side by side on one VSS bar in one orientation; MP3 between two dummies; the
+       string stages in one block
+     - tracking (schematic draws) and the drawing itself; no bench sees placement
+     - partly closed: drawn as stated; MN6 (L=6) and MN12 (two L=2) are not unit-matched
+   * - T1
+     - tracking figure against the wrong quantity
+     - the bench printed Pearson(Vpre, Vtrip) while the row asks for Vpre against the sense PMOS
+       threshold
+     - minor
+     - ``correlation`` is Vpre against VDD - abs(Vth) of MP3 over the 40 draws;
+       ``correlation_trip`` kept
+     - tracking bench and tests/test_tracking.py
+     - closed: 0.971 at tt (Pearson with the trip 0.951)
+   * - R16
+     - gating one input leaves the line switching
+     - write-only or idle cycle: SE_B and PREX_B switched from TOFF one stage apart, n1 dumped on y
+     - serious
+     - REQ (WEQ for PREW_B) gates one term that holds both edges of each line
+     - phases rows phase_gating (stray_switching) and phase_steps_rise_prewb_wden; power split
+     - closed: stray_switching 0 at the five corners; ctrl 0.226 mW against 0.355 mW
+   * - R17
+     - skipping the precharge cannot keep the margin
+     - a read of 0 after a skipped precharge at sf, 1.62 V, -40 C: 60 to 72 mV
+     - serious
+     - every column precharged in every cycle (PRE and PRE_B are not gated)
+     - phases (PRE and PRE_B switch in every cycle); margin rows
+     - closed: no saving counted from skipping the precharge
+   * - R18
+     - without CP_u the switch's width trims the margin
+     - margin at sf, 1.62 V, -40 C moves about 15 mV per um of switch width
+     - moderate
+     - switch W=1, confirmed on the extracted column before the redraw: 84.8 mV at sf, 1.62 V,
+       -40 C, 97.9 mV at fs_cold, 125 C, start-up 4.69 ns at ss_hot, -40 C
+     - margin rows, margin_sf_low_supply_cold, startup
+     - closed: W=1 kept; the margin rows are met with the final divider (above)
+   * - R19
+     - the moves do not reach the power aim; ctrl sized early slows the wordline
+     - 0.86 to 0.98 mW part by part, the divider's 126 uA untouched; CLK to RWL 1.487 ns at ss_hot
+     - moderate
+     - divider current lowered (MN6 L=6, about half) once the sense is compact, bounded by
+       start-up; ctrl sized on the final loads; phases loaded with measured charge
+     - power and its split, startup, phases (t_clk_rwl_ns), CI wall time
+     - closed: power 0.852 mW at tt (aim 0.85); divider 12.8 uA at tt, 27 C (17.6 uA); CLK to
+       far-end RWL 1.492 ns at ss_hot
 
 Departures from the plan, each with its measured reason in ``doc/design-notes.md``: the bitcell's
 read stack is swapped (MN1, gate Q, on RBL; MN2, gate RWL, on RVG) so that stored 1s load RBL
 instead of RVG, and its storage nodes are ports so that benches reach them on the schematic and
 on the extracted column alike; the divider's top leg is four stages of eight 0.42/0.15 PMOS in
-n-wells on RBL (hot) beside MN5 (cold), and its current is about 17 uA a column at tt, not 5 uA;
-the sense adds CP_u (return of MN6's charge at the hand-over), a capacitor on y (C_y at least
-3 C_n1) and MN12, a trip sink gated by y's inverter, so that the trip asks MP3 for about the
-divider current.
+one n-well on RBL (hot) beside MN5 (cold), and its current is about 13 uA a column at tt, not 5 uA;
+the divider's bottom leg is two 0.42/2 in series on VDD behind a short PRE-gated switch MN13, and
+the sense adds MN12, a trip sink of the same two devices gated by y's inverter, so that the trip
+asks MP3 for about the divider current. The capacitor on y of the plan (C_y at least 3 C_n1) is
+left out: MN7 holds y while SE_B falls, so n1's charge lifts y by 0.30 V (0.48 V with SE_B 100 ps
+early) at ff_cold, 125 C, and a lighter y releases RVG before the swing passes 0.9 V.

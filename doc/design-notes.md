@@ -206,7 +206,7 @@ From A, one change at a time unless stated:
   1.0 mW limit but past the 0.91 mW of the budget without its reserve. The divider current is
   17.4 uA at tt, 27 C, as before; the increase was not analysed. A likely part is MP3's current
   into MN12 while y is low in every access phase, since u then sits only the margin above its
-  precharge level.
+  precharge level. (Power on the drawn column is taken up in "Power on the drawn column".)
 
 ## The divider on the extracted column
 
@@ -263,6 +263,153 @@ L=3.5, less divider current: 1.163 mW; (3) both: 1.177 mW; (4) MN7 W=1 and W=2, 
 suspected crowbar of the X precharge against MN9 at CLK fall sooner: 1.166 and 1.174 mW. None is
 kept. The row stands in signoff/pending. Next: a hand placement of the sense with the strings in
 fewer wells beside MP3 (less wiring on RBL and u), and SE_B enabled in read cycles only.
+
+## Power on the drawn column (fourth step)
+
+The drawn column of the third step met every row but power (1.180 mW at tt against 1.0 mW). Its
+parts, from charges per event on the extracted column: the divider through every precharge phase
+(126 uA), MP3 into MN8 and MN12 in access phases that do not trip, writes too (37 uA), RBL, u and
+the string nodes recharged after a read of 1 (83 fC more than the schematic), y's full swing, the
+phase lines into 16 senses (PRE 151 fF, PRE_B 200, SE_B 160 and PREX_B 31 fF against the 48, 32, 48
+and 32 fF that ctrl was sized for), and about 43 uA of crowbar in dout at CLK fall. This step took
+each part in turn. Runs are `signoff sim signoff/nailrf.toml BENCH --corner C --samples 0` on the
+extracted column unless said otherwise.
+
+**The margin was read before the hand-over settled.** Seen: after RWL rises, u and RBL keep
+equalising for about 10 ns, so RBL at RWL 50% was not the level a read sees. Fix: the margin bench
+takes the lowest RBL from the end of precharge to 20 ns after RWL rises, and its ramp starts after
+that window (the locked row's definition). On the third step's column this reads 80.9 mV at sf,
+1.62 V, -40 C (82.7 mV the old way) and 90.9 mV at fs_cold, 125 C (98.5 mV). Run: margin at
+sf_hot and fs_cold.
+
+**MN6 switched 1.26 um2 of gate beside u.** Seen: the hand-over step moved -112 to +49 mV over
+temperature, as CP_u (in its well on PRE_B) passes through accumulation, depletion and inversion on
+the edge and cannot return MN6's charge at every corner. Fix: MN6 is gated by VDD and a short
+switch MN13 (1/0.15, gate PRE) sits between it and u. CP_u is gone and PRE loses MN6's gate. The
+switch's width trims the margin through its charge. On the third step's drawing (extracted, the
+switch added to its table) with the settled definition: 84.8 mV at sf, 1.62 V, -40 C, 97.9 mV at
+fs_cold, 125 C, and start-up 4.69 ns at ss_hot, -40 C (limit 5.0). The hand-over step (v_pre_v -
+v_settled_v) is 72 mV at tt, -40 C and 22 mV at tt, 125 C; 24 mV at sf, 1.62 V, -40 C and 16 mV at
+fs_cold, 125 C. Run: a scratch copy of the margin bench with the settled definition, before it was
+committed.
+
+**The drawn sense was 88 um of single-file rows.** Seen: RBL carried 74.5 fF of wiring (18 fF of
+it the strings' n-wells on RBL), u 23 fF and each string node 15 fF, all swinging on every read of
+1. Fix: the strings are one hand-drawn block of eight rows of four 0.42/0.15 fingers (stages d c b
+a a b c d) in a single n-well on RBL, placed at the top of the sense, so RBL lands on it straight
+from the array and u leaves from its middle gap, about 3 um from RBL's riser. MP3 has a dummy on
+each side. MN12 (two 0.42/2 in series) and MN6 are turned a quarter and stand side by side on one
+VSS bar with the same orientation, since the trip compares their currents. The output stage sits
+under the pin channel so that RVG's riser is short. PRE, PRE_B and SE_B run from edge to edge.
+Extraction (`signoff extract signoff/column.toml column`, wiring only), before and after: RBL 74.5
+and 37.0 fF, u 23.0 and 15.4 fF, RVG 13.2 and 15.1 fF, y 9.4 and 11.7 fF, n1 4.4 and 5.6 fF, the
+string nodes 14 to 16 and 3 to 4 fF. The array alone accounts for 15.9 fF of RBL and 11.2 fF of
+RVG, so the 25 fF aim for RBL would leave the sense 9 fF, which this drawing does not reach. The
+sense is 50.0 um tall as kept (48.0 um with MN6 a single 0.42/3), against the 45 um aim. Run: colread at
+ss_hot reads in 1.64 ns from RWL to Q (1.78 ns on the 88 um sense), with no read error.
+
+**Drawing slips met on the way.** The first string block shorted u to P5A: the middle gap joins two
+rows of one stage, so both the odd and the even contacts were strapped across it (LVS gave u five
+pfet terminals). Odd and even contacts are now strapped in alternate gaps, and the script stops
+when two rows differ at a strapped contact. Two stubs of one track from neighbouring rows landed
+0.3 to 0.4 um apart and broke via2 and met2 spacing; such pairs now share one wide via2. In the
+matched block the VSS bar came 0.14 um from MN12's gate-contact met1 (met1.2), and once moved it
+stopped short of the generator's source contact (LVS: VSS lacks two nfet terminals); it now runs up
+to the contact centre. A row order with the divider at the foot was tried and dropped: RBL rose to
+38.3 fF and VDD's track ran past the edge rule. Runs: `signoff run signoff/column.toml` (DRC in
+both decks, LVS, extraction, column read).
+
+**The divider's current, once the sense was compact.** The divider drew 17.6 uA a column through
+every precharge phase, the largest single part of the power. With C_BL and C_u smaller it can be
+weaker for the same start-up. Attempts, on the compact column's extraction with the devices
+edited in its netlist (scratch runs, settled margin at sf, 1.62 V, -40 C / fs_cold, 125 C /
+ss_hot, -40 C, start-up at ss_hot, -40 C, divider current at ss_hot, -40 C):
+
+| bottom leg MN6 | top leg | margin mV | start-up ns | I_div uA |
+|---|---|---|---|---|
+| 0.42/3 (as landed) | strings of 8, MN5 1.45/1 | 83.0 / 98.2 / 112.9 | 3.11 | 12.4 |
+| 0.42/4 | strings of 6, MN5 1.1/1 | 123.6 / 124.5 / 170.2 | 10.26 | |
+| 0.42/4 | strings of 6, MN5 1.45/1 | 94.3 / 124.1 / 117.9 | 3.00 | 9.57 |
+| 0.42/4 | strings of 8, MN5 1.45/1 | 94.4 / 112.0 / 117.7 | 3.10 | 9.57 |
+| 0.42/4 | strings of 6, MN5 1.3/1 | 104.4 / 124.3 / 134.5 | 3.64 | 9.58 |
+| 0.42/5 | strings of 8, MN5 1.45/1 | 102.9 / 122.9 / 122.1 | 3.16 | 7.85 |
+| 0.42/6 | strings of 8, MN5 1.45/1 | 109.9 / 131.5 / 125.9 | 3.26 | 6.67 |
+
+A weaker bottom leg raises the margin: u settles nearer VDD - |Vth3| when MP3 has less current to
+give, while the trip, set against MN12, stays where it was. A weaker cold leg (MN5 1.1/1) leaves u
+to rise slowly through it at ss, -40 C, and start-up fails. MN6 at L=6 was drawn first: margin 120
+to 215 mV at the ten points, start-up 4.28 ns worst, power 0.824 mW at tt. It failed the swing
+(below) and, with MP3 at W=4, start-up (5.03 ns at ss_hot, 125 C, where RBL overshoots and only
+the divider pulls it back). Kept: MN6 as two 0.42/2 in series, the same devices as MN12, drawn
+beside it. Divider current at tt: 16.6, 12.8 and 9.5 uA at -40, 27 and 125 C (13 to 22 uA before).
+
+**The compact column swung past 0.9 V at ff_cold and sf_hot, 125 C.** Seen: colread's swing was
+0.883 V at ff_cold, 125 C with the first compact drawing and 0.945 V with MN6 at L=6 (0.719 V on
+the 88 um sense). Cause: with C_BL halved, RBL falls about twice as fast while y takes as long to
+rise, so RBL is lower when MN10 lets RVG go (V_rel 0.654 V against a trip of 1.283 V). Attempts,
+colread at ff_cold and sf_hot, 125 C, each from MN6 at L=6: (1) CY_y removed: 0.914 and 0.907 V;
+(2) y's inverter N 2 instead of 1: 0.906 and 0.903 V; (3) both: 0.876 and 0.876 V; (4) both and CC
+W=6: 0.875 and 0.876 V; (5) both and MP3 W=4: 0.836 and 0.848 V; (6) both and MN6 L=4: 0.842 and
+0.852 V. Kept: CY_y removed, N 2, MP3 W=4 and MN6 L=4 (two L=2): 0.800 and 0.821 V. CY_y had been
+placed for C_y at least 3 C_n1; the handover bench shows MN7 still holding y while SE_B falls and
+MP7 opens, so n1's charge lifts y by 0.24 V at most (ff_cold, 125 C) and no read of 0 fails.
+
+**ctrl on the drawn column's loads: SE_B rose after PREX_B fell, and gated lines still switched.**
+Seen: with each phase line loaded by 16 times the charge that the extracted column, dout and wdrv
+take on its edges (`benches/phases_load.sp` at tt: PRE 26 fF, PRE_B 64 fF, SE_B 102 fF, PREX_B
+18 fF, LAT 41 fF, WDEN 44 fF, PREW_B 36 fF), the first cut's ctrl brought SE_B to 90% 520 ps after
+PREX_B's 50% fall at tt (559 ps 10-90% rise), so dout's X precharge fought MN9 on every read of 1.
+Six line-cycles also switched in cycles that did not use them: SE_B and PREX_B in write-only and
+idle cycles, PREW_B in read-only and idle cycles. Cause: SE_B's rise went through a series PMOS
+pair sized for 61 fF and started from TOFF, one fast stage before the TOFFB edge that dropped PRE_B
+and PREX_B; REQ and WEQ gated only one of each line's two terms. The phases bench missed both
+faults because it loaded the lines with the first cut's estimates. Fix: REQ (WEQ) gates a single
+term per line that holds both of its edges (SE_B = NAND(REQ, TSE or TOFF), PREX_B = REQ and (TPX or
+TOFF2), PREW_B = WEQ and (TSE or TOFF)); PREW_B now rises from that term instead of C0B, so the old
+WEQ cannot glitch it at CLK rise. SE_B rises through one 8 um PMOS, and PRE_B and PREX_B fall from
+a later tap (TOFF2B, D16). The phases bench is a command bench that loads each line from the
+extraction's charge at the corner. Run: phases at ff_cold, tt and ss_hot: SE_B at 90% leads PRE_B
+by 67, 123 and 222 ps and PREX_B by 122, 193 and 316 ps; stray switching 0; CLK rise to far-end
+RWL 1.492 ns at ss_hot.
+
+**Benches as the specification reads them.** The tracking bench's `correlation` is Vpre against
+VDD - |Vth| of MP3 over the 40 draws (0.960 at tt on the third step's column), and Pearson with
+the trip level stays as `correlation_trip` (0.920). This ngspice reports a PMOS's BSIM4 vth as
+positive (0.70 to 0.76 V for MP3), so the bench takes its magnitude and requires one sign over the
+draws. The power bench simulates `nailrf_split`, typed out by `cells/gen_nailrf.py` beside
+`nailrf` from the same function, whose seven block groups each take their supply through an
+ammeter, and prints each group's power and their sum beside the total. On the third step's column
+at tt: columns 0.460 mW, ctrl 0.355, dout 0.187, registers 0.084, write drivers 0.055, decoders
+0.024, wordline drivers 0.014, 1.179 mW in all.
+
+**Power, part by part, and the attempts of this step.** Runs are `power --corner tt` on the
+extracted column, with the block split that the bench prints:
+
+| attempt | mW | columns | ctrl | dout | registers | wdrv | decoders | wldrv |
+|---|---|---|---|---|---|---|---|---|
+| third step as landed | 1.179 | 0.460 | 0.355 | 0.187 | 0.084 | 0.055 | 0.024 | 0.014 |
+| gated ctrl, compact sense, switch, MN6 L=6 | 0.824 | 0.350 | 0.226 | 0.068 | 0.086 | 0.056 | 0.024 | 0.014 |
+| as kept: MN6 two 0.42/2, MP3 W=4, no CY_y | 0.852 | 0.379 | 0.226 | 0.067 | 0.086 | 0.056 | 0.024 | 0.014 |
+
+dout's share fell by 0.12 mW once SE_B rises before PREX_B falls, ctrl's by 0.13 mW with the
+lighter PRE and PRE_B and the gated lines, and the columns' by 0.08 to 0.11 mW with the compact
+sense and the weaker divider. The row is met; the 0.85 mW aim is met to within 2 uW.
+
+Other rows rerun on the kept design before CI (`signoff sim ... --samples 0` at every corner and
+both temperature ends unless named): margin 119.8 to 225.7 mV (worst fs_cold, 125 C), 110.7 mV at
+sf, 1.62 V, -40 C; start-up 4.17 ns worst (ss_hot, 125 C); phases all met at the five corners
+(smallest CLK-rise step 159.6 ps, SE_B 81.7 ps ahead of PRE_B at ff_cold, CLK rise to far-end RWL
+1.492 ns at ss_hot); the macro read at ff_cold and ss_hot, -40 and 125 C: access 1.625 ns worst
+(ss_hot, 125 C; 1.831 ns as landed), swing 0.827 V worst (ff_cold, -40 C); loop phase margin
+71.4 deg worst (fs_cold, -40 C) with the drawn column's wire loads in `cells/column_wires.sp`; hold 0 errors; write coupling 11.4 mV worst;
+tracking 0.971 at tt with the same wire loads.
+
+**Still open after this step.** The sense is 50.0 um tall against the 45 um aim, and RBL carries
+37.0 fF of wiring against the 25 fF aim (15.9 fF of it is the array's own track). MN12 and MN6 are
+now the same devices drawn side by side, but no bench sees their placement. The schematic benches
+(tracking and loop) carry the drawn column's port wiring in `cells/column_wires.sp`, but not the
+sense's inner nodes (u, y and n1), which are not ports. The 200 MHz precharge phase starts about
+0.15 to 0.3 ns later than before (pattern200 is the stretch row that judges it).
 
 ## Crossings
 
