@@ -56,9 +56,11 @@ def need(values, row, corner, temp):
 
 def model_logs(out):
     """model_access_ns and spice_access_ns printed by the model bench at each corner and
-    temperature, from its run logs; empty when the run has no model bench."""
+    temperature, from its logs (command.log, as a command bench writes); empty when the run has
+    no model bench, and an exit when it has one but no log gives both figures."""
     found = {}
-    for log in (out / "spec" / "model").glob("*/run.log"):
+    folder = out / "spec" / "model"
+    for log in folder.glob("*/command.log"):
         m = re.fullmatch(r"(\w+?)(?:_temp_(-?\d+))?", log.parent.name)
         if not m:
             continue
@@ -66,6 +68,8 @@ def model_logs(out):
         if "model_access_ns" in figs and "spice_access_ns" in figs:
             temp = int(m.group(2)) if m.group(2) else None
             found[(m.group(1), temp)] = (float(figs["model_access_ns"]), float(figs["spice_access_ns"]))
+    if folder.exists() and not found:
+        sys.exit(f"{folder} holds no model_access_ns and spice_access_ns")
     return found
 
 
@@ -80,9 +84,10 @@ def plot_corners(values, out):
         mar = [need(values, "margin", c, temp) for c in CORNERS]
         ax[0].plot(x, acc, marker=marker, linestyle="none", label=f"transistors, {temp} C")
         ax[1].plot(x, mar, marker=marker, linestyle="none", label=f"{temp} C")
-        mod = [model.get((c, temp), (None,))[0] for c in CORNERS]
-        if all(v is not None for v in mod):
-            ax[0].plot(x, mod, marker="x", linestyle="none", label=f"model, {temp} C")
+    # the model bench runs at each corner's own temperature, on its worst access
+    mod = [model.get((c, None), (None,))[0] for c in CORNERS]
+    if all(v is not None for v in mod):
+        ax[0].plot(x, mod, marker="x", color="black", linestyle="none", label="model, worst at the corner")
     ax[0].axhline(2.0, color="red", linewidth=0.8, label="limit 2.0 ns")
     ax[1].axhline(80, color="red", linewidth=0.8, label="limit 80 mV")
     ax[0].set_ylabel("read access, RWL 50% to Q 50% (ns)")

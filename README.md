@@ -26,45 +26,59 @@ sky130_fd_sc_hd, reaches the macro through TEST_EN. `doc/datasheet.md` is the us
 
 ## Results
 
-All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Model notes join
-the design notes" (`signoff/column.toml`: SIGNOFF PASS; `signoff/nailrf.toml`: SIGNOFF OPEN, 32 of
-33 rows met, all four planted faults caught; CI wall time 38 min 34 s, 8 cores, over the 30 minutes
-aimed at). The read column is the extracted layout
-(capacitance only); every other block is its schematic with estimated wire loads. Tracking and
-the loop use the column's schematic with its estimated wire loads. "tt" is 1.8 V, 27 C; the worst
-is over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C where the row asks for both.
+All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Column wire loads
+from the drawn column's extraction; notes and review rows for the power step; pending empty".
+`signoff/column.toml` ended SIGNOFF PASS, and `signoff/nailrf.toml` ended SIGNOFF PASS with 37 of
+37 rows met and all five planted faults caught. CI took 40 min 42 s on 8 cores, over the 30 minutes
+aimed at. The read column is the extracted layout (capacitance only). Every other block is its
+schematic with estimated wire loads. Tracking and the loop use the column's schematic with the
+drawn column's wire loads. "tt" is 1.8 V, 27 C. The worst case is over tt, ss_hot, ff_cold, fs_cold
+and sf_hot, at -40 and 125 C where the row asks for both.
 
 | row | limit | tt | worst (where) | source | state |
 |---|---|---|---|---|---|
 | pattern at 100 MHz, bits wrong of 768 read (function_tt, function_corners) | 0 | 0 | 0 (all five corners) | extracted column in the macro | met |
 | pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | extracted column in the macro | met |
-| read access, RWL 50% to Q 50% | 2.0 ns (stretch 1.2) | 1.117 / 1.187 ns (-40 / 125 C) | 1.831 ns (ss_hot, 125 C) | extracted column in the macro | met; stretch missed |
-| bitline noise margin | 80 mV | 248 / 132 mV | 99.0 mV (fs_cold, 125 C) | extracted column | met |
+| read access, RWL 50% to Q 50% | 2.0 ns (stretch 1.2) | 1.003 / 1.016 ns (-40 / 125 C) | 1.625 ns (ss_hot, 125 C) | extracted column in the macro | met; stretch missed |
+| bitline noise margin, settled | 80 mV | 220 / 158 mV | 119.8 mV (fs_cold, 125 C) | extracted column | met |
 | hold at 125 C, output bits flipped | 0 | 0 | 0 | extracted column | met |
-| read bitline swing | 0.9 V | 0.720 / 0.667 V | 0.789 V (ff_cold, -40 C) | extracted column in the macro | met |
-| margin, mean - 3 sigma of 40 draws | 40 mV | 179 mV | tt only | extracted column | met |
-| tracking: correlation of Vpre with the trip level, 40 draws | 0.6 | 0.920 | tt only | schematic column | met |
-| average power, 100 MHz, write and read alternating | 1.0 mW | 1.180 mW | tt only | extracted column in the macro | missed: pending |
-| precharge loop phase margin | 45 deg | 104.3 / 86.4 deg | 79.9 deg (ss_hot, 125 C) | schematic column | met |
-| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 4.72 / 2.74 ns | 4.76 ns (ss_hot, -40 C) | extracted column | met |
-| model agreement: model access against the extracted transistors' | 15 % | 3.08 % | 5.23 % (ff_cold) | model against extracted column in the macro | met |
+| read bitline swing | 0.9 V | 0.765 / 0.717 V | 0.827 V (ff_cold, -40 C) | extracted column in the macro | met |
+| margin, mean - 3 sigma of 40 draws | 40 mV | 176 mV | tt only | extracted column | met |
+| tracking: correlation of Vpre with VDD - abs(Vth) of MP3, 40 draws | 0.6 | 0.971 | tt only | schematic column | met |
+| average power, 100 MHz, write and read alternating | 1.0 mW | 0.852 mW | tt only | extracted column in the macro | met |
+| precharge loop phase margin | 45 deg | 97.3 / 89.1 deg | 71.4 deg (fs_cold, -40 C) | schematic column | met |
+| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 1.59 / 2.59 ns | 4.17 ns (ss_hot, 125 C) | extracted column | met |
+| model agreement: model access against the extracted transistors' | 15 % | 2.73 % | 4.48 % (ff_cold) | model against extracted column in the macro | met |
 | self-test around the model: checks that fail (logic_bench) | 0 | 0 | no corner | model (Icarus) | met |
 | self-test reset: unknown outputs after reset (logic_reset) | 0 | 0 | no corner | RTL (Icarus) | met |
 | self-test flow, worst setup / hold slack at 100 MHz, 5% derate (logic_setup, logic_hold) | 0 ns | | 3.263 / 0.157 ns (slow / fast sky130_fd_sc_hd) | routed self-test (ORFS) | met |
 | self-test flow, violations after detailed routing (logic_route) | 0 | | 0 | routed self-test (ORFS) | met |
 
-The project's own rows (`signoff/nailrf.toml`) are all met in the same run: no stray or missed
-wordline over the 7-to-8 and 15-to-0 address steps; every phase step at least 161 ps (ff_cold)
-against 150 ps; write 0.29 ns at worst (ss_hot) against 1.0 ns; no read error; Q holds through
-write and idle cycles; with CLK held high at 125 C, Q held for the whole 2 us run at every corner;
-a write of another row lowers a floating RBL by 7.7 mV at worst against 27 mV; the margin at sf,
-1.62 V, -40 C is 82.8 mV. All four planted faults (a write-driver gate slip, a WBL strap drawn
-beside RBL, the divider's MN5 drawn at half its length, and the self-test's first failure
-overwritten by a later one) are caught. The self-test, run once through d_cosim on the transistor
-macro with the extracted column at tt (`make bist-spice`), reached DONE at 1670.2 ns with FAIL low. `signoff/column.toml` passes DRC in both decks, LVS, and a read through
-the extracted column alone. `signoff/pending` lists every row not met and every part not built
-yet. Power is over its limit once the column is drawn: the drawn sense carries about 150 fF of
-wiring that swings on every read of 1 (see `doc/design-notes.md`).
+The project's own rows (`signoff/nailrf.toml`) are met in the same run:
+
+| row | limit | worst (where) |
+|---|---|---|
+| stray or missed wordlines over the 7-to-8 and 15-to-0 address steps | 0 | 0 |
+| each CLK-rise and CLK-fall phase step | 150 ps | 159.6 ps (ff_cold) |
+| SE_B high ahead of PRE_B and PREX_B falling at CLK fall | 50 ps | 81.7 ps (ff_cold) |
+| SE_B, PREX_B or PREW_B switching in a cycle that does not use it | 0 | 0 |
+| write, WWL 50% to the cell flipped | 1.0 ns | 0.292 ns (ss_hot) |
+| read errors, Q holding through write and idle cycles | 0 | 0 |
+| CLK held high at 125 C, time Q holds | 1000 ns | whole 2 us run, every corner |
+| a write of another row lowering a floating RBL | 27 mV | 11.4 mV (ff_cold, 125 C) |
+| margin at sf, 1.62 V, -40 C | 80 mV | 110.7 mV |
+
+The five planted faults are a write-driver gate slip, a WBL strap drawn beside RBL, the divider's
+MN5 drawn at half its length, the trip sink's gates drawn on VSS, and the self-test's first failure
+overwritten by a later one. Each is caught. The self-test was run once through d_cosim on the
+transistor macro at an earlier commit (`make bist-spice`), and it reached DONE at 1670.2 ns with
+FAIL low. `signoff/column.toml` passes DRC in both decks, LVS, and a read through the extracted
+column alone. `signoff/pending` is empty.
+
+The power bench prints each block group's share. At tt the read columns draw 0.379 mW, the phase
+generator 0.226 mW, the input registers 0.086 mW, the output stages 0.067 mW, the write drivers
+0.056 mW, the decoders 0.024 mW and the wordline drivers 0.014 mW. `doc/design-notes.md` records
+how each share was brought down from the 1.180 mW of the first drawn column.
 
 ![read at tt](doc/read_tt.png)
 
@@ -75,7 +89,7 @@ bitline), falls on a read of 1, RVG is released when y rises, and RBL and RVG th
 ![drawn column](doc/column.png)
 
 `doc/column.png` (made by `layout/png.py` from `make layout`): the 16 cells over the sense, 5 um
-wide and 139 um tall.
+wide and 100.8 um tall.
 
 ## Commands
 
@@ -98,7 +112,7 @@ and the SKY130 kit under `$PDK_ROOT`.
 
 | where | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the column's estimated wire loads, for the schematic benches), wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top) and `nailrf_split.sp` (the same top with one supply port a block group, for the power bench's split), both by `gen_nailrf.py` and `decoder.sp` (by `gen_decoder.py`). |
+| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the drawn column's wire loads, for the schematic benches), wdrv, dout, wldrv, dff, ctrl. Typed out by a committed script beside its output: `nailrf.sp` (the top) and `nailrf_split.sp` (the same top with one supply port a block group, for the power bench's split), both by `gen_nailrf.py` and `decoder.sp` (by `gen_decoder.py`). |
 | `layout/` | `column.tcl`, the Magic script that draws the read column from the kit's device generators (`make layout` writes `build/layout/column.gds`), `sense.tcl`, the sense drawn from its device table, and `png.py`, the picture in `doc/column.png` |
 | `benches/` | plain ngspice decks and command benches, one a figure; `pattern.sp`, `pattern200.sp`, `read.sp` and `power.sp` are typed out by `gen_benches.py` |
 | `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and planted faults; the macro simulates the extracted column), `nailrf.limits.toml` (the locked limits, an equal copy), `column.toml` (the drawn column: DRC, LVS, extraction and a read through it alone), `pending` (what is not met or not built yet) |

@@ -62,9 +62,14 @@ extracted layout; the other blocks are schematics with estimated wire loads.
 | input setup to CLK rise | 0.041 | | ns | ss_hot; inreg bench, `make macro-timing` |
 | input hold after CLK rise | 0.042 | | ns | fs_cold; inreg bench, `make macro-timing` |
 | CLK rise to Q at 50% | 0.706 | 3.319 | ns | min: earliest Q change, ff_cold, -40 C; max: ss_hot, 125 C; read bench, `make macro-timing` |
-| read access, RWL 50% to Q 50% | 0.800 | 1.831 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
+| read access, RWL 50% to Q 50% | 0.688 | 1.625 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
 
-The earliest Q change is bounded by the earliest CLK-to-RWL time (0.706 ns at ff_cold, -40 C): on
+The setup, hold and CLK-to-Q figures come from `make macro-timing`, run before the phase
+generator and the sense were changed for power. They were not run again. On the current macro,
+CLK rise to the far-end read wordline is 0.734 ns at ff_cold and 1.492 ns at ss_hot (phases bench),
+and the read is 0.21 ns faster at ss_hot, 125 C. The recorded minimum is therefore earlier than
+the macro's own, and the recorded maximum should be later (an estimate from these two figures,
+not a run of `make macro-timing`). The earliest Q change is bounded by the earliest CLK-to-RWL time (0.706 ns at ff_cold, -40 C): on
 a read of 0 after a read of 1, Q moves as soon as the output latch opens, before any bitline has
 discharged. These constraints are written to `flow/macro_timing.sdc` by `flow/macro_timing.py`, and
 the self-test's flow times its paths into and out of the macro against them.
@@ -120,39 +125,57 @@ The self-test synthesises to 270 cells (2437 um2) and routes in a 92 by 92 um bl
 ## Power
 
 Average supply power at tt (1.8 V, 27 C), 100 MHz, with write and read cycles alternating and
-the data changing, is 1.180 mW on the extracted column in the macro (power bench, CI run). This is
-over the 1.0 mW target, and the row stands open. Split by block in a scratch copy of the macro with
-a current probe in each block's supply (extracted column, tt), the columns draw 255 uA, ctrl
-197 uA, the output stages 104 uA, the input registers 47 uA, the write drivers 31 uA, the decoders
-13 uA and the wordline drivers 8 uA. The drawn sense carries about 150 fF of wiring on RBL, u and
-the divider strings, which swings on every read of 1, and the divider draws about 20 uA a column
-during precharge. `doc/design-notes.md` records the attempts to lower it.
+the data changing, is 0.852 mW on the extracted column in the macro (power bench, CI run), against
+the 1.0 mW limit. The power bench prints each block group's share from the same run:
+
+| block group | mW |
+|---|---|
+| read columns (16 cells and the sense each) | 0.379 |
+| phase generator (ctrl), with the phase lines it drives | 0.226 |
+| input registers (26) | 0.086 |
+| output stages (dout) | 0.067 |
+| write drivers | 0.056 |
+| decoders | 0.024 |
+| wordline drivers | 0.014 |
+
+The sense's precharge, divider and trip are switched in every cycle, since every column is
+precharged in every cycle. The sense output (SE_B) and the digit-line release (PREX_B) switch only in
+cycles that read, and the write-bitline precharge (PREW_B) only in cycles that write, so an idle
+cycle costs the clock, the registers and the precharge alone. The divider draws 9.5 to 16.6 uA a
+column during precharge at tt (125 to -40 C).
 
 ## Results by corner
 
 Every figure comes from the CI run (`.ci/run`, `signoff run` whole) on a clean clone of commit
-"Model notes join the design notes", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
+"Column wire loads from the drawn column's extraction; notes and review rows for the power step;
+pending empty", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
 fs_cold), at -40 and 125 C where two are given, else at the corner's own temperature (tt 27 C,
 ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says whether it is the
 extracted column, a schematic or the model, and which bench made it.
 
 | figure | tt | ss_hot | ff_cold | fs_cold | sf_hot | source |
 |---|---|---|---|---|---|---|
-| read access, RWL 50% to Q 50% (ns), -40 / 125 C | 1.117 / 1.187 | 1.512 / 1.831 | 0.800 / 0.824 | 1.610 / 1.509 | 0.845 / 0.976 | extracted column in the macro; read |
-| bitline margin (mV), -40 / 125 C | 248 / 132 | 111 / 152 | 196 / 130 | 258 / 99 | 199 / 175 | extracted column; margin |
-| read bitline swing (V), -40 / 125 C | 0.720 / 0.667 | 0.461 / 0.575 | 0.789 / 0.750 | 0.648 / 0.548 | 0.726 / 0.777 | extracted column in the macro; read |
-| start-up from 0 V (ns), -40 / 125 C | 4.72 / 2.74 | 4.76 / 4.71 | 1.73 / 1.64 | 3.02 / 1.38 | 4.44 / 2.85 | extracted column; startup |
-| precharge loop phase margin (deg), -40 / 125 C | 104.3 / 86.4 | 100.5 / 79.9 | 100.3 / 92.0 | 83.6 / 88.1 | 106.9 / 89.3 | schematic column; loop |
+| read access, RWL 50% to Q 50% (ns), -40 / 125 C | 1.003 / 1.016 | 1.391 / 1.625 | 0.688 / 0.719 | 1.395 / 1.312 | 0.768 / 0.837 | extracted column in the macro; read |
+| bitline margin (mV), -40 / 125 C | 220 / 158 | 124 / 145 | 193 / 166 | 172 / 120 | 226 / 190 | extracted column; margin |
+| read bitline swing (V), -40 / 125 C | 0.765 / 0.717 | 0.525 / 0.628 | 0.827 / 0.811 | 0.676 / 0.609 | 0.787 / 0.824 | extracted column in the macro; read |
+| start-up from 0 V (ns), -40 / 125 C | 1.59 / 2.59 | 2.43 / 4.17 | 1.85 / 1.45 | 3.04 / 2.42 | 1.66 / 2.60 | extracted column; startup |
+| precharge loop phase margin (deg), -40 / 125 C | 97.3 / 89.1 | 99.2 / 83.8 | 92.4 / 93.8 | 71.4 / 91.2 | 102.7 / 89.1 | schematic column with the drawn column's wire loads; loop |
 | write, WWL 50% to Q 50% (ns) | 0.176 | 0.292 | 0.121 | 0.227 | 0.158 | schematic; write |
 | pattern at 100 MHz, bits wrong of 768 | 0 | 0 | 0 | 0 | 0 | extracted column in the macro; pattern |
 | hold at 125 C, outputs flipped | 0 | 0 | 0 | 0 | 0 | extracted column; hold |
-| coupling of a write into a floating RBL (mV), -40 / 125 C | 6.8 / 6.8 | 6.2 / 6.1 | 7.1 / 7.7 | 6.1 / 6.2 | 7.5 / 7.4 | extracted column; coupling |
-| model access error (%) | 3.08 | 1.19 | 5.23 | 4.15 | 4.08 | model against extracted column in the macro; model |
-| model / extracted access, worst case (ns) | 1.161 / 1.198 | 1.835 / 1.831 | 0.758 / 0.800 | 1.632 / 1.610 | 0.936 / 0.976 | model; model bench |
+| coupling of a write into a floating RBL (mV), -40 / 125 C | 8.9 / 9.1 | 7.9 / 7.9 | 9.1 / 11.4 | 8.0 / 8.8 | 9.6 / 9.6 | extracted column; coupling |
+| smallest CLK-rise phase step (ps) | 229 | 334 | 160 | 252 | 195 | schematic ctrl, lines loaded from the extracted column; phases |
+| SE_B high ahead of PRE_B falling at CLK fall (ps) | 142 | 247 | 82 | 172 | 134 | as above; phases |
+| model access error (%) | 2.73 | 0.71 | 4.48 | 1.87 | 1.60 | model against extracted column in the macro; model |
+| model / extracted access, worst case (ns) | 1.004 / 1.032 | 1.614 / 1.625 | 0.657 / 0.688 | 1.385 / 1.395 | 0.824 / 0.837 | model; model bench |
 
-At tt alone: tracking of the precharge level with the sense threshold 0.920 over 40 mismatch draws
-and the margin's mean minus three sigma 179 mV (schematic column with wire loads and extracted
-column; tracking and margin benches), the 200 MHz pattern with 0 errors, and power 1.180 mW (above).
+The margin is the lowest RBL of a read of 0 from the end of precharge to 20 ns after the read
+wordline rises, minus the RBL level at which the sense trips. At sf, 1.62 V, -40 C it is 110.7 mV.
+
+At tt alone: the precharge level correlates with VDD - |Vth| of the sense PMOS at 0.971 over 40
+mismatch draws (0.950 with the trip level), and the margin's mean minus three sigma is 176 mV
+(schematic column with the drawn column's wire loads, and extracted column; tracking and margin
+benches). The 200 MHz pattern reads with 0 errors, and power is 0.852 mW (above).
 
 ## Real-number model
 
@@ -174,7 +197,7 @@ The defaults are the typical corner's. For another corner, pass its file as para
 
 Each parameter comes from a block simulation at that corner by the model bench
 (`benches/model.py`), never from the transistor read it is compared with. The model's access agrees
-with the extracted column in the macro within 5.3 % at every corner (row model_agreement, limit
+with the extracted column in the macro within 4.5 % at every corner (row model_agreement, limit
 15 %), and its droop agrees with the hold bench within 3 % at 125 C.
 
 ## Plots
@@ -196,6 +219,8 @@ with the model's access beside the transistors'.
 
 ![drawn column](column.png)
 
-`column.png`: the drawn read column, 16 cells over the sense, 5 um wide and 139 um tall.
+`column.png`: the drawn read column, 16 cells over the sense, 5 um wide and 100.8 um tall. The
+sense is 50.0 um of it. The divider's strings are the block of eight rows in one n-well under the
+cells, and MN12 and MN6 stand side by side below it.
 
 All four are made by `doc/plots/datasheet.py` (`make plots`) from the last `signoff run`.
