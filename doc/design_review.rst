@@ -30,8 +30,8 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
        is now narrow short strings (hot) with MN5 (cold)
      - margin and startup at ss_hot, -40 C and at ff, 1.62 V, 125 C (crossings); startup prints
        RBL at 5 ns and 40 ns; rows margin and startup at both temperature ends in CI
-     - closed: margin 82.8 to 225 mV and start-up 1.45 to 4.48 ns at the crossings; 99.0 mV and
-       4.76 ns worst in CI
+     - closed: margin 82.8 to 225 mV and start-up 1.45 to 4.48 ns at the crossings before the
+       power step; 119.8 mV and 4.17 ns worst in the last CI run
    * - R2
      - hand-over at CLK rise unordered
      - SE_B falls while PRE_B is low, or n1's charge trips y: a false 1
@@ -55,7 +55,7 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - serious
      - release from the local inverter of y; read stack swapped so stored 1s load RBL
      - read bench, both backgrounds, every corner at both temperature ends (row swing)
-     - closed: 0.785 V worst (ff_cold, -40 C)
+     - closed: 0.827 V worst (ff_cold, -40 C) in the last CI run
    * - R5
      - coupling into the floating RBL
      - a full-swing write line beside RBL in a cycle that reads a 0 from another row
@@ -94,8 +94,8 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - serious
      - short column benches; faults aimed at short benches; parallel runs bounded by memory
      - ``.ci/run`` prints its wall time
-     - open: 38 min 34 s on 8 cores with the model bench's five whole-macro reads and the flow (29 min
-       17 s before them), over the 30 minutes aimed at
+     - open: 40 min 42 s on 8 cores in the last CI run (38 min 34 s before the power step, 29 min
+       17 s before the model bench and the flow), over the 30 minutes aimed at
    * - R10
      - self-test to macro paths untimed
      - the flow closes only the self-test's own paths
@@ -135,7 +135,7 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - serious
      - swing over both backgrounds; access stays on the stored-1 background
      - read bench (bits 2, 3, 6, 7, .. on the stored-0 background) and colread (two columns)
-     - closed: 0.785 V worst in the read bench
+     - closed: 0.827 V worst in the read bench (last CI run)
    * - R13
      - a 5 uA divider fails start-up and precharge at ss, 1.62 V, -40 C
      - start-up 8.2 ns; a stored 0 reads as 1
@@ -143,7 +143,7 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - divider current set by start-up (about 17 uA at tt); startup and loop_stability run at
        both temperature ends
      - rows startup and loop_stability
-     - closed: start-up 4.94 ns worst on the extracted column
+     - closed: start-up 4.17 ns worst on the extracted column (last CI run)
    * - R14
      - a layout fault that nothing can catch
      - unlabelled nets unreachable; RBL beside WBL hidden by a large margin
@@ -166,7 +166,7 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - MP5 at L=0.25 pinned RBL at its own threshold: margin 106 to 495 mV, tracking 0.036
      - serious
      - hot leg of narrow short strings in triode, cold leg MN5, trip sink MN12
-     - tracking (0.921), margin at the ten points (99 to 255 mV)
+     - tracking (0.971), margin at the ten points (119.8 to 225.7 mV), last CI run
      - closed
    * - C2
      - hand-over move left out of the margin
@@ -187,10 +187,10 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - divider current over its 5 uA budget
      - 13 to 33 uA a column, about 0.25 mW of the power
      - moderate
-     - none: start-up at ss, 1.62 V, -40 C needs it (R13)
-     - power at tt (row power); startup
-     - open: power is 1.18 mW on the extracted column, over 1.0 mW, and stands in
-       signoff/pending; the drawn sense's wiring is the larger part (design notes)
+     - once the sense was compact, MN6 as two 0.42/2: 12.8 uA at tt, 27 C, bounded by start-up
+       (R13, R19)
+     - power at tt (row power) and its split; startup
+     - closed: power 0.852 mW at tt in the last CI run
    * - M1
      - earliest Q change unmeasured
      - a read of 0 after a read of 1 moves Q as LAT opens, 0.78 ns before any discharging read's Q
@@ -286,7 +286,7 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - ``correlation`` is Vpre against VDD - abs(Vth) of MP3 over the 40 draws;
        ``correlation_trip`` kept
      - tracking bench and tests/test_tracking.py
-     - closed: 0.971 at tt (Pearson with the trip 0.951)
+     - closed: 0.971 at tt (Pearson with the trip 0.950)
    * - R16
      - gating one input leaves the line switching
      - write-only or idle cycle: SE_B and PREX_B switched from TOFF one stage apart, n1 dumped on y
