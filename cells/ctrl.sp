@@ -10,9 +10,10 @@
 * SE_B and PREX_B switch only in read cycles, PREW_B only in write cycles: REQ (WEQ) gates the
 * one term that holds both edges of each (TSO = TSE or TOFF, TPXO = TPX or TOFF2), so no edge is
 * left from the other term. TSO rises with the old TSE, after the registers have settled.
-* As run in benches/phases.py on the extracted column's loads: CLK-rise steps of 196, 156 and
-* 162 ps at ff_cold, SE_B at 90% 67 ps ahead of PRE_B and 122 ps ahead of PREX_B at ff_cold,
-* REQ 60 ps ahead of TSO at ff_cold, CLK rise to far-end RWL 1.49 ns at ss_hot.
+* As run in benches/phases.py on the extracted column's loads: CLK-rise steps of 189, 160 and
+* 162 ps at ff_cold, SE_B at 90% 82 ps ahead of PRE_B and 133 ps ahead of PREX_B at ff_cold,
+* REQ 60 ps ahead of TSO at ff_cold, CLK rise to far-end RWL 1.49 ns at ss_hot (1.54 ns in the
+* macro's read bench, over the 1.5 ns budget).
 *
 * clock input: 4.0/2.0 (about 9 fF on the pin; with PRE's NOR2 and the replica clock ctrl puts
 * about 25 fF beside the 26 registers' 40 fF) for C0B's 40 fF

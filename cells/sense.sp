@@ -2,10 +2,10 @@
 *.PININFO RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
 * sense PMOS, sets the trip at VDD - |Vth3|. W=4 so y rises and RVG is released before RBL falls
-* far on the compact column (swing 0.836 against 0.876 V with W=3 at ff_cold, 125 C)
+* far on the compact column (colread swing 0.836 against 0.876 V with W=3, ff_cold, 125 C)
 XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* precharge path: W=3 so the extracted column starts up in 5 ns at ss, -40 C (W=2: 5.3 ns); n1
-* stays near RBL, so MP3 and not MP4 sets the settled point
+* precharge path: W=3 so the 88 um sense once drawn started up in 5 ns at ss, -40 C (W=2: 5.3 ns;
+* 2.4 ns now on the compact sense); n1 stays near RBL, so MP3 and not MP4 sets the settled point
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * divider top leg, hot: four stages of eight 0.42/0.15 in parallel, in n-wells on RBL. Short and
@@ -76,7 +76,7 @@ XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0
 * domino pull-down of the digit line
 XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * local inverter of y: skewed N 2, P 0.42 so MN10's gate falls early in y's rise and RBL is
-* released higher (swing 39 mV less than with N 1 at ff_cold, 125 C)
+* released higher (colread swing 39 mV less than with N 1, ff_cold, 125 C)
 XMP11_yinv   G10 Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN11_yinv   G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RVG clamp

@@ -65,11 +65,11 @@ extracted layout; the other blocks are schematics with estimated wire loads.
 | read access, RWL 50% to Q 50% | 0.688 | 1.625 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
 
 The setup, hold and CLK-to-Q figures come from `make macro-timing`, run before the phase
-generator and the sense were changed for power. They were not run again. On the current macro,
-CLK rise to the far-end read wordline is 0.734 ns at ff_cold and 1.492 ns at ss_hot (phases bench),
-and the read is 0.21 ns faster at ss_hot, 125 C. The recorded minimum is therefore earlier than
-the macro's own, and the recorded maximum should be later (an estimate from these two figures,
-not a run of `make macro-timing`). The earliest Q change is bounded by the earliest CLK-to-RWL time (0.706 ns at ff_cold, -40 C): on
+generator and the sense were changed for power. They were not run again. In the CI run's read
+bench, CLK rise to the read wordline is 0.734 ns at ff_cold, -40 C (0.706 ns recorded) and 1.530 ns
+at ss_hot, 125 C, where the access is 1.625 ns, so CLK to Q there is about 3.16 ns against the
+3.319 ns recorded. The recorded minimum is earlier and the recorded maximum later than the
+macro's own. This is a sum of the read bench's two figures, not a run of `make macro-timing`. The earliest Q change is bounded by the earliest CLK-to-RWL time (0.706 ns at ff_cold, -40 C): on
 a read of 0 after a read of 1, Q moves as soon as the output latch opens, before any bitline has
 discharged. These constraints are written to `flow/macro_timing.sdc` by `flow/macro_timing.py`, and
 the self-test's flow times its paths into and out of the macro against them.

@@ -409,7 +409,12 @@ tracking 0.971 at tt with the same wire loads.
 now the same devices drawn side by side, but no bench sees their placement. The schematic benches
 (tracking and loop) carry the drawn column's port wiring in `cells/column_wires.sp`, but not the
 sense's inner nodes (u, y and n1), which are not ports. The 200 MHz precharge phase starts about
-0.15 to 0.3 ns later than before (pattern200 is the stretch row that judges it).
+0.15 to 0.3 ns later than before (pattern200 is the stretch row that judges it). CLK rise to the
+read wordline in the macro's read bench is 1.541 ns at ss_hot, -40 C and 1.530 ns at 125 C (1.446
+and 1.487 ns before the chain was retuned), over the 1.5 ns budget; the access row is measured
+from the wordline and no locked row reads this figure. The phases bench still loads each wordline
+with the first cut's estimate (37 fF read, 45 fF write, in four RC sections), not with the
+extracted column's charge; the model bench measures 1.8 fF a column on RWL (29 fF for 16).
 
 ## Crossings
 
