@@ -94,8 +94,8 @@ blocks as schematics with their estimated wire loads. The figures of each run ar
      - serious
      - short column benches; faults aimed at short benches; parallel runs bounded by memory
      - ``.ci/run`` prints its wall time
-     - open: 40 min 42 s on 8 cores in the last CI run (38 min 34 s before the power step, 29 min
-       17 s before the model bench and the flow), over the 30 minutes aimed at
+     - open: 37 min 35 s and 40 min 42 s on 8 cores in the two CI runs of the power step (38 min
+       34 s before it, 29 min 17 s before the model bench and the flow), over the 30 minutes aimed at
    * - R10
      - self-test to macro paths untimed
      - the flow closes only the self-test's own paths

@@ -26,10 +26,11 @@ sky130_fd_sc_hd, reaches the macro through TEST_EN. `doc/datasheet.md` is the us
 
 ## Results
 
-All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Column wire loads
-from the drawn column's extraction; notes and review rows for the power step; pending empty".
+All figures come from `signoff run -j 6` in `.ci/run` on a clean clone of commit "Review reading:
+comments name their runs, CLK to RWL in the macro and the wordline stand-in recorded, MN12 fault
+patch regenerated on the current sense" (the same figures as the run on the commit before it).
 `signoff/column.toml` ended SIGNOFF PASS, and `signoff/nailrf.toml` ended SIGNOFF PASS with 37 of
-37 rows met and all five planted faults caught. CI took 40 min 42 s on 8 cores, over the 30 minutes
+37 rows met and all five planted faults caught. CI took 37 min 35 s on 8 cores, over the 30 minutes
 aimed at. The read column is the extracted layout (capacitance only). Every other block is its
 schematic with estimated wire loads. Tracking and the loop use the column's schematic with the
 drawn column's wire loads. "tt" is 1.8 V, 27 C. The worst case is over tt, ss_hot, ff_cold, fs_cold

@@ -147,8 +147,8 @@ column during precharge at tt (125 to -40 C).
 ## Results by corner
 
 Every figure comes from the CI run (`.ci/run`, `signoff run` whole) on a clean clone of commit
-"Column wire loads from the drawn column's extraction; notes and review rows for the power step;
-pending empty", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
+"Review reading: comments name their runs, CLK to RWL in the macro and the wordline stand-in
+recorded, MN12 fault patch regenerated on the current sense", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
 fs_cold), at -40 and 125 C where two are given, else at the corner's own temperature (tt 27 C,
 ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says whether it is the
 extracted column, a schematic or the model, and which bench made it.
