@@ -1,7 +1,10 @@
 # nailrf: the one entry point.
-#   make            the main job: the whole macro's pattern at typical (schematic)
-#   make setup      installs what the project uses (pip packages; apt where missing)
-#   make test       what CI runs: generator checks, short tests, signoff run on each configuration
+#   make            the main job: the pattern on the whole macro at tt, with the drawn column
+#                   extracted and the other blocks as schematics
+#   make setup      checks the machine's EDA tools and kit, installs make, patch and git from
+#                   Debian where missing, and pytest and matplotlib from PyPI
+#   make test       what CI runs: generator checks, short tests, the drawn column, the self-test's
+#                   flow, then signoff run on each configuration in signoff/
 #   make bench B=margin C=ss_hot   one bench at one corner while designing
 #   make layout     draws the read column into build/layout/column.gds (Magic, the kit's generators)
 #   make flow       the self-test through the stock ORFS flow at 100 MHz (build/flow/)

@@ -4,6 +4,23 @@ Each design failure met: what was seen, its cause, the fix, and the run that sho
 `signoff sim signoff/nailrf.toml BENCH --corner C` on the schematic (with wire-load estimates)
 unless said otherwise. A limit still missed carries its recorded attempts.
 
+## Choices that shape the column
+
+These choices differ from a plain reading of the reference circuit (Heselhaus and Noll, Sections 2
+and 3, Fig. 2); each has its measured reason in the sections below.
+
+- The bitcell's read stack is swapped: MN1 (gate Q) sits on RBL and MN2 (gate RWL) on RVG, so that
+  stored 1s load RBL instead of RVG. The storage nodes are ports, so that benches reach them on the
+  schematic and on the extracted column alike.
+- The divider's top leg is four stages of eight 0.42/0.15 PMOS in one n-well on RBL (hot) beside
+  MN5 (cold). Its current is about 13 uA a column at tt, not 5 uA.
+- The divider's bottom leg is two 0.42/2 in series on VDD behind a short PRE-gated switch MN13.
+  The trip sink MN12, the same two devices gated by y's inverter, makes the trip ask MP3 for about
+  the divider current.
+- y has no capacitor of its own. MN7 holds y while SE_B falls, so n1's charge lifts y by 0.30 V
+  (0.48 V with SE_B 100 ps early) at ff_cold, 125 C, and a lighter y releases RVG before the swing
+  passes 0.9 V.
+
 ## Read column (sense, column, dout)
 
 **False 1 after the hand-over at every corner.** Seen: RBL dropped 110 to 380 mV when PRE fell and
@@ -193,7 +210,10 @@ From A, one change at a time unless stated:
   Vpre is fitted on them (a string's devices averaged) and share_DEVICE = b^2 var(Vth) / var(Vpre)
   is printed for each.
 
-### Still open
+### Left open at the end of the second step
+
+These were taken up later (power in "Power on the drawn column", the read in "Read access toward
+1.2 ns").
 
 - The read is slower. The macro read bench (`read --corner ss_hot,ff_cold,sf_hot --at temp=125`,
   then `--corner ff_cold,sf_hot,tt --at temp=-40`) gives t_access_ns 1.261 ns at ss_hot, 125 C,
