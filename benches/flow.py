@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STAGE = Path("sky130hd") / "nailrf_bist" / "base"
-CORNERS = ("slow", "fast")
+# the flow's corners (flow/config.mk): ss 1.60 V and ff 1.95 V, each at -40 C and 100 C
+SLOW_CORNERS = ("slow_cold", "slow_hot")
+FAST_CORNERS = ("fast_cold", "fast_hot")
+CORNERS = SLOW_CORNERS + FAST_CORNERS
 # path sets of the slack reports: all paths, into the macro's inputs, from the macro's Q
 PATHS = ("all", "to_macro", "from_macro")
 CHECKS = {"setup": "max", "hold": "min"}
@@ -19,9 +22,8 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 
 STA_SCRIPT = """\
-define_corners slow fast
-read_liberty -corner slow {slow_lib}
-read_liberty -corner fast {fast_lib}
+define_corners {corners}
+{liberty}
 read_verilog {netlist}
 link_design nailrf_bist
 read_spef {spef}
@@ -29,7 +31,7 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 set to_macro [get_ports {{RE RA[*] WE WA[*] D[*]}}]
 set from_macro [get_ports {{Q[*]}}]
-foreach corner {{slow fast}} {{
+foreach corner {{{corners}}} {{
   foreach {{check delay}} {{setup max hold min}} {{
     report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 \
       > {out}/all_${{check}}_$corner.rpt
@@ -114,17 +116,26 @@ def setup_problems(text, name="check_setup"):
 
 
 def liberty_files(config_text):
-    """The slow and fast Liberty files named in flow/config.mk."""
+    """The Liberty file of each corner named in flow/config.mk, which must list CORNERS."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise FlowError("PDK_ROOT is not set")
     directory = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    match = re.search(r"^export CORNERS\s*=(.*)$", config_text, re.MULTILINE)
+    if not match:
+        raise FlowError("flow/config.mk: no CORNERS")
+    if sorted(match.group(1).split()) != sorted(CORNERS):
+        raise FlowError(f"flow/config.mk: CORNERS '{match.group(1).strip()}', expected "
+                        f"'{' '.join(CORNERS)}'")
     files = {}
     for corner in CORNERS:
         match = re.search(rf"^export {corner.upper()}_LIB_FILES\s*=\s*\S*/(\S+\.lib)\s*$",
                           config_text, re.MULTILINE)
         if not match:
             raise FlowError(f"flow/config.mk: no {corner.upper()}_LIB_FILES")
+        kind = "ss" if corner in SLOW_CORNERS else "ff"
+        if not match.group(1).startswith(f"sky130_fd_sc_hd__{kind}_"):
+            raise FlowError(f"flow/config.mk: {corner} names {match.group(1)}, not an {kind} view")
         files[corner] = directory / match.group(1)
         if not files[corner].is_file():
             raise FlowError(f"{files[corner]}: missing")
@@ -142,11 +153,12 @@ def run_sta(results, out):
     for old in out.glob("*.rpt"):
         old.unlink()
     script = out / "slack.tcl"
+    liberty = "\n".join(f"read_liberty -corner {corner} {libs[corner]}" for corner in CORNERS)
     script.write_text(STA_SCRIPT.format(
-        slow_lib=libs["slow"], fast_lib=libs["fast"], netlist=results / "6_final.v",
+        corners=" ".join(CORNERS), liberty=liberty, netlist=results / "6_final.v",
         spef=results / "6_final.spef", sdc=ROOT / "flow" / "nailrf_bist.sdc", out=out))
     env = dict(os.environ, NAILRF_FLOW=str(ROOT / "flow"))
-    print(f"flow: OpenSTA on {results / '6_final.v'} with its SPEF, corners slow and fast",
+    print(f"flow: OpenSTA on {results / '6_final.v'} with its SPEF, corners {' '.join(CORNERS)}",
           flush=True)
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, env=env, timeout=600)
@@ -172,6 +184,7 @@ def collect(out, route_log):
 
     drc, antenna = route_violations(read_report(route_log), str(route_log))
 
+    # each check's worst over all four corners: setup binds at a slow one, hold at a fast one
     figures = {}
     for check in CHECKS:
         for corner in CORNERS:

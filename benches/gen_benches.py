@@ -339,7 +339,9 @@ def read_deck(dut=None):
     lines.append("")
     lines.append("* t_access_ns: worst RWL 50% to Q 50% of a 1 after 0 on the stored-1 background; swing_v:")
     lines.append("* worst RBL at RWL 50% less the lowest RBL of the access phase, every discharging read")
-    lines.append("* on both backgrounds; read_errors: Q wrong at the end of an access phase")
+    lines.append("* on both backgrounds; read_errors: Q wrong at the end of an access phase;")
+    lines.append("* t_clk_q_min_ns: CLK 50% to the first Q 50% crossing of a read cycle, least over every bit")
+    lines.append("* and read (a held 1 falls as LAT opens with X still precharged)")
     rbls = " ".join(f"v(xdut.rbl{b}) v(xdut.x{b})" for b in range(N_BITS))
     rwls = " ".join(f"v(xdut.rwl{r})" for r in sorted(set(READ_ROWS)))
     lines.append(".save " + " ".join(f"v(q{b})" for b in range(N_BITS)) + f" {rbls} {rwls} v(clk) v(vdd)")
@@ -356,7 +358,10 @@ def read_deck(dut=None):
     lines.append("let x1a1 = 0")
     lines.append("let nerr = 0")
     lines.append("let nok = 0")
+    lines.append("let tqmin = 1")
+    lines.append("let nmove = 0")
     n_expected = 0
+    n_move = 0
     for k, r in enumerate(READ_ROWS):
         td = f"{s.rise(k) - 1.0:.3f}n"
         lines.append(f"meas tran tc{k} when v(clk)=$&vh rise=1 td={td}")
@@ -366,6 +371,17 @@ def read_deck(dut=None):
         r = READ_ROWS[k]
         expect = contents[r][b]
         t_end = s.fall(k) - 0.05
+        # Q's first crossing in the cycle, either way: y is Q's distance past VDD/2 from its side at
+        # the CLK rise, pulled below zero 0.1 ns before the next rise, so that the measure always
+        # finds a crossing (a failed one voids the run) and one after t_none means none
+        t_stop, t_none = s.rise(k + 1) - 0.1, s.rise(k + 1) - 1.0
+        lines.append(f"meas tran s{k}_{b} find v(q{b}) at=$&tc{k}")
+        lines.append(f"let y{k}_{b} = (v(q{b}) - vh)*(2*(s{k}_{b} gt vh) - 1) - (time ge {t_stop:.3f}e-9)*4*vsup")
+        lines.append(f"meas tran d{k}_{b} when y{k}_{b}=0 fall=1 from=$&tc{k}")
+        lines.append(f"let tqmin = min(tqmin, d{k}_{b} - tc{k} + (d{k}_{b} gt {t_none:.3f}e-9))")
+        if case in ("1a0", "0a1"):
+            lines.append(f"let nmove = nmove + (d{k}_{b} lt {t_none:.3f}e-9)")
+            n_move += 1
         lines.append(f"meas tran e{k}_{b} find v(q{b}) at={t_end:.3f}n")
         lines.append(f"let nerr = nerr + abs((e{k}_{b} gt vh) - {expect})")
         if case in ("1a0", "1a1"):
@@ -398,6 +414,12 @@ def read_deck(dut=None):
     lines.append("else")
     lines.append(f"  echo read: measurements missing on some discharging reads, no figure printed")
     lines.append("  print nok")
+    lines.append("end")
+    lines.append("let t_clk_q_min_ns = tqmin*1e9")
+    lines.append(f"if nmove = {n_move}")
+    lines.append("  print t_clk_q_min_ns")
+    lines.append("else")
+    lines.append("  echo read: a read that changes Q has no Q crossing, no t_clk_q_min_ns printed")
     lines.append("end")
     lines.append(".endc")
     lines.append(".end")

@@ -60,23 +60,30 @@ run
 meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
 let v90 = 0.9*vsup
-* write times, each counted inside its own access phase; a write that never completes keeps
-* its 1 s start value, and then no t_write_ns is printed
+* write times, each counted inside its own access phase (CLK rise to the sample of the cell at
+* 10, 20 and 30 ns); a write that does not complete there keeps its 1 s start value, and then no
+* t_write_ns is printed
 let tw1 = 1
 let tw2 = 1
 let tw3 = 1
-meas tran tw1 trig v(wwl5) val=$&vhalf rise=1 td=5n  targ v(q5) val=$&vhalf rise=1 td=5n
-meas tran tw2 trig v(wwl5) val=$&vhalf rise=1 td=15n targ v(q5) val=$&vhalf fall=1 td=15n
-meas tran tw3 trig v(wwl5) val=$&vhalf rise=1 td=25n targ v(q5) val=$&vhalf rise=1 td=25n
+meas tran ww1 when v(wwl5)=$&vhalf rise=1 from=5n to=10n
+meas tran ww2 when v(wwl5)=$&vhalf rise=1 from=15n to=20n
+meas tran ww3 when v(wwl5)=$&vhalf rise=1 from=25n to=30n
+meas tran tw1 when v(q5)=$&vhalf rise=1 from=5n to=10n
+meas tran tw2 when v(q5)=$&vhalf fall=1 from=15n to=20n
+meas tran tw3 when v(q5)=$&vhalf rise=1 from=25n to=30n
+let writes_timed = (tw1 lt 1) + (tw2 lt 1) + (tw3 lt 1)
+let dw1 = tw1 - ww1
+let dw2 = tw2 - ww2
+let dw3 = tw3 - ww3
 * the lower of the two lines, point by point, so one crossing says both are back
 let wlo = (v(wbl) + v(wblb) - abs(v(wbl) - v(wblb)))/2
 meas tran tr1 trig v(prew_b) val=$&vhalf fall=1 td=10n targ wlo val=$&v90 rise=1 td=10n
 meas tran tr2 trig v(prew_b) val=$&vhalf fall=1 td=20n targ wlo val=$&v90 rise=1 td=20n
 meas tran tr3 trig v(prew_b) val=$&vhalf fall=1 td=30n targ wlo val=$&v90 rise=1 td=30n
 * worst of three: max(a, b) = (a + b + |a - b|)/2
-let tw12 = (tw1 + tw2 + abs(tw1 - tw2))/2
-let t_write_ns = (tw12 + tw3 + abs(tw12 - tw3))/2*1e9
-let writes_timed = (tw1 lt 1) + (tw2 lt 1) + (tw3 lt 1)
+let dw12 = (dw1 + dw2 + abs(dw1 - dw2))/2
+let t_write_ns = (dw12 + dw3 + abs(dw12 - dw3))/2*1e9
 let tr12 = (tr1 + tr2 + abs(tr1 - tr2))/2
 let wbl_recover_ns = (tr12 + tr3 + abs(tr12 - tr3))/2*1e9
 * cell 5 at the end of each write's access phase: 1, 0, 1

@@ -37,17 +37,22 @@ def figures(log_path, names):
 
 
 def read_runs(folder):
-    """(CLK rise to RWL, CLK rise to Q) at 50 %, in ns, for each corner and temperature end."""
+    """(CLK rise to RWL, CLK rise to the latest Q, CLK rise to the earliest Q movement) at 50 %,
+    in ns, for each corner and temperature end."""
     delays = {}
     for corner in CORNERS:
         for temp in TEMPS:
             run = f"{corner}_temp_{temp}"
-            found = figures(Path(folder) / run / "run.log", ("t_clk_rwl_ns", "t_access_ns"))
+            found = figures(Path(folder) / run / "run.log",
+                            ("t_clk_rwl_ns", "t_access_ns", "t_clk_q_min_ns"))
             rwl = found["t_clk_rwl_ns"]
             q = rwl + found["t_access_ns"]
+            first = found["t_clk_q_min_ns"]
             if not 0.1 < rwl < q < 10:
                 raise TimingError(f"{run}: CLK to RWL {rwl} ns and to Q {q} ns are out of range")
-            delays[run] = (rwl, q)
+            if not 0.05 < first <= q:
+                raise TimingError(f"{run}: earliest Q {first} ns is out of range (latest {q} ns)")
+            delays[run] = (rwl, q, first)
     return delays
 
 
@@ -75,7 +80,7 @@ def down(value):
 
 def sdc_text(delays, timing, source):
     q_max = max(delays, key=lambda run: delays[run][1])
-    q_min = min(delays, key=lambda run: delays[run][0])
+    q_min = min(delays, key=lambda run: delays[run][2])
     setup = max(timing, key=lambda c: timing[c]["setup_ns"])
     hold = max(timing, key=lambda c: timing[c]["hold_ns"])
     lines = [
@@ -83,9 +88,10 @@ def sdc_text(delays, timing, source):
         f"# From the read bench at {', '.join(CORNERS)}, at -40 and 125 C, and the inreg bench",
         f"# at the same corners: {source}.",
         "#",
-        "# read run            CLK to RWL (ns)  CLK to Q (ns)",
+        "# read run            CLK to RWL (ns)  CLK to Q (ns)  first Q move (ns)",
     ]
-    lines += [f"#   {run:<18}{rwl:10.3f}{q:15.3f}" for run, (rwl, q) in delays.items()]
+    lines += [f"#   {run:<18}{rwl:10.3f}{q:15.3f}{first:17.3f}"
+              for run, (rwl, q, first) in delays.items()]
     lines += ["#", "# inreg run      setup (ns)  hold (ns)"]
     lines += [f"#   {corner:<13}{timing[corner]['setup_ns']:9.3f}{timing[corner]['hold_ns']:11.3f}"
               for corner in timing]
@@ -94,9 +100,9 @@ def sdc_text(delays, timing, source):
         "# each figure rounded to the picosecond on its safe side",
         f"# latest Q: the slowest discharging read ({q_max})",
         f"set macro_clk_q_max_ns {up(delays[q_max][1])}",
-        "# earliest Q: a read of 0 after a read of 1 moves Q as LAT opens, with the read wordline,",
-        f"# well before any discharging read, so the least CLK to RWL stands for it ({q_min})",
-        f"set macro_clk_q_min_ns {down(delays[q_min][0])}",
+        "# earliest Q: the first Q crossing of any read cycle (a held 1 falls as LAT opens with X",
+        f"# still precharged, so Q is invalid from this to the latest Q) ({q_min})",
+        f"set macro_clk_q_min_ns {down(delays[q_min][2])}",
         f"# input registers: worst setup ({setup}) and worst hold ({hold})",
         f"set macro_setup_ns {up(timing[setup]['setup_ns'])}",
         f"set macro_hold_ns {up(timing[hold]['hold_ns'])}",

@@ -6,7 +6,7 @@ create_clock -name clk -period 10.0 [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# derate cells and nets 5 % at both corners
+# derate cells and nets 5 % at every corner
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -47,24 +47,31 @@ def cycle_edges(k, **shift):
 
 
 def ramp_points(edges, idle_high):
-    """PWL points (ns, V) of a line with linear edges of EDGE ns centred on each t50."""
+    """PWL points (ns, V) of a line with linear edges centred on each t50, EDGE ns long unless
+    an edge carries its own length as a third item."""
     v = VDD if idle_high else 0.0
     points = [(0.0, v)]
-    for t50, rising in sorted(edges):
-        points.append((t50 - EDGE / 2, v))
+    for edge in sorted(edges):
+        t50, rising = edge[:2]
+        width = edge[2] if len(edge) > 2 else EDGE
+        points.append((t50 - width / 2, v))
         v = VDD if rising else 0.0
-        points.append((t50 + EDGE / 2, v))
+        points.append((t50 + width / 2, v))
     return points
 
 
-def standin(shifts=None, glitches=(), drop=()):
+def standin(shifts=None, glitches=(), drop=(), widths=None, predecode=None):
     """(t in s, {node: values}) of the whole plan on the union of all breakpoints, so that linear
     interpolation between samples is exact. shifts = {cycle: {edge: ns}}; glitches are
-    (node, t0 ns, level V) triangles 0.2 ns wide; nodes in `drop` are left out."""
-    shifts = shifts or {}
+    (node, t0 ns, level V) triangles 0.2 ns wide; nodes in `drop` are left out; widths =
+    {cycle: {node: ns}} lengthens that node's edges in the cycle; predecode = {(cycle, "p0" or
+    "p1"): ns} delays that predecode line's fall on an address step."""
+    shifts, widths, predecode = shifts or {}, widths or {}, predecode or {}
     lines = {n: [] for n in phases.wave_names()}
     for k in range(len(phases.RE)):
         for node, edges in cycle_edges(k, **shifts.get(k, {})).items():
+            if node in widths.get(k, {}):
+                edges = [(t50, rising, widths[k][node]) for t50, rising in edges]
             lines[node] += edges
     # registered enables settle 0.2 ns after each CLK rise; the predecode lines fall there too
     for node, plan in (("req", phases.RE), ("weq", phases.WE)):
@@ -74,8 +81,9 @@ def standin(shifts=None, glitches=(), drop=()):
     for k, hi, write in phases.ADDRESS_STEPS:
         dec = "xdec_w" if write else "xdec_r"
         t_fall = phases.rise_time(k) * 1e9 + 0.5
-        for node in ("%s.p0_3" % dec, "%s.p1_%d" % (dec, hi)):
-            lines[node] += [(t_fall, False), (t_fall + 2.0, True)]
+        for line, node in (("p0", "%s.p0_3" % dec), ("p1", "%s.p1_%d" % (dec, hi))):
+            t = t_fall + predecode.get((k, line), 0.0)
+            lines[node] += [(t, False), (t + 2.0, True)]
     idle_high = {"pre", "se_b", "req", "weq"} | {n for n in lines if n.startswith("xdec")}
     pts = {}
     for node, edges in lines.items():
@@ -166,6 +174,64 @@ def test_write_only_cycle_takes_no_read_step():
     f = phases.measure(*standin({6: {"wden_fall": 0.10}}), VDD)
     assert f["gap_wwl_wden_fall_ps"] == pytest.approx(280, abs=0.5)
     assert f["gap_en_pre_fall_ps"] == pytest.approx(100, abs=0.5)
+
+
+# each worst-of figure with unequal values in two cycles, the worse one first or last; where
+# lines compete in a cycle, the competing line sets the worse value in one of the two cycles.
+# (figure, cycles, {edge: ns} giving the worse value, {edge: ns} giving the lesser, worse value)
+WORST_OF = [
+    ("gap_pre_seb_ps", (1, 8), {"se_b_fall": -0.08}, {"se_b_fall": -0.03}, 120),
+    # PRE falls after PRE_B rises (0.27 against 0.20), so PRE sets the step
+    ("gap_pre_seb_ps", (1, 8), {"pre_fall": 0.12}, {"pre_b_rise": 0.05}, 130),
+    ("gap_seb_prexb_ps", (1, 8), {"prex_b_rise": -0.08}, {"prex_b_rise": -0.03}, 170),
+    ("gap_prexb_en_ps", (1, 8), {"ren_rise": -0.10}, {"ren_rise": -0.05}, 200),
+    # the earliest of REN, LAT, WEN and WDEN
+    ("gap_prexb_en_ps", (1, 8), {"lat_rise": -0.10}, {"wen_rise": -0.05}, 220),
+    ("gap_prexb_en_ps", (1, 8), {"wden_rise": -0.20}, {"ren_rise": -0.10}, 150),
+    ("t_clk_rwl_ns", (1, 8), {"rwl_rise": 0.20}, {"rwl_rise": 0.10}, 1.20),
+    ("gap_prewb_wden_ps", (1, 8), {"prew_b_rise": 0.20}, {"prew_b_rise": 0.10}, 450),
+    ("t_clk_wwl_ns", (1, 8), {"wwl_rise": 0.30}, {"wwl_rise": 0.10}, 1.35),
+    ("gap_rwl_lat_fall_ps", (1, 8), {"lat_fall": -0.10}, {"lat_fall": -0.05}, 150),
+    ("gap_wwl_wden_fall_ps", (1, 8), {"wden_fall": -0.10}, {"wden_fall": -0.05}, 180),
+    ("gap_seb_prexb_fall_ps", (1, 8), {"prex_b_fall": -0.08}, {"prex_b_fall": -0.04}, 120),
+    ("gap_seb_preb_fall_ps", (1, 8), {"pre_b_fall": -0.06}, {"pre_b_fall": -0.03}, 40),
+    # the latest of LAT and WDEN against the earliest precharge line
+    ("gap_en_pre_fall_ps", (1, 8), {"lat_fall": 0.15}, {"prew_b_fall": -0.10}, 100),
+    ("gap_en_pre_fall_ps", (1, 8), {"pre_rise": -0.12}, {"wden_fall": 0.05}, 80),
+    # the latest of the precharge lines after CLK fall
+    ("t_fall_seq_ns", (1, 8), {"prex_b_fall": 0.20}, {"pre_b_fall": 0.15}, 1.45),
+    ("t_fall_seq_ns", (1, 8), {"pre_b_fall": 0.35}, {"prex_b_fall": 0.10}, 1.50),
+    # TSO against the enables' change, in cycles where RE or WE change
+    ("gate_setup_ps", (7, 10), {"tso_rise": -0.06}, {"tso_rise": -0.03}, 40),
+    ("gate_setup_ps", (6, 9), {"tso_rise": -0.07}, {"tso_rise": -0.02}, 30),
+]
+
+
+@pytest.mark.parametrize("figure, cycles, worse, lesser, value", WORST_OF)
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_worst_of_every_figure_in_either_order(figure, cycles, worse, lesser, value, order):
+    first, last = cycles
+    shifts = {first: worse, last: lesser} if order == "worse first" else {first: lesser, last: worse}
+    f = phases.measure(*standin(shifts), VDD)
+    tol = 1e-3 if figure.endswith("_ns") else 0.5
+    assert f[figure] == pytest.approx(value, abs=tol)
+
+
+@pytest.mark.parametrize("first, last", [(1, 8), (8, 1)])
+def test_slowest_se_b_rise_in_either_order(first, last):
+    # 10% to 90% of a linear edge is 0.8 of its length
+    f = phases.measure(*standin(widths={first: {"se_b": 0.30}, last: {"se_b": 0.20}}), VDD)
+    assert f["seb_rise_ps"] == pytest.approx(240, abs=0.5)
+
+
+@pytest.mark.parametrize("worse, lesser", [((1, "p0"), (8, "p1")), ((8, "p1"), (1, "p0")),
+                                           ((5, "p1"), (2, "p0")), ((2, "p0"), (5, "p1"))])
+def test_address_slack_is_the_later_predecode_line_of_the_worst_step(worse, lesser):
+    # REN 0.95 and WEN 0.96 after CLK; the predecode lines fall at 0.5, one of them later here
+    f = phases.measure(*standin(predecode={worse: 0.25, lesser: 0.10}), VDD)
+    is_write = [w for k, _hi, w in phases.ADDRESS_STEPS if k == worse[0]][0]
+    enable = 0.96 if is_write else 0.95
+    assert f["addr_slack_ps"] == pytest.approx((enable - 0.75) * 1e3, abs=0.5)
 
 
 # --- the gating --------------------------------------------------------------------------------

@@ -8,15 +8,19 @@ import gen_benches as gb  # noqa: E402
 from spicerun import run_deck  # noqa: E402
 
 VDD = 1.8
-FIGS = ["t_access_ns", "swing_v", "v_pre_v", "t_clk_rwl_ns", "read_errors", "x_1a1_over_1a0"]
+FIGS = ["t_access_ns", "swing_v", "v_pre_v", "t_clk_rwl_ns", "read_errors", "x_1a1_over_1a0",
+        "t_clk_q_min_ns"]
 
 
-def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=None):
+def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=None, dip=None,
+             stuck=None):
     """q_delay[(k, b)]: RWL-to-Q delay of a 1-after-0 read (default 0.40 ns); rwl_delay[k]: CLK to
     RWL 50% (default 1.05 ns); rbl_min[(k, b)]: lowest RBL of a discharging read (default 0.60 V,
     from a precharge level of 1.10 V); wrong: a (k, b), not a 1 after 0, whose Q ends wrong;
-    no_rise: a 1-after-0 (k, b) whose Q never rises in its access phase."""
-    q_delay, rwl_delay, rbl_min = q_delay or {}, rwl_delay or {}, rbl_min or {}
+    no_rise: a 1-after-0 (k, b) whose Q never rises in its access phase; dip[(k, b)]: CLK to the
+    50% point of a 0.3 ns dip of Q to the other level, ahead of RWL; stuck: a bit whose Q stays
+    at its starting value."""
+    q_delay, rwl_delay, rbl_min, dip = q_delay or {}, rwl_delay or {}, rbl_min or {}, dip or {}
     contents = gb.read_contents()
     cases = {(k, b): c for k, b, c in gb.read_cases()}
 
@@ -37,6 +41,10 @@ def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=Non
             for k, r in enumerate(gb.READ_ROWS):
                 case = cases[(k, b)]
                 want = contents[r][b] ^ int((k, b) == wrong)
+                if (k, b) in dip:
+                    td = s.rise(k) + dip[(k, b)]
+                    q_pts += [(td - 0.05, qv), (td + 0.05, VDD - qv), (td + 0.25, VDD - qv),
+                              (td + 0.35, qv)]
                 if case in ("1a0", "1a1"):
                     lo = rbl_min.get((k, b), 0.6)
                     t1 = tw[k] + 0.5
@@ -53,6 +61,8 @@ def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=Non
                     v = VDD if want else 0.0
                     q_pts += [(t, qv), (t + 0.1, v)]
                     qv = v
+            if b == stuck:
+                q_pts = [(0.0, 0.0)]
             sub.append(f"Vq{b} Q{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in q_pts) + ")")
             sub.append(f"Vrbl{b} rbl{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in rbl_pts) + ")")
             sub.append(f"Vx{b} x{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in x_pts) + ")")
@@ -76,6 +86,10 @@ def test_known_waveforms():
     assert abs(figs["t_clk_rwl_ns"] - 1.05) < 0.02
     assert figs["read_errors"] == 0
     assert abs(figs["x_1a1_over_1a0"] - 1.2) < 0.03
+    # the earliest Q crossing: a 1-after-0 read's rise, RWL 1.05 ns plus 0.40 ns after CLK
+    assert abs(figs["t_clk_q_min_ns"] - 1.45) < 0.01
+    # reads that leave Q still fail no measure: signoff voids a run on one
+    assert "failed" not in out and "Error" not in out, out[-2000:]
 
 
 def test_worst_access_and_swing_early_or_late():
@@ -109,3 +123,24 @@ def test_missing_rise_prints_no_figure():
     figs, out = run(stand_in(no_rise=(2, 0)))
     assert "t_access_ns" not in figs and "swing_v" not in figs
     assert "measurements missing" in out
+
+
+def test_earliest_q_is_a_dip_of_a_held_one():
+    # cycle 3 bit 4 and cycle 4 bit 9 are reads of 1 after 1: Q dips before RWL, unequal in both
+    # orders; the least CLK to Q crossing is the earlier dip
+    for early, late in [((3, 4), (4, 9)), ((4, 9), (3, 4))]:
+        figs, out = run(stand_in(dip={early: 0.60, late: 0.80}))
+        assert abs(figs["t_clk_q_min_ns"] - 0.60) < 0.01, (early, out[-2000:])
+        assert abs(figs["t_access_ns"] - 0.40) < 0.01
+
+
+def test_earliest_q_of_a_read_of_zero_after_one():
+    # cycle 2 bit 1: a 0 after 1 whose Q falls 0.9 ns after CLK, ahead of every other edge
+    figs, _ = run(stand_in(dip={(2, 1): 0.9}))
+    assert abs(figs["t_clk_q_min_ns"] - 0.90) < 0.01
+
+
+def test_stuck_q_prints_no_earliest_q():
+    figs, out = run(stand_in(stuck=6))
+    assert "t_clk_q_min_ns" not in figs
+    assert "no t_clk_q_min_ns printed" in out

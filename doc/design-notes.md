@@ -674,10 +674,13 @@ paths into and out of the macro as well as its own.
 `make flow` empties `build/flow/` and runs ORFS's `finish` target with `flow/config.mk`, on two
 cores. ORFS writes nothing into `$FLOW_HOME`. The `flow` bench (`benches/flow.py`, a command bench
 with no corners) then times the finished netlist `6_final.v` with its extracted parasitics
-`6_final.spef` in OpenSTA, at both corners with the project's SDC, and reads the detailed router's
-log. It prints the worst setup and hold slack over the two corners, the same for the paths into
-the macro's inputs and out of its Q, and the violations left after detailed routing (router DRC
-plus antenna nets). It fails without a figure when a report is missing, empty or unparsed, or when
+`6_final.spef` in OpenSTA, at the four corners of `flow/config.mk` with the project's SDC, and reads
+the detailed router's log. It prints setup and hold slack at each corner, the worst setup and the
+worst hold slack over all four (`logic_setup`, `logic_hold`; setup binds at a slow corner, hold at
+a fast one), the same for the paths into the macro's inputs and out of its Q, and the violations
+left after detailed routing (router DRC plus antenna nets). It fails without a figure when
+`flow/config.mk` does not list the four corners with an ss view for each slow one and an ff view
+for each fast one, when any corner's report is missing, empty, unparsed or times no path, or when
 `check_setup` finds an unconstrained endpoint, a missing clock or a loop.
 
 ### Flow settings (`flow/config.mk`)
@@ -686,13 +689,22 @@ plus antenna nets). It fails without a figure when a report is missing, empty or
 |---|---|---|
 | platform, design | sky130hd, nailrf_bist | |
 | HDL front end | slang | SystemVerilog as written |
-| CORNERS | slow fast | the stock flow repairs one corner unless both are listed |
-| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the kit's hottest ss view; the macro's slow corner is 1.62 V, 125 C |
-| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | the kit's highest-supply ff view; the macro's fast corner is 1.98 V, -40 C |
+| CORNERS | slow_cold slow_hot fast_cold fast_hot | the stock flow repairs one corner unless all are listed |
+| SLOW_COLD_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60 | at 1.60 V the library is slower cold (below) |
+| SLOW_HOT_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the kit's hottest ss view; the macro's slow corner is 1.62 V, 125 C |
+| FAST_COLD_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | the kit's highest-supply ff view; the macro's fast corner is 1.98 V, -40 C |
+| FAST_HOT_LIB_FILES | sky130_fd_sc_hd__ff_100C_1v95 | ff at 100 C is faster on some arcs than at -40 C (below) |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.55 | about 270 cells and 92 pins |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | repair beyond zero, so the routed parasitics keep both slacks positive |
 | OR_SEED | 42 | fixed seed for the detailed router |
 | NUM_CORES | 2 | |
+
+The ss and ff views at 1.60 V and 1.95 V exist at -40 C and 100 C only. Neither temperature is
+the worse one on every arc: mid-table (middle index of the first arc's table), ss_n40C_1v60 is
+slower than ss_100C_1v60 by 9 % on dfxtp_1's clock-to-Q rise, 10 % on mux2_1's fall, 16 % on
+xor2_1's fall and 19 % on inv_1's rise, more than the 5 % derate; ff_100C_1v95 is faster than
+ff_n40C_1v95 on inv_1's rise (0.094 against 0.106 ns) and xor2_1's fall (0.132 against 0.145 ns).
+So both checks run at both temperatures.
 
 Synthesis maps to the typical view, as the platform does. The stock clock-tree repair step is kept:
 no constraint follows the tree (see below), so the SDC needs no second reading after the tree is
@@ -703,7 +715,7 @@ built.
 | item | value |
 |---|---|
 | clock CLK | 10 ns; uncertainty 0.2 ns setup, 0.05 ns hold |
-| derate | 5 % on cells and nets, early 0.95 and late 1.05, at both corners |
+| derate | 5 % on cells and nets, early 0.95 and late 1.05, at every corner |
 | outputs to the macro (RE, RA, WE, WA, D) | -max = macro setup, -min = minus macro hold; 5 fF load |
 | inputs from the macro (Q) | -max and -min = latest and earliest CLK rise to Q at 50 %; driven as by an inv_1 |
 | user port and test controls (RE_I, RA_I, WE_I, WA_I, D_I, TEST_EN, RST_N) | 0.15 ns to 3.0 ns; driven by a dfxtp_1 |
@@ -720,8 +732,17 @@ the SDC finds the generated macro figures through the environment (`NAILRF_FLOW`
 
 `flow/macro_timing.py` writes this file from the runs of `make macro-timing`:
 
-- Clock-to-Q: `t_clk_rwl_ns + t_access_ns` of the read bench (extracted column in the macro), at
-  each corner and both temperature ends; the largest is the SDC's -max, the smallest its -min.
+- Latest clock-to-Q: `t_clk_rwl_ns + t_access_ns` of the read bench (extracted column in the
+  macro), at each corner and both temperature ends; the largest is the SDC's -max.
+- Earliest clock-to-Q: `t_clk_q_min_ns` of the read bench, CLK rise 50 % to the first 50 %
+  crossing of Q in any read cycle, least over every bit and read; the least over the runs is the
+  SDC's -min. Q is invalid between the two on every read: a held 1 falls as LAT opens while X is
+  still precharged, and comes back when X discharges. The generator fails without writing when a
+  run lacks the figure, prints it garbled, or has it outside 0.05 ns to its latest Q. The bench
+  prints it only when every read that changes Q (1 after 0, 0 after 1) has its crossing. A read
+  that leaves Q still must not fail a measure (signoff voids a run on one), so each cycle's measure
+  looks for the crossing on a helper vector that is pulled below zero 0.1 ns before the next CLK
+  rise; one found in the cycle's last 1 ns counts as none (LAT is closed then).
 - Setup and hold: the inreg bench (`benches/inreg.sp`) at each corner; the largest of each.
 
 Figures of `make macro-timing` (read bench on the extracted column in the macro; inreg on the
@@ -738,7 +759,7 @@ schematic registers), as written to `flow/macro_timing.sdc`:
 | SDC figure | value | from |
 |---|---|---|
 | macro_clk_q_max_ns | 3.319 | ss_hot, 125 C: 1.487 + 1.831 |
-| macro_clk_q_min_ns | 0.706 | ff_cold, -40 C: the least CLK to RWL |
+| macro_clk_q_min_ns | 0.706 | ff_cold, -40 C: the least CLK to RWL (older generator; see below) |
 | macro_setup_ns | 0.041 | ss_hot |
 | macro_hold_ns | 0.042 | fs_cold |
 
@@ -749,8 +770,11 @@ clean-clone CI run to the last digit. The settled clock-to-Q of the input regist
 The earliest Q is not taken from a discharging read. A read of 0 after a read of 1 moves Q as LAT
 opens, with the read wordline. A copy of the read deck at ff_cold, -40 C, with a measure of every
 Q crossing after each CLK rise added (run outside the project, once), found the earliest at
-0.728 ns against 1.507 ns for the discharging reads. The generator therefore takes the least
-CLK-to-RWL time (0.707 ns there) as the SDC's -min.
+0.728 ns against 1.507 ns for the discharging reads. The generator that wrote the file above took
+the least CLK-to-RWL time (0.707 ns there) as the SDC's -min. The read bench now measures the
+earliest Q movement itself (`t_clk_q_min_ns`) and the generator takes the -min from it; `make
+macro-timing` has not been run since (it needs the whole macro at every corner), so
+`flow/macro_timing.sdc` still holds 0.706 ns from the CLK-to-RWL time.
 
 The inreg bench drives CLK through 50 ohm with 100 ps edges into all 26 input registers and ctrl,
 as the macro's benches do, and each data input through 1 kohm with 100 ps edges. Four registers are
@@ -763,29 +787,33 @@ D and CLK at the macro's pins, from the last passing run.
 
 ### Results
 
-Run on the self-test RTL of branch b7 at commit 2d050ba, with the macro timing above.
+Run on the self-test RTL as at commit 8ba55e9, with the four corners of `flow/config.mk` above and
+the macro timing above (0.706 to 3.319 ns on Q): `make flow`, then
+`signoff sim signoff/nailrf.toml flow --corner tt --out build/sim/flow`.
 
-| slack (ns) | slow setup | fast setup | slow hold | fast hold |
-|---|---|---|---|---|
-| all paths | 3.263 | 5.484 | 0.305 | 0.157 |
-| into the macro (RE, RA, WE, WA, D) | 5.661 | 6.377 | 0.910 | 0.351 |
-| out of the macro (Q) | 3.263 | 5.484 | 1.341 | 0.843 |
+| slack (ns) | setup ss -40 C | setup ss 100 C | setup ff -40 C | setup ff 100 C | hold ss -40 C | hold ss 100 C | hold ff -40 C | hold ff 100 C |
+|---|---|---|---|---|---|---|---|---|
+| all paths | 2.858 | 3.432 | 5.554 | 5.589 | 0.641 | 0.624 | 0.154 | 0.167 |
+| into the macro (RE, RA, WE, WA, D) | 5.401 | 5.667 | 6.379 | 6.369 | 0.965 | 0.898 | 0.347 | 0.360 |
+| out of the macro (Q) | 2.858 | 3.432 | 5.554 | 5.589 | 1.424 | 1.365 | 0.842 | 0.824 |
 
 | figure | value |
 |---|---|
-| worst setup slack, logic_setup | 3.263 ns (slow: Q[4] to a FAIL_ADDR register) |
-| worst hold slack, logic_hold | 0.157 ns (fast: op_addr[1] to check_addr[1]) |
+| worst setup slack, logic_setup | 2.858 ns (ss, -40 C: Q[4] to FAIL_BIT[0]) |
+| worst hold slack, logic_hold | 0.154 ns (ff, -40 C: op_addr[3] to check_addr[3]) |
 | violations after detailed routing, logic_route | 0 (router DRC 0, antenna nets 0) |
 | cells after synthesis | 270, 2437 um2 |
-| cells in the layout | 452 without fill: 39 registers, 80 port buffers, 10 repair buffers (2 for hold), 102 taps; 3457 um2 |
-| die | 92.1 x 92.1 um, 44 % utilised |
-| run time of `make flow` | 2 min 4 s to 2 min 17 s on 2 cores (machine shared with other runs) |
+| cells in the layout | 457 without fill: 39 registers, 80 port buffers, 4 hold buffers, 102 taps; 3525 um2 |
+| die | 92.1 x 92.1 um, 45 % utilised |
+| run time of `make flow` | 4 min 42 s on 2 cores (the machine shared with the unit tests) |
 
-The worst setup path runs from Q, where the macro's slowest read (3.319 ns) leaves 6.7 ns for the
-compare and first-failure logic. The worst hold path is a register-to-register copy of the address
-in the self-test; the paths through the user's mux into the macro keep 0.351 ns at the fast
-corner. ORFS's own final report gives the same slacks (3.263 and 0.157 ns), since it times the
-same SPEF with the same SDC. Two runs of `make flow` gave the same figures to the last digit.
+The cold ss corner sets setup: 0.574 ns less than at 100 C on the same path from Q, where the
+macro's slowest read (3.319 ns) leaves 6.7 ns for the compare and first-failure logic. The run
+with the hot ss and cold ff views only (commit 2d050ba) gave 3.263 and 0.157 ns; the cold ss
+view was not timed then. Hold binds at the cold ff corner on a register-to-register copy of the
+address; ff at 100 C keeps 0.013 ns more there, while on the paths out of Q it is the worse of the
+two (0.824 against 0.842 ns). ORFS's own final report gives the same worst slacks (2.858 and
+0.154 ns).
 
 `doc/flow_layout.png` is ORFS's placement picture of the finished layout (`final_placement` in
 `build/flow/reports/`): the pins of the macro's ports and the user's port on all four sides.
@@ -805,9 +833,9 @@ same SPEF with the same SDC. Two runs of `make flow` gave the same figures to th
 - `signoff sim` empties its folder at each call, so `make macro-timing` gives each bench its own
   `--out` and all five corners in one call; the read bench runs with `-j 1` (one whole-macro run
   at a time).
-- The read bench measures Q on discharging reads only. On a read of 0 after a read of 1, Q falls as
-  LAT opens, 0.78 ns before the discharging reads' Q at ff_cold, -40 C, so the earliest Q comes
-  from the CLK-to-RWL time (above).
+- The read bench's access time covers discharging reads only. On a read of 0 after a read of 1, and
+  on a read of 1 after a held 1, Q falls as LAT opens, 0.78 ns before the discharging reads' Q at
+  ff_cold, -40 C, so the bench also prints the earliest Q crossing of any read (above).
 
 ### What CI needs
 
