@@ -520,6 +520,14 @@ write_errors was never judged. Fix: the write times start at 1 s and are listed 
 t_write_ns is printed only when all three writes complete, and write_errors also counts cell 5
 at the end of each write's access phase. Run: write at tt, with and without the fault (3 errors).
 
+**A write that landed after its access phase was timed.** Seen: the write times had no end bound,
+so a cell that flipped after its phase's sample (a stand-in flipping at 12 ns for the write of
+5 to 10 ns) gave t_write_ns = 6.35 ns beside write_errors = 1. Fix: WWL's rise and the cell's
+crossing are each looked for from the CLK rise to the sample at 10, 20 and 30 ns (the crossing's
+measures keep the names tw1 to tw3 of may_fail). Runs: tests/test_write_measure.py; write at tt
+gives t_write_ns = 0.176 ns, write_errors = 0, wbl_recover_ns = 0.254 ns, as before the change
+(`signoff sim signoff/nailrf.toml write --corner tt`, schematic).
+
 **A first layout fault was floating metal.** Seen: a WBL strap drawn beside RBL and joined by a
 0.2 um via2 passed LVS but moved coupling by 1 mV. Cause: Magic's via2 needs 0.28 um; the strap was
 not on WBL at all, and the extraction tied it to ground through 1e15 ohm. Fix: 0.28 um vias with
