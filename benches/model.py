@@ -16,7 +16,7 @@ from measure import MeasureError, check_log, read_figure  # noqa: E402
 PARAMS = [
     ("VDD", "V"), ("V_PRE", "V"), ("V_TRIP", "V"), ("V_REL", "V"), ("C_BL", "fF"),
     ("C_VG", "fF"), ("I_CELL", "uA"), ("V_EQ", "V"), ("V_MID", "V"), ("I_IDLE", "uA"), ("I_SEL", "uA"),
-    ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_CLK_RWL", "ns"),
+    ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_DOUT", "ns"), ("T_CLK_RWL", "ns"),
 ]
 BEGIN, END = "// BEGIN typical", "// END typical"
 ROWS = gen_benches.N_ROWS
@@ -31,6 +31,8 @@ WAVE_BITS = (0, 1)
 # phase lines (model_load.sp's charges) and the columns that model_sense.sp loads each with
 PHASE_LINES = ("PRE", "PREB", "SEB", "PREX", "LAT")
 COLUMNS_ELSEWHERE = 13
+# model_dout.sp: the column lines carry all 16 columns, dout's lines the 15 other douts
+DOUT_DECK_LOADS = {"PRE": 16, "PREB": 16, "SEB": 16, "PREX": 15, "LAT": 15}
 # the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
 LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
 
@@ -68,6 +70,29 @@ def flat_probes(deck_text, netlist_text):
     if not re.search(r"\bxsense_\w+", body.group(0), re.I):
         raise MeasureError("the column has neither a sense instance nor its extracted nets")
     return re.sub(r"\b(\w+)\.xsense\.(\w+)", r"\1.xsense_\2", deck_text)
+
+
+def wire_capacitance(netlist_text, net):
+    """The capacitance (F) that the column's netlist hangs on one of its nets: every capacitor
+    with a terminal on it, to any other net; none in a schematic column."""
+    body = re.search(r"^\.subckt\s+column\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("no .subckt column in the netlist")
+    total = 0.0
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        if net.lower() not in (words[1].lower(), words[2].lower()):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise MeasureError("capacitor value not a number: %r" % line) from None
+        if not value >= 0:
+            raise MeasureError("negative capacitor: %r" % line)
+        total += value
+    return total
 
 
 def cell_library(netlist_text, root):
@@ -258,6 +283,36 @@ def word_line_delay(t_rwl, t_end, q_cell, i_end):
     if not i_end > 0:
         raise MeasureError("cell current %g A at the end is not positive" % i_end)
     return (t_end - t_rwl) - q_cell / i_end
+
+
+def sense_delay(t_rwl, t_trip, t_x):
+    """T_SENSE (s): RBL through V_TRIP to X at 50%, from model_sense.sp's second cycle, whose
+    word line, trip and X must come in that order."""
+    if not t_rwl < t_trip < t_x:
+        raise MeasureError("model_sense: RWL %.4g, trip %.4g and X %.4g s out of order"
+                           % (t_rwl, t_trip, t_x))
+    return t_x - t_trip
+
+
+def dout_delay(t_x, t_q):
+    """T_DOUT (s): X at 50% to Q at 50%, from model_dout.sp; Q must follow X."""
+    if not t_x < t_q:
+        raise MeasureError("model_dout: X at %.4g s, Q at %.4g s" % (t_x, t_q))
+    return t_q - t_x
+
+
+def y_edge(t20, t50, t80, vdd):
+    """PWL points (text, after a first point at 0 V) of the stand-in's gate: through y's 20, 50
+    and 80% crossings, and on to 0 V and VDD at the slopes of the outer segments."""
+    if not 0 < t20 < t50 < t80:
+        raise MeasureError("y's 20, 50 and 80%% points %.4g, %.4g and %.4g s out of order"
+                           % (t20, t50, t80))
+    t_start = t20 - (t50 - t20) * 2 / 3
+    t_end = t80 + (t80 - t50) * 2 / 3
+    if not t_start > 0:
+        raise MeasureError("y's edge would start at %.4g s" % t_start)
+    points = [(t_start, 0.0), (t20, 0.2 * vdd), (t50, 0.5 * vdd), (t80, 0.8 * vdd), (t_end, vdd)]
+    return " ".join("%.6gn %.6g" % (t * 1e9, v) for t, v in points)
 
 
 def leak_terms(q_idle, q_sel, q_one, window):
@@ -530,8 +585,8 @@ def block_params(d, includes, netlist_text, root):
     for line in PHASE_LINES:
         fig["c_%s_column_ff" % line.lower()] = loads[line] / COLUMNS_ELSEWHERE * 1e15
 
-    # sense delay, release level and word-line edge, the phases and word line from ctrl, the
-    # decoder and wldrv
+    # sense delay, y's edge, release level and word-line edge, the phases and word line from
+    # ctrl, the decoder and wldrv
     folder = os.path.join(d, "sense")
     fields = {"C_%s13" % line: "%.4gf" % (loads[line] * 1e15) for line in PHASE_LINES}
     log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), dict(fields, **{
@@ -541,16 +596,32 @@ def block_params(d, includes, netlist_text, root):
         "CELLS_REF": cell_states("xref", ones)})), netlist_text))
     if read_figure(log, "q_first") > vdd / 2:
         raise MeasureError("model_sense: the read of 0 returned 1")
-    t_rwl, t_trip, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_q"))
-    if not t_rwl < t_trip < t_q:
-        raise MeasureError("model_sense: RWL %.4g, trip %.4g and Q %.4g s out of order" % (t_rwl, t_trip, t_q))
+    t_rwl, t_trip, t_x, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_x", "t_q"))
+    t_sense = sense_delay(t_rwl, t_trip, t_x)
     t_wl = word_line_delay(t_rwl, T_SENSE_DECK_END, read_figure(log, "q_cell"),
                            read_figure(log, "i_end"))
     fig["column_access_ns"] = (t_q - t_rwl) * 1e9
+    fig["column_t_dout_ns"] = dout_delay(t_x, t_q) * 1e9
+    edge = y_edge(*(read_figure(log, n) for n in ("t_y20", "t_y50", "t_y80")), vdd)
+    fig["y_rise_20_80_ps"] = (read_figure(log, "t_y80") - read_figure(log, "t_y20")) * 1e12
+
+    # dout alone: X pulled down by a stand-in of MN9 on y's edge, LAT and PREX_B from ctrl
+    fields = {"C_%s%d" % (line, n): "%.4gf" % (loads[line] / COLUMNS_ELSEWHERE * n * 1e15)
+              for line, n in DOUT_DECK_LOADS.items()}
+    c_x = wire_capacitance(netlist_text, "X")
+    fig["c_x_wire_ff"] = c_x * 1e15
+    log_dout = ngspice(os.path.join(d, "dout"), "model_dout", fill(template("model_dout.sp"), dict(
+        fields, INCLUDES=includes, Y_EDGE=edge, C_X_WIRE="%.4gf" % (c_x * 1e15))))
+    if read_figure(log_dout, "q_first") > vdd / 2:
+        raise MeasureError("model_dout: the read of 0 returned 1")
+    t_dout = dout_delay(read_figure(log_dout, "t_x"), read_figure(log_dout, "t_q"))
+    fig["dout_x_after_lat_ns"] = (read_figure(log_dout, "t_x") - read_figure(log_dout, "t_lat")) * 1e9
+    fig["dout_x_after_prex_ns"] = (read_figure(log_dout, "t_x") - read_figure(log_dout, "t_prex")) * 1e9
 
     params = {"VDD": float(os.environ["SIGNOFF_VDD"]), "V_PRE": v_pre, "V_TRIP": v_trip,
               "V_REL": read_figure(log, "v_rel"), "C_BL": c_bl * 1e15, "C_VG": c_vg * 1e15,
-              "I_CELL": i_cell * 1e6, "T_WL": t_wl * 1e9, "T_SENSE": (t_q - t_trip) * 1e9}
+              "I_CELL": i_cell * 1e6, "T_WL": t_wl * 1e9, "T_SENSE": t_sense * 1e9,
+              "T_DOUT": t_dout * 1e9}
     params.update(hold)
     fig["c_rwl_ff"] = c_rwl * 1e15
     return params, fig
@@ -631,6 +702,7 @@ def main():
     print("spice_droop_hot_mv_per_us = %.3f" % spice_droop)
     print("t_wl_ns = %.4f" % params["T_WL"])
     print("t_sense_ns = %.4f" % params["T_SENSE"])
+    print("t_dout_ns = %.4f" % params["T_DOUT"])
     print("t_clk_rwl_ns = %.4f" % params["T_CLK_RWL"])
     for name, value in sorted(fig.items()):
         print("%s = %.4f" % (name, value))

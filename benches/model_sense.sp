@@ -1,4 +1,4 @@
-model_sense: sense delay, release level and word-line edge of a column read
+model_sense: sense delay, y's edge, release level and word-line edge of a column read
 * fields between @ signs are filled in by benches/model.py
 @INCLUDES@
 
@@ -77,7 +77,7 @@ Xwl0 selb0 rwl0 vdd 0 wldrv
 Cwl15 rwl15 0 @C_RWL14@
 Cwl0 rwl0 0 @C_RWL14@
 
-* column read: RBL free, X into dout, Q loaded by a flip-flop input
+* column read: RBL free, X loaded by its dout, Q by a flip-flop input
 Xrd wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwl15 rbl rvg pre preb seb x vdd 0 column
 Xdrd x prex lat q vdd 0 dout
 Cq q 0 6.7f
@@ -97,23 +97,32 @@ Xdref x_r prex lat q_r vdd 0 dout
 .ic @CELLS_WL@
 .ic @CELLS_REF@
 .csparam vh={vdd/2}
-.save v(rwl0) v(rbl) v(q) v(xrd.xsense.g10) i(vm_wl) i(vm_ref)
+.csparam vlo={0.2*vdd}
+.csparam vhi={0.8*vdd}
+.save v(rwl0) v(rbl) v(x) v(q) v(xrd.xsense.y) v(xrd.xsense.g10) i(vm_wl) i(vm_ref)
 
 .control
 tran 5p 16.5n
 
-* second cycle: RWL0 at 50%, RBL through V_TRIP, Q at 50%, RVG released
+* second cycle: RWL0 at 50%, RBL through V_TRIP, X and Q at 50%, RVG released
 meas tran t_rwl when v(rwl0)=$&vh rise=1 from=11n
 meas tran t_trip when v(rbl)=@V_TRIP@ fall=1 from=11n
+meas tran t_x when v(x)=$&vh fall=1 from=11n
 meas tran t_q when v(q)=$&vh rise=1 from=11n
 meas tran t_rel when v(xrd.xsense.g10)=$&vh fall=1 from=11n
 meas tran v_rel find v(rbl) at=$&t_rel
 meas tran q_first find v(q) at=6.2n
 
+* y's rise at 20, 50 and 80%, for dout's stand-in driver; the last 20% rise before 50%, since
+* n1's charge can lift y by 0.3 V as SE_B falls
+meas tran t_y50 when v(xrd.xsense.y)=$&vh rise=1 from=11n
+meas tran t_y20 when v(xrd.xsense.y)=$&vlo rise=last from=11n to=$&t_y50
+meas tran t_y80 when v(xrd.xsense.y)=$&vhi rise=1 from=$&t_y50
+
 * cell current's equivalent step: its charge from 11.5 to 14 ns against its current at 14 ns
 let i_cell = i(vm_wl) - i(vm_ref)
 meas tran i_end find i_cell at=14n
 meas tran q_cell integ i_cell from=11.5n to=14n
-print t_rwl t_trip t_q t_rel v_rel q_first i_end q_cell
+print t_rwl t_trip t_x t_q t_rel v_rel q_first t_y20 t_y50 t_y80 i_end q_cell
 .endc
 .end

@@ -16,7 +16,8 @@ module nailrf #(
   parameter real I_SEL     = 1.40927e-06, // uA, added by the read cell storing 0, its stack half on
   parameter real I_ONE     = 2.06055e-06, // uA, added by each other cell storing 1; below 0 leaks up
   parameter real T_WL      = 0.034444,    // ns, RWL 50% to the cell current's equivalent step
-  parameter real T_SENSE   = 0.88673,     // ns, RBL at V_TRIP to Q 50%
+  parameter real T_SENSE   = 0.88673,     // ns, RBL at V_TRIP to X 50%, the sense into dout
+  parameter real T_DOUT    = 0.0,         // ns, X 50% to Q 50%, dout into a flip-flop input
   parameter real T_CLK_RWL = 0.99853      // ns, CLK 50% to RWL 50%
   // END typical
 ) (
@@ -37,7 +38,10 @@ module nailrf #(
   real t_bitline = C_BL * margin / I_CELL;
 
   // access, RWL 50% to Q 50%
-  real t_access  = T_WL + t_bitline + T_SENSE;
+  real t_access  = T_WL
+                 + t_bitline
+                 + T_SENSE
+                 + T_DOUT;
 
   // charge sharing of RBL with RVG once RVG is released
   real v_shared  = V_REL * C_BL / (C_BL + C_VG);

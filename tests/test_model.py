@@ -88,6 +88,59 @@ def test_word_line_delay_of_a_step_and_a_ramp():
         model.word_line_delay(t_rwl, t_end, q, 0.0)
 
 
+# the sense and dout terms
+
+def test_sense_and_dout_delays_known_answers():
+    # RWL at 11.5, trip at 11.8, X at 12.4 and Q at 12.65 ns: T_SENSE 0.6, T_DOUT 0.25 ns
+    assert model.sense_delay(11.5e-9, 11.8e-9, 12.4e-9) == pytest.approx(0.6e-9)
+    assert model.dout_delay(12.4e-9, 12.65e-9) == pytest.approx(0.25e-9)
+
+
+def test_sense_and_dout_delays_refuse_swapped_edges():
+    with pytest.raises(MeasureError):
+        model.sense_delay(11.5e-9, 12.4e-9, 11.8e-9)
+    with pytest.raises(MeasureError):
+        model.sense_delay(11.9e-9, 11.8e-9, 12.4e-9)
+    with pytest.raises(MeasureError):
+        model.dout_delay(12.65e-9, 12.4e-9)
+
+
+def test_y_edge_passes_through_the_three_points():
+    # 20, 50 and 80% at 12.0, 12.3 and 12.5 ns: 0 V at 11.8 ns, VDD at 12.6333 ns
+    points = model.y_edge(12.0e-9, 12.3e-9, 12.5e-9, 1.8).split()
+    times = [float(w[:-1]) for w in points[0::2]]
+    volts = [float(w) for w in points[1::2]]
+    assert times == pytest.approx([11.8, 12.0, 12.3, 12.5, 12.6333], abs=1e-4)
+    assert volts == pytest.approx([0.0, 0.36, 0.9, 1.44, 1.8])
+    # a slower rise gives a slower edge: twice the 20 to 80% time
+    slow = model.y_edge(11.7e-9, 12.3e-9, 12.7e-9, 1.8).split()
+    assert float(slow[8][:-1]) - float(slow[0][:-1]) == pytest.approx(2 * (12.6333 - 11.8), abs=1e-3)
+
+
+def test_y_edge_refuses_points_out_of_order():
+    with pytest.raises(MeasureError):
+        model.y_edge(12.3e-9, 12.0e-9, 12.5e-9, 1.8)
+    with pytest.raises(MeasureError):
+        model.y_edge(12.0e-9, 12.5e-9, 12.3e-9, 1.8)
+    with pytest.raises(MeasureError):
+        model.y_edge(0.1e-9, 0.5e-9, 0.6e-9, 1.8)
+
+
+def test_wire_capacitance_of_a_net():
+    netlist = (".subckt column RBL X VSS\nC1 VSS X 1.0e-15\nC2 x xsense_y 0.25e-15\n"
+               "C3 RBL VSS 5e-15\nX95 VSS xsense_y X VSS nfet w=2\n.ends\n")
+    assert model.wire_capacitance(netlist, "X") == pytest.approx(1.25e-15)
+    assert model.wire_capacitance(netlist, "RBL") == pytest.approx(5e-15)
+    assert model.wire_capacitance(".subckt column X\nX1 X 0 sense\n.ends\n", "X") == 0.0
+
+
+def test_wire_capacitance_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        model.wire_capacitance(".subckt column X\nC1 X 0 1.0f\n.ends\n", "X")
+    with pytest.raises(MeasureError):
+        model.wire_capacitance(".subckt dout X\nC1 X 0 1e-15\n.ends\n", "X")
+
+
 # agreement over the cases
 
 def test_agreement_worst_in_both_orders():
@@ -242,7 +295,7 @@ def test_hold_droop_known_answer():
 
 PARAMS = {"VDD": 1.8, "V_PRE": 1.1, "V_TRIP": 0.9, "V_REL": 0.5, "C_BL": 100.0, "C_VG": 25.0,
           "I_CELL": 50.0, "V_EQ": 0.01, "V_MID": 2e-4, "I_IDLE": 2e-4, "I_SEL": 1e-5, "I_ONE": 1e-5,
-          "T_WL": 0.1, "T_SENSE": 0.5, "T_CLK_RWL": 1.2}
+          "T_WL": 0.1, "T_SENSE": 0.3, "T_DOUT": 0.2, "T_CLK_RWL": 1.2}
 
 
 def test_params_round_trip():
@@ -295,7 +348,7 @@ def icarus(tmp_path, top_text, params_file=None):
 
 
 def test_model_bench_known_access(tmp_path):
-    # 0.1 + 100 fF * 0.2 V / 50 uA + 0.5 = 1.0 ns; swing 1.1 - 0.5 * 100 / 125 = 0.7 V
+    # 0.1 + 100 fF * 0.2 V / 50 uA + 0.3 + 0.2 = 1.0 ns; swing 1.1 - 0.5 * 100 / 125 = 0.7 V
     import gen_benches
     contents, rows = gen_benches.read_contents(), gen_benches.READ_ROWS
     cases = model.access_cases()
@@ -304,6 +357,22 @@ def test_model_bench_known_access(tmp_path):
     assert all(t == pytest.approx(1.0, abs=1e-3) for t in times.values())
     assert float(re.search(r"swing_v = (\S+)", out).group(1)) == pytest.approx(0.7, abs=1e-6)
     assert model.read_errors(model.model_words(out, rows), contents, rows) == 0
+
+
+@pytest.mark.parametrize("name, value, access", [
+    ("C_BL", 200, 1.4), ("I_CELL", 25, 1.4), ("T_SENSE", 0.6, 1.3), ("T_DOUT", 0.4, 1.2)])
+def test_model_access_moves_with_each_term(tmp_path, name, value, access):
+    # each term doubled once: the bitline term (0.4 ns), T_SENSE (0.3) and T_DOUT (0.2) each count
+    cases = model.access_cases()
+    params = case("model_params.svh")
+    params = re.sub(r"^\.%s(\s*)\([^)]*\)" % name, lambda m: ".%s%s(%g)" % (name, m.group(1), value),
+                    params, flags=re.M)
+    (tmp_path / "params.svh").write_text(params)
+    import gen_benches
+    out = icarus(tmp_path, model.model_bench(gen_benches.read_contents(), gen_benches.READ_ROWS,
+                                             cases))
+    times = model.parse_cases(out, "acc", cases)
+    assert all(t == pytest.approx(access, abs=1e-3) for t in times.values())
 
 
 def test_read_errors_count_unknown_and_wrong_bits():

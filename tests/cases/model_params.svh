@@ -12,5 +12,6 @@
 .I_SEL     (1e-05),     // uA
 .I_ONE     (1e-05),     // uA
 .T_WL      (0.1),       // ns
-.T_SENSE   (0.5),       // ns
+.T_SENSE   (0.3),       // ns
+.T_DOUT    (0.2),       // ns
 .T_CLK_RWL (1.2)        // ns
