@@ -143,11 +143,11 @@ def with_case_prints(read_text, cases, waves=None):
 
 
 def wave_vectors():
-    """The read deck's saved vectors that wave_split reads: the rows read, then RBL and Q of
+    """The read deck's saved vectors that wave_split reads: the rows read, then RBL, X and Q of
     each of WAVE_BITS."""
     rows = sorted(set(gen_benches.READ_ROWS))
     return (["v(xdut.rwl%d)" % r for r in rows]
-            + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(q%d)" % b)])
+            + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(xdut.x%d)" % b, "v(q%d)" % b)])
 
 
 def crossing(times, values, level, rising, t_from, t_to):
@@ -165,15 +165,15 @@ def crossing(times, values, level, rising, t_from, t_to):
 
 
 def split_access(rows, cases, v_trip, vdd):
-    """Worst bitline time (RWL 50% to RBL at V_TRIP) and worst sense time (RBL at V_TRIP to Q
-    50%) of the transistor read, over the cases on WAVE_BITS, from the rows of its wrdata file
-    (time and value of each of wave_vectors())."""
+    """The transistor read split as the model's terms, the worst of each over the cases on
+    WAVE_BITS: bitline (RWL 50% to RBL at V_TRIP), sense (RBL at V_TRIP to X 50%) and dout (X 50%
+    to Q 50%), from the rows of its wrdata file (time and value of each of wave_vectors())."""
     names = wave_vectors()
     if any(len(r) != 2 * len(names) for r in rows):
         raise MeasureError("wave rows must hold %d columns" % (2 * len(names)))
     t = [r[0] for r in rows]
     wave = {n: [r[2 * i + 1] for r in rows] for i, n in enumerate(names)}
-    bitline, sense = [], []
+    bitline, sense, dout = [], [], []
     for k, b in cases:
         if b not in WAVE_BITS:
             continue
@@ -182,12 +182,14 @@ def split_access(rows, cases, v_trip, vdd):
         row = gen_benches.READ_ROWS[k]
         t_rwl = crossing(t, wave["v(xdut.rwl%d)" % row], vdd / 2, True, t_from, t_to)
         t_trip = crossing(t, wave["v(xdut.rbl%d)" % b], v_trip, False, t_rwl, t_to)
-        t_q = crossing(t, wave["v(q%d)" % b], vdd / 2, True, t_trip, t_to)
+        t_x = crossing(t, wave["v(xdut.x%d)" % b], vdd / 2, False, t_trip, t_to)
+        t_q = crossing(t, wave["v(q%d)" % b], vdd / 2, True, t_x, t_to)
         bitline.append(t_trip - t_rwl)
-        sense.append(t_q - t_trip)
+        sense.append(t_x - t_trip)
+        dout.append(t_q - t_x)
     if not bitline:
         raise MeasureError("no case on the bits %s" % (WAVE_BITS,))
-    return max(bitline), max(sense)
+    return max(bitline), max(sense), max(dout)
 
 
 def access_cases():
@@ -664,7 +666,7 @@ def main():
         f.write(params_text(params, corner))
 
     spice = parse_cases(read_log, "acc", cases)
-    spice_bitline, spice_sense = split_access(read_columns(waves, 2 * len(wave_vectors())), cases,
+    spice_bitline, spice_sense, spice_dout = split_access(read_columns(waves, 2 * len(wave_vectors())), cases,
                                               params["V_TRIP"], params["VDD"])
     contents, rows_read = gen_benches.read_contents(), gen_benches.READ_ROWS
     text = icarus(d, os.path.join(root, "model", "nailrf.sv"), model_bench(contents, rows_read, cases))
@@ -683,6 +685,7 @@ def main():
     print("spice_t_clk_rwl_ns = %.4f" % read_figure(read_log, "t_clk_rwl_ns"))
     print("spice_t_bitline_ns = %.4f" % (spice_bitline * 1e9))
     print("spice_t_sense_ns = %.4f" % (spice_sense * 1e9))
+    print("spice_t_dout_ns = %.4f" % (spice_dout * 1e9))
     model_bitline = params["T_WL"] + params["C_BL"] * (params["V_PRE"] - params["V_TRIP"]) / params["I_CELL"]
     print("model_t_bitline_ns = %.4f" % model_bitline)
     print("v_pre_v = %.4f" % params["V_PRE"])

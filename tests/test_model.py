@@ -398,8 +398,8 @@ def test_model_x_cases(tmp_path):
 
 # the transistor read split at V_TRIP
 
-def synthetic_waves(t_rwl, t_trip, t_q, vdd=1.8, v_pre=1.1, v_trip=0.9):
-    """Rows of the read deck's wave file: every word line, RBL and Q moving once in each
+def synthetic_waves(t_rwl, t_trip, t_x, t_q, vdd=1.8, v_pre=1.1, v_trip=0.9):
+    """Rows of the read deck's wave file: every word line, RBL, X and Q moving once in each
     cycle at the given offsets from its CLK rise, linear over 20 ps."""
     names = model.wave_vectors()
     times = [i * 10e-12 for i in range(7001)]
@@ -420,6 +420,8 @@ def synthetic_waves(t_rwl, t_trip, t_q, vdd=1.8, v_pre=1.1, v_trip=0.9):
                 values.append(step(t_rwl, 0.0, vdd) if on else 0.0)
             elif n.startswith("v(xdut.rbl"):
                 values.append(step(t_trip, v_pre, 2 * v_trip - v_pre))
+            elif n.startswith("v(xdut.x"):
+                values.append(step(t_x, vdd, 0.0))
             else:
                 values.append(step(t_q, 0.0, vdd))
         row_out = []
@@ -430,14 +432,19 @@ def synthetic_waves(t_rwl, t_trip, t_q, vdd=1.8, v_pre=1.1, v_trip=0.9):
 
 
 def test_split_access_known_answer():
-    rows = synthetic_waves(1.0e-9, 1.3e-9, 2.1e-9)
-    bitline, sense = model.split_access(rows, model.access_cases(), 0.9, 1.8)
+    rows = synthetic_waves(1.0e-9, 1.3e-9, 1.9e-9, 2.1e-9)
+    bitline, sense, dout = model.split_access(rows, model.access_cases(), 0.9, 1.8)
     assert bitline == pytest.approx(0.3e-9, abs=2e-12)
-    assert sense == pytest.approx(0.8e-9, abs=2e-12)
+    assert sense == pytest.approx(0.6e-9, abs=2e-12)
+    assert dout == pytest.approx(0.2e-9, abs=2e-12)
 
 
 def test_split_access_refuses_missing_edges():
-    rows = synthetic_waves(1.0e-9, 1.3e-9, 9.0e-9)
+    rows = synthetic_waves(1.0e-9, 1.3e-9, 1.9e-9, 9.0e-9)
+    with pytest.raises(MeasureError):
+        model.split_access(rows, model.access_cases(), 0.9, 1.8)
+    # X falling before the trip is a swapped edge, not a sense time
+    rows = synthetic_waves(1.0e-9, 1.3e-9, 1.2e-9, 2.1e-9)
     with pytest.raises(MeasureError):
         model.split_access(rows, model.access_cases(), 0.9, 1.8)
     with pytest.raises(MeasureError):
