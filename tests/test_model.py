@@ -333,6 +333,16 @@ def test_model_defaults_equal_the_typical_file():
     assert model.with_defaults(source, typical) == source
 
 
+def test_every_corner_file_names_every_parameter():
+    folder = os.path.join(ROOT, "model", "params")
+    files = sorted(f for f in os.listdir(folder) if f.endswith(".svh"))
+    assert files == ["ff_cold.svh", "fs_cold.svh", "sf_hot.svh", "ss_hot.svh", "tt.svh"]
+    for name in files:
+        with open(os.path.join(folder, name)) as f:
+            params = model.parse_params(f.read())
+        assert params["T_SENSE"] > 0 and params["T_DOUT"] > 0, name
+
+
 # the model in Icarus
 
 def icarus(tmp_path, top_text, params_file=None):

@@ -182,7 +182,14 @@ benches). The 200 MHz pattern reads with 0 errors, and power is 0.852 mW (above)
 `model/nailrf.sv` is a real-number SystemVerilog model with the macro's ports and cycle. A read
 puts the word on Q at CLK rise + T_CLK_RWL + t_access, with
 
-    t_access = T_WL + C_BL (V_PRE - V_TRIP) / I_CELL + T_SENSE
+    t_access = T_WL
+             + C_BL (V_PRE - V_TRIP) / I_CELL
+             + T_SENSE
+             + T_DOUT
+
+where T_WL is the word line's edge, the second term the cell's discharge of the read bitline to
+the sense's trip level, T_SENSE the sense from that level to its output X, and T_DOUT the output
+stage from X to Q.
 
 Its swing is V_PRE - V_REL C_BL / (C_BL + C_VG). A held 0 droops by the hand-over step, the charge
 that cells storing 1 return from their stacks, and the leakage, and Q turns X for that bit when

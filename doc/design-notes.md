@@ -824,14 +824,20 @@ output is committed.
 `model/nailrf.sv` is a real-number model of the macro with the ports and timing of the transistor
 macro. Inputs are captured at CLK rise. A read drives Q at CLK rise + T_CLK_RWL + t_access, where
 
-    t_access = T_WL + C_BL (V_PRE - V_TRIP) / I_CELL + T_SENSE
+    t_access = T_WL
+             + C_BL (V_PRE - V_TRIP) / I_CELL
+             + T_SENSE
+             + T_DOUT
 
-from RWL at 50% to Q at 50%, as the read bench measures it. A read of a stored 0 changes Q at the
-same time. The swing is V_PRE - V_REL C_BL / (C_BL + C_VG), the charge sharing of RBL with RVG
-once RVG is released. A write lands at the CLK fall that ends its access phase. Q goes unknown on
-a read with no margin (V_PRE - V_TRIP at or below zero), on a read of the row being written in the
-same cycle, on an unknown input at CLK rise, and, for each bit that reads 0, when CLK stays high
-past the time at which RBL has drooped by the margin. A held 0 droops as
+from RWL at 50% to Q at 50%, as the read bench measures it. T_WL is the word line's edge, the
+second term the cell's discharge of RBL to the trip level, T_SENSE the sense from RBL at V_TRIP to
+X at 50%, and T_DOUT dout from X at 50% to Q at 50%. Each term comes from a deck of its own block.
+A read of a stored 0 changes Q at the same time. The swing is V_PRE - V_REL C_BL / (C_BL + C_VG),
+the charge sharing of RBL with RVG once RVG is released. A write lands at the CLK fall that ends
+its access phase. Q goes unknown on a read with no margin (V_PRE - V_TRIP at or below zero), on a
+read of the row being written in the same cycle, on an unknown input at CLK rise, and, for each bit
+that reads 0, when CLK stays high past the time at which RBL has drooped by the margin. A held 0
+droops as
 
     droop(t) = V_EQ - n_one V_MID + (I_IDLE + I_SEL + n_one I_ONE) t / C_BL
 
@@ -863,37 +869,93 @@ Units are those of the circuit: fF, uA, V and ns, so that fF V / uA = ns.
 | I_IDLE, I_SEL, I_ONE | `model_leak.sp`: three columns in the same phases with RBL held at the hold level, their charge over 100 ns after settling: every cell storing 0 and no word line; the read cell storing 0 with RWL high added; rows 1 to 15 storing 1 added (per cell) |
 | C_BL | `model_cap.sp`: charge into RBL ramped from V_PRE to V_TRIP in about the read's time (100 fF assumed for the ramp), so that u follows RBL as it does in a read |
 | C_VG | `model_cap.sp`: charge into RVG ramped from 0 V to V_PRE / 2 with MN10 off |
-| T_WL | `model_sense.sp`: RBL held at the middle of the swing with the word line driven by the decoder and wldrv, loaded with 16 columns; RWL 50% to the step of current that delivers the cell's charge |
-| T_SENSE, V_REL | `model_sense.sp`: a column read of 1 after 0 into dout; RBL through V_TRIP to Q 50%, and RBL where the release inverter's output falls. CLK through 50 ohm into the registers, ctrl, the read decoder and wldrv, so the phase lines and RWL have their real drivers; each phase line also carries the other 13 columns' load from `model_load.sp` (one column and dout's charge over each CLK-rise edge) |
+| T_WL | `model_sense.sp`: a second column with RBL held at the middle of the swing, beside the read column; RWL 50% to the step of current that delivers the cell's charge |
+| T_SENSE, V_REL | `model_sense.sp`: a column read of 1 after 0, X loaded by its dout and Q by 6.7 fF; RBL through V_TRIP to X 50%, and RBL where the release inverter's output falls. It also gives y's 20, 50 and 80 % points for `model_dout.sp` |
+| T_DOUT | `model_dout.sp`: dout alone, X pulled down by a stand-in of the sense's output stage (an NMOS of MN9's size whose gate passes through y's 20, 50 and 80 % points from `model_sense.sp`) with X's wire from the column's netlist (1.24 fF), Q loaded by 6.7 fF (a dfxtp_1 D pin and 5 fF, as the macro benches load it); X 50% to Q 50% |
 | T_CLK_RWL | the phases bench's deck (registers, ctrl, decoder, wldrv) |
 
-The transistor read is the read bench's deck on the whole macro, with a print of each case's
-access added (a 1 after 0 on the stored-1 background, near and far rows, 16 cases). The model runs
-in Icarus on the same rows and contents. `access_error_pct` is the worst absolute error over the
+In both `model_sense.sp` and `model_dout.sp` the phase lines come from ctrl itself, clocked
+through 50 ohm behind the address and control registers, with each line loaded as in the macro:
+the columns and douts that the deck leaves out are capacitors from `model_load.sp`'s charge per
+edge (13 on each line in the sense deck; 16 columns on PRE, PRE_B and SE_B and 15 douts on
+PREX_B and LAT in the dout deck). ctrl is simulated rather than replayed from measured edges
+because the read's start level is set by PRE's edge against PRE_B's (see "The sense-path gap"),
+and dout's delay by LAT's and PREX_B's lead on X, which follow from ctrl's loads at the corner. In
+the sense deck RWL is driven by the read decoder and wldrv with 16 columns' RWL pins on each row:
+in the macro the columns' RWL pins hang on wldrv's output with no wire between them, so this is
+the edge at the far column. The dout deck has no `.ic` on dout's nodes: its first cycle reads a 0
+(the stand-in's gate low), which sets Q low before the read of 1.
+
+The transistor read is the read bench's deck on the whole macro, with a print of each case's access
+added (a 1 after 0 on the stored-1 background, near and far rows, 16 cases). The model runs in
+Icarus on the same rows and contents. `access_error_pct` is the worst absolute error over the
 cases; `model_access_ns` and `spice_access_ns` are the worst of each. The bench also splits the
-transistor read at V_TRIP on bits 0 and 1 (`spice_t_bitline_ns`, `spice_t_sense_ns`) beside the
-model's two terms. At 125 C it reruns `model_hold.sp` and `model_leak.sp` and the hold bench's own
-deck, and prints the droop over the hold bench's 100 ns window from the model's terms with 15
-cells storing 1 (`model_droop_hot_mv_per_us`) beside the hold bench's `droop_mv_per_us`
+transistor read as the model is split, on bits 0 and 1: RWL 50% to RBL at V_TRIP
+(`spice_t_bitline_ns`, against the model's `model_t_bitline_ns` = T_WL + C_BL (V_PRE - V_TRIP) /
+I_CELL), RBL at V_TRIP to X 50% (`spice_t_sense_ns`, against T_SENSE) and X 50% to Q 50%
+(`spice_t_dout_ns`, against T_DOUT), each the worst over those cases. At 125 C it reruns
+`model_hold.sp` and `model_leak.sp` and the hold bench's own deck, and prints the droop over the
+hold bench's 100 ns window from the model's terms with 15 cells storing 1
+(`model_droop_hot_mv_per_us`) beside the hold bench's `droop_mv_per_us`
 (`spice_droop_hot_mv_per_us`).
 
 ### Results
 
-`make model-params` (commit 228b2cf), one corner after the other, `signoff sim
-signoff/nailrf.toml model --corner C --samples 0 -j 1`; access on the extracted column in the
-macro against the model in Icarus, and the droop of a held 0 at the corner's 125 C end, model
-against the hold bench:
+The model bench at each corner, one after the other, at commit 25e9e13 (the code as committed
+here; `make model-params` copies the same runs' parameters): `signoff sim signoff/nailrf.toml
+model --corner C --samples 0 -j 1 --out build/model-params/C` (tt with `--out build/sim/model_tt`).
+Access on the extracted column in the macro against the model in Icarus, and the droop of a held 0
+at the corner's 125 C end, model against the hold bench:
 
-| corner | error % | model ns | extracted ns | V_PRE / V_TRIP V | C_BL fF | C_VG fF | I_CELL uA | T_WL ns | T_SENSE ns | T_CLK_RWL ns | droop at 125 C, model / holdlong mV/us |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.08 | 1.161 | 1.198 | 1.087 / 0.900 | 112.1 | 18.4 | 87.4 | 0.034 | 0.887 | 0.999 | 44.6 / 45.1 |
-| ss_hot | 1.19 | 1.835 | 1.831 | 1.043 / 0.891 | 107.3 | 18.9 | 43.2 | 0.058 | 1.400 | 1.452 | 127.1 / 126.4 |
-| ff_cold | 5.23 | 0.758 | 0.800 | 1.166 / 0.970 | 118.1 | 17.8 | 151.6 | 0.023 | 0.583 | 0.713 | 19.7 / 20.1 |
-| fs_cold | 4.15 | 1.632 | 1.610 | 0.949 / 0.691 | 107.9 | 19.1 | 57.2 | 0.052 | 1.093 | 1.179 | 39.9 / 39.2 |
-| sf_hot | 4.08 | 0.936 | 0.976 | 1.329 / 1.154 | 114.6 | 17.6 | 110.7 | 0.024 | 0.731 | 0.917 | 94.5 / 94.1 |
+| corner | error % | model ns | extracted ns | V_PRE / V_TRIP V | C_BL fF | C_VG fF | I_CELL uA | T_WL ns | T_SENSE ns | T_DOUT ns | T_CLK_RWL ns | droop at 125 C, model / holdlong mV/us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.92 | 1.002 | 1.032 | 1.079 / 0.902 | 78.3 | 20.2 | 87.3 | 0.035 | 0.575 | 0.234 | 1.038 | 32.1 / 33.1 |
+| ss_hot | 0.90 | 1.611 | 1.625 | 1.050 / 0.893 | 73.8 | 20.8 | 43.2 | 0.059 | 0.935 | 0.348 | 1.492 | 74.2 / 73.5 |
+| ff_cold | 4.62 | 0.656 | 0.688 | 1.172 / 0.971 | 84.7 | 19.7 | 151.7 | 0.023 | 0.355 | 0.166 | 0.734 | 31.9 / 32.2 |
+| fs_cold | 1.87 | 1.385 | 1.395 | 0.915 / 0.699 | 74.3 | 20.9 | 57.2 | 0.052 | 0.762 | 0.291 | 1.227 | 39.8 / 39.2 |
+| sf_hot | 1.60 | 0.824 | 0.837 | 1.355 / 1.161 | 80.7 | 19.5 | 111.0 | 0.023 | 0.462 | 0.198 | 0.949 | 69.0 / 67.8 |
 
-Every corner is inside the 15 % row; ff_cold (5.23 %) is still just over the 5 % aim, the others
-under it. The droop terms agree with the hold bench within 3 % at every corner.
+Every corner is inside the 15 % row and the 5 % aim; ff_cold (4.62 %) is closest to the aim. The
+droop terms agree with the hold bench within 3 % at every corner. The model's terms against the
+same split of the transistor read (bits 0 and 1, worst case), dout's delay in the sense deck beside
+T_DOUT, y's rise that drives the stand-in, and the error that a factor of 2 or 1/2 in C_BL would
+give (estimated from the worst model and transistor figures):
+
+| corner | T_WL + bitline, model / extracted ns | T_SENSE / extracted trip to X ns | T_DOUT / sense deck / extracted X to Q ns | y 20-80 % ps | error % with C_BL x 2 / C_BL / 2 |
+|---|---|---|---|---|---|
+| tt | 0.194 / 0.200 | 0.575 / 0.570 | 0.234 / 0.235 / 0.261 | 418 | 12.5 / -10.6 |
+| ss_hot | 0.327 / 0.321 | 0.935 / 0.927 | 0.348 / 0.351 / 0.377 | 718 | 15.6 / -9.1 |
+| ff_cold | 0.135 / 0.139 | 0.355 / 0.357 | 0.166 / 0.167 / 0.191 | 298 | 11.7 / -12.8 |
+| fs_cold | 0.333 / 0.325 | 0.762 / 0.755 | 0.291 / 0.291 / 0.324 | 476 | 19.4 / -10.8 |
+| sf_hot | 0.164 / 0.172 | 0.462 / 0.463 | 0.198 / 0.198 / 0.212 | 413 | 15.3 / -10.1 |
+
+For comparison, the same bench at tt on commit 8ba55e9, before the split (T_SENSE from the trip to
+Q), gave T_SENSE 0.810 ns, model 1.004 ns against 1.032 ns, error 2.73 %.
+
+### What the agreement tests
+
+The model's access is now a sum of terms from four separate decks, none of which contains the
+path of another: the word line and the bitline (`model_sense.sp`'s held column, `model_cap.sp`,
+`model_cell.sp` and the margin deck), the sense up to X (`model_sense.sp`, stopping at dout's
+input) and dout (`model_dout.sp`, with no column). Before this split T_SENSE was the column
+read from the trip to Q, the same path as the macro read's after the trip. The second table above
+shows each term against its own piece of the macro read. The bitline and the sense agree within
+5 % at every corner. T_DOUT reads 7 to 13 % under the macro's X to Q (14 to 33 ps), while the
+sense deck's own dout (5 ps steps) agrees with T_DOUT within 1 %. "The sense-path gap" below found
+the read deck's `.tran 100p` to make the macro read about 25 ps slower after the trip at tt, which
+fits this gap; that cause was not rerun here. This gap is the largest part of the error at every
+corner.
+
+The row still weighs each term by its share of the access. At tt the cell's discharge C_BL
+(V_PRE - V_TRIP) / I_CELL is 0.159 ns of 1.002 ns. A factor of 2 in C_BL (or 1/2 in I_CELL)
+adds 0.159 ns, and the error becomes about 12.5 %. A factor of 1/2 in C_BL takes 0.080 ns off,
+about -10.6 %. Both are inside the 15 % row, so a factor of 2 in C_BL or I_CELL alone is not
+caught by it at tt (nor at ff_cold; at ss_hot, fs_cold and sf_hot the doubling is, at 15.3 to
+19.4 %, and the halving never is). It is caught by the 5 % aim and by the split figures
+(`model_t_bitline_ns` 0.354 ns against `spice_t_bitline_ns` 0.200 ns, which no row reads). The
+last column of the second table gives the same estimate at each corner, from the worst model
+and transistor figures. A factor of 2 either way in T_SENSE (0.575 ns) gives 52.8 % or -30.8 %
+and is caught; in T_DOUT (0.234 ns) it gives 19.7 % (caught) or -14.2 % (not caught).
 
 ### Where a held 0's droop goes
 
@@ -933,7 +995,8 @@ before the step: a held 0 settles V_EQ - 15 V_MID lower (17 mV at tt, 27 C; 12 m
 ### The sense-path gap
 
 With the first parameters (commit 58162b5) the transistor macro was 40 to 65 ps slower than the
-model, which agreed with its own column bench within 0.6 %:
+model, which agreed with its own column bench within 0.6 %. In this section T_SENSE is the older
+single term, RBL at V_TRIP to Q 50%:
 
 | corner | error % | model ns | extracted ns | column bench ns | V_PRE V | V_TRIP V | C_BL fF | C_VG fF | I_CELL uA | T_WL ns | T_SENSE ns | T_CLK_RWL ns | swing model / extracted V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1017,21 +1080,30 @@ midpoint charge. Fix: V_MID from each column's own fall from RWL's edge; sf_hot 
 
 `tests/faults/mn5_short.patch` draws and netlists MN5 (the divider's cold top leg) at L=0.5
 instead of L=1, a slip in one field of `cells/sense.sp` and of `layout/sense.tcl`, so LVS still
-matches. It is aimed at the margin row. Run by hand on a copy of commit 58162b5 with the patch
-applied and `make layout` (`signoff sim signoff/nailrf.toml model margin --corner tt` and `model
---corner fs_cold`, `--samples 0 -j 1`), the model bench's parameters moved as follows:
+matches. It is aimed at the margin row. The model bench was run on a clone of commit 25e9e13
+(the model with T_SENSE and T_DOUT; dout as it stood before its redesign) with the patch applied
+and `make layout`, `signoff sim signoff/nailrf.toml model --corner C --samples 0 -j 1` at tt and
+then fs_cold (1.62 V, -40 C), beside the same bench on the clean worktree at the same code. The
+margin column is V_PRE - V_TRIP:
 
-| corner | case | V_PRE V | V_TRIP V | margin mV | C_BL fF | V_REL V | T_SENSE ns | model ns | extracted ns | error % |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | clean | 1.0873 | 0.9002 | 187.1 | 112.1 | 0.454 | 0.867 | 1.140 | 1.198 | 4.91 |
-| tt | MN5 at L=0.5 | 1.0842 | 0.8998 | 184.4 | 109.2 | 0.472 | 0.818 | 1.082 | 1.136 | 4.83 |
-| fs_cold | clean | 0.9494 | 0.6910 | 258.4 | 107.9 | 0.345 | 1.055 | 1.591 | 1.610 | 1.53 |
-| fs_cold | MN5 at L=0.5 | 0.9403 | 0.6913 | 249.0 | 104.9 | 0.357 | 0.998 | 1.503 | 1.544 | 2.62 |
+| corner | case | V_PRE V | V_TRIP V | margin mV | C_BL fF | V_REL V | T_SENSE ns | T_DOUT ns | model ns | extracted ns | error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | clean | 1.0795 | 0.9017 | 177.8 | 78.3 | 0.431 | 0.575 | 0.234 | 1.002 | 1.032 | 2.92 |
+| tt | MN5 at L=0.5 | 1.0807 | 0.8984 | 182.3 | 76.0 | 0.456 | 0.516 | 0.233 | 0.942 | 0.969 | 2.79 |
+| fs_cold | clean | 0.9151 | 0.6988 | 216.3 | 74.3 | 0.315 | 0.762 | 0.291 | 1.385 | 1.395 | 1.87 |
+| fs_cold | MN5 at L=0.5 | 0.9201 | 0.6987 | 221.4 | 71.5 | 0.330 | 0.687 | 0.290 | 1.306 | 1.325 | 2.73 |
 
-The model follows the faulty circuit: both reads are about 60 to 90 ps faster, as u follows RBL
-through the stronger top leg. The margin falls most where MN5 conducts hardest: the margin bench
-at tt gave 147.3 mV at -40 C (248.3 mV clean) and 83.5 mV at 1.62 V, -40 C (167.0 mV clean), and
-132.5 mV at 125 C, where MN5 is off (131.7 mV clean).
+The figures that move are the sense's: T_SENSE falls by 59 ps at tt and 75 ps at fs_cold, C_BL by
+2.4 and 2.8 fF, and V_REL rises by 24 and 15 mV, as u follows RBL through the stronger top leg.
+T_DOUT moves by under 1 ps, as it should with dout untouched, and the model follows the faulty
+circuit's read within 3 % (60 and 79 ps faster; the transistor read 63 and 71 ps faster). On this
+design the fault raises V_PRE by 1 to 5 mV at the model bench's two points, and at tt lowers V_TRIP
+by 3.3 mV, so their margin rises by about 5 mV. These are not the points where the margin row
+catches the fault (sf, 1.62 V, -40 C, the fault's row in `signoff/nailrf.toml`), and no margin
+bench was run on the patched copy for this table. On commit 58162b5 (the divider's first drawn
+version) the same runs had moved V_PRE down by 3 and 9 mV, and the margin bench at tt gave 147.3 mV
+at -40 C (248.3 mV clean), 83.5 mV at 1.62 V, -40 C (167.0 mV clean) and 132.5 mV at 125 C (131.7
+mV clean).
 
 `signoff run signoff/nailrf.toml --only faults -j 3` caught it: under the patch the margin row
 reads 60.2 mV at ss_hot, -40 C (limit 80; 10 values from 60.2 to 249.0 mV), in 123 s. The same
