@@ -16,7 +16,7 @@ from measure import MeasureError, check_log, read_figure  # noqa: E402
 PARAMS = [
     ("VDD", "V"), ("V_PRE", "V"), ("V_TRIP", "V"), ("V_REL", "V"), ("C_BL", "fF"),
     ("C_VG", "fF"), ("I_CELL", "uA"), ("V_EQ", "V"), ("V_MID", "V"), ("I_IDLE", "uA"), ("I_SEL", "uA"),
-    ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_CLK_RWL", "ns"),
+    ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_DOUT", "ns"), ("T_CLK_RWL", "ns"),
 ]
 BEGIN, END = "// BEGIN typical", "// END typical"
 ROWS = gen_benches.N_ROWS
@@ -31,6 +31,8 @@ WAVE_BITS = (0, 1)
 # phase lines (model_load.sp's charges) and the columns that model_sense.sp loads each with
 PHASE_LINES = ("PRE", "PREB", "SEB", "PREX", "LAT")
 COLUMNS_ELSEWHERE = 13
+# model_dout.sp: the column lines carry all 16 columns, dout's lines the 15 other douts
+DOUT_DECK_LOADS = {"PRE": 16, "PREB": 16, "SEB": 16, "PREX": 15, "LAT": 15}
 # the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
 LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
 
@@ -68,6 +70,29 @@ def flat_probes(deck_text, netlist_text):
     if not re.search(r"\bxsense_\w+", body.group(0), re.I):
         raise MeasureError("the column has neither a sense instance nor its extracted nets")
     return re.sub(r"\b(\w+)\.xsense\.(\w+)", r"\1.xsense_\2", deck_text)
+
+
+def wire_capacitance(netlist_text, net):
+    """The capacitance (F) that the column's netlist hangs on one of its nets: every capacitor
+    with a terminal on it, to any other net; none in a schematic column."""
+    body = re.search(r"^\.subckt\s+column\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("no .subckt column in the netlist")
+    total = 0.0
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        if net.lower() not in (words[1].lower(), words[2].lower()):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise MeasureError("capacitor value not a number: %r" % line) from None
+        if not value >= 0:
+            raise MeasureError("negative capacitor: %r" % line)
+        total += value
+    return total
 
 
 def cell_library(netlist_text, root):
@@ -118,11 +143,11 @@ def with_case_prints(read_text, cases, waves=None):
 
 
 def wave_vectors():
-    """The read deck's saved vectors that wave_split reads: the rows read, then RBL and Q of
+    """The read deck's saved vectors that wave_split reads: the rows read, then RBL, X and Q of
     each of WAVE_BITS."""
     rows = sorted(set(gen_benches.READ_ROWS))
     return (["v(xdut.rwl%d)" % r for r in rows]
-            + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(q%d)" % b)])
+            + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(xdut.x%d)" % b, "v(q%d)" % b)])
 
 
 def crossing(times, values, level, rising, t_from, t_to):
@@ -140,15 +165,15 @@ def crossing(times, values, level, rising, t_from, t_to):
 
 
 def split_access(rows, cases, v_trip, vdd):
-    """Worst bitline time (RWL 50% to RBL at V_TRIP) and worst sense time (RBL at V_TRIP to Q
-    50%) of the transistor read, over the cases on WAVE_BITS, from the rows of its wrdata file
-    (time and value of each of wave_vectors())."""
+    """The transistor read split as the model's terms, the worst of each over the cases on
+    WAVE_BITS: bitline (RWL 50% to RBL at V_TRIP), sense (RBL at V_TRIP to X 50%) and dout (X 50%
+    to Q 50%), from the rows of its wrdata file (time and value of each of wave_vectors())."""
     names = wave_vectors()
     if any(len(r) != 2 * len(names) for r in rows):
         raise MeasureError("wave rows must hold %d columns" % (2 * len(names)))
     t = [r[0] for r in rows]
     wave = {n: [r[2 * i + 1] for r in rows] for i, n in enumerate(names)}
-    bitline, sense = [], []
+    bitline, sense, dout = [], [], []
     for k, b in cases:
         if b not in WAVE_BITS:
             continue
@@ -157,12 +182,14 @@ def split_access(rows, cases, v_trip, vdd):
         row = gen_benches.READ_ROWS[k]
         t_rwl = crossing(t, wave["v(xdut.rwl%d)" % row], vdd / 2, True, t_from, t_to)
         t_trip = crossing(t, wave["v(xdut.rbl%d)" % b], v_trip, False, t_rwl, t_to)
-        t_q = crossing(t, wave["v(q%d)" % b], vdd / 2, True, t_trip, t_to)
+        t_x = crossing(t, wave["v(xdut.x%d)" % b], vdd / 2, False, t_trip, t_to)
+        t_q = crossing(t, wave["v(q%d)" % b], vdd / 2, True, t_x, t_to)
         bitline.append(t_trip - t_rwl)
-        sense.append(t_q - t_trip)
+        sense.append(t_x - t_trip)
+        dout.append(t_q - t_x)
     if not bitline:
         raise MeasureError("no case on the bits %s" % (WAVE_BITS,))
-    return max(bitline), max(sense)
+    return max(bitline), max(sense), max(dout)
 
 
 def access_cases():
@@ -258,6 +285,36 @@ def word_line_delay(t_rwl, t_end, q_cell, i_end):
     if not i_end > 0:
         raise MeasureError("cell current %g A at the end is not positive" % i_end)
     return (t_end - t_rwl) - q_cell / i_end
+
+
+def sense_delay(t_rwl, t_trip, t_x):
+    """T_SENSE (s): RBL through V_TRIP to X at 50%, from model_sense.sp's second cycle, whose
+    word line, trip and X must come in that order."""
+    if not t_rwl < t_trip < t_x:
+        raise MeasureError("model_sense: RWL %.4g, trip %.4g and X %.4g s out of order"
+                           % (t_rwl, t_trip, t_x))
+    return t_x - t_trip
+
+
+def dout_delay(t_x, t_q):
+    """T_DOUT (s): X at 50% to Q at 50%, from model_dout.sp; Q must follow X."""
+    if not t_x < t_q:
+        raise MeasureError("model_dout: X at %.4g s, Q at %.4g s" % (t_x, t_q))
+    return t_q - t_x
+
+
+def y_edge(t20, t50, t80, vdd):
+    """PWL points (text, after a first point at 0 V) of the stand-in's gate: through y's 20, 50
+    and 80% crossings, and on to 0 V and VDD at the slopes of the outer segments."""
+    if not 0 < t20 < t50 < t80:
+        raise MeasureError("y's 20, 50 and 80%% points %.4g, %.4g and %.4g s out of order"
+                           % (t20, t50, t80))
+    t_start = t20 - (t50 - t20) * 2 / 3
+    t_end = t80 + (t80 - t50) * 2 / 3
+    if not t_start > 0:
+        raise MeasureError("y's edge would start at %.4g s" % t_start)
+    points = [(t_start, 0.0), (t20, 0.2 * vdd), (t50, 0.5 * vdd), (t80, 0.8 * vdd), (t_end, vdd)]
+    return " ".join("%.6gn %.6g" % (t * 1e9, v) for t, v in points)
 
 
 def leak_terms(q_idle, q_sel, q_one, window):
@@ -530,8 +587,8 @@ def block_params(d, includes, netlist_text, root):
     for line in PHASE_LINES:
         fig["c_%s_column_ff" % line.lower()] = loads[line] / COLUMNS_ELSEWHERE * 1e15
 
-    # sense delay, release level and word-line edge, the phases and word line from ctrl, the
-    # decoder and wldrv
+    # sense delay, y's edge, release level and word-line edge, the phases and word line from
+    # ctrl, the decoder and wldrv
     folder = os.path.join(d, "sense")
     fields = {"C_%s13" % line: "%.4gf" % (loads[line] * 1e15) for line in PHASE_LINES}
     log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), dict(fields, **{
@@ -541,16 +598,32 @@ def block_params(d, includes, netlist_text, root):
         "CELLS_REF": cell_states("xref", ones)})), netlist_text))
     if read_figure(log, "q_first") > vdd / 2:
         raise MeasureError("model_sense: the read of 0 returned 1")
-    t_rwl, t_trip, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_q"))
-    if not t_rwl < t_trip < t_q:
-        raise MeasureError("model_sense: RWL %.4g, trip %.4g and Q %.4g s out of order" % (t_rwl, t_trip, t_q))
+    t_rwl, t_trip, t_x, t_q = (read_figure(log, n) for n in ("t_rwl", "t_trip", "t_x", "t_q"))
+    t_sense = sense_delay(t_rwl, t_trip, t_x)
     t_wl = word_line_delay(t_rwl, T_SENSE_DECK_END, read_figure(log, "q_cell"),
                            read_figure(log, "i_end"))
     fig["column_access_ns"] = (t_q - t_rwl) * 1e9
+    fig["column_t_dout_ns"] = dout_delay(t_x, t_q) * 1e9
+    edge = y_edge(*(read_figure(log, n) for n in ("t_y20", "t_y50", "t_y80")), vdd)
+    fig["y_rise_20_80_ps"] = (read_figure(log, "t_y80") - read_figure(log, "t_y20")) * 1e12
+
+    # dout alone: X pulled down by a stand-in of MN9 on y's edge, LAT and PREX_B from ctrl
+    fields = {"C_%s%d" % (line, n): "%.4gf" % (loads[line] / COLUMNS_ELSEWHERE * n * 1e15)
+              for line, n in DOUT_DECK_LOADS.items()}
+    c_x = wire_capacitance(netlist_text, "X")
+    fig["c_x_wire_ff"] = c_x * 1e15
+    log_dout = ngspice(os.path.join(d, "dout"), "model_dout", fill(template("model_dout.sp"), dict(
+        fields, INCLUDES=includes, Y_EDGE=edge, C_X_WIRE="%.4gf" % (c_x * 1e15))))
+    if read_figure(log_dout, "q_first") > vdd / 2:
+        raise MeasureError("model_dout: the read of 0 returned 1")
+    t_dout = dout_delay(read_figure(log_dout, "t_x"), read_figure(log_dout, "t_q"))
+    fig["dout_x_after_lat_ns"] = (read_figure(log_dout, "t_x") - read_figure(log_dout, "t_lat")) * 1e9
+    fig["dout_x_after_prex_ns"] = (read_figure(log_dout, "t_x") - read_figure(log_dout, "t_prex")) * 1e9
 
     params = {"VDD": float(os.environ["SIGNOFF_VDD"]), "V_PRE": v_pre, "V_TRIP": v_trip,
               "V_REL": read_figure(log, "v_rel"), "C_BL": c_bl * 1e15, "C_VG": c_vg * 1e15,
-              "I_CELL": i_cell * 1e6, "T_WL": t_wl * 1e9, "T_SENSE": (t_q - t_trip) * 1e9}
+              "I_CELL": i_cell * 1e6, "T_WL": t_wl * 1e9, "T_SENSE": t_sense * 1e9,
+              "T_DOUT": t_dout * 1e9}
     params.update(hold)
     fig["c_rwl_ff"] = c_rwl * 1e15
     return params, fig
@@ -593,7 +666,7 @@ def main():
         f.write(params_text(params, corner))
 
     spice = parse_cases(read_log, "acc", cases)
-    spice_bitline, spice_sense = split_access(read_columns(waves, 2 * len(wave_vectors())), cases,
+    spice_bitline, spice_sense, spice_dout = split_access(read_columns(waves, 2 * len(wave_vectors())), cases,
                                               params["V_TRIP"], params["VDD"])
     contents, rows_read = gen_benches.read_contents(), gen_benches.READ_ROWS
     text = icarus(d, os.path.join(root, "model", "nailrf.sv"), model_bench(contents, rows_read, cases))
@@ -612,6 +685,7 @@ def main():
     print("spice_t_clk_rwl_ns = %.4f" % read_figure(read_log, "t_clk_rwl_ns"))
     print("spice_t_bitline_ns = %.4f" % (spice_bitline * 1e9))
     print("spice_t_sense_ns = %.4f" % (spice_sense * 1e9))
+    print("spice_t_dout_ns = %.4f" % (spice_dout * 1e9))
     model_bitline = params["T_WL"] + params["C_BL"] * (params["V_PRE"] - params["V_TRIP"]) / params["I_CELL"]
     print("model_t_bitline_ns = %.4f" % model_bitline)
     print("v_pre_v = %.4f" % params["V_PRE"])
@@ -631,6 +705,7 @@ def main():
     print("spice_droop_hot_mv_per_us = %.3f" % spice_droop)
     print("t_wl_ns = %.4f" % params["T_WL"])
     print("t_sense_ns = %.4f" % params["T_SENSE"])
+    print("t_dout_ns = %.4f" % params["T_DOUT"])
     print("t_clk_rwl_ns = %.4f" % params["T_CLK_RWL"])
     for name, value in sorted(fig.items()):
         print("%s = %.4f" % (name, value))
