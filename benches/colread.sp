@@ -43,8 +43,8 @@ X4 x_z prex_z lat_z q_z vdd 0 dout
 Cq_z q_z 0 6.7f
 
 * Q starts at 1 so the read of 0 must pull it low
-.ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)=0 v(x1.qb1)={vdd} v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(x2.m)={vdd}
-.ic v(x3.q0)={vdd} v(x3.qb0)=0 v(x3.q1)=0 v(x3.qb1)={vdd} v(x3.q2)=0 v(x3.qb2)={vdd} v(x3.q3)=0 v(x3.qb3)={vdd} v(x3.q4)=0 v(x3.qb4)={vdd} v(x3.q5)=0 v(x3.qb5)={vdd} v(x3.q6)=0 v(x3.qb6)={vdd} v(x3.q7)=0 v(x3.qb7)={vdd} v(x3.q8)=0 v(x3.qb8)={vdd} v(x3.q9)=0 v(x3.qb9)={vdd} v(x3.q10)=0 v(x3.qb10)={vdd} v(x3.q11)=0 v(x3.qb11)={vdd} v(x3.q12)=0 v(x3.qb12)={vdd} v(x3.q13)=0 v(x3.qb13)={vdd} v(x3.q14)=0 v(x3.qb14)={vdd} v(x3.q15)=0 v(x3.qb15)={vdd} v(x4.m)={vdd}
+.ic v(x1.q0)={vdd} v(x1.qb0)=0 v(x1.q1)=0 v(x1.qb1)={vdd} v(x1.q2)={vdd} v(x1.qb2)=0 v(x1.q3)={vdd} v(x1.qb3)=0 v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0 v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0 v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0 v(x2.qb)=0
+.ic v(x3.q0)={vdd} v(x3.qb0)=0 v(x3.q1)=0 v(x3.qb1)={vdd} v(x3.q2)=0 v(x3.qb2)={vdd} v(x3.q3)=0 v(x3.qb3)={vdd} v(x3.q4)=0 v(x3.qb4)={vdd} v(x3.q5)=0 v(x3.qb5)={vdd} v(x3.q6)=0 v(x3.qb6)={vdd} v(x3.q7)=0 v(x3.qb7)={vdd} v(x3.q8)=0 v(x3.qb8)={vdd} v(x3.q9)=0 v(x3.qb9)={vdd} v(x3.q10)=0 v(x3.qb10)={vdd} v(x3.q11)=0 v(x3.qb11)={vdd} v(x3.q12)=0 v(x3.qb12)={vdd} v(x3.q13)=0 v(x3.qb13)={vdd} v(x3.q14)=0 v(x3.qb14)={vdd} v(x3.q15)=0 v(x3.qb15)={vdd} v(x4.qb)=0
 .csparam vh={vdd/2}
 .save v(rbl) v(rvg) v(rwl0) v(q) v(x1.xsense.g10) v(rbl_z) v(rvg_z) v(rwl0_z) v(q_z) v(x3.xsense.g10)
 .control

@@ -28,11 +28,14 @@ Rrwl14 rwl14_s rwl14 300
 * column under test
 X1 wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwl1 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwl14 rwl15 rbl rvg pre preb seb x vdd 0 column
 
-* X loaded as by dout: precharge, inverter, keeper, 2 fF of wire
+* X loaded as by dout: precharge, inverter, keeper, the Q driver's data devices, 2 fF of wire
 XMP_xpre x  prex vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_xinv xb x    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP_xinv xb x    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_xinv xb x    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_keep x  xb   vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_qdrv q  x    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN_qdrv q  x    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cq q 0 6.7f
 Cw_x x 0 2f
 
 * rows 1 and 15 store 0, all others 1

@@ -41,7 +41,7 @@ Cq q 0 6.7f
 .ic v(x1.q4)=0 v(x1.qb4)={vdd} v(x1.q5)=0 v(x1.qb5)={vdd} v(x1.q6)=0 v(x1.qb6)={vdd} v(x1.q7)=0 v(x1.qb7)={vdd}
 .ic v(x1.q8)=0 v(x1.qb8)={vdd} v(x1.q9)=0 v(x1.qb9)={vdd} v(x1.q10)=0 v(x1.qb10)={vdd} v(x1.q11)=0 v(x1.qb11)={vdd}
 .ic v(x1.q12)=0 v(x1.qb12)={vdd} v(x1.q13)=0 v(x1.qb13)={vdd} v(x1.q14)=0 v(x1.qb14)={vdd} v(x1.q15)=0 v(x1.qb15)={vdd}
-.ic v(x2.m)={vdd}
+.ic v(x2.qb)=0
 
 .csparam vh={vdd/2}
 .save v(rbl) v(q) v(rwl1)

@@ -33,7 +33,7 @@ Cq q 0 6.7f
 .ic v(x1.q4)={vdd} v(x1.qb4)=0 v(x1.q5)={vdd} v(x1.qb5)=0 v(x1.q6)={vdd} v(x1.qb6)=0 v(x1.q7)={vdd} v(x1.qb7)=0
 .ic v(x1.q8)={vdd} v(x1.qb8)=0 v(x1.q9)={vdd} v(x1.qb9)=0 v(x1.q10)={vdd} v(x1.qb10)=0 v(x1.q11)={vdd} v(x1.qb11)=0
 .ic v(x1.q12)={vdd} v(x1.qb12)=0 v(x1.q13)={vdd} v(x1.qb13)=0 v(x1.q14)={vdd} v(x1.qb14)=0 v(x1.q15)={vdd} v(x1.qb15)=0
-.ic v(x2.m)=0
+.ic v(x2.qb)={vdd}
 
 .csparam vh={vdd/2}
 .save v(rbl) v(rvg) v(x) v(q) v(rwl1) v(x1.xsense.y)

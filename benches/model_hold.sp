@@ -36,8 +36,8 @@ Xdo x_o prex lat q_o vdd 0 dout
 Cqo q_o 0 6.7f
 
 * Q starts at 0
-.ic @CELLS_ZERO@ v(xdz.m)=0
-.ic @CELLS_ONE@ v(xdo.m)=0
+.ic @CELLS_ZERO@ v(xdz.qb)={vdd}
+.ic @CELLS_ONE@ v(xdo.qb)={vdd}
 .save v(rbl_z) v(rbl_o)
 
 * RBL as RWL's edge ends; means over 4 ns once u has joined RBL and 100 ns after the edge, where

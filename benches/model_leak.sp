@@ -42,9 +42,9 @@ Xdsel x_sel prex lat q_sel vdd 0 dout
 Xone wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff rwl0 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rbl_one rvg_one pre preb seb x_one vdd 0 column
 Xdone x_one prex lat q_one vdd 0 dout
 
-.ic @CELLS_IDLE@ v(xdidle.m)=0
-.ic @CELLS_SEL@ v(xdsel.m)=0
-.ic @CELLS_ONE@ v(xdone.m)=0
+.ic @CELLS_IDLE@ v(xdidle.qb)={vdd}
+.ic @CELLS_SEL@ v(xdsel.qb)={vdd}
+.ic @CELLS_ONE@ v(xdone.qb)={vdd}
 .save i(vm_idle) i(vm_sel) i(vm_one)
 
 * mean currents over the 100 ns after the hand-over settles (charge, so the integration's

@@ -29,7 +29,7 @@ X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 
 * rows 0 to 14 store 1, row 15 stores 0; Q starts at 0
-.ic @CELLS@ v(x2.m)=0
+.ic @CELLS@ v(x2.qb)={vdd}
 .save i(vm_pre) i(vm_preb) i(vm_seb) i(vm_prex) i(vm_lat)
 
 * charge over each edge and the 1.5 ns after it, as the line's driver delivers it

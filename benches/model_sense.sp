@@ -93,7 +93,7 @@ Xref wbl wblb wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwloff wwl
 Xdref x_r prex lat q_r vdd 0 dout
 
 * rows 0 to 14 store 1, row 15 stores 0; Q starts at 0
-.ic @CELLS_RD@ v(xdrd.m)=0
+.ic @CELLS_RD@ v(xdrd.qb)={vdd}
 .ic @CELLS_WL@
 .ic @CELLS_REF@
 .csparam vh={vdd/2}

@@ -32,7 +32,7 @@ Cq q 0 6.7f
 X3 wbl wblb d wden prewb vdd 0 wdrv
 
 * rows 0 to 14 store 1, row 15 stores 0; Q starts at 0
-.ic @CELLS@ v(x2.m)=0
+.ic @CELLS@ v(x2.qb)={vdd}
 .save i(vm_pre) i(vm_preb) i(vm_prewb) i(vm_seb) i(vm_prex) i(vm_lat) i(vm_wden)
 
 * charge over each edge and the 1.5 ns after it, as the line's driver delivers it
