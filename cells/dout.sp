@@ -16,8 +16,9 @@ XMP_keep   X    XB     VDD  VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=
 XMP_lati   LATB LAT    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_lati   LATB LAT    VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clocked inverter X -> Q, open while LAT is high. Clock devices at the rails, wide, so the
-* data devices on X stay small; the pull-up (Q rise, the read of 1) is the access path
+* clocked inverter X -> Q, open while LAT is high. Clock devices at the rails and wide, so the
+* data devices on X stay small. The pull-up is the access path: RWL to Q 1.351 ns against 1.575 ns
+* for the four-stage latch (colread, ss_hot, 125 C); P 4/2 gave 1.337 ns for more gate on X
 XMP_qclk   QP   LATB   VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP_qdrv   Q    X      QP   VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_qdrv   Q    X      QN   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,9 +1,9 @@
 * sense: threshold-tracking precharge and sense of one read bitline
 *.PININFO RBL:B RVG:B PRE:I PRE_B:I SE_B:I X:B VDD:B VSS:B
 .subckt sense RBL RVG PRE PRE_B SE_B X VDD VSS
-* sense PMOS, sets the trip at VDD - |Vth3|. W=4 so y rises and RVG is released before RBL falls
-* far on the compact column (colread swing 0.836 against 0.876 V with W=3, ff_cold, 125 C)
-XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sense PMOS, sets the trip at VDD - |Vth3|. W=6 trips y sooner (colread RWL to Q 1.273 ns, ss_hot,
+* 125 C); W=8 read 1.251 ns but took start-up to 7.4 ns at ss_hot, -40 C (W=6: 4.75 ns at 125 C)
+XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * precharge path: W=3 so the 88 um sense once drawn started up in 5 ns at ss, -40 C (W=2: 5.3 ns;
 * 2.4 ns now on the compact sense); n1 stays near RBL, so MP3 and not MP4 sets the settled point
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -58,8 +58,8 @@ XMN13_divsw  U   PRE   NDIV VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.
 XMN6_divbota NDIV VDD N6M VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6_divbotb N6M VDD  VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense output enable
-XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* sense output enable: W=4 for less drop from n1 to y while MP3 charges y
+XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * y reset in precharge
 XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
@@ -75,10 +75,10 @@ XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0
 
 * domino pull-down of the digit line
 XMN9_dom     X   Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* local inverter of y: skewed N 2, P 0.42 so MN10's gate falls early in y's rise and RBL is
-* released higher (colread swing 39 mV less than with N 1, ff_cold, 125 C)
+* local inverter of y: skewed N 1, P 0.42 so MN10's gate falls early in y's rise. N 2 released RBL
+* higher but loaded y (colread swing 0.782 V at ff_cold, 125 C with N 1 and MP3 W=6)
 XMP11_yinv   G10 Y     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN11_yinv   G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN11_yinv   G10 Y     VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RVG clamp
 XMN10_vg     RVG G10   VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense

@@ -19,10 +19,10 @@ set sense_devices {
     # inverter of y and output enable; sense PMOS between two dummies and the precharge
     # device, n1 between the two rows
     5  XMP11_yinv    pfet 0.42 0.15 1  G10   Y     VDD    VDD
-    5  XMP7_en       pfet 2    0.15 1  Y     SE_B  N1     VDD
-    6  XMP3_dummy_a  pfet 4    0.15 1  VDD   VDD   VDD    VDD
-    6  XMP3_sense    pfet 4    0.15 1  N1    U     VDD    VDD
-    6  XMP3_dummy_b  pfet 4    0.15 1  VDD   VDD   VDD    VDD
+    5  XMP7_en       pfet 4    0.15 1  Y     SE_B  N1     VDD
+    6  XMP3_dummy_a  pfet 6    0.15 1  VDD   VDD   VDD    VDD
+    6  XMP3_sense    pfet 6    0.15 1  N1    U     VDD    VDD
+    6  XMP3_dummy_b  pfet 6    0.15 1  VDD   VDD   VDD    VDD
     6  XMP4_pre      pfet 3    0.15 1  N1    PRE_B RBL    VDD
 
     # divider: cold top leg and coupling capacitor in its own well on u, under the output stage
@@ -32,7 +32,7 @@ set sense_devices {
     # output stage: domino pull-down, local inverter of y and RVG clamp, at the top under the pin
     # channel so RVG's riser stays short
     10 XMN9_dom      nfet 2    0.15 1  X     Y     VSS    VSS
-    10 XMN11_yinv    nfet 2    0.15 1  G10   Y     VSS    VSS
+    10 XMN11_yinv    nfet 1    0.15 1  G10   Y     VSS    VSS
     10 XMN10_vg      nfet 1    0.15 1  RVG   G10   VSS    VSS
 
     # hot top leg: four stages of eight 0.42/0.15, as eight rows of four fingers (three or four

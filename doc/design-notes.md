@@ -416,6 +416,85 @@ from the wordline and no locked row reads this figure. The phases bench still lo
 with the first cut's estimate (37 fF read, 45 fF write, in four RC sections), not with the
 extracted column's charge; the model bench measures 1.8 fF a column on RWL (29 fF for 16).
 
+## Read access toward 1.2 ns
+
+The worst read access was 1.625 ns (macro `read`, ss_hot, 125 C, extracted column) against the
+2.0 ns row and the 1.2 ns stretch row. A copy of the colread deck at ss_hot, 125 C, with probes on
+y, X and Q, split the 1.351 ns it reads after the first step below into RWL to y 1.142 ns, y to X
+94 ps and X to Q 115 ps. Almost all of the access is y's rise, in which MP3 charges y (about 11 fF
+of wire and 5 um of gate) and n1 against the sinks MN8 and MN12. This step shortened dout first,
+then the sense. Figures are `t_rwl_q_ns` of `signoff sim signoff/nailrf.toml colread --corner
+ss_hot` (125 C) on the extracted column unless a row says otherwise. Rows marked "copy" come from
+that deck's copy on the extracted netlist with one device resized or one coupling removed, which
+leaves the wiring as drawn.
+
+**dout took four stages from X to Q.** Seen: X to Q about 0.36 ns at ss_hot (static inverter,
+transmission gate, storage inverter, Q driver); colread 1.575 ns. Fix: one clocked inverter from X
+to Q, open while LAT is high, and a minimum inverter and tristate on Q that keep it while LAT is
+low. The X precharge, X's L=1 keeper and its static inverter (now minimum, it drives only the
+keeper) stay. The storage node set by `.ic` in the benches is now `qb` (Q's keeper inverter, the
+complement of Q), and `benches/column_read.sp` loads X with the new driver's data devices. The
+holdlong deck still probes XB, the static inverter of X, which flips where the Q driver's input
+does. Runs:
+
+| attempt | colread | note |
+|---|---|---|
+| four-stage latch | 1.575 ns | |
+| clocked inverter, PMOS clock 3 and data 1.5, NMOS 0.42 and 0.84 | 1.351 ns | kept |
+| same, PMOS 4 and 2 | 1.337 ns | 0.5 um more gate on X for 14 ps, not kept |
+| pull-up from X alone, no clock device | 1.330 ns | Q would follow a late X fall while LAT is low, not kept |
+
+With the kept dout the macro read at ss_hot gave 1.392 ns at 125 C and 1.118 ns at -40 C, swing
+0.632 V, no read errors (`signoff sim -j 1 signoff/nailrf.toml read --corner ss_hot`); hold 0
+errors and holdlong 1999 ns at ss_hot and sf_hot, 125 C.
+
+**The sense spends 1.14 ns of the access in y's rise.** Each lever was tried, first in the copy:
+
+| change (copy unless drawn) | colread | swing | note |
+|---|---|---|---|
+| none (kept dout) | 1.351 ns | 0.641 V | |
+| y to g10 wiring (3.4 fF) removed | 1.279 ns | 0.608 V | moving it to VDD gains nothing (drawn row below) |
+| MN12 gates off | 1.208 ns | 0.593 V | MN12 sets the cold trip, not a candidate |
+| MN8 gate off | 1.271 ns | 0.631 V | MN8 sets the hot trip, not a candidate |
+| MN11 W 2 to 1 | 1.319 ns | 0.665 V | |
+| MP7 W 2 to 4 | 1.337 ns | 0.635 V | |
+| MP7 W 4 and MN11 W 1 | 1.309 ns | 0.662 V | |
+| MN9 W 2 to 1 | 1.426 ns | 0.634 V | X falls late |
+| MP11 L 0.15 to 0.5 | 1.366 ns | 0.651 V | g10 falls earlier in y's rise, not kept |
+| CC W 4 to 6 | 1.332 ns | 0.639 V | |
+| MP3 W 4 to 6 | 1.290 ns | 0.620 V | |
+| MP3 W 4 to 8 | 1.258 ns | 0.610 V | |
+| drawn: y's riser beside VDD, g10 beside RBL | 1.356 ns | 0.685 V | y's wire stays 11.9 fF; g10's fall kicks RBL, not kept |
+| drawn: MP3 W=8 (dummies too) | 1.287 ns | 0.617 V | margin 105.2 mV at fs_cold, 125 C |
+| drawn: MP3 W=8, MP7 W=4, MN11 W=1 | 1.251 ns | 0.638 V | start-up 7.43 ns at ss_hot, -40 C (5.21 ns at 125 C), not kept |
+| drawn: MP3 W=4, MP7 W=4, MN11 W=1 | | | start-up 4.25 ns at ss_hot, 125 C |
+| drawn: MP3 W=6, MP7 W=4, MN11 W=1 | 1.273 ns | 0.646 V | kept |
+
+Kept: MP3 W=6 (its dummies W=6, the column 3 um taller), MP7 W=4, MN11 W=1. Why start-up at
+ss_hot, -40 C went from 2.9 ns at W=6 to 7.4 ns at W=8 was not analysed. The sinks MN8 and MN12
+cost 80 and 143 ps but set the trip hot and cold, so they stay as they were.
+
+**The kept design, rerun.** Each on the extracted column (`--samples 0`, both temperature ends
+unless named):
+
+| bench, corner | figure |
+|---|---|
+| read (macro), ss_hot | access 1.307 ns at 125 C, 1.088 ns at -40 C; swing 0.630 V; 0 read errors |
+| colread, ss_hot, 125 C | 1.273 ns, swing 0.646 V, 0 errors |
+| colread, sf_hot, 125 C | 0.640 ns, swing 0.812 V (0.820 V with the old sense), 0 errors |
+| colread, ff_cold, 125 C | 0.507 ns, swing 0.782 V, 0 errors |
+| hold and holdlong, ss_hot and sf_hot, 125 C | 0 errors; 1999 ns |
+| margin, all five corners | 97.6 mV worst (fs_cold, 125 C; 119.8 mV before) |
+| margin at sf, 1.62 V, -40 C | 100.9 mV (110.7 mV before) |
+| startup, all five corners | 4.75 ns worst (ss_hot, 125 C; 4.17 ns before) |
+| loop (schematic column), all five corners | 66.1 deg worst (fs_cold, -40 C; 71.4 deg before) |
+| tracking (schematic column), tt | 0.959 (0.971 before) |
+| `signoff run signoff/column.toml` | DRC, LVS, extraction and column_read pass |
+
+The 1.2 ns stretch row is still missed at ss_hot, 125 C. The rest of y's rise is MP3's current
+against the sinks into y and n1, so a further step needs a lighter y (its riser runs the full
+height of the sense) or a sense that does not pass y's current through MP7's threshold drop.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the supply and temperature
