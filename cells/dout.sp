@@ -9,7 +9,7 @@ Cw_x       X    VSS    2f
 * static inverter of X: minimum devices, XB drives only the keeper
 XMP_xinv   XB   X      VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_xinv   XB   X      VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper: L=1 so it holds X against MN9's leakage and coupling yet loses to MN9 (W=2, L=0.15) by ~20x
+* keeper: L=1 so it holds X against MN9's leakage and coupling yet loses to MN9 (30 times its W/L)
 XMP_keep   X    XB     VDD  VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch clock: local complement of LAT

@@ -446,7 +446,10 @@ does. Runs:
 
 With the kept dout the macro read at ss_hot gave 1.392 ns at 125 C and 1.118 ns at -40 C, swing
 0.632 V, no read errors (`signoff sim -j 1 signoff/nailrf.toml read --corner ss_hot`); hold 0
-errors and holdlong 1999 ns at ss_hot and sf_hot, 125 C.
+errors and holdlong 1999 ns at ss_hot and sf_hot, 125 C. On a read of 1 after 1, a held 1 still
+falls as LAT opens on the precharged X and returns when X falls, as expected of a single-ended domino
+read behind a transparent latch. Q now stays under VDD/2 for 1.28 ns against 1.41 ns with the
+four-stage latch (the colread copy, ss_hot, 125 C, old sense).
 
 **The sense spends 1.14 ns of the access in y's rise.** Each lever was tried, first in the copy:
 
@@ -480,6 +483,7 @@ unless named):
 | bench, corner | figure |
 |---|---|
 | read (macro), ss_hot | access 1.307 ns at 125 C, 1.088 ns at -40 C; swing 0.630 V; 0 read errors |
+| read (macro), ff_cold | access 0.534 ns at -40 C, 0.531 ns at 125 C; swing 0.811 V at -40 C (0.827 V before); 0 read errors |
 | colread, ss_hot, 125 C | 1.273 ns, swing 0.646 V, 0 errors |
 | colread, sf_hot, 125 C | 0.640 ns, swing 0.812 V (0.820 V with the old sense), 0 errors |
 | colread, ff_cold, 125 C | 0.507 ns, swing 0.782 V, 0 errors |
