@@ -485,7 +485,7 @@ unless named):
 | read (macro), ss_hot | access 1.307 ns at 125 C, 1.088 ns at -40 C; swing 0.630 V; 0 read errors |
 | read (macro), ff_cold | access 0.534 ns at -40 C, 0.531 ns at 125 C; swing 0.811 V at -40 C (0.827 V before); 0 read errors |
 | colread, ss_hot, 125 C | 1.273 ns, swing 0.646 V, 0 errors |
-| colread, sf_hot, 125 C | 0.640 ns, swing 0.812 V (0.820 V with the old sense), 0 errors |
+| colread, sf_hot, 125 C | 0.640 ns, swing 0.812 V (0.820 V with the old sense, copy), 0 errors |
 | colread, ff_cold, 125 C | 0.507 ns, swing 0.782 V, 0 errors |
 | hold and holdlong, ss_hot and sf_hot, 125 C | 0 errors; 1999 ns |
 | margin, all five corners | 97.6 mV worst (fs_cold, 125 C; 119.8 mV before) |
@@ -494,8 +494,15 @@ unless named):
 | loop (schematic column), all five corners | 66.1 deg worst (fs_cold, -40 C; 71.4 deg before) |
 | tracking (schematic column), tt | 0.959 (0.971 before) |
 | `signoff run signoff/column.toml` | DRC, LVS, extraction and column_read pass |
+| power (macro), tt | 0.866 mW (0.852 mW before; columns 0.386, ctrl 0.234, dout 0.067 mW); Q holds, 0 errors |
+| planted faults, margin on a patched copy | MN5 short: 63.5 mV at sf, 1.62 V, -40 C; MN12 gates off: 73.7 mV at fs_cold, 125 C, 84.9 mV at ss_hot, -40 C |
 
-The 1.2 ns stretch row is still missed at ss_hot, 125 C. The rest of y's rise is MP3's current
+**Still open.** The MN12 fault is now caught by 6 mV only (73.7 mV at fs_cold, 125 C against the
+80 mV row); at MP3 W=4 it took the margin to -28 mV at ss_hot, -40 C. Why a wider MP3 shrinks the
+fault's shift of V_TRIP was not analysed. The model's parameters (T_SENSE and the rest)
+were not refreshed from the new circuit, so the model agreement row was not run. The schematic
+benches still carry `cells/column_wires.sp` from the earlier drawing (RBL 37.0 against 37.5 fF
+now). The 1.2 ns stretch row is still missed at ss_hot, 125 C. The rest of y's rise is MP3's current
 against the sinks into y and n1, so a further step needs a lighter y (its riser runs the full
 height of the sense) or a sense that does not pass y's current through MP7's threshold drop.
 
