@@ -434,8 +434,9 @@ to Q, open while LAT is high, and a minimum inverter and tristate on Q that keep
 low. The X precharge, X's L=1 keeper and its static inverter (now minimum, it drives only the
 keeper) stay. The storage node set by `.ic` in the benches is now `qb` (Q's keeper inverter, the
 complement of Q), and `benches/column_read.sp` loads X with the new driver's data devices. The
-holdlong deck still probes XB, the static inverter of X, which flips where the Q driver's input
-does. Runs:
+holdlong deck still probes XB, the static inverter of X, so it reads the time until X falls
+through that inverter's trip; the Q driver, skewed toward its pull-up, switches at a higher X. XB
+stayed under 5 uV through the 2 us run at ss_hot and sf_hot. Runs:
 
 | attempt | colread | note |
 |---|---|---|
