@@ -2,17 +2,19 @@
 *.PININFO WBL:B WBLB:B WWL0:B WWL1:B WWL2:B WWL3:B WWL4:B WWL5:B WWL6:B WWL7:B WWL8:B WWL9:B WWL10:B WWL11:B WWL12:B WWL13:B WWL14:B WWL15:B RWL0:B RWL1:B RWL2:B RWL3:B RWL4:B RWL5:B RWL6:B RWL7:B RWL8:B RWL9:B RWL10:B RWL11:B RWL12:B RWL13:B RWL14:B RWL15:B RBL:B RVG:B VSS:B
 .subckt column_wires WBL WBLB WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RBL RVG VSS
 * placed beside column in schematic benches; an extracted column carries its own instead.
-* Values are the drawn column's wiring (signoff extract signoff/column.toml column, compact sense
-* with MN6 as two 0.42/2), summed per net: couplings among these ports kept, the rest to VSS.
-* The sense's inner nodes (u 15.4 fF, y 11.7 fF, n1 5.6 fF) are not ports and stay unloaded here.
+* Values are the drawn column's wiring, summed per net from its extraction in
+* `signoff sim --out build/macro_timing/read signoff/nailrf.toml read` at 37962cb (sense with MP3
+* W=6, MN6 as two 0.42/2): couplings among these ports kept, the rest to VSS. WBL to WBLB (0.05 fF)
+* goes to VSS. The sense's inner nodes (u 16.7 fF, y 12.5 fF, n1 7.5 fF) are not ports and stay
+* unloaded here.
 
-* RBL: 37.0 fF = 4.3 fF to RVG + 0.4 fF to WBL + 32.3 fF to the supplies and the sense's nodes
-Cw_rbl      RBL  VSS  32.3f
+* RBL: 37.5 fF = 4.3 fF to RVG + 0.4 fF to WBL + 32.8 fF to the supplies and the sense's nodes
+Cw_rbl      RBL  VSS  32.8f
 Cc_rbl_rvg  RBL  RVG  4.3f
 Cc_rbl_wbl  RBL  WBL  0.4f
 
-* RVG: 15.1 fF = 4.3 fF to RBL (above) + 2.6 fF to WBL + 8.2 fF to the supplies and G10
-Cw_rvg      RVG  VSS  8.2f
+* RVG: 15.1 fF = 4.3 fF to RBL (above) + 2.6 fF to WBL + 8.1 fF to the supplies and G10
+Cw_rvg      RVG  VSS  8.1f
 Cc_rvg_wbl  RVG  WBL  2.6f
 
 * WBL: 11.9 fF = 2.6 fF to RVG (above) + 0.4 fF to RBL (above) + 8.9 fF to its supply side and WWL
