@@ -2,31 +2,31 @@
 # From the read bench at tt, ss_hot, ff_cold, fs_cold, sf_hot, at -40 and 125 C, and the inreg bench
 # at the same corners: build/macro_timing/read/spec/read and build/macro_timing/inreg/spec/inreg.
 #
-# read run            CLK to RWL (ns)  CLK to Q (ns)
-#   tt_temp_-40            0.966          2.083
-#   tt_temp_125            1.065          2.252
-#   ss_hot_temp_-40        1.446          2.957
-#   ss_hot_temp_125        1.487          3.318
-#   ff_cold_temp_-40       0.707          1.507
-#   ff_cold_temp_125       0.826          1.650
-#   fs_cold_temp_-40       1.186          2.796
-#   fs_cold_temp_125       1.278          2.787
-#   sf_hot_temp_-40        0.840          1.685
-#   sf_hot_temp_125        0.934          1.910
+# read run            CLK to RWL (ns)  CLK to Q (ns)  first Q move (ns)
+#   tt_temp_-40            1.018          1.835            0.977
+#   tt_temp_125            1.111          1.915            1.073
+#   ss_hot_temp_-40        1.543          2.631            1.491
+#   ss_hot_temp_125        1.530          2.837            1.507
+#   ff_cold_temp_-40       0.739          1.273            0.715
+#   ff_cold_temp_125       0.847          1.378            0.820
+#   fs_cold_temp_-40       1.238          2.377            1.211
+#   fs_cold_temp_125       1.319          2.364            1.303
+#   sf_hot_temp_-40        0.888          1.503            0.836
+#   sf_hot_temp_125        0.978          1.653            0.933
 #
 # inreg run      setup (ns)  hold (ns)
-#   tt               0.021      0.024
-#   ss_hot           0.040      0.037
+#   tt               0.021      0.025
+#   ss_hot           0.041      0.037
 #   ff_cold          0.020      0.016
 #   fs_cold          0.036      0.041
 #   sf_hot           0.018      0.017
 
 # each figure rounded to the picosecond on its safe side
 # latest Q: the slowest discharging read (ss_hot_temp_125)
-set macro_clk_q_max_ns 3.319
-# earliest Q: a read of 0 after a read of 1 moves Q as LAT opens, with the read wordline,
-# well before any discharging read, so the least CLK to RWL stands for it (ff_cold_temp_-40)
-set macro_clk_q_min_ns 0.706
+set macro_clk_q_max_ns 2.837
+# earliest Q: the first Q crossing of any read cycle (a held 1 falls as LAT opens with X
+# still precharged, so Q is invalid from this to the latest Q) (ff_cold_temp_-40)
+set macro_clk_q_min_ns 0.715
 # input registers: worst setup (ss_hot) and worst hold (fs_cold)
-set macro_setup_ns 0.041
+set macro_setup_ns 0.042
 set macro_hold_ns 0.042

@@ -518,14 +518,20 @@ unless named):
 | power (macro), tt | 0.866 mW (0.852 mW before; columns 0.386, ctrl 0.234, dout 0.067 mW); Q holds, 0 errors |
 | planted faults, margin on a patched copy | MN5 short: 63.5 mV at sf, 1.62 V, -40 C; MN12 gates off: 73.7 mV at fs_cold, 125 C, 84.9 mV at ss_hot, -40 C |
 
-**Still open.** The MN12 fault is now caught by 6 mV only (73.7 mV at fs_cold, 125 C against the
-80 mV row); at MP3 W=4 it took the margin to -28 mV at ss_hot, -40 C. Why a wider MP3 shrinks the
-fault's shift of V_TRIP was not analysed. The model's parameters (T_SENSE and the rest)
-were not refreshed from the new circuit, so the model agreement row was not run. The schematic
-benches still carry `cells/column_wires.sp` from the earlier drawing (RBL 37.0 against 37.5 fF
-now). The 1.2 ns stretch row is still missed at ss_hot, 125 C. The rest of y's rise is MP3's current
-against the sinks into y and n1, so a further step needs a lighter y (its riser runs the full
-height of the sense) or a sense that does not pass y's current through MP7's threshold drop.
+**Brought up to the kept design afterwards.** The model's parameters were refreshed at every
+corner from the new sense and dout (see "Real-number model", Results): model access 0.803 ns at tt
+against 0.821 ns extracted, worst error 3.52 % (ff_cold). `cells/column_wires.sp` now carries the
+extraction of the column with MP3 W=6 (RBL 37.5 fF, RVG 15.1 fF; was 37.0 and 15.1 fF), so the
+loop and tracking rows in the CI run are on it. `make macro-timing` was rerun on the kept design
+(see "Macro timing").
+
+**Still open.** The MN12 fault is caught by 6 mV only (73.7 mV at fs_cold, 125 C against the 80 mV
+row); at MP3 W=4 it took the margin to -28 mV at ss_hot, -40 C. Why a wider MP3 shrinks the
+fault's shift of V_TRIP was not analysed. The 1.2 ns stretch row is missed at ss_hot, 125 C
+(1.307 ns, `make macro-timing` read run at 3d46ec7). The rest of y's rise is MP3's current against
+the sinks into y and n1, so a further step needs a lighter y (its riser runs the full height of
+the sense) or a sense that does not pass y's current through MP7's threshold drop. Start-up at
+ss_hot, 125 C (4.75 ns) is 0.25 ns inside its 5.0 ns row, which bounds any wider MP3.
 
 ## Crossings
 
@@ -864,36 +870,31 @@ the SDC finds the generated macro figures through the environment (`NAILRF_FLOW`
   rise; one found in the cycle's last 1 ns counts as none (LAT is closed then).
 - Setup and hold: the inreg bench (`benches/inreg.sp`) at each corner; the largest of each.
 
-Figures of `make macro-timing` (read bench on the extracted column in the macro; inreg on the
-schematic registers), as written to `flow/macro_timing.sdc`:
+Figures of `make macro-timing` at commit 3d46ec7 (one-stage dout, sense with MP3 W=6; read bench
+on the extracted column in the macro, inreg on the schematic registers), as written to
+`flow/macro_timing.sdc`:
 
-| corner | CLK to RWL, -40 / 125 C (ns) | CLK to Q, -40 / 125 C (ns) | setup (ns) | hold (ns) |
-|---|---|---|---|---|
-| tt | 0.966 / 1.065 | 2.083 / 2.252 | 0.021 | 0.024 |
-| ss_hot | 1.446 / 1.487 | 2.957 / 3.318 | 0.040 | 0.037 |
-| ff_cold | 0.707 / 0.826 | 1.507 / 1.650 | 0.020 | 0.016 |
-| fs_cold | 1.186 / 1.278 | 2.796 / 2.787 | 0.036 | 0.041 |
-| sf_hot | 0.840 / 0.934 | 1.685 / 1.910 | 0.018 | 0.017 |
+| corner | CLK to RWL, -40 / 125 C (ns) | CLK to Q, -40 / 125 C (ns) | first Q move, -40 / 125 C (ns) | setup (ns) | hold (ns) |
+|---|---|---|---|---|---|
+| tt | 1.018 / 1.111 | 1.835 / 1.915 | 0.977 / 1.073 | 0.021 | 0.025 |
+| ss_hot | 1.543 / 1.530 | 2.631 / 2.837 | 1.491 / 1.507 | 0.041 | 0.037 |
+| ff_cold | 0.739 / 0.847 | 1.273 / 1.378 | 0.715 / 0.820 | 0.020 | 0.016 |
+| fs_cold | 1.238 / 1.319 | 2.377 / 2.364 | 1.211 / 1.303 | 0.036 | 0.041 |
+| sf_hot | 0.888 / 0.978 | 1.503 / 1.653 | 0.836 / 0.933 | 0.018 | 0.017 |
 
 | SDC figure | value | from |
 |---|---|---|
-| macro_clk_q_max_ns | 3.319 | ss_hot, 125 C: 1.487 + 1.831 |
-| macro_clk_q_min_ns | 0.706 | ff_cold, -40 C: the least CLK to RWL (older generator; see below) |
-| macro_setup_ns | 0.041 | ss_hot |
+| macro_clk_q_max_ns | 2.837 | ss_hot, 125 C: 1.530 + 1.307 |
+| macro_clk_q_min_ns | 0.715 | ff_cold, -40 C: the first Q crossing, a held 1 falling as LAT opens |
+| macro_setup_ns | 0.042 | ss_hot |
 | macro_hold_ns | 0.042 | fs_cold |
 
-Each figure is rounded to the picosecond on its safe side. The read figures equal those of the
-clean-clone CI run to the last digit. The settled clock-to-Q of the input registers is 0.13 ns
+Each figure is rounded to the picosecond on its safe side. The first Q move comes 17 to 52 ps
+before RWL's 50 % point at every run: LAT opens on the precharged X before the wordline has
+risen. The previous file (commit 8ba55e9, four-stage dout and MP3 W=4) held 3.319 ns for the
+latest Q and 0.706 ns for the earliest, the latter the least CLK-to-RWL time standing in for a Q
+edge that was not measured then. The settled clock-to-Q of the input registers is 0.13 ns
 (ff_cold) to 0.29 ns (ss_hot).
-
-The earliest Q is not taken from a discharging read. A read of 0 after a read of 1 moves Q as LAT
-opens, with the read wordline. A copy of the read deck at ff_cold, -40 C, with a measure of every
-Q crossing after each CLK rise added (run outside the project, once), found the earliest at
-0.728 ns against 1.507 ns for the discharging reads. The generator that wrote the file above took
-the least CLK-to-RWL time (0.707 ns there) as the SDC's -min. The read bench now measures the
-earliest Q movement itself (`t_clk_q_min_ns`) and the generator takes the -min from it; `make
-macro-timing` has not been run since (it needs the whole macro at every corner), so
-`flow/macro_timing.sdc` still holds 0.706 ns from the CLK-to-RWL time.
 
 The inreg bench drives CLK through 50 ohm with 100 ps edges into all 26 input registers and ctrl,
 as the macro's benches do, and each data input through 1 kohm with 100 ps edges. Four registers are
@@ -1048,61 +1049,62 @@ hold bench's 100 ns window from the model's terms with 15 cells storing 1
 
 ### Results
 
-The model bench at each corner, one after the other, at commit 25e9e13 (the code as committed
-here; `make model-params` copies the same runs' parameters): `signoff sim signoff/nailrf.toml
-model --corner C --samples 0 -j 1 --out build/model-params/C` (tt with `--out build/sim/model_tt`).
-Access on the extracted column in the macro against the model in Icarus, and the droop of a held 0
-at the corner's 125 C end, model against the hold bench:
+The model bench at each corner, at commit 37962cb for tt and 3d46ec7 for the other four (the only
+change between them is `cells/column_wires.sp`, which the model bench does not read), with the
+one-stage dout and the sense with MP3 W=6: `signoff sim signoff/nailrf.toml model --corner C
+--samples 0 -j 1 --out build/model-params/C`; `model/params/C.svh` are these runs' parameters, as
+`make model-params` copies them. Access on the extracted column in the macro against the model in
+Icarus, and the droop of a held 0 at the corner's 125 C end, model against the hold bench:
 
 | corner | error % | model ns | extracted ns | V_PRE / V_TRIP V | C_BL fF | C_VG fF | I_CELL uA | T_WL ns | T_SENSE ns | T_DOUT ns | T_CLK_RWL ns | droop at 125 C, model / holdlong mV/us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.92 | 1.002 | 1.032 | 1.079 / 0.902 | 78.3 | 20.2 | 87.3 | 0.035 | 0.575 | 0.234 | 1.038 | 32.1 / 33.1 |
-| ss_hot | 0.90 | 1.611 | 1.625 | 1.050 / 0.893 | 73.8 | 20.8 | 43.2 | 0.059 | 0.935 | 0.348 | 1.492 | 74.2 / 73.5 |
-| ff_cold | 4.62 | 0.656 | 0.688 | 1.172 / 0.971 | 84.7 | 19.7 | 151.7 | 0.023 | 0.355 | 0.166 | 0.734 | 31.9 / 32.2 |
-| fs_cold | 1.87 | 1.385 | 1.395 | 0.915 / 0.699 | 74.3 | 20.9 | 57.2 | 0.052 | 0.762 | 0.291 | 1.227 | 39.8 / 39.2 |
-| sf_hot | 1.60 | 0.824 | 0.837 | 1.355 / 1.161 | 80.7 | 19.5 | 111.0 | 0.023 | 0.462 | 0.198 | 0.949 | 69.0 / 67.8 |
+| tt | 2.21 | 0.803 | 0.821 | 1.100 / 0.951 | 75.6 | 20.2 | 87.8 | 0.034 | 0.558 | 0.082 | 1.038 | 38.4 / 38.4 |
+| ss_hot | 0.96 | 1.315 | 1.307 | 1.075 / 0.936 | 73.8 | 20.7 | 43.4 | 0.059 | 0.910 | 0.110 | 1.492 | 84.7 / 83.4 |
+| ff_cold | 3.52 | 0.515 | 0.534 | 1.197 / 1.036 | 80.5 | 19.7 | 152.7 | 0.023 | 0.343 | 0.064 | 0.734 | 35.4 / 34.5 |
+| fs_cold | 2.04 | 1.139 | 1.140 | 0.926 / 0.727 | 74.5 | 20.9 | 57.4 | 0.051 | 0.737 | 0.094 | 1.227 | 46.1 / 45.1 |
+| sf_hot | 3.39 | 0.653 | 0.676 | 1.386 / 1.224 | 77.0 | 19.5 | 111.6 | 0.024 | 0.441 | 0.076 | 0.949 | 67.5 / 65.8 |
 
-Every corner is inside the 15 % row and the 5 % aim; ff_cold (4.62 %) is closest to the aim. The
+Every corner is inside the 15 % row and the 5 % aim; ff_cold (3.52 %) is closest to the aim. The
 droop terms agree with the hold bench within 3 % at every corner. The model's terms against the
-same split of the transistor read (bits 0 and 1, worst case), dout's delay in the sense deck beside
-T_DOUT, y's rise that drives the stand-in, and the error that a factor of 2 or 1/2 in C_BL would
-give (estimated from the worst model and transistor figures):
+same split of the transistor read (bits 0 and 1, worst case), y's rise that drives the stand-in,
+and the error that a factor of 2 or 1/2 in C_BL would give (estimated from the worst model and
+transistor figures, with the discharge term C_BL (V_PRE - V_TRIP) / I_CELL doubled or halved):
 
-| corner | T_WL + bitline, model / extracted ns | T_SENSE / extracted trip to X ns | T_DOUT / sense deck / extracted X to Q ns | y 20-80 % ps | error % with C_BL x 2 / C_BL / 2 |
-|---|---|---|---|---|---|
-| tt | 0.194 / 0.200 | 0.575 / 0.570 | 0.234 / 0.235 / 0.261 | 418 | 12.5 / -10.6 |
-| ss_hot | 0.327 / 0.321 | 0.935 / 0.927 | 0.348 / 0.351 / 0.377 | 718 | 15.6 / -9.1 |
-| ff_cold | 0.135 / 0.139 | 0.355 / 0.357 | 0.166 / 0.167 / 0.191 | 298 | 11.7 / -12.8 |
-| fs_cold | 0.333 / 0.325 | 0.762 / 0.755 | 0.291 / 0.291 / 0.324 | 476 | 19.4 / -10.8 |
-| sf_hot | 0.164 / 0.172 | 0.462 / 0.463 | 0.198 / 0.198 / 0.212 | 413 | 15.3 / -10.1 |
+| corner | T_WL + bitline, model / extracted ns | T_SENSE / extracted trip to X ns | T_DOUT / extracted X to Q ns | y 20-80 % ps | discharge term ns | error % with C_BL x 2 / C_BL / 2 |
+|---|---|---|---|---|---|---|
+| tt | 0.163 / 0.164 | 0.558 / 0.558 | 0.082 / 0.100 | 364 | 0.128 | 13.4 / -10.0 |
+| ss_hot | 0.295 / 0.286 | 0.910 / 0.901 | 0.110 / 0.121 | 658 | 0.235 | 18.6 / -8.4 |
+| ff_cold | 0.108 / 0.115 | 0.343 / 0.346 | 0.064 / 0.075 | 255 | 0.085 | 12.4 / -11.5 |
+| fs_cold | 0.309 / 0.306 | 0.737 / 0.730 | 0.094 / 0.113 | 383 | 0.258 | 22.6 / -11.4 |
+| sf_hot | 0.136 / 0.143 | 0.441 / 0.438 | 0.076 / 0.096 | 385 | 0.112 | 13.1 / -11.7 |
 
-For comparison, the same bench at tt on commit 8ba55e9, before the split (T_SENSE from the trip to
-Q), gave T_SENSE 0.810 ns, model 1.004 ns against 1.032 ns, error 2.73 %.
+For comparison, the same bench at commit 25e9e13 (four-stage dout, sense with MP3 W=4) gave at tt
+T_SENSE 0.575 ns, T_DOUT 0.234 ns, model 1.002 ns against 1.032 ns, error 2.92 %; and at commit
+8ba55e9, before the split (T_SENSE from the trip to Q), T_SENSE 0.810 ns, model 1.004 ns against
+1.032 ns, error 2.73 %.
 
 ### What the agreement tests
 
-The model's access is now a sum of terms from four separate decks, none of which contains the
-path of another: the word line and the bitline (`model_sense.sp`'s held column, `model_cap.sp`,
+The model's access is a sum of terms from four separate decks, none of which contains the path of
+another: the word line and the bitline (`model_sense.sp`'s held column, `model_cap.sp`,
 `model_cell.sp` and the margin deck), the sense up to X (`model_sense.sp`, stopping at dout's
-input) and dout (`model_dout.sp`, with no column). Before this split T_SENSE was the column
-read from the trip to Q, the same path as the macro read's after the trip. The second table above
-shows each term against its own piece of the macro read. The bitline and the sense agree within
-5 % at every corner. T_DOUT reads 7 to 13 % under the macro's X to Q (14 to 33 ps), while the
-sense deck's own dout (5 ps steps) agrees with T_DOUT within 1 %. "The sense-path gap" below found
-the read deck's `.tran 100p` to make the macro read about 25 ps slower after the trip at tt, which
-fits this gap; that cause was not rerun here. This gap is the largest part of the error at every
-corner.
+input) and dout (`model_dout.sp`, with no column). The second table above shows each term against
+its own piece of the macro read. The bitline and the sense agree within 7 % at every corner.
+T_DOUT reads 11 to 21 ps under the macro's X to Q; "The sense-path gap" below found the read
+deck's `.tran 100p` to make the macro read about 25 ps slower after the trip at tt, which fits this
+gap; that cause was not rerun on the one-stage dout. This gap is the largest part of the error at
+every corner.
 
 The row still weighs each term by its share of the access. At tt the cell's discharge C_BL
-(V_PRE - V_TRIP) / I_CELL is 0.159 ns of 1.002 ns. A factor of 2 in C_BL (or 1/2 in I_CELL)
-adds 0.159 ns, and the error becomes about 12.5 %. A factor of 1/2 in C_BL takes 0.080 ns off,
-about -10.6 %. Both are inside the 15 % row, so a factor of 2 in C_BL or I_CELL alone is not
-caught by it at tt (nor at ff_cold; at ss_hot, fs_cold and sf_hot the doubling is, at 15.3 to
-19.4 %, and the halving never is). It is caught by the 5 % aim and by the split figures
-(`model_t_bitline_ns` 0.354 ns against `spice_t_bitline_ns` 0.200 ns, which no row reads). The
-last column of the second table gives the same estimate at each corner, from the worst model
-and transistor figures. A factor of 2 either way in T_SENSE (0.575 ns) gives 52.8 % or -30.8 %
-and is caught; in T_DOUT (0.234 ns) it gives 19.7 % (caught) or -14.2 % (not caught).
+(V_PRE - V_TRIP) / I_CELL is 0.128 ns of 0.803 ns. A factor of 2 in C_BL (or 1/2 in I_CELL) adds
+0.128 ns, and the error becomes about 13.4 %; a factor of 1/2 in C_BL takes 0.064 ns off, about
+-10.0 %. Both are inside the 15 % row, so a factor of 2 in C_BL or I_CELL alone is not caught by it
+at tt, ff_cold or sf_hot (12.4 to 13.4 %); at ss_hot and fs_cold the doubling is (18.6 and
+22.6 %), and the halving never is. It is caught by the 5 % aim and by the split figures
+(`model_t_bitline_ns` 0.291 ns against `spice_t_bitline_ns` 0.164 ns at tt, which no row reads).
+A factor of 2 either way in T_SENSE (0.558 ns at tt) gives 65.8 % or -36.2 % and is caught at
+every corner. T_DOUT is now 0.064 to 0.110 ns, so a factor of 2 either way in it gives 7.8 to
+9.1 % or -3.6 to -9.5 % and is not caught by the row at any corner.
 
 ### Where a held 0's droop goes
 
@@ -1227,33 +1229,31 @@ midpoint charge. Fix: V_MID from each column's own fall from RWL's edge; sf_hot 
 
 `tests/faults/mn5_short.patch` draws and netlists MN5 (the divider's cold top leg) at L=0.5
 instead of L=1, a slip in one field of `cells/sense.sp` and of `layout/sense.tcl`, so LVS still
-matches. It is aimed at the margin row. The model bench was run on a clone of commit 25e9e13
-(the model with T_SENSE and T_DOUT; dout as it stood before its redesign) with the patch applied
-and `make layout`, `signoff sim signoff/nailrf.toml model --corner C --samples 0 -j 1` at tt and
-then fs_cold (1.62 V, -40 C), beside the same bench on the clean worktree at the same code. The
-margin column is V_PRE - V_TRIP:
+matches. It is aimed at the row margin_sf_low_supply_cold. The model bench was run on a clone of
+commit 3d46ec7 (one-stage dout, sense with MP3 W=6) with the patch applied and `make layout`,
+`signoff sim signoff/nailrf.toml model --corner C --samples 0 -j 1` at tt and fs_cold (1.62 V,
+-40 C), beside the same bench on the clean checkout at the same code (the runs of "Results" above).
+The margin column is V_PRE - V_TRIP:
 
 | corner | case | V_PRE V | V_TRIP V | margin mV | C_BL fF | V_REL V | T_SENSE ns | T_DOUT ns | model ns | extracted ns | error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | clean | 1.0795 | 0.9017 | 177.8 | 78.3 | 0.431 | 0.575 | 0.234 | 1.002 | 1.032 | 2.92 |
-| tt | MN5 at L=0.5 | 1.0807 | 0.8984 | 182.3 | 76.0 | 0.456 | 0.516 | 0.233 | 0.942 | 0.969 | 2.79 |
-| fs_cold | clean | 0.9151 | 0.6988 | 216.3 | 74.3 | 0.315 | 0.762 | 0.291 | 1.385 | 1.395 | 1.87 |
-| fs_cold | MN5 at L=0.5 | 0.9201 | 0.6987 | 221.4 | 71.5 | 0.330 | 0.687 | 0.290 | 1.306 | 1.325 | 2.73 |
+| tt | clean | 1.1004 | 0.9513 | 149.1 | 75.6 | 0.460 | 0.558 | 0.082 | 0.803 | 0.821 | 2.21 |
+| tt | MN5 at L=0.5 | 1.1018 | 0.9499 | 151.9 | 73.2 | 0.488 | 0.508 | 0.081 | 0.749 | 0.774 | 3.22 |
+| fs_cold | clean | 0.9258 | 0.7269 | 198.9 | 74.5 | 0.337 | 0.737 | 0.094 | 1.139 | 1.140 | 2.04 |
+| fs_cold | MN5 at L=0.5 | 0.9300 | 0.7270 | 203.0 | 71.9 | 0.356 | 0.663 | 0.092 | 1.061 | 1.048 | 2.69 |
 
-The figures that move are the sense's: T_SENSE falls by 59 ps at tt and 75 ps at fs_cold, C_BL by
-2.4 and 2.8 fF, and V_REL rises by 24 and 15 mV, as u follows RBL through the stronger top leg.
-T_DOUT moves by under 1 ps, as it should with dout untouched, and the model follows the faulty
-circuit's read within 3 % (60 and 79 ps faster; the transistor read 63 and 71 ps faster). On this
-design the fault raises V_PRE by 1 to 5 mV at the model bench's two points, and at tt lowers V_TRIP
-by 3.3 mV, so their margin rises by about 5 mV. These are not the points where the margin row
-catches the fault (sf, 1.62 V, -40 C, the fault's row in `signoff/nailrf.toml`), and no margin
-bench was run on the patched copy for this table. On commit 58162b5 (the divider's first drawn
-version) the same runs had moved V_PRE down by 3 and 9 mV, and the margin bench at tt gave 147.3 mV
-at -40 C (248.3 mV clean), 83.5 mV at 1.62 V, -40 C (167.0 mV clean) and 132.5 mV at 125 C (131.7
-mV clean).
+The figures that move are the sense's: T_SENSE falls by 51 ps at tt and 74 ps at fs_cold, C_BL by
+2.4 and 2.6 fF, and V_REL rises by 28 and 19 mV, as u follows RBL through the stronger top leg.
+T_DOUT moves by 1 to 2 ps with dout untouched, and the model follows the faulty circuit's read
+within 3.3 % (54 and 78 ps faster; the transistor read 47 and 92 ps faster). I_CELL, T_WL and C_VG
+do not move. On this design the fault raises V_PRE by 1.4 and 4.2 mV at the model bench's two
+points, so their margin rises by 3 to 4 mV. These are not the points where the row catches the
+fault (sf, 1.62 V, -40 C), and no margin bench was run on the patched copy for this table. At
+commit 25e9e13 (four-stage dout, MP3 W=4) the same runs moved T_SENSE by 59 and 75 ps and V_PRE
+by 1 and 5 mV; at commit 58162b5 (the divider's first drawn version) they moved V_PRE down by 3
+and 9 mV.
 
-`signoff run signoff/nailrf.toml --only faults -j 3` caught it: under the patch the margin row
-reads 60.2 mV at ss_hot, -40 C (limit 80; 10 values from 60.2 to 249.0 mV), in 123 s. The same
-run also reran the two earlier faults (write_function and write_coupling caught), then started
-signoff's clean-copy run of the whole spec with one core (`--only =spec -j 1`, the macro's
-pattern first); that part was stopped after about 10 minutes, so the run gave no verdict.
+On a patched copy with MP3 W=6 the margin bench gave 63.5 mV at sf, 1.62 V, -40 C, against the
+row's 80 mV and 100.9 mV clean (the margin bench at that crossing on the patched copy, recorded
+in the table of "Read access toward 1.2 ns"); the CI run's fault section is the record of it being
+caught.
