@@ -25,7 +25,7 @@ test or row would fail on it but it never failed, and open otherwise.
      - serious
      - PMOS strings in an n-well on RBL (hot), MN5 (cold), NMOS bottom leg behind MN13
      - rows margin and startup, both temperature ends
-     - closed: margin 119.8 mV, start-up 4.17 ns worst
+     - closed: margin 97.6 mV, start-up 4.75 ns worst
    * - R2
      - hand-over at CLK rise unordered
      - SE_B falls while PRE_B is low; n1's charge trips y
@@ -46,14 +46,14 @@ test or row would fail on it but it never failed, and open otherwise.
      - serious
      - release from the local inverter of y; stored 1s load RBL
      - row swing, both backgrounds
-     - closed: 0.827 V worst (ff_cold, -40 C)
+     - closed: 0.819 V worst (sf_hot, 125 C)
    * - R5
      - coupling into a floating RBL
      - a full-swing write line beside RBL while a 0 is read
      - serious
      - track order VSS, WBL, RVG, RBL, VDD, WBLB
      - rows write_coupling (27 mV), write_coupling_read; fault wbl_beside_rbl
-     - closed: 11.4 mV worst; fault caught
+     - closed: 11.0 mV worst; fault caught (178 mV)
    * - R6
      - WDEN and LAT race the input registers
      - a line pulled low before D settles; Q lost in a write cycle
@@ -67,28 +67,28 @@ test or row would fail on it but it never failed, and open otherwise.
      - serious
      - PRE held 40 ns; settle to 10 mV of the 40 ns level, last crossing
      - row startup; tests/test_startup_measure.py (a settle at 6 ns reads 6.0)
-     - closed: 4.17 ns worst
+     - closed: 4.75 ns worst
    * - R8
      - read bench picks the easy bits
      - access taken on any Q edge or on the first cycle after ``.ic``
      - serious
      - access only on a 1 after 0, near and far rows, others storing 1
      - row access; tests/test_read_measure.py
-     - closed
+     - closed: 1.307 ns worst
    * - R9
      - CI over its time aim
      - the macro pattern at every corner with faults and mismatch
      - serious
      - short column benches; faults aimed at short benches; runs bounded by memory
      - ``.ci/run`` prints its wall time
-     - open: 37 min 35 s against the 30 min aim
+     - open: 38 min 52 s against the 30 min aim
    * - R10
      - self-test to macro paths untimed
      - the flow closes only the self-test's own paths
      - serious
      - the SDC carries the macro's setup, hold and clock-to-Q
      - rows logic_setup, logic_hold; ``make macro-timing``
-     - closed: setup 3.263 ns, hold 0.157 ns
+     - closed: setup 3.315 ns, hold 0.154 ns
    * - R11
      - bitline leakage at 125 C
      - claimed 30 nA a cell; measured 74 to 110 pA
@@ -109,21 +109,21 @@ test or row would fail on it but it never failed, and open otherwise.
      - serious
      - holdlong holds CLK high until the latch input flips
      - row clk_high_hold (1000 ns)
-     - closed
+     - closed: 1999 ns
    * - R12
      - swing on the easiest background
      - ff_cold, -40 C: 0.989 V with the others storing 0
      - serious
      - swing over both backgrounds
      - row swing; colread
-     - closed: 0.827 V worst
+     - closed: 0.819 V worst
    * - R13
      - a 5 uA divider fails start-up
      - start-up 8.2 ns; a 0 reads as 1 at ss, 1.62 V, -40 C
      - serious
      - divider current set by start-up
      - rows startup, loop_stability
-     - closed: 4.17 ns worst
+     - closed: 4.75 ns, 66.1 deg worst
    * - R14
      - a layout fault that nothing catches
      - unlabelled nets; RBL beside WBL hidden by margin
@@ -136,15 +136,15 @@ test or row would fail on it but it never failed, and open otherwise.
      - loop and tracking on a bare schematic column
      - serious
      - ``cells/column_wires.sp`` beside the schematic column
-     - tests/test_tracking.py, tests/test_loop.py
-     - closed
+     - rows tracking, loop_stability; tests/test_tracking.py, tests/test_loop.py
+     - closed: loads from the extraction at 3d46ec7
    * - C1
      - divider top leg saturated
      - MP5 at L=0.25: margin 106 to 495 mV, tracking 0.036
      - serious
      - short strings in triode, MN5, trip sink MN12
      - rows tracking, margin
-     - closed: tracking 0.971
+     - closed: tracking 0.959
    * - C2
      - hand-over move left out of the margin
      - RBL moves -88 mV after precharge ends (fs_cold, -40 C)
@@ -165,14 +165,14 @@ test or row would fail on it but it never failed, and open otherwise.
      - moderate
      - MN6 as two 0.42/2 behind MN13, bounded by start-up
      - row power
-     - closed: 0.852 mW
+     - closed: 0.866 mW
    * - M1
      - earliest Q change unmeasured
      - a read moves Q as LAT opens, before any bitline falls
      - serious
      - the read bench prints the earliest Q edge; ``make macro-timing`` takes it
      - row logic_hold; tests/test_flow_macro_timing.py
-     - see F6
+     - closed: 0.715 ns measured (ff_cold, -40 C)
    * - M2
      - model hold from the wrong condition
      - negative leakage at ss_hot; no droop predicted
@@ -207,21 +207,21 @@ test or row would fail on it but it never failed, and open otherwise.
      - serious
      - SE_B from one 8 um PMOS ahead of PRE_B and PREX_B
      - rows phase_order_fall_*, phase_steps_*
-     - closed: 81.7 ps and 159.6 ps worst
+     - closed: 58.0 ps and 152.1 ps worst
    * - F2
      - RBL carries a long riser
      - 46 fF of RBL wiring, 0.22 ns at ss_hot, 125 C
      - serious
      - sense redrawn compact
      - ``signoff extract signoff/column.toml column``; row access
-     - partly closed: 37.0 fF against the 25 fF aim
+     - partly closed: 37.5 fF against the 25 fF aim
    * - F3
      - MN6 switches a large gate beside u
      - hand-over -112 to +49 mV
      - moderate
      - MN6 behind the short switch MN13; CP_u removed
      - row margin, margin_sf_low_supply_cold
-     - closed: 110.7 mV at sf, 1.62 V, -40 C
+     - closed: 100.9 mV at sf, 1.62 V, -40 C
    * - F4
      - margin before the hand-over settles
      - 82.7 against 80.9 mV settled at sf, 1.62 V, -40 C
@@ -242,7 +242,7 @@ test or row would fail on it but it never failed, and open otherwise.
      - minor
      - correlation with VDD - abs(Vth) of MP3
      - row tracking; tests/test_tracking.py
-     - closed: 0.971
+     - closed: 0.959
    * - R16
      - gating one input leaves the line switching
      - SE_B and PREX_B switch in idle cycles
@@ -270,7 +270,7 @@ test or row would fail on it but it never failed, and open otherwise.
      - moderate
      - less divider current once compact; ctrl on the final loads
      - row power
-     - closed: 0.852 mW
+     - closed: 0.866 mW
    * - F6
      - Q returns to zero on every read
      - LAT opens while X is precharged: a held 1 falls to 0 for about 1.1 ns (tt)
@@ -285,14 +285,14 @@ test or row would fail on it but it never failed, and open otherwise.
      - moderate
      - setup at both ss 1.60 V temperatures, hold at both ff 1.95 V
      - rows logic_setup, logic_hold; tests/test_flow.py
-     - closed
+     - closed: ss -40 C sets setup (3.315 ns), ff -40 C hold (0.154 ns)
    * - M7
      - model agreement tests little of the equation
      - T_SENSE measured on nearly the macro's own path; a factor of 2 in C_BL moves 20 %
      - moderate
      - T_SENSE and T_DOUT from their own block decks
      - row model_agreement; tests/test_model.py
-     - closed
+     - closed: 3.52 % worst; a factor of 2 in C_BL gives 12.4 to 22.6 %, caught at ss_hot and fs_cold only
    * - M8
      - measurement code without tests
      - startup, hold, phases, write, column_read
@@ -304,6 +304,6 @@ test or row would fail on it but it never failed, and open otherwise.
      - the tracking read loses to a domino read at N=16
      - 1232 against 984 ps RWL to X at ss, 1.62 V, 125 C
      - moderate
-     - the sense node and dout shortened
-     - row access
-     - open: access 1.625 ns against the 1.2 ns stretch row
+     - one-stage dout; MP3 W=6, MP7 W=4, MN11 W=1
+     - rows access, access_stretch
+     - open: 1.307 ns against the 1.2 ns stretch row (2.0 ns row met)

@@ -1,13 +1,13 @@
 # nailrf datasheet
 
-nailrf is a 16-word by 16-bit register file for SKY130 at 1.8 V, with one differential write port
-and one single-ended read port, built from nfet_01v8 and pfet_01v8 alone. Each read bitline is
-precharged through a feedback divider to a set margin above the trip point of its own sense PMOS,
-and the column's virtual-ground line is released as soon as the bit is detected, so the bitline
-swing ends early (threshold-tracking precharge; Heselhaus and Noll, "A sensing circuit for
-single-ended read-ports of SRAM cells with bit-line power reduction and access-time enhancement",
-Sections 2 and 3). A March C- self-test, `rtl/nailrf_bist.sv`, sits beside the macro, and a
-production tester reaches it through TEST_EN.
+nailrf is a 16-word by 16-bit register file for SKY130 at 1.8 V. It has one differential write
+port and one single-ended read port, and it is built from nfet_01v8 and pfet_01v8 alone. Each read
+bitline is precharged through a feedback divider to a set margin above the trip point of its own
+sense PMOS (threshold-tracking precharge). The column's virtual-ground line is released as soon as
+the bit is detected, so the bitline swing ends early. Both come from Heselhaus and Noll, "A
+sensing circuit for single-ended read-ports of SRAM cells with bit-line power reduction and
+access-time enhancement" (Sections 2 and 3). A March C- self-test (`rtl/nailrf_bist.sv`) sits
+beside the macro, and a production tester reaches it through TEST_EN.
 
 ```
  CLK ─► ctrl ─► PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B     (ordered phases)
@@ -16,7 +16,7 @@ production tester reaches it through TEST_EN.
  D[15:0]    ─► dff x16 ─► wdrv x16 ─► WBL/WBLB[15:0] ──────────────┤
                               column x16 (16 bitcells + sense, RBL, RVG) ◄┘
                                        │ X[15:0] (domino digit line)
-                              dout x16 (precharge, keeper, latch) ─► Q[15:0]
+                              dout x16 (X precharge and keeper, clocked inverter, Q keeper) ─► Q[15:0]
 ```
 
 ## Pins
@@ -29,7 +29,7 @@ production tester reaches it through TEST_EN.
 | WE | in | write enable, captured at CLK rise |
 | WA[3:0] | in | write address, captured at CLK rise |
 | D[15:0] | in | write data, captured at CLK rise |
-| Q[15:0] | out | read data; holds the last word read |
+| Q[15:0] | out | read data, valid after the latest CLK-to-Q of a read until the next read (see Timing) |
 | VDD, VSS | supply | 1.62 to 1.98 V; -40 to 125 C |
 
 ## Operation
@@ -38,7 +38,8 @@ The macro captures RE, RA, WE, WA and D at the rising edge of CLK. While CLK is 
 addressed read wordline rises and the word appears on Q, and a write drives the write bitlines and
 raises the write wordline. While CLK is low, every read bitline is precharged to its tracking level
 and the write bitlines are restored. Q holds the last word read through write and idle cycles, so
-you can sample it at any later rising edge until the next read.
+you can sample it at any later rising edge until the next read. During a read Q is not valid until
+the latest CLK-to-Q (see Timing).
 
 A read and a write may share a cycle if they address different rows. A read of the row that is
 being written in the same cycle returns an unknown word. The real-number model returns X for it.
@@ -52,27 +53,37 @@ margin, which leakage erodes while the read wordline is high. The hold bench hel
 
 The figures below are measured at the macro's pins, with CLK driven through 50 ohm with 100 ps
 edges and each Q loaded by a sky130_fd_sc_hd__dfxtp_1 D pin plus 5 fF. The read column is the
-extracted layout; the other blocks are schematics with estimated wire loads.
+extracted layout. The other blocks are schematics with estimated wire loads.
 
 | parameter | min | max | unit | where and run |
 |---|---|---|---|---|
-| clock period | 10 | | ns | 100 MHz; 200 MHz (5 ns) passes the pattern at tt only |
+| clock period | 10 | | ns | 100 MHz at every corner; 200 MHz (5 ns) passes the pattern at tt only |
 | CLK high, CLK low | 5 | | ns | 2.5 ns at tt only (200 MHz pattern) |
 | CLK high | | 500 | ns | holdlong, 125 C |
-| input setup to CLK rise | 0.041 | | ns | ss_hot; inreg bench, `make macro-timing` |
+| input setup to CLK rise | 0.042 | | ns | ss_hot; inreg bench, `make macro-timing` |
 | input hold after CLK rise | 0.042 | | ns | fs_cold; inreg bench, `make macro-timing` |
-| CLK rise to Q at 50% | 0.706 | 3.319 | ns | min: earliest Q change, ff_cold, -40 C; max: ss_hot, 125 C; read bench, `make macro-timing` |
-| read access, RWL 50% to Q 50% | 0.688 | 1.625 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
+| CLK rise to Q at 50% | 0.715 | 2.837 | ns | min at ff_cold, -40 C and max at ss_hot, 125 C; read bench, `make macro-timing` |
+| read access, RWL 50% to Q 50% | 0.531 | 1.307 | ns | ff_cold, 125 C and ss_hot, 125 C; read bench |
 
-The setup, hold and CLK-to-Q figures come from `make macro-timing`, run before the phase
-generator and the sense were changed for power. They were not run again. In the CI run's read
-bench, CLK rise to the read wordline is 0.734 ns at ff_cold, -40 C (0.706 ns recorded) and 1.530 ns
-at ss_hot, 125 C, where the access is 1.625 ns, so CLK to Q there is about 3.16 ns against the
-3.319 ns recorded. The recorded minimum is earlier and the recorded maximum later than the
-macro's own. This is a sum of the read bench's two figures, not a run of `make macro-timing`. The earliest Q change is bounded by the earliest CLK-to-RWL time (0.706 ns at ff_cold, -40 C): on
-a read of 0 after a read of 1, Q moves as soon as the output latch opens, before any bitline has
-discharged. These constraints are written to `flow/macro_timing.sdc` by `flow/macro_timing.py`, and
-the self-test's flow times its paths into and out of the macro against them.
+Q is not valid between the earliest and the latest CLK-to-Q of a read, on every read, including a
+read that returns the word already on Q. Sample it after the latest CLK-to-Q (at the next rising
+edge of CLK), never in between.
+
+This follows from the read port. X, the column's digit line, is precharged high while CLK is low
+and falls during a read only when the cell holds a 1 and its bitline has discharged. The output
+stage is a clocked inverter from X to Q that opens when LAT rises, shortly after CLK rises, while X
+is still precharged. A Q that held 1 therefore falls to 0 as LAT opens and rises again only when X
+falls. A stored 0 gives no edge at all and is known only once the latest discharge time has passed,
+so holding the old word on Q until the new one is known would need a strobe at the slowest read
+time and would slow every read to it. The earliest CLK-to-Q (0.715 ns) is that first edge, a held 1
+falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (2.837 ns) is CLK to the read
+wordline (1.530 ns) plus the slowest access (1.307 ns), both at ss_hot, 125 C.
+
+The figures come from `make macro-timing` at commit 3d46ec7, on the extracted column in the macro
+at the five corners and both temperature ends. `flow/macro_timing.py` writes them into
+`flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro
+against them. The access column is the same run's read bench, and the CI run's read bench gives
+the same figures.
 
 ## Self-test
 
@@ -106,8 +117,8 @@ failing bit.
 |---|---|---|
 | bist bench (Icarus, CI) | the self-test around the real-number model at its typical parameters: the fault-free March, the exact 160 operations, functional mode, mode changes, and planted stuck-at, transition and row-to-row coupling faults | 14 cases, 0 failures; each fault reports its expected address and bit |
 | bist_reset (Icarus, CI) | every output sampled at every CLK edge for 800 cycles after two resets, with Q unknown and TEST_EN toggling | 0 unknown samples |
-| flow bench (CI) | the routed self-test at the slow and fast sky130_fd_sc_hd corners, 5% derate, 100 MHz, with the macro's timing above | setup slack 3.263 ns, hold slack 0.157 ns, 0 violations |
-| `make bist-spice` (once, outside CI) | the RTL in Icarus through ngspice's d_cosim, driving the transistor macro with the extracted column at tt, 100 MHz | DONE at 1670.2 ns, FAIL low (68 minutes of one ngspice run) |
+| flow bench (CI) | the routed self-test at ss 1.60 V and ff 1.95 V of sky130_fd_sc_hd, each at -40 and 100 C, 5% derate, 100 MHz, with the macro's timing above | setup slack 3.315 ns (ss, -40 C), hold slack 0.154 ns (ff, -40 C), 0 violations |
+| `make bist-spice` (outside CI, commit cc0a0b1) | the RTL in Icarus through ngspice's d_cosim, driving the transistor macro with the extracted column at tt, 100 MHz | DONE at 1670.2 ns, FAIL low (69 minutes of one ngspice run) |
 
 The planted cell faults and the address and bit each reports:
 
@@ -120,19 +131,21 @@ The planted cell faults and the address and bit each reports:
 | a rise of (6, 2) forces (7, 2) to 0 | 7, 2 | up(r0,w1) at row 7 | 7, 2 |
 | a fall of (11, 9) forces (12, 9) to 1 | 12, 9 | up(r1,w0) at row 12 | 12, 9 |
 
-The self-test synthesises to 270 cells (2437 um2) and routes in a 92 by 92 um block.
+In the CI run's `make flow` the self-test synthesises to 270 cells (2437 um2). The routed block
+holds 456 cells without fill (3541 um2, 45 % utilised) in a 92.1 by 92.1 um die.
 
 ## Power
 
 Average supply power at tt (1.8 V, 27 C), 100 MHz, with write and read cycles alternating and
-the data changing, is 0.852 mW on the extracted column in the macro (power bench, CI run), against
-the 1.0 mW limit. The power bench prints each block group's share from the same run:
+the data changing, is 0.866 mW against the 1.0 mW limit. It is measured on the extracted column in
+the macro by the power bench in the CI run named under "Results by corner". The same run prints
+each block group's share:
 
 | block group | mW |
 |---|---|
-| read columns (16 cells and the sense each) | 0.379 |
-| phase generator (ctrl), with the phase lines it drives | 0.226 |
-| input registers (26) | 0.086 |
+| read columns (16 cells and the sense each) | 0.386 |
+| phase generator (ctrl), with the phase lines it drives | 0.234 |
+| input registers (26) | 0.085 |
 | output stages (dout) | 0.067 |
 | write drivers | 0.056 |
 | decoders | 0.024 |
@@ -146,36 +159,37 @@ column during precharge at tt (125 to -40 C).
 
 ## Results by corner
 
-Every figure comes from the CI run (`.ci/run`, `signoff run` whole) on a clean clone of commit
-"Review reading: comments name their runs, CLK to RWL in the macro and the wordline stand-in
-recorded, MN12 fault patch regenerated on the current sense", at 1.8 V (tt), 1.62 V (ss_hot, sf_hot) and 1.98 V (ff_cold,
-fs_cold), at -40 and 125 C where two are given, else at the corner's own temperature (tt 27 C,
-ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says whether it is the
-extracted column, a schematic or the model, and which bench made it.
+Every figure in this section comes from one CI run (`.ci/run`, `signoff run` whole) on a clean
+clone of commit cc0a0b1. The supplies are 1.8 V at tt, 1.62 V at ss_hot and fs_cold, and 1.98 V at
+ff_cold and sf_hot. Figures are at -40 and 125 C where two are given, else at the corner's own
+temperature (tt 27 C, ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says
+whether the figure comes from the extracted column, a schematic or the model, and which bench made
+it.
 
 | figure | tt | ss_hot | ff_cold | fs_cold | sf_hot | source |
 |---|---|---|---|---|---|---|
-| read access, RWL 50% to Q 50% (ns), -40 / 125 C | 1.003 / 1.016 | 1.391 / 1.625 | 0.688 / 0.719 | 1.395 / 1.312 | 0.768 / 0.837 | extracted column in the macro; read |
-| bitline margin (mV), -40 / 125 C | 220 / 158 | 124 / 145 | 193 / 166 | 172 / 120 | 226 / 190 | extracted column; margin |
-| read bitline swing (V), -40 / 125 C | 0.765 / 0.717 | 0.525 / 0.628 | 0.827 / 0.811 | 0.676 / 0.609 | 0.787 / 0.824 | extracted column in the macro; read |
-| start-up from 0 V (ns), -40 / 125 C | 1.59 / 2.59 | 2.43 / 4.17 | 1.85 / 1.45 | 3.04 / 2.42 | 1.66 / 2.60 | extracted column; startup |
-| precharge loop phase margin (deg), -40 / 125 C | 97.3 / 89.1 | 99.2 / 83.8 | 92.4 / 93.8 | 71.4 / 91.2 | 102.7 / 89.1 | schematic column with the drawn column's wire loads; loop |
+| read access, RWL 50% to Q 50% (ns), -40 / 125 C | 0.816 / 0.804 | 1.088 / 1.307 | 0.534 / 0.531 | 1.140 / 1.045 | 0.615 / 0.676 | extracted column in the macro; read |
+| bitline margin (mV), -40 / 125 C | 203 / 122 | 137 / 126 | 154 / 122 | 155 / 98 | 218 / 158 | extracted column; margin |
+| read bitline swing (V), -40 / 125 C | 0.770 / 0.718 | 0.544 / 0.630 | 0.811 / 0.791 | 0.661 / 0.613 | 0.815 / 0.819 | extracted column in the macro; read |
+| start-up from 0 V (ns), -40 / 125 C | 2.57 / 3.00 | 2.87 / 4.75 | 1.69 / 1.90 | 3.95 / 3.27 | 2.81 / 2.73 | extracted column; startup |
+| precharge loop phase margin (deg), -40 / 125 C | 89.6 / 88.2 | 119.5 / 83.1 | 86.4 / 93.0 | 66.1 / 90.6 | 106.1 / 88.0 | schematic column with the drawn column's wire loads; loop |
 | write, WWL 50% to Q 50% (ns) | 0.176 | 0.292 | 0.121 | 0.227 | 0.158 | schematic; write |
 | pattern at 100 MHz, bits wrong of 768 | 0 | 0 | 0 | 0 | 0 | extracted column in the macro; pattern |
 | hold at 125 C, outputs flipped | 0 | 0 | 0 | 0 | 0 | extracted column; hold |
-| coupling of a write into a floating RBL (mV), -40 / 125 C | 8.9 / 9.1 | 7.9 / 7.9 | 9.1 / 11.4 | 8.0 / 8.8 | 9.6 / 9.6 | extracted column; coupling |
-| smallest CLK-rise phase step (ps) | 229 | 334 | 160 | 252 | 195 | schematic ctrl, lines loaded from the extracted column; phases |
-| SE_B high ahead of PRE_B falling at CLK fall (ps) | 142 | 247 | 82 | 172 | 134 | as above; phases |
-| model access error (%) | 2.73 | 0.71 | 4.48 | 1.87 | 1.60 | model against extracted column in the macro; model |
-| model / extracted access, worst case (ns) | 1.004 / 1.032 | 1.614 / 1.625 | 0.657 / 0.688 | 1.385 / 1.395 | 0.824 / 0.837 | model; model bench |
+| coupling of a write into a floating RBL (mV), -40 / 125 C | 8.7 / 8.6 | 8.1 / 7.6 | 8.9 / 11.0 | 7.8 / 8.3 | 9.1 / 9.2 | extracted column; coupling |
+| smallest CLK-rise phase step (ps) | 221 | 319 | 152 | 252 | 185 | schematic ctrl, lines loaded from the extracted column; phases |
+| smallest CLK-fall phase step (ps) | 271 | 379 | 175 | 328 | 226 | as above; phases |
+| SE_B high ahead of PRE_B falling at CLK fall (ps) | 114 | 216 | 58 | 141 | 109 | as above; phases |
+| model access error (%) | 2.21 | 0.96 | 3.52 | 2.04 | 3.39 | model against extracted column in the macro; model |
+| model / extracted access, worst case (ns) | 0.803 / 0.821 | 1.315 / 1.307 | 0.515 / 0.534 | 1.139 / 1.140 | 0.653 / 0.676 | model; model bench |
 
 The margin is the lowest RBL of a read of 0 from the end of precharge to 20 ns after the read
-wordline rises, minus the RBL level at which the sense trips. At sf, 1.62 V, -40 C it is 110.7 mV.
+wordline rises, minus the RBL level at which the sense trips. At sf, 1.62 V, -40 C it is 100.9 mV.
 
-At tt alone: the precharge level correlates with VDD - |Vth| of the sense PMOS at 0.971 over 40
-mismatch draws (0.950 with the trip level), and the margin's mean minus three sigma is 176 mV
-(schematic column with the drawn column's wire loads, and extracted column; tracking and margin
-benches). The 200 MHz pattern reads with 0 errors, and power is 0.852 mW (above).
+At tt alone, the precharge level correlates with VDD - |Vth| of the sense PMOS at 0.959 over 40
+mismatch draws (tracking bench, schematic column with the drawn column's wire loads). The margin's
+mean minus three sigma over 40 draws is 130.4 mV (margin bench, extracted column). The 200 MHz
+pattern reads with 0 errors, and power is 0.866 mW (see Power).
 
 ## Real-number model
 
@@ -195,6 +209,9 @@ Its swing is V_PRE - V_REL C_BL / (C_BL + C_VG). A held 0 droops by the hand-ove
 that cells storing 1 return from their stacks, and the leakage, and Q turns X for that bit when
 the droop reaches the margin while CLK stays high. Q is also X for a read with no margin, a read
 of the row being written, and any unknown input at CLK rise. Stored words are in `mem[0:15]`.
+The model changes Q once, at the read's access time. It does not show the early fall of a held 1
+described under Timing, so a design that samples Q inside that window passes with the model and
+fails on the transistor macro. Sample Q as the Timing section says.
 
 The defaults are the typical corner's. For another corner, pass its file as parameter overrides:
 
@@ -204,7 +221,7 @@ The defaults are the typical corner's. For another corner, pass its file as para
 
 Each parameter comes from a block simulation at that corner by the model bench
 (`benches/model.py`), never from the transistor read it is compared with. The model's access agrees
-with the extracted column in the macro within 4.5 % at every corner (row model_agreement, limit
+with the extracted column in the macro within 3.6 % at every corner (row model_agreement, limit
 15 %), and its droop agrees with the hold bench within 3 % at 125 C.
 
 ## Plots
@@ -213,7 +230,8 @@ with the extracted column in the macro within 4.5 % at every corner (row model_a
 
 `read_tt.png`: one column read at tt, 27 C, on the extracted column (`signoff sim` of the colread
 stimulus). RBL settles above the trip level in precharge (u is the divided bitline), falls on a read
-of 1, RVG is released when y rises, and RBL and RVG then share charge.
+of 1, RVG is released when y rises, and RBL and RVG then share charge. On the read of 1 after 1
+(22 ns), Q falls as LAT opens and returns when X falls, the window described under Timing.
 
 ![access and margin](access_margin.png)
 
@@ -226,8 +244,8 @@ with the model's access beside the transistors'.
 
 ![drawn column](column.png)
 
-`column.png`: the drawn read column, 16 cells over the sense, 5 um wide and 100.8 um tall. The
-sense is 50.0 um of it. The divider's strings are the block of eight rows in one n-well under the
+`column.png`: the drawn read column, 16 cells over the sense, 5.0 um wide and 103.8 um tall. The
+sense is 53.0 um of it. The divider's strings are the block of eight rows in one n-well under the
 cells, and MN12 and MN6 stand side by side below it.
 
-All four are made by `doc/plots/datasheet.py` (`make plots`) from the last `signoff run`.
+All four are made by `doc/plots/datasheet.py` (`make plots`), here from the CI run at cc0a0b1.

@@ -522,8 +522,9 @@ unless named):
 corner from the new sense and dout (see "Real-number model", Results): model access 0.803 ns at tt
 against 0.821 ns extracted, worst error 3.52 % (ff_cold). `cells/column_wires.sp` now carries the
 extraction of the column with MP3 W=6 (RBL 37.5 fF, RVG 15.1 fF; was 37.0 and 15.1 fF), so the
-loop and tracking rows in the CI run are on it. `make macro-timing` was rerun on the kept design
-(see "Macro timing").
+loop and tracking rows in the CI run (cc0a0b1) are on it: loop 66.1 deg worst (fs_cold, -40 C)
+and tracking 0.959, the same to the shown digits as on the earlier loads. `make macro-timing` was
+rerun on the kept design (see "Macro timing"): CLK to Q 0.715 to 2.837 ns.
 
 **Still open.** The MN12 fault is caught by 6 mV only (73.7 mV at fs_cold, 125 C against the 80 mV
 row); at MP3 W=4 it took the margin to -28 mV at ss_hot, -40 C. Why a wider MP3 shrinks the
@@ -532,6 +533,12 @@ fault's shift of V_TRIP was not analysed. The 1.2 ns stretch row is missed at ss
 the sinks into y and n1, so a further step needs a lighter y (its riser runs the full height of
 the sense) or a sense that does not pass y's current through MP7's threshold drop. Start-up at
 ss_hot, 125 C (4.75 ns) is 0.25 ns inside its 5.0 ns row, which bounds any wider MP3.
+
+The CI run at cc0a0b1 found the phase rows at ff_cold closer to their limits than the run at
+8ba55e9: SE_B high ahead of PRE_B falling 58.0 ps (81.7 ps before, limit 50) and the smallest
+phase step 152.1 ps, SE_B fall to PREX_B rise (159.6 ps before, limit 150). Both involve SE_B's
+edges, and SE_B now drives MP7 at W=4 instead of 2 in each of the 16 columns. That cause was not
+checked by a run, and ctrl was not resized for it.
 
 ## Crossings
 
@@ -748,6 +755,7 @@ directions, and a restart after an abort.
 | logic fault (FAIL_ADDR overwritten by later failures) | `signoff run signoff/nailrf.toml --only faults` | caught by logic_bench: failures = 1 |
 | synthesis | `yosys -p "read_slang rtl/nailrf_bist.sv; synth -top nailrf_bist"` | 0 errors, 0 warnings; 213 generic cells, 39 flip-flops |
 | bist_spice: the RTL in Icarus through d_cosim, driving the transistor macro with the extracted column, tt (1.8 V, 27 C), 100 MHz | `make bist-spice` | done = 1, fail = 0, fail_addr = 0, fail_bit = 0; DONE rose at 1670.2 ns; 68 minutes of one ngspice run, 3.5 GB |
+| the same at commit cc0a0b1 (one-stage dout, sense with MP3 W=6) | `make bist-spice` | done = 1, fail = 0, fail_addr = 0, fail_bit = 0; DONE rose at 1670.2 ns; 69 minutes |
 
 The reset test holds RST_N low with every other input unknown and TEST_EN toggling every 3.3 ns,
 releases it 1 ns after a CLK rise, and then samples every output bit (36) at every CLK edge for 500
@@ -889,7 +897,7 @@ on the extracted column in the macro, inreg on the schematic registers), as writ
 | macro_setup_ns | 0.042 | ss_hot |
 | macro_hold_ns | 0.042 | fs_cold |
 
-Each figure is rounded to the picosecond on its safe side. The first Q move comes 17 to 52 ps
+Each figure is rounded to the picosecond on its safe side. The first Q move comes 16 to 52 ps
 before RWL's 50 % point at every run: LAT opens on the precharged X before the wordline has
 risen. The previous file (commit 8ba55e9, four-stage dout and MP3 W=4) held 3.319 ns for the
 latest Q and 0.706 ns for the earliest, the latter the least CLK-to-RWL time standing in for a Q
@@ -907,33 +915,30 @@ D and CLK at the macro's pins, from the last passing run.
 
 ### Results
 
-Run on the self-test RTL as at commit 8ba55e9, with the four corners of `flow/config.mk` above and
-the macro timing above (0.706 to 3.319 ns on Q): `make flow`, then
-`signoff sim signoff/nailrf.toml flow --corner tt --out build/sim/flow`.
+From the CI run on a clean clone of commit cc0a0b1 (`make flow`, then the flow bench inside
+`signoff run signoff/nailrf.toml`), with the four corners of `flow/config.mk` above and the macro
+timing above (0.715 to 2.837 ns on Q):
 
 | slack (ns) | setup ss -40 C | setup ss 100 C | setup ff -40 C | setup ff 100 C | hold ss -40 C | hold ss 100 C | hold ff -40 C | hold ff 100 C |
 |---|---|---|---|---|---|---|---|---|
-| all paths | 2.858 | 3.432 | 5.554 | 5.589 | 0.641 | 0.624 | 0.154 | 0.167 |
-| into the macro (RE, RA, WE, WA, D) | 5.401 | 5.667 | 6.379 | 6.369 | 0.965 | 0.898 | 0.347 | 0.360 |
-| out of the macro (Q) | 2.858 | 3.432 | 5.554 | 5.589 | 1.424 | 1.365 | 0.842 | 0.824 |
+| all paths | 3.315 | 3.894 | 6.030 | 6.063 | 0.306 | 0.425 | 0.154 | 0.168 |
+| into the macro (RE, RA, WE, WA, D) | 5.409 | 5.676 | 6.382 | 6.372 | 0.962 | 0.895 | 0.348 | 0.360 |
+| out of the macro (Q) | 3.315 | 3.894 | 6.030 | 6.063 | 1.435 | 1.380 | 0.849 | 0.831 |
 
 | figure | value |
 |---|---|
-| worst setup slack, logic_setup | 2.858 ns (ss, -40 C: Q[4] to FAIL_BIT[0]) |
-| worst hold slack, logic_hold | 0.154 ns (ff, -40 C: op_addr[3] to check_addr[3]) |
-| violations after detailed routing, logic_route | 0 (router DRC 0, antenna nets 0) |
-| cells after synthesis | 270, 2437 um2 |
-| cells in the layout | 457 without fill: 39 registers, 80 port buffers, 4 hold buffers, 102 taps; 3525 um2 |
+| worst setup slack, logic_setup | 3.315 ns (ss, -40 C, a path from Q) |
+| worst hold slack, logic_hold | 0.154 ns (ff, -40 C) |
+| violations after detailed routing, logic_route | 0 (router DRC 0, antenna 0) |
+| cells after synthesis | 270, 2437 um2 (`synth_stat.txt`) |
+| cells in the layout | 456 without fill (39 registers, 102 taps, 94 timing-repair buffers, 5 clock buffers), 3541 um2 (`6_report.json`) |
 | die | 92.1 x 92.1 um, 45 % utilised |
-| run time of `make flow` | 4 min 42 s on 2 cores (the machine shared with the unit tests) |
+| run time of `make flow` | 135 s in CI |
 
-The cold ss corner sets setup: 0.574 ns less than at 100 C on the same path from Q, where the
-macro's slowest read (3.319 ns) leaves 6.7 ns for the compare and first-failure logic. The run
-with the hot ss and cold ff views only (commit 2d050ba) gave 3.263 and 0.157 ns; the cold ss
-view was not timed then. Hold binds at the cold ff corner on a register-to-register copy of the
-address; ff at 100 C keeps 0.013 ns more there, while on the paths out of Q it is the worse of the
-two (0.824 against 0.842 ns). ORFS's own final report gives the same worst slacks (2.858 and
-0.154 ns).
+The cold ss corner sets setup, on a path from Q, 0.579 ns less than at 100 C. Against the run at
+commit 8ba55e9 (2.858 ns setup, with the latest Q at 3.319 ns) the setup slack grew by 0.457 ns,
+close to the 0.482 ns by which the latest Q came in. Hold binds at the cold ff corner, as before
+(0.154 ns then and now).
 
 `doc/flow_layout.png` is ORFS's placement picture of the finished layout (`final_placement` in
 `build/flow/reports/`): the pins of the macro's ports and the user's port on all four sides.
