@@ -5,7 +5,7 @@
 * 125 C); W=8 read 1.251 ns but took start-up to 7.4 ns at ss_hot, -40 C (W=6: 4.75 ns at 125 C)
 XMP3_sense   N1  U     VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * precharge path: W=3 so the 88 um sense once drawn started up in 5 ns at ss, -40 C (W=2: 5.3 ns;
-* 2.4 ns now on the compact sense); n1 stays near RBL, so MP3 and not MP4 sets the settled point
+* 2.9 ns on the compact sense, CI at cc0a0b1); n1 stays near RBL, so MP3 not MP4 sets the level
 XMP4_pre     N1  PRE_B RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * divider top leg, hot: four stages of eight 0.42/0.15 in parallel, in n-wells on RBL. Short and

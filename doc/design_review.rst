@@ -236,7 +236,7 @@ test or row would fail on it but it never failed, and open otherwise.
      - side by side on one VSS bar; MP3 between dummies
      - tracking; the drawing
      - partly closed: MN6 and MN12 not unit-matched
-   * - T1
+   * - C5
      - tracking against the wrong quantity
      - Pearson(Vpre, Vtrip) printed for a threshold row
      - minor
@@ -307,3 +307,115 @@ test or row would fail on it but it never failed, and open otherwise.
      - one-stage dout; MP3 W=6, MP7 W=4, MN11 W=1
      - rows access, access_stretch
      - open: 1.307 ns against the 1.2 ns stretch row (2.0 ns row met)
+   * - R20
+     - loop and tracking leave out the sense's inner-node wiring
+     - u, y and n1 drawn but not ports; loop 71.4 to 67.1 deg with them loaded (fs_cold, -40 C)
+     - moderate
+     - none yet: ``cells/column_wires.sp`` loads the ports only (u 16.7, y 12.5, n1 7.5 fF unloaded)
+     - rows loop_stability, tracking
+     - open: 66.1 deg and 0.959 on port loads only
+   * - R21
+     - phase-order rows judged on a stand-in
+     - SE_B 90 % ahead of PRE_B 50 % at ff_cold, with MP4 on at about 75 % of PRE_B's fall
+     - serious
+     - none yet: the order is still taken in the phases bench at 50 %, not in the macro
+     - rows phase_order_fall_*
+     - open: 58.0 ps against 50 ps on the stand-in
+   * - R22
+     - margin bench precharges for an ideal 4.5 ns
+     - ctrl leaves 3.3 ns at ss_hot; -3.8 to +5.6 mV
+     - minor
+     - none yet
+     - row margin
+     - open
+   * - R23
+     - MN12 and MN6 called matched but not biased or drawn as a pair
+     - MN13 cascodes MN6, MN12's drain is y; no common centroid
+     - moderate
+     - none yet (see F5)
+     - rows margin, tracking
+     - open
+   * - R24
+     - a stopped clock leaves every divider on
+     - CLK stopped low: 9.5 to 14.4 uA a column with PRE high
+     - moderate
+     - standby input, planned with the macro drawn whole; not stated in the datasheet yet
+     - none yet
+     - open
+   * - T1
+     - ``benches/phases.py`` accepts a late or never-falling wordline
+     - RWL 4.6 ns late still gives t_clk_rwl_ns 1.00
+     - moderate
+     - not checked in this change
+     - rows no_missed_wordline, phases
+     - open
+   * - T2
+     - the power split cannot fail its sum
+     - a block on a literal VDD drops out of the split silently
+     - moderate
+     - not checked in this change
+     - row power
+     - open
+   * - T3
+     - no-figure tests pass when the deck crashes
+     - a crash prints no figure, as a missing crossing does
+     - moderate
+     - not checked in this change
+     - tests/test_*_measure.py
+     - open
+   * - T4
+     - mn5_short's comment named the wrong row, caught by 0.6 mV
+     - the fault's margin at sf, 1.62 V, -40 C just under 80 mV
+     - minor
+     - the comment names margin_sf_low_supply_cold and says what moves at tt and fs_cold
+     - fault mn5_short
+     - closed: caught at 63.5 mV against 80 mV
+   * - D1
+     - datasheet swapped the skew supplies and quoted stale timing
+     - fs_cold stated at 1.98 V; setup, hold and CLK to Q from before ctrl changed
+     - moderate
+     - supplies corrected; stretch row's reason stated; timing from ``make macro-timing`` at 3d46ec7
+     - ``doc/datasheet.md`` against this run
+     - closed
+   * - A1
+     - plan: control lines longer than their drivers were sized for
+     - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns
+     - serious
+     - plan for the macro drawn whole; not built
+     - none yet
+     - open
+   * - A2
+     - plan: no free metal in the sense row for straps or X
+     - met4 straps short the sense's risers
+     - serious
+     - plan for the macro drawn whole; not built
+     - none yet
+     - open
+   * - A3
+     - plan: drawn blocks are not the netlist's blocks
+     - LVS of a decoder split between tiles
+     - serious
+     - plan for the macro drawn whole; not built
+     - none yet
+     - open
+   * - A4
+     - plan: a tt pattern on the whole macro sees no assembly effect at the worst points
+     - strap coupling into RBL and u on edge columns, sf, 1.62 V, -40 C
+     - serious
+     - plan for the macro drawn whole; not built
+     - none yet
+     - open
+   * - A5
+     - plan: CI time would double
+     - flat extraction and pattern, 60 to 90 min estimated
+     - serious
+     - plan for the macro drawn whole; not built
+     - ``.ci/run`` wall time
+     - open
+   * - A6
+     - plan: the first standby proposal turned MP3 into a diode
+     - SLEEP with PRE and PRE_B low: RBL 1.674 V at tt against 1.129 V
+     - serious
+     - plan for the macro drawn whole; not built
+     - none yet
+     - open

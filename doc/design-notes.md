@@ -518,6 +518,9 @@ unless named):
 | power (macro), tt | 0.866 mW (0.852 mW before; columns 0.386, ctrl 0.234, dout 0.067 mW); Q holds, 0 errors |
 | planted faults, margin on a patched copy | MN5 short: 63.5 mV at sf, 1.62 V, -40 C; MN12 gates off: 73.7 mV at fs_cold, 125 C, 84.9 mV at ss_hot, -40 C |
 
+The CI run at cc0a0b1 gives the same figures for every row of this table that it runs (the macro
+read, margin, start-up, loop, tracking, power and the two faults).
+
 **Brought up to the kept design afterwards.** The model's parameters were refreshed at every
 corner from the new sense and dout (see "Real-number model", Results): model access 0.803 ns at tt
 against 0.821 ns extracted, worst error 3.52 % (ff_cold). `cells/column_wires.sp` now carries the
