@@ -29,14 +29,14 @@ setup:
 
 netlist:
 	$(PY) cells/gen_nailrf.py
-	$(PY) cells/gen_decoder.py
+	$(PY) cells/gen_predec.py
 
 decks:
 	$(PY) benches/gen_benches.py
 
 generated:
 	$(PY) cells/gen_nailrf.py --check
-	$(PY) cells/gen_decoder.py --check || { echo "cells/decoder.sp differs from cells/gen_decoder.py"; exit 1; }
+	$(PY) cells/gen_predec.py --check || { echo "cells/predec.sp differs from cells/gen_predec.py"; exit 1; }
 	$(PY) benches/gen_benches.py --check
 	$(PY) benches/gen_bist_spice.py --check
 

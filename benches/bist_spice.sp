@@ -2,6 +2,7 @@ bist_spice: March C- self-test through d_cosim on the transistor macro at 100 MH
 * cells start from .ic (the inverse of the first write), every other node from 0 V (uic)
 .option klu bypass=1
 .include $ROOT/cells/nailrf.sp
+.include $ROOT/cells/nailrf_wires.sp
 
 * supply
 Vdd VDD 0 {vdd}
@@ -81,6 +82,8 @@ astatus [d_done d_fail d_fail_addr3 d_fail_addr2 d_fail_addr1 d_fail_addr0 d_fai
 * macro, each Q loaded as a kit flip-flop D pin plus 5 fF (6.7f); the cells hold
 * the inverse of the checkerboard that the first write puts in them
 XDUT CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 nailrf
+* straps between the blocks
+XWIRES CLK xdut.WDEN xdut.PREW_B xdut.REN xdut.WEN xdut.PRE xdut.PRE_B xdut.SE_B xdut.PREX_B xdut.LAT xdut.RP0_0 xdut.RP0_1 xdut.RP0_2 xdut.RP0_3 xdut.RP1_0 xdut.RP1_1 xdut.RP1_2 xdut.RP1_3 xdut.WP0_0 xdut.WP0_1 xdut.WP0_2 xdut.WP0_3 xdut.WP1_0 xdut.WP1_1 xdut.WP1_2 xdut.WP1_3 xdut.X0 xdut.X1 xdut.X2 xdut.X3 xdut.X4 xdut.X5 xdut.X6 xdut.X7 xdut.X8 xdut.X9 xdut.X10 xdut.X11 xdut.X12 xdut.X13 xdut.X14 xdut.X15 xdut.RBL0 xdut.RBL1 xdut.RBL2 xdut.RBL3 xdut.RBL4 xdut.RBL5 xdut.RBL6 xdut.RBL7 xdut.RBL8 xdut.RBL9 xdut.RBL10 xdut.RBL11 xdut.RBL12 xdut.RBL13 xdut.RBL14 xdut.RBL15 0 nailrf_wires
 CQ0 Q0 0 6.7f
 CQ1 Q1 0 6.7f
 CQ2 Q2 0 6.7f

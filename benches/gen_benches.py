@@ -14,7 +14,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "cells"))
-from gen_nailrf import SPLIT_SUPPLIES  # noqa: E402
+from gen_nailrf import SPLIT_SUPPLIES, wires_instance  # noqa: E402
 
 N_ROWS, N_BITS = 16, 16
 T_EDGE = 0.1      # ns, clock and input edges
@@ -114,7 +114,7 @@ def cell_node(bit, row, node):
 def dut_lines():
     ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
              + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + ["VDD", "0"])
-    lines = ["XDUT " + " ".join(ports) + " nailrf"]
+    lines = ["XDUT " + " ".join(ports) + " nailrf", "* straps between the blocks", wires_instance()]
     lines += [f"CQ{b} Q{b} 0 {C_Q}" for b in range(N_BITS)]
     return lines
 
@@ -125,7 +125,7 @@ def split_dut_lines():
     rails = list(SPLIT_SUPPLIES.values())
     ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
              + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + rails + ["0"])
-    lines = ["XDUT " + " ".join(ports) + " nailrf_split"]
+    lines = ["XDUT " + " ".join(ports) + " nailrf_split", "* straps between the blocks", wires_instance()]
     lines += [f"Vsup_{group} VDD {rail} 0" for group, rail in SPLIT_SUPPLIES.items()]
     lines += [f"CQ{b} Q{b} 0 {C_Q}" for b in range(N_BITS)]
     return lines
@@ -147,6 +147,7 @@ def header(title, top="nailrf"):
             "* read bench's figures within 0.3 % of the plain solver",
             ".option klu bypass=1",
             f".include $ROOT/cells/{top}.sp",
+            ".include $ROOT/cells/nailrf_wires.sp",
             "",
             "* supply",
             "Vdd VDD 0 {vdd}",
@@ -239,7 +240,7 @@ def power_deck(dut=None):
     lines.append("* avg_power_mw over whole cycles from the third; p_GROUP_mw: the same average of each")
     lines.append("* block group's supply current times VDD, printed only when every group was measured,")
     lines.append("* with split_sum_mw their sum; a line's charge counts in the group that drives it (the")
-    lines.append("* phase lines in ctrl, the wordlines in wldrv); q_hold_errors: Q bits that differ from")
+    lines.append("* phase lines in ctrl, the wordlines in rowdrv); q_hold_errors: Q bits that differ from")
     lines.append("* the last word read at the end of each later write or idle cycle")
     amps = " ".join(f"i(vsup_{group})" for group in SPLIT_SUPPLIES)
     lines.append(f".save i(vdd) v(vdd) {amps} " + " ".join(f"v(q{b})" for b in range(N_BITS)))

@@ -99,6 +99,7 @@ def deck():
         "* cells start from .ic (the inverse of the first write), every other node from 0 V (uic)",
         ".option klu bypass=1",
         ".include $ROOT/cells/nailrf.sp",
+        ".include $ROOT/cells/nailrf_wires.sp",
         "",
         "* supply",
         "Vdd VDD 0 {vdd}",

@@ -19,7 +19,7 @@ Rd0 d0_s d0 1k
 Vd1 d1_s 0 pwl(0 {vdd} {tn_d1} {vdd} {tn_d1+0.1n} 0 {to_d1} 0 {to_d1+0.1n} {vdd})
 Rd1 d1_s d1 1k
 
-* registers under test: RA0 (D rising) and RA1 (falling) drive the read decoder, D0 (rising) and
+* registers under test: RA0 (D rising) and RA1 (falling) drive the read predecoder, D0 (rising) and
 * D1 (falling) a write driver, so both edges and both loads are searched at once
 XREG_RA0 ra0 clk q_ra0 q_ra0_b vdd 0 dff
 XREG_RA1 ra1 clk q_ra1 q_ra1_b vdd 0 dff
@@ -54,7 +54,15 @@ XREG_D15 0 clk dq15 dq15_b vdd 0 dff
 XCTRL clk req weq pre pre_b se_b prex_b lat ren wen wden prew_b vdd 0 ctrl
 
 * loads of the registers under test, as in the macro
-XDEC_R q_ra0 q_ra1 raq2 raq3 ren rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15 vdd 0 decoder
+XPRE_R q_ra0 q_ra1 raq2 raq3 rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 vdd 0 predec
+Cw_rp0_0 rp0_0 0 22f
+Cw_rp0_1 rp0_1 0 22f
+Cw_rp0_2 rp0_2 0 22f
+Cw_rp0_3 rp0_3 0 22f
+Cw_rp1_0 rp1_0 0 22f
+Cw_rp1_1 rp1_1 0 22f
+Cw_rp1_2 rp1_2 0 22f
+Cw_rp1_3 rp1_3 0 22f
 XWD0 wbl0 wblb0 q_d0 wden prew_b vdd 0 wdrv
 XWD1 wbl1 wblb1 q_d1 wden prew_b vdd 0 wdrv
 

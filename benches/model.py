@@ -33,8 +33,9 @@ PHASE_LINES = ("PRE", "PREB", "SEB", "PREX", "LAT")
 COLUMNS_ELSEWHERE = 13
 # model_dout.sp: the column lines carry all 16 columns, dout's lines the 15 other douts
 DOUT_DECK_LOADS = {"PRE": 16, "PREB": 16, "SEB": 16, "PREX": 15, "LAT": 15}
-# the macro's leaf cells beside the column (cells/NAME.sp); the top, nailrf, is included by read.sp
-LEAF_CELLS = ["dout", "wdrv", "decoder", "wldrv", "dff", "ctrl"]
+# the macro's leaf cells beside the column and the straps between them (cells/NAME.sp); the top,
+# nailrf, is included by read.sp
+LEAF_CELLS = ["dout", "wdrv", "predec", "rowdrv", "din", "dff", "ctrl", "nailrf_wires"]
 
 
 # --- deck text ---------------------------------------------------------------------------------
@@ -588,7 +589,7 @@ def block_params(d, includes, netlist_text, root):
         fig["c_%s_column_ff" % line.lower()] = loads[line] / COLUMNS_ELSEWHERE * 1e15
 
     # sense delay, y's edge, release level and word-line edge, the phases and word line from
-    # ctrl, the decoder and wldrv
+    # ctrl, the predecoder and the row drivers
     folder = os.path.join(d, "sense")
     fields = {"C_%s13" % line: "%.4gf" % (loads[line] * 1e15) for line in PHASE_LINES}
     log = ngspice(folder, "model_sense", flat_probes(fill(template("model_sense.sp"), dict(fields, **{

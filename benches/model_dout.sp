@@ -34,8 +34,34 @@ Cl_lat lat 0 @C_LAT15@
 Cl_wden wden 0 96f
 Cl_prewb prewb 0 64f
 
-* read decoder on REN, as in the macro
-Xdec raq0 raq1 raq2 raq3 ren selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 decoder
+* read predecoder with its P-line straps and row drivers on REN, as in the macro
+* REN's strap up the row strip
+Cw_ren ren 0 21f
+Xpre raq0 raq1 raq2 raq3 rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 vdd 0 predec
+Cw_rp0_0 rp0_0 0 22f
+Cw_rp0_1 rp0_1 0 22f
+Cw_rp0_2 rp0_2 0 22f
+Cw_rp0_3 rp0_3 0 22f
+Cw_rp1_0 rp1_0 0 22f
+Cw_rp1_1 rp1_1 0 22f
+Cw_rp1_2 rp1_2 0 22f
+Cw_rp1_3 rp1_3 0 22f
+Xrow0 rp0_0 rp1_0 ren 0 0 0 rwl0 wwl0 vdd 0 rowdrv
+Xrow1 rp0_1 rp1_0 ren 0 0 0 rwl1 wwl1 vdd 0 rowdrv
+Xrow2 rp0_2 rp1_0 ren 0 0 0 rwl2 wwl2 vdd 0 rowdrv
+Xrow3 rp0_3 rp1_0 ren 0 0 0 rwl3 wwl3 vdd 0 rowdrv
+Xrow4 rp0_0 rp1_1 ren 0 0 0 rwl4 wwl4 vdd 0 rowdrv
+Xrow5 rp0_1 rp1_1 ren 0 0 0 rwl5 wwl5 vdd 0 rowdrv
+Xrow6 rp0_2 rp1_1 ren 0 0 0 rwl6 wwl6 vdd 0 rowdrv
+Xrow7 rp0_3 rp1_1 ren 0 0 0 rwl7 wwl7 vdd 0 rowdrv
+Xrow8 rp0_0 rp1_2 ren 0 0 0 rwl8 wwl8 vdd 0 rowdrv
+Xrow9 rp0_1 rp1_2 ren 0 0 0 rwl9 wwl9 vdd 0 rowdrv
+Xrow10 rp0_2 rp1_2 ren 0 0 0 rwl10 wwl10 vdd 0 rowdrv
+Xrow11 rp0_3 rp1_2 ren 0 0 0 rwl11 wwl11 vdd 0 rowdrv
+Xrow12 rp0_0 rp1_3 ren 0 0 0 rwl12 wwl12 vdd 0 rowdrv
+Xrow13 rp0_1 rp1_3 ren 0 0 0 rwl13 wwl13 vdd 0 rowdrv
+Xrow14 rp0_2 rp1_3 ren 0 0 0 rwl14 wwl14 vdd 0 rowdrv
+Xrow15 rp0_3 rp1_3 ren 0 0 0 rwl15 wwl15 vdd 0 rowdrv
 
 * stand-in of the sense's output stage: MN9's device, its gate following y's rise in
 * model_sense.sp (its 20, 50 and 80% points); low in the first cycle, a read of 0

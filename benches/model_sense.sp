@@ -40,40 +40,50 @@ Cl_lat lat 0 @C_LAT13@
 Cl_wden wden 0 96f
 Cl_prewb prewb 0 64f
 
-* read decoder and word-line drivers; rows 1 to 14 each loaded by 16 columns' RWL pins
-Xdec raq0 raq1 raq2 raq3 ren selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 decoder
-Xwl1 selb1 rwl1 vdd 0 wldrv
+* read predecoder with its P-line straps, and row drivers; rows 1 to 14 each loaded by 16 columns' RWL pins
+* REN's strap up the row strip
+Cw_ren ren 0 21f
+Xpre raq0 raq1 raq2 raq3 rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 vdd 0 predec
+Cw_rp0_0 rp0_0 0 22f
+Cw_rp0_1 rp0_1 0 22f
+Cw_rp0_2 rp0_2 0 22f
+Cw_rp0_3 rp0_3 0 22f
+Cw_rp1_0 rp1_0 0 22f
+Cw_rp1_1 rp1_1 0 22f
+Cw_rp1_2 rp1_2 0 22f
+Cw_rp1_3 rp1_3 0 22f
+Xrow1 rp0_1 rp1_0 ren 0 0 0 rwl1 wwl1 vdd 0 rowdrv
 Cwl1 rwl1 0 @C_RWL16@
-Xwl2 selb2 rwl2 vdd 0 wldrv
+Xrow2 rp0_2 rp1_0 ren 0 0 0 rwl2 wwl2 vdd 0 rowdrv
 Cwl2 rwl2 0 @C_RWL16@
-Xwl3 selb3 rwl3 vdd 0 wldrv
+Xrow3 rp0_3 rp1_0 ren 0 0 0 rwl3 wwl3 vdd 0 rowdrv
 Cwl3 rwl3 0 @C_RWL16@
-Xwl4 selb4 rwl4 vdd 0 wldrv
+Xrow4 rp0_0 rp1_1 ren 0 0 0 rwl4 wwl4 vdd 0 rowdrv
 Cwl4 rwl4 0 @C_RWL16@
-Xwl5 selb5 rwl5 vdd 0 wldrv
+Xrow5 rp0_1 rp1_1 ren 0 0 0 rwl5 wwl5 vdd 0 rowdrv
 Cwl5 rwl5 0 @C_RWL16@
-Xwl6 selb6 rwl6 vdd 0 wldrv
+Xrow6 rp0_2 rp1_1 ren 0 0 0 rwl6 wwl6 vdd 0 rowdrv
 Cwl6 rwl6 0 @C_RWL16@
-Xwl7 selb7 rwl7 vdd 0 wldrv
+Xrow7 rp0_3 rp1_1 ren 0 0 0 rwl7 wwl7 vdd 0 rowdrv
 Cwl7 rwl7 0 @C_RWL16@
-Xwl8 selb8 rwl8 vdd 0 wldrv
+Xrow8 rp0_0 rp1_2 ren 0 0 0 rwl8 wwl8 vdd 0 rowdrv
 Cwl8 rwl8 0 @C_RWL16@
-Xwl9 selb9 rwl9 vdd 0 wldrv
+Xrow9 rp0_1 rp1_2 ren 0 0 0 rwl9 wwl9 vdd 0 rowdrv
 Cwl9 rwl9 0 @C_RWL16@
-Xwl10 selb10 rwl10 vdd 0 wldrv
+Xrow10 rp0_2 rp1_2 ren 0 0 0 rwl10 wwl10 vdd 0 rowdrv
 Cwl10 rwl10 0 @C_RWL16@
-Xwl11 selb11 rwl11 vdd 0 wldrv
+Xrow11 rp0_3 rp1_2 ren 0 0 0 rwl11 wwl11 vdd 0 rowdrv
 Cwl11 rwl11 0 @C_RWL16@
-Xwl12 selb12 rwl12 vdd 0 wldrv
+Xrow12 rp0_0 rp1_3 ren 0 0 0 rwl12 wwl12 vdd 0 rowdrv
 Cwl12 rwl12 0 @C_RWL16@
-Xwl13 selb13 rwl13 vdd 0 wldrv
+Xrow13 rp0_1 rp1_3 ren 0 0 0 rwl13 wwl13 vdd 0 rowdrv
 Cwl13 rwl13 0 @C_RWL16@
-Xwl14 selb14 rwl14 vdd 0 wldrv
+Xrow14 rp0_2 rp1_3 ren 0 0 0 rwl14 wwl14 vdd 0 rowdrv
 Cwl14 rwl14 0 @C_RWL16@
 
 * rows 0 and 15, each loaded by two columns here and 14 more columns' RWL pins
-Xwl15 selb15 rwl15 vdd 0 wldrv
-Xwl0 selb0 rwl0 vdd 0 wldrv
+Xrow15 rp0_3 rp1_3 ren 0 0 0 rwl15 wwl15 vdd 0 rowdrv
+Xrow0 rp0_0 rp1_0 ren 0 0 0 rwl0 wwl0 vdd 0 rowdrv
 Cwl15 rwl15 0 @C_RWL14@
 Cwl0 rwl0 0 @C_RWL14@
 

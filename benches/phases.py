@@ -38,8 +38,7 @@ GATED = (("se_b", True, "re"), ("prex_b", False, "re"), ("ren", False, "re"), ("
 LINES = ("clk", "pre", "pre_b", "se_b", "prex_b", "lat", "ren", "wen", "wden", "prew_b")
 # the registered enables and the term they gate in ctrl
 GATING = ("req", "weq", "xctrl.tso")
-PREDECODE = ("xdec_r.p0_3", "xdec_r.p1_1", "xdec_r.p1_3", "xdec_w.p0_3", "xdec_w.p1_1",
-             "xdec_w.p1_3")
+PREDECODE = ("rp0_3", "rp1_1", "rp1_3", "wp0_3", "wp1_1", "wp1_3")
 
 
 def wave_names():
@@ -253,10 +252,10 @@ def measure(t, w, vdd):
     for k, hi, write in ADDRESS_STEPS:
         t0 = rise_time(k) - 0.1e-9
         t1 = t0 + 4.6e-9
-        dec, en = ("xdec_w", "wen") if write else ("xdec_r", "ren")
+        dec, en = ("wp", "wen") if write else ("rp", "ren")
         t_en = cross(en, 0.5, True, t0, t1)
-        s = t_en - max(cross("%s.p0_3" % dec, 0.5, False, t0, t1),
-                       cross("%s.p1_%d" % (dec, hi), 0.5, False, t0, t1))
+        s = t_en - max(cross("%s0_3" % dec, 0.5, False, t0, t1),
+                       cross("%s1_%d" % (dec, hi), 0.5, False, t0, t1))
         slack = s if slack is None else min(slack, s)
 
     fig = dict(worst)

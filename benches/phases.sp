@@ -61,41 +61,28 @@ Cdq15 dq15 vss 4f
 Xctrl clk req weq pre pre_b se_b prex_b lat ren wen wden prew_b vdd vss ctrl
 @LOADS@
 
-* row decoders and wordline drivers
-Xdec_r raq0 raq1 raq2 raq3 ren rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15 vdd vss decoder
-Xdec_w waq0 waq1 waq2 waq3 wen wselb0 wselb1 wselb2 wselb3 wselb4 wselb5 wselb6 wselb7 wselb8 wselb9 wselb10 wselb11 wselb12 wselb13 wselb14 wselb15 vdd vss decoder
-Xrwl0 rselb0 rwl0 vdd vss wldrv
-Xrwl1 rselb1 rwl1 vdd vss wldrv
-Xrwl2 rselb2 rwl2 vdd vss wldrv
-Xrwl3 rselb3 rwl3 vdd vss wldrv
-Xrwl4 rselb4 rwl4 vdd vss wldrv
-Xrwl5 rselb5 rwl5 vdd vss wldrv
-Xrwl6 rselb6 rwl6 vdd vss wldrv
-Xrwl7 rselb7 rwl7 vdd vss wldrv
-Xrwl8 rselb8 rwl8 vdd vss wldrv
-Xrwl9 rselb9 rwl9 vdd vss wldrv
-Xrwl10 rselb10 rwl10 vdd vss wldrv
-Xrwl11 rselb11 rwl11 vdd vss wldrv
-Xrwl12 rselb12 rwl12 vdd vss wldrv
-Xrwl13 rselb13 rwl13 vdd vss wldrv
-Xrwl14 rselb14 rwl14 vdd vss wldrv
-Xrwl15 rselb15 rwl15 vdd vss wldrv
-Xwwl0 wselb0 wwl0 vdd vss wldrv
-Xwwl1 wselb1 wwl1 vdd vss wldrv
-Xwwl2 wselb2 wwl2 vdd vss wldrv
-Xwwl3 wselb3 wwl3 vdd vss wldrv
-Xwwl4 wselb4 wwl4 vdd vss wldrv
-Xwwl5 wselb5 wwl5 vdd vss wldrv
-Xwwl6 wselb6 wwl6 vdd vss wldrv
-Xwwl7 wselb7 wwl7 vdd vss wldrv
-Xwwl8 wselb8 wwl8 vdd vss wldrv
-Xwwl9 wselb9 wwl9 vdd vss wldrv
-Xwwl10 wselb10 wwl10 vdd vss wldrv
-Xwwl11 wselb11 wwl11 vdd vss wldrv
-Xwwl12 wselb12 wwl12 vdd vss wldrv
-Xwwl13 wselb13 wwl13 vdd vss wldrv
-Xwwl14 wselb14 wwl14 vdd vss wldrv
-Xwwl15 wselb15 wwl15 vdd vss wldrv
+* predecoders and row drivers
+Xpre_r raq0 raq1 raq2 raq3 rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 vdd vss predec
+Xpre_w waq0 waq1 waq2 waq3 wp0_0 wp0_1 wp0_2 wp0_3 wp1_0 wp1_1 wp1_2 wp1_3 vdd vss predec
+Xrow0 rp0_0 rp1_0 ren wp0_0 wp1_0 wen rwl0 wwl0 vdd vss rowdrv
+Xrow1 rp0_1 rp1_0 ren wp0_1 wp1_0 wen rwl1 wwl1 vdd vss rowdrv
+Xrow2 rp0_2 rp1_0 ren wp0_2 wp1_0 wen rwl2 wwl2 vdd vss rowdrv
+Xrow3 rp0_3 rp1_0 ren wp0_3 wp1_0 wen rwl3 wwl3 vdd vss rowdrv
+Xrow4 rp0_0 rp1_1 ren wp0_0 wp1_1 wen rwl4 wwl4 vdd vss rowdrv
+Xrow5 rp0_1 rp1_1 ren wp0_1 wp1_1 wen rwl5 wwl5 vdd vss rowdrv
+Xrow6 rp0_2 rp1_1 ren wp0_2 wp1_1 wen rwl6 wwl6 vdd vss rowdrv
+Xrow7 rp0_3 rp1_1 ren wp0_3 wp1_1 wen rwl7 wwl7 vdd vss rowdrv
+Xrow8 rp0_0 rp1_2 ren wp0_0 wp1_2 wen rwl8 wwl8 vdd vss rowdrv
+Xrow9 rp0_1 rp1_2 ren wp0_1 wp1_2 wen rwl9 wwl9 vdd vss rowdrv
+Xrow10 rp0_2 rp1_2 ren wp0_2 wp1_2 wen rwl10 wwl10 vdd vss rowdrv
+Xrow11 rp0_3 rp1_2 ren wp0_3 wp1_2 wen rwl11 wwl11 vdd vss rowdrv
+Xrow12 rp0_0 rp1_3 ren wp0_0 wp1_3 wen rwl12 wwl12 vdd vss rowdrv
+Xrow13 rp0_1 rp1_3 ren wp0_1 wp1_3 wen rwl13 wwl13 vdd vss rowdrv
+Xrow14 rp0_2 rp1_3 ren wp0_2 wp1_3 wen rwl14 wwl14 vdd vss rowdrv
+Xrow15 rp0_3 rp1_3 ren wp0_3 wp1_3 wen rwl15 wwl15 vdd vss rowdrv
+
+* straps between the blocks, as the macro's benches place them (X and RBL are not here)
+Xwires clk wden prew_b ren wen pre pre_b se_b prex_b lat rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 wp0_0 wp0_1 wp0_2 wp0_3 wp1_0 wp1_1 wp1_2 wp1_3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss nailrf_wires
 
 * estimated wordline: four sections of 14 ohm and a quarter of the line's capacitance; FAR is
 * the end opposite the driver

@@ -3,6 +3,7 @@ power: average supply power and its split by block group, write and read alterna
 * read bench's figures within 0.3 % of the plain solver
 .option klu bypass=1
 .include $ROOT/cells/nailrf_split.sp
+.include $ROOT/cells/nailrf_wires.sp
 
 * supply
 Vdd VDD 0 {vdd}
@@ -65,12 +66,14 @@ RD15 d15_src D15 1k
 
 * macro: writes and reads alternating, then an idle cycle and a write;
 * each block group's supply through its own ammeter
-XDUT CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD_REG VDD_CTRL VDD_DEC VDD_WL VDD_WDRV VDD_COL VDD_DOUT 0 nailrf_split
+XDUT CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD_REG VDD_DIN VDD_CTRL VDD_PRE VDD_ROW VDD_COL VDD_DOUT 0 nailrf_split
+* straps between the blocks
+XWIRES CLK xdut.WDEN xdut.PREW_B xdut.REN xdut.WEN xdut.PRE xdut.PRE_B xdut.SE_B xdut.PREX_B xdut.LAT xdut.RP0_0 xdut.RP0_1 xdut.RP0_2 xdut.RP0_3 xdut.RP1_0 xdut.RP1_1 xdut.RP1_2 xdut.RP1_3 xdut.WP0_0 xdut.WP0_1 xdut.WP0_2 xdut.WP0_3 xdut.WP1_0 xdut.WP1_1 xdut.WP1_2 xdut.WP1_3 xdut.X0 xdut.X1 xdut.X2 xdut.X3 xdut.X4 xdut.X5 xdut.X6 xdut.X7 xdut.X8 xdut.X9 xdut.X10 xdut.X11 xdut.X12 xdut.X13 xdut.X14 xdut.X15 xdut.RBL0 xdut.RBL1 xdut.RBL2 xdut.RBL3 xdut.RBL4 xdut.RBL5 xdut.RBL6 xdut.RBL7 xdut.RBL8 xdut.RBL9 xdut.RBL10 xdut.RBL11 xdut.RBL12 xdut.RBL13 xdut.RBL14 xdut.RBL15 0 nailrf_wires
 Vsup_registers VDD VDD_REG 0
+Vsup_din VDD VDD_DIN 0
 Vsup_ctrl VDD VDD_CTRL 0
-Vsup_decoders VDD VDD_DEC 0
-Vsup_wldrv VDD VDD_WL 0
-Vsup_wdrv VDD VDD_WDRV 0
+Vsup_predec VDD VDD_PRE 0
+Vsup_rowdrv VDD VDD_ROW 0
 Vsup_columns VDD VDD_COL 0
 Vsup_dout VDD VDD_DOUT 0
 CQ0 Q0 0 6.7f
@@ -349,9 +352,9 @@ CQ15 Q15 0 6.7f
 * avg_power_mw over whole cycles from the third; p_GROUP_mw: the same average of each
 * block group's supply current times VDD, printed only when every group was measured,
 * with split_sum_mw their sum; a line's charge counts in the group that drives it (the
-* phase lines in ctrl, the wordlines in wldrv); q_hold_errors: Q bits that differ from
+* phase lines in ctrl, the wordlines in rowdrv); q_hold_errors: Q bits that differ from
 * the last word read at the end of each later write or idle cycle
-.save i(vdd) v(vdd) i(vsup_registers) i(vsup_ctrl) i(vsup_decoders) i(vsup_wldrv) i(vsup_wdrv) i(vsup_columns) i(vsup_dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save i(vdd) v(vdd) i(vsup_registers) i(vsup_din) i(vsup_ctrl) i(vsup_predec) i(vsup_rowdrv) i(vsup_columns) i(vsup_dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 100p 150.000n uic
 .control
 run
@@ -368,22 +371,22 @@ meas tran i_registers avg i(vsup_registers) from=30.000n to=130.000n
 let p_registers_mw = i_registers*vsup*1e3
 let split = split + p_registers_mw
 let ngroups = ngroups + 1 + 0*i_registers
+meas tran i_din avg i(vsup_din) from=30.000n to=130.000n
+let p_din_mw = i_din*vsup*1e3
+let split = split + p_din_mw
+let ngroups = ngroups + 1 + 0*i_din
 meas tran i_ctrl avg i(vsup_ctrl) from=30.000n to=130.000n
 let p_ctrl_mw = i_ctrl*vsup*1e3
 let split = split + p_ctrl_mw
 let ngroups = ngroups + 1 + 0*i_ctrl
-meas tran i_decoders avg i(vsup_decoders) from=30.000n to=130.000n
-let p_decoders_mw = i_decoders*vsup*1e3
-let split = split + p_decoders_mw
-let ngroups = ngroups + 1 + 0*i_decoders
-meas tran i_wldrv avg i(vsup_wldrv) from=30.000n to=130.000n
-let p_wldrv_mw = i_wldrv*vsup*1e3
-let split = split + p_wldrv_mw
-let ngroups = ngroups + 1 + 0*i_wldrv
-meas tran i_wdrv avg i(vsup_wdrv) from=30.000n to=130.000n
-let p_wdrv_mw = i_wdrv*vsup*1e3
-let split = split + p_wdrv_mw
-let ngroups = ngroups + 1 + 0*i_wdrv
+meas tran i_predec avg i(vsup_predec) from=30.000n to=130.000n
+let p_predec_mw = i_predec*vsup*1e3
+let split = split + p_predec_mw
+let ngroups = ngroups + 1 + 0*i_predec
+meas tran i_rowdrv avg i(vsup_rowdrv) from=30.000n to=130.000n
+let p_rowdrv_mw = i_rowdrv*vsup*1e3
+let split = split + p_rowdrv_mw
+let ngroups = ngroups + 1 + 0*i_rowdrv
 meas tran i_columns avg i(vsup_columns) from=30.000n to=130.000n
 let p_columns_mw = i_columns*vsup*1e3
 let split = split + p_columns_mw
@@ -394,7 +397,7 @@ let split = split + p_dout_mw
 let ngroups = ngroups + 1 + 0*i_dout
 if ngroups = 7
   let split_sum_mw = split
-  print p_registers_mw p_ctrl_mw p_decoders_mw p_wldrv_mw p_wdrv_mw p_columns_mw p_dout_mw split_sum_mw
+  print p_registers_mw p_din_mw p_ctrl_mw p_predec_mw p_rowdrv_mw p_columns_mw p_dout_mw split_sum_mw
 else
   echo power: no split printed as the supply current of a block group is missing
 end

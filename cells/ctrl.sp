@@ -117,8 +117,8 @@ XMN_rld_qn1 VSS RQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.
 XMP_rld_qn2 VDD RQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_rld_qn2 VSS RQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * decoder copy, slowest path to a deselected row: the address complement (0.84/0.42, plus one
-* more NAND2 gate of load), the predecode NAND2 (0.84), the line inverter (2.0/1.0) on 40 um of
-* wire and four NAND3 gates, then the row NAND3 (0.84/1.26) into one wldrv gate (5.0/2.0)
+* more NAND2 gate of load), the predecode NAND2 (0.84), the line inverter (2.0/1.0) on the
+* farthest P line's wire and four NAND3 gates, then the row NAND3 (0.84/1.26) into one wordline driver gate (5.0/2.0)
 XMP_rab RAB RQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_rab RAB RQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_rld_ab VDD RAB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -129,7 +129,8 @@ XMN_rnd2a RPB RAB RPS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.1
 XMN_rnd2b RPS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 XMP_rp RP RPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_rp RP RPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CW_rp RP VSS 8f
+* the replica's P line carries the farthest real line's strap, about 110 um
+CW_rp RP VSS 22f
 XMP_rld_p1 VDD RP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_rld_p1 VSS RP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMP_rld_p2 VDD RP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -147,8 +148,8 @@ XMN_rld_wl VSS RDONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.5
 
 * ---- precharge-side lines ----
 * sized for the extracted column with its dout and wdrv, 16 times the charge of each edge:
-* PRE 26 fF, PRE_B 64 fF, SE_B 102 fF, PREX_B 18 fF + 12.8 fF wire, PREW_B 36 fF + 12.8 fF
-* wire at tt. A lighter line only speeds its own edge; the order is set by the chain.
+* PRE 26 fF, PRE_B 64 fF, SE_B 102 fF, PREX_B 18 fF, PREW_B 36 fF at tt, with the straps of
+* cells/nailrf_wires.sp. A lighter line only speeds its own edge; the order is set by the chain.
 * PRE_B = not (C0B and TOFF2B), in every cycle: PMOS 5.0 on C0B lifts it in about 50 ps at tt;
 * PMOS 1.0 on TOFF2B holds it to TOFF2B; NMOS pair 3.0 each, TOFF2B (last) next to the output
 XMP_preb_c PRE_B C0B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -203,8 +204,8 @@ XMN_prexb PREX_B PXN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.
 * ---- access-side lines: NAND4 of TEND, RDONE, the cycle's enable and C0 or TLAT, then a driver ----
 * NMOS 2.5 in series (TEND, the last to rise, next to the output), PMOS 1.0 each: the rise of
 * each line and its fall take two stages
-* REN = TEND and RDONE and C0 and REQ: driver 6.0/3.0 for the decoder's 16 NAND3 gates (about
-* 50 fF) + 12.8 fF of wire; falls with C0, first of the CLK-fall steps
+* REN = TEND and RDONE and C0 and REQ: driver 6.0/3.0 for the 16 rowdrv NAND3 gates (about
+* 50 fF) + its 105 um strap (21 fF); falls with C0, first of the CLK-fall steps
 XMP_ren_t RENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_ren_d RENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_ren_c RENB C0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -226,7 +227,7 @@ XMN_wen_c WENB2 C0 WENB3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0
 XMN_wen_q WENB3 WEQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 XMP_wen WEN WENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN_wen WEN WENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* LAT = TEND and RDONE and TLAT and REQ: driver 5.0/2.5 for 16 douts (41 fF at tt) + 12.8 fF;
+* LAT = TEND and RDONE and TLAT and REQ: driver 5.0/2.5 for 16 douts (41 fF at tt) + its strap;
 * falls with TLAT
 XMP_lat_t LATB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_lat_d LATB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,7 +240,7 @@ XMN_lat_q LATB3 REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.
 XMP_lat LAT LATB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_lat LAT LATB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * WDEN = TEND and RDONE and TLAT and WEQ: as LAT, driver 5.0/2.5 for 16 wdrv (44 fF at tt)
-* + 12.8 fF of wire, so it rises and falls with LAT
+* + its 190 um strap (38 fF), so it rises and falls with LAT
 XMP_wden_t WDENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_wden_d WDENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_wden_l WDENB TLAT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -251,12 +252,4 @@ XMN_wden_q WDENB3 WEQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=
 XMP_wden WDEN WDENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN_wden WDEN WDENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* control-line wire over the blocks not drawn: 16 columns x 4 um = 64 um at 0.2 fF/um (PRE, PRE_B
-* and SE_B are drawn in the column, whose extraction carries their wire)
-CW_prexb PREX_B VSS 12.8f
-CW_lat LAT VSS 12.8f
-CW_ren REN VSS 12.8f
-CW_wen WEN VSS 12.8f
-CW_wden WDEN VSS 12.8f
-CW_prewb PREW_B VSS 12.8f
 .ends ctrl

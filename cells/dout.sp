@@ -3,9 +3,6 @@
 .subckt dout X PREX_B LAT Q VDD VSS
 * X precharge: W=1 restores X (about 5 fF) well inside the precharge phase at ss_hot
 XMP_xpre   X    PREX_B VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* X wire from the column foot to this block: about 10 um at 0.2 fF/um
-Cw_x       X    VSS    2f
-
 * static inverter of X: minimum devices, XB drives only the keeper
 XMP_xinv   XB   X      VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_xinv   XB   X      VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
 """Runs a bench deck's own measurement lines in ngspice on a stand-in circuit, for the short tests
-of the project's measurement code: the deck's includes of the macro are dropped, vdd is 1.8 V."""
+of the project's measurement code: the deck's includes of the macro and its straps are dropped, vdd is 1.8 V."""
 import pathlib
 import re
 import subprocess
@@ -11,6 +11,7 @@ def run_deck(text, names):
     'name = number', the whole output). A name not printed is absent."""
     for top in ("nailrf", "nailrf_split"):
         text = text.replace(f".include $ROOT/cells/{top}.sp", ".param vdd=1.8")
+    text = text.replace(".include $ROOT/cells/nailrf_wires.sp", "* the macro's straps are left out")
     with tempfile.TemporaryDirectory() as d:
         p = pathlib.Path(d) / "deck.sp"
         p.write_text(text)

@@ -79,12 +79,12 @@ def standin(shifts=None, glitches=(), drop=(), widths=None, predecode=None):
             if plan[k] != plan[k - 1]:
                 lines[node].append((phases.rise_time(k) * 1e9 + 0.2, bool(plan[k])))
     for k, hi, write in phases.ADDRESS_STEPS:
-        dec = "xdec_w" if write else "xdec_r"
+        dec = "wp" if write else "rp"
         t_fall = phases.rise_time(k) * 1e9 + 0.5
-        for line, node in (("p0", "%s.p0_3" % dec), ("p1", "%s.p1_%d" % (dec, hi))):
+        for line, node in (("p0", "%s0_3" % dec), ("p1", "%s1_%d" % (dec, hi))):
             t = t_fall + predecode.get((k, line), 0.0)
             lines[node] += [(t, False), (t + 2.0, True)]
-    idle_high = {"pre", "se_b", "req", "weq"} | {n for n in lines if n.startswith("xdec")}
+    idle_high = {"pre", "se_b", "req", "weq"} | {n for n in lines if n in phases.PREDECODE}
     pts = {}
     for node, edges in lines.items():
         high = node in idle_high and not (node in ("req", "weq"))

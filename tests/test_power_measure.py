@@ -11,7 +11,7 @@ from spicerun import run_deck  # noqa: E402
 VDD = 1.8
 GROUPS = list(gb.SPLIT_SUPPLIES)
 # power of each group's load, all different, so two groups swapped are caught
-KNOWN_MW = {"registers": 0.05, "ctrl": 0.10, "decoders": 0.15, "wldrv": 0.20, "wdrv": 0.25,
+KNOWN_MW = {"registers": 0.05, "din": 0.25, "ctrl": 0.10, "predec": 0.15, "rowdrv": 0.20,
             "columns": 0.40, "dout": 0.30}
 FIGS = ("avg_power_mw", "q_hold_errors", "split_sum_mw") + tuple(f"p_{g}_mw" for g in GROUPS)
 

@@ -49,24 +49,16 @@ Rwden WDEN VSS 1k
 Rprew_b PREW_B VSS 1k
 .ends ctrl
 
-.subckt decoder A0 A1 A2 A3 EN SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VDD VSS
-R0 SELB0 VDD 1k
-R1 SELB1 VDD 1k
-R2 SELB2 VDD 1k
-R3 SELB3 VDD 1k
-R4 SELB4 VDD 1k
-R5 SELB5 VDD 1k
-R6 SELB6 VDD 1k
-R7 SELB7 VDD 1k
-R8 SELB8 VDD 1k
-R9 SELB9 VDD 1k
-R10 SELB10 VDD 1k
-R11 SELB11 VDD 1k
-R12 SELB12 VDD 1k
-R13 SELB13 VDD 1k
-R14 SELB14 VDD 1k
-R15 SELB15 VDD 1k
-.ends decoder
+.subckt predec A0 A1 A2 A3 P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD VSS
+R0 P0_0 VSS 1k
+R1 P0_1 VSS 1k
+R2 P0_2 VSS 1k
+R3 P0_3 VSS 1k
+R4 P1_0 VSS 1k
+R5 P1_1 VSS 1k
+R6 P1_2 VSS 1k
+R7 P1_3 VSS 1k
+.ends predec
 
 .subckt wdrv WBL WBLB D WDEN PREW_B VDD VSS
 Rwbl WBL VDD 1k
