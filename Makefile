@@ -6,7 +6,8 @@
 #   make test       what CI runs: generator checks, short tests, the drawn column, the self-test's
 #                   flow, then signoff run on each configuration in signoff/
 #   make bench B=margin C=ss_hot   one bench at one corner while designing
-#   make layout     draws the read column into build/layout/column.gds (Magic, the kit's generators)
+#   make layout     draws each block of LAYOUT_BLOCKS into build/layout/BLOCK.gds (Magic, the kit's
+#                   generators)
 #   make flow       the self-test through the stock ORFS flow at 100 MHz (build/flow/)
 #   make plots      the datasheet's plots from the last signoff run (build/signoff/nailrf)
 SHELL := /bin/bash
@@ -51,10 +52,16 @@ test: generated unit layout flow signoff
 bench: layout
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
 
+# drawn blocks, one Magic script each (layout/BLOCK.tcl to build/layout/BLOCK.gds)
+LAYOUT_BLOCKS := column
+
 layout:
-	rm -f build/layout/column.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl < /dev/null
-	test -s build/layout/column.gds
+	@mkdir -p build/layout; set -e; for b in $(LAYOUT_BLOCKS); do \
+	  rm -f build/layout/$$b.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$b.tcl < /dev/null > build/layout/$$b.log 2>&1 || { tail -20 build/layout/$$b.log; exit 1; }; \
+	  test -s build/layout/$$b.gds || { echo "layout/$$b.tcl wrote no build/layout/$$b.gds"; tail -20 build/layout/$$b.log; exit 1; }; \
+	  echo "drew build/layout/$$b.gds"; \
+	done
 
 plots: layout
 	$(PY) doc/plots/datasheet.py
