@@ -131,6 +131,19 @@ def split_dut_lines():
     return lines
 
 
+def row_plines(row):
+    """The read predecoder's two lines that select a row (cells/gen_nailrf.py's row drivers)."""
+    return (f"rp0_{row & 3}", f"rp1_{row >> 2}")
+
+
+def threshold_lines():
+    """vtref at VDD - |Vtp| of MP4: a copy of MP4 (3/0.15, body on VDD) as a diode from VDD,
+    carrying the constant-current threshold's 100 nA x W/L."""
+    return ["* MP4's turn-on level, VDD - |Vtp|: a copy of MP4 as a diode carrying 100 nA x W/L",
+            "XMP4_copy vtref vtref VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+            "Ivtref vtref 0 2u"]
+
+
 def ic_lines(contents):
     out = []
     for r in range(N_ROWS):
@@ -336,16 +349,22 @@ def read_deck(dut=None):
     lines = header("read: access and swing on discharging reads, near and far rows")
     lines += s.sources() + ["", "* macro, rows read " + " ".join(map(str, READ_ROWS)) + "; row 0 holds 1 on even bits, row 15",
                             "* on odd bits; the other cells store 1 in bits 0, 1, 4, 5, .. and 0 in bits 2, 3, 6, 7, .."]
-    lines += dut(s) if dut else dut_lines() + ic_lines(contents)
+    lines += dut(s) if dut else dut_lines() + ic_lines(contents) + threshold_lines()
     lines.append("")
     lines.append("* t_access_ns: worst RWL 50% to Q 50% of a 1 after 0 on the stored-1 background; swing_v:")
     lines.append("* worst RBL at RWL 50% less the lowest RBL of the access phase, every discharging read")
     lines.append("* on both backgrounds; read_errors: Q wrong at the end of an access phase;")
     lines.append("* t_clk_q_min_ns: CLK 50% to the first Q 50% crossing of a read cycle, least over every bit")
-    lines.append("* and read (a held 1 falls as LAT opens with X still precharged)")
+    lines.append("* and read (a held 1 falls as LAT opens with X still precharged);")
+    lines.append("* t_clk_rwl_ns: worst CLK 50% to RWL 50% (the line is one node of the extracted columns);")
+    lines.append("* addr_slack_ps: least time from the last deselected P line's fall to REN's rise, 50%")
+    lines.append("* each, on every step of the read address; gap_seb_mp4_ps: least time from SE_B's rise at")
+    lines.append("* 90% to PRE_B's fall through MP4's turn-on level (vtref) at each read cycle's CLK fall")
     rbls = " ".join(f"v(xdut.rbl{b}) v(xdut.x{b})" for b in range(N_BITS))
     rwls = " ".join(f"v(xdut.rwl{r})" for r in sorted(set(READ_ROWS)))
-    lines.append(".save " + " ".join(f"v(q{b})" for b in range(N_BITS)) + f" {rbls} {rwls} v(clk) v(vdd)")
+    plines = " ".join(f"v(xdut.rp{g}_{v})" for g in range(2) for v in range(4))
+    lines.append(".save " + " ".join(f"v(q{b})" for b in range(N_BITS)) + f" {rbls} {rwls} v(clk) v(vdd)"
+                 + f" {plines} v(xdut.ren) v(xdut.se_b) v(xdut.pre_b) v(vtref)")
     lines.append(f".tran 100p {s.t_end():.3f}n uic")
     lines.append(".control")
     lines.append("run")
@@ -422,9 +441,49 @@ def read_deck(dut=None):
     lines.append("else")
     lines.append("  echo read: a read that changes Q has no Q crossing, no t_clk_q_min_ns printed")
     lines.append("end")
+    lines += address_slack_lines(s)
+    lines += fall_order_lines(s)
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def address_slack_lines(s):
+    """REN's rise against the fall of the P lines that the previous read selected, each read step."""
+    out = ["", "* address slack: the replica in ctrl holds REN until the old P lines have fallen",
+           "let slack = 1", "let nslack = 0"]
+    n = 0
+    for k in range(1, len(READ_ROWS)):
+        old = sorted(set(row_plines(READ_ROWS[k - 1])) - set(row_plines(READ_ROWS[k])))
+        if not old:
+            continue
+        t0, t1 = f"{s.rise(k) - 0.5:.3f}n", f"{s.fall(k):.3f}n"
+        out.append(f"meas tran ren{k} when v(xdut.ren)=$&vh rise=1 from={t0} to={t1}")
+        for p in old:
+            out.append(f"meas tran pf{k}_{p} when v(xdut.{p})=$&vh fall=1 from={t0} to={t1}")
+            out.append(f"let slack = min(slack, ren{k} - pf{k}_{p})")
+        out.append(f"let nslack = nslack + 1 + 0*ren{k}" + "".join(f" + 0*pf{k}_{p}" for p in old))
+        n += 1
+    out += ["let addr_slack_ps = slack*1e12", f"if nslack = {n}", "  print addr_slack_ps", "else",
+            "  echo read: a P line or REN has no edge on a step of the address, no addr_slack_ps printed",
+            "end"]
+    return out
+
+
+def fall_order_lines(s):
+    """SE_B's rise at 90% against PRE_B's fall through VDD - |Vtp| at each read cycle's CLK fall."""
+    out = ["", "* CLK-fall order: MP7 off (SE_B at 90%) before MP4 turns on (PRE_B below vtref)",
+           "meas tran vtr find v(vtref) at=5n", "let v90 = 0.9*vsup", "let gap = 1", "let ngap = 0"]
+    for k in range(len(READ_ROWS)):
+        t0, t1 = f"{s.fall(k) - 0.3:.3f}n", f"{s.fall(k) + 2.0:.3f}n"
+        out.append(f"meas tran sb{k} when v(xdut.se_b)=$&v90 rise=1 from={t0} to={t1}")
+        out.append(f"meas tran pb{k} when v(xdut.pre_b)=$&vtr fall=1 from={t0} to={t1}")
+        out.append(f"let gap = min(gap, pb{k} - sb{k})")
+        out.append(f"let ngap = ngap + 1 + 0*sb{k} + 0*pb{k}")
+    out += ["let gap_seb_mp4_ps = gap*1e12", "let vtref_v = vtr",
+            f"if ngap = {len(READ_ROWS)}", "  print gap_seb_mp4_ps vtref_v", "else",
+            "  echo read: SE_B or PRE_B has no edge at a CLK fall, no gap_seb_mp4_ps printed", "end"]
+    return out
 
 
 DECKS = {

@@ -9,11 +9,55 @@ from spicerun import run_deck  # noqa: E402
 
 VDD = 1.8
 FIGS = ["t_access_ns", "swing_v", "v_pre_v", "t_clk_rwl_ns", "read_errors", "x_1a1_over_1a0",
-        "t_clk_q_min_ns"]
+        "t_clk_q_min_ns", "addr_slack_ps", "gap_seb_mp4_ps", "vtref_v"]
+# MP4's turn-on level that the stand-in gives
+VTREF = 1.3
+
+
+def ramp(t_mid, v_from, v_to, fraction=0.5, width=0.1):
+    """PWL points of a 0.1 ns linear edge that passes `fraction` of its swing at t_mid (ns)."""
+    t0 = t_mid - fraction * width
+    return [(t0, v_from), (t0 + width, v_to)]
+
+
+def control_lines(s, p_delay=None, ren_delay=None, seb_delay=None, preb_delay=None, no_ren=None,
+                  no_seb=None):
+    """REN, the read P lines, SE_B and PRE_B of the stand-in, in ns after the CLK edge:
+    p_delay[k] the P lines' edges after CLK rise (default 0.5), ren_delay[k] REN's rise at 50%
+    (default 0.8), seb_delay[k] SE_B's rise at 90% after CLK fall (default 0.2), preb_delay[k]
+    PRE_B's fall through VTREF after CLK fall (default 0.3); no_ren: a cycle without REN; no_seb:
+    a cycle from whose access phase SE_B never returns."""
+    p_delay, ren_delay = p_delay or {}, ren_delay or {}
+    seb_delay, preb_delay = seb_delay or {}, preb_delay or {}
+    out = []
+    for g in range(2):
+        for v in range(4):
+            name = f"rp{g}_{v}"
+            level = VDD if name in gb.row_plines(gb.READ_ROWS[0]) else 0.0
+            pts = [(0.0, level)]
+            for k in range(1, len(gb.READ_ROWS)):
+                want = VDD if name in gb.row_plines(gb.READ_ROWS[k]) else 0.0
+                if want != level:
+                    pts += ramp(s.rise(k) + p_delay.get(k, 0.5), level, want)
+                    level = want
+            out.append(f"V{name} {name} VSS pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in pts) + ")")
+    ren, seb, preb = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)]
+    for k in range(len(gb.READ_ROWS)):
+        if k != no_ren:
+            ren += ramp(s.rise(k) + ren_delay.get(k, 0.8), 0.0, VDD) + ramp(s.fall(k) + 0.1, VDD, 0.0)
+        if no_seb is None or k < no_seb:
+            seb += ramp(s.rise(k) + 0.3, VDD, 0.0) + ramp(s.fall(k) + seb_delay.get(k, 0.2), 0.0, VDD, 0.9)
+        elif k == no_seb:
+            seb += ramp(s.rise(k) + 0.3, VDD, 0.0)
+        preb += ramp(s.rise(k) + 0.1, 0.0, VDD)
+        preb += ramp(s.fall(k) + preb_delay.get(k, 0.3), VDD, 0.0, (VDD - VTREF) / VDD)
+    for name, pts in (("ren", ren), ("se_b", seb), ("pre_b", preb)):
+        out.append(f"V{name} {name} VSS pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in pts) + ")")
+    return out
 
 
 def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=None, dip=None,
-             stuck=None):
+             stuck=None, **control):
     """q_delay[(k, b)]: RWL-to-Q delay of a 1-after-0 read (default 0.40 ns); rwl_delay[k]: CLK to
     RWL 50% (default 1.05 ns); rbl_min[(k, b)]: lowest RBL of a discharging read (default 0.60 V,
     from a precharge level of 1.10 V); wrong: a (k, b), not a 1 after 0, whose Q ends wrong;
@@ -66,10 +110,11 @@ def stand_in(q_delay=None, rwl_delay=None, rbl_min=None, wrong=None, no_rise=Non
             sub.append(f"Vq{b} Q{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in q_pts) + ")")
             sub.append(f"Vrbl{b} rbl{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in rbl_pts) + ")")
             sub.append(f"Vx{b} x{b} VSS pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in x_pts) + ")")
+        sub += control_lines(s, **control)
         sub.append(".ends nailrf")
         ports_top = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
                      + [f"D{b}" for b in range(16)] + [f"Q{b}" for b in range(16)] + ["VDD", "0"])
-        return sub + ["XDUT " + " ".join(ports_top) + " nailrf"]
+        return sub + ["XDUT " + " ".join(ports_top) + " nailrf", f"Vvtref vtref 0 {VTREF}"]
     return dut
 
 
@@ -88,6 +133,9 @@ def test_known_waveforms():
     assert abs(figs["x_1a1_over_1a0"] - 1.2) < 0.03
     # the earliest Q crossing: a 1-after-0 read's rise, RWL 1.05 ns plus 0.40 ns after CLK
     assert abs(figs["t_clk_q_min_ns"] - 1.45) < 0.01
+    assert abs(figs["addr_slack_ps"] - 300) < 3
+    assert abs(figs["gap_seb_mp4_ps"] - 100) < 3
+    assert abs(figs["vtref_v"] - VTREF) < 0.001
     # reads that leave Q still fail no measure: signoff voids a run on one
     assert "failed" not in out and "Error" not in out, out[-2000:]
 
@@ -144,3 +192,36 @@ def test_stuck_q_prints_no_earliest_q():
     figs, out = run(stand_in(stuck=6))
     assert "t_clk_q_min_ns" not in figs
     assert "no t_clk_q_min_ns printed" in out
+
+
+def test_least_address_slack_early_or_late():
+    print("read: a late P-line fall on the first or the last address step sets the slack")
+    for k in (1, 5):
+        figs, out = run(stand_in(p_delay={k: 0.72}))
+        assert abs(figs["addr_slack_ps"] - 80) < 3, (k, out[-2000:])
+    figs, _ = run(stand_in(ren_delay={4: 0.6}, p_delay={2: 0.65}))
+    assert abs(figs["addr_slack_ps"] - 100) < 3
+
+
+def test_least_fall_order_gap_early_or_late():
+    print("read: PRE_B reaching MP4's turn-on soon after SE_B, in the first or the last cycle")
+    for k, other in ((0, 5), (5, 0)):
+        figs, out = run(stand_in(preb_delay={k: 0.24, other: 0.27}))
+        assert abs(figs["gap_seb_mp4_ps"] - 40) < 3, (k, out[-2000:])
+    # SE_B late: PRE_B ahead of it gives a negative gap, kept with its sign
+    figs, _ = run(stand_in(seb_delay={3: 0.45}))
+    assert abs(figs["gap_seb_mp4_ps"] + 150) < 3
+
+
+def test_missing_enable_prints_no_slack():
+    print("read: REN missing in a cycle with an address step prints no slack")
+    figs, out = run(stand_in(no_ren=3))
+    assert "addr_slack_ps" not in figs
+    assert "no addr_slack_ps printed" in out
+
+
+def test_missing_se_b_edge_prints_no_gap():
+    print("read: SE_B stuck low after cycle 4 prints no fall-order gap")
+    figs, out = run(stand_in(no_seb=4))
+    assert "gap_seb_mp4_ps" not in figs
+    assert "no gap_seb_mp4_ps printed" in out

@@ -11,10 +11,10 @@ beside the macro, and a production tester reaches it through TEST_EN.
 
 ```
  CLK ─► ctrl ─► PRE PRE_B SE_B PREX_B LAT REN WEN WDEN PREW_B     (ordered phases)
- RA[3:0] RE ─► dff x5 ─► decoder(read)  ─► wldrv x16 ─► RWL[15:0] ─┐
- WA[3:0] WE ─► dff x5 ─► decoder(write) ─► wldrv x16 ─► WWL[15:0] ─┤
- D[15:0]    ─► dff x16 ─► wdrv x16 ─► WBL/WBLB[15:0] ──────────────┤
-                              column x16 (16 bitcells + sense, RBL, RVG) ◄┘
+ RA[3:0] RE ─► dff x5 ─► predec(read)  ─► P lines ─► rowdrv x16 ─► RWL[15:0] ─┐
+ WA[3:0] WE ─► dff x5 ─► predec(write) ─► P lines ─► rowdrv x16 ─► WWL[15:0] ─┤
+ D[15:0]    ─► din x16 (dff + write driver) ─► WBL/WBLB[15:0] ────────────────┤
+                              column x16 (16 bitcells + sense, RBL, RVG) ◄────┘
                                        │ X[15:0] (domino digit line)
                               dout x16 (X precharge and keeper, clocked inverter, Q keeper) ─► Q[15:0]
 ```
