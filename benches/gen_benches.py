@@ -475,7 +475,7 @@ def fall_order_lines(s):
     out = ["", "* CLK-fall order: MP7 off (SE_B at 90%) before MP4 turns on (PRE_B below vtref)",
            "meas tran vtr find v(vtref) at=5n", "let v90 = 0.9*vsup", "let gap = 1", "let ngap = 0"]
     for k in range(len(READ_ROWS)):
-        t0, t1 = f"{s.fall(k) - 0.3:.3f}n", f"{s.fall(k) + 2.0:.3f}n"
+        t0, t1 = f"{s.fall(k) - 0.3:.3f}n", f"{s.fall(k) + 4.5:.3f}n"
         out.append(f"meas tran sb{k} when v(xdut.se_b)=$&v90 rise=1 from={t0} to={t1}")
         out.append(f"meas tran pb{k} when v(xdut.pre_b)=$&vtr fall=1 from={t0} to={t1}")
         out.append(f"let gap = min(gap, pb{k} - sb{k})")
