@@ -179,7 +179,7 @@ proc half {x0 sel} {
     set x3 [gate_contact $c3 $y_g]
     rect poly $c3 [expr {$y_g - 0.135}] [expr {$c4 + 0.075}] [expr {$y_g + 0.135}]
 
-    # driver
+    # driver, its first finger 0.7 um clear of the bar's contact (licon to PMOS diffusion)
     set px [expr {$c4 + 0.5}]
     set d1 [expr {$c4 + 1.2}]
     set drains {}
@@ -193,6 +193,7 @@ proc half {x0 sel} {
         }
         lappend drains [expr {$d + 0.22}]
     }
+
     # gate bar under the PMOS row, its contact joined in li to sel
     set dl [expr {$d1 + 4}]
     rect poly [expr {$px - 0.165}] [expr {$y_bar - 0.135}] [expr {$dl + 0.075}] [expr {$y_bar + 0.135}]
@@ -202,7 +203,8 @@ proc half {x0 sel} {
     return [list $x1 $x2 $x3 $drains]
 }
 
-# taps, write half, taps, read half, then the array's edge
+# taps, write half, taps, read half, then the array's edge; a half spans 8.2 um between its
+# first and last gates, and each diffusion keeps 0.28 um from the taps
 set x_tap0 0.4
 set wx0 1.25
 set x_tap1 [expr {$wx0 + 8.2 + 0.365 + 0.28 + 0.205}]
