@@ -35,8 +35,8 @@ Cl_wden wden 0 96f
 Cl_prewb prewb 0 64f
 
 * read predecoder with its P-line straps and row drivers on REN, as in the macro
-* REN's strap up the row strip
-Cw_ren ren 0 21f
+* REN's strap from ctrl to the row strip
+Cw_ren ren 0 11f
 Xpre raq0 raq1 raq2 raq3 rp0_0 rp0_1 rp0_2 rp0_3 rp1_0 rp1_1 rp1_2 rp1_3 vdd 0 predec
 Cw_rp0_0 rp0_0 0 22f
 Cw_rp0_1 rp0_1 0 22f

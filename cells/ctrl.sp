@@ -56,7 +56,8 @@ XMN_dl11 D11 D10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.12
 * D11 -> D12 (TOFFB): SE_B rises one step after LAT and WDEN
 XMP_dl12 D12 D11 VDD VDD sky130_fd_pr__pfet_01v8 L=0.28 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl12 D12 D11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.28 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* D12 -> D16 (TOFF2B): PRE_B and PREX_B fall after SE_B has risen to 90%
+* D12 -> D18 (TOFF2B): PRE_B and PREX_B fall after SE_B has risen to 90%, with MP4's turn-on
+* (PRE_B at VDD - |Vtp|, near 80% of VDD at ff_cold) 50 ps or more behind it
 XMP_dl13 D13 D12 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl13 D13 D12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.27 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_dl14 D14 D13 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -65,6 +66,10 @@ XMP_dl15 D15 D14 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.24
 XMN_dl15 D15 D14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.27 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_dl16 D16 D15 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl16 D16 D15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.27 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl17 D17 D16 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl17 D17 D16 VSS VSS sky130_fd_pr__nfet_01v8 L=0.27 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl18 D18 D17 VDD VDD sky130_fd_pr__pfet_01v8 L=0.27 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl18 D18 D17 VSS VSS sky130_fd_pr__nfet_01v8 L=0.27 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap buffers, one inverter each off the chain, so that their loads do not slow it: TSEB
 * (negative) from D2 and TOFFB (negative) from D12 drive TSO's NAND2 (6 um of gate); TLAT from D5
@@ -83,8 +88,8 @@ XMP_toffb TOFFB D12 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0
 XMN_toffb TOFFB D12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_toff TOFF D11 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_toff TOFF D11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_toff2b TOFF2B D16 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMN_toff2b TOFF2B D16 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP_toff2b TOFF2B D18 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN_toff2b TOFF2B D18 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- replica of register + predecoder + NAND3 ----
 * replica clock: RCKB = NOR(CLK, TOFF) plays the register's CKB, one stage after the CLK pin as
@@ -204,18 +209,19 @@ XMN_prexb PREX_B PXN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.
 * ---- access-side lines: NAND4 of TEND, RDONE, the cycle's enable and C0 or TLAT, then a driver ----
 * NMOS 2.5 in series (TEND, the last to rise, next to the output), PMOS 1.0 each: the rise of
 * each line and its fall take two stages
-* REN = TEND and RDONE and C0 and REQ: driver 6.0/3.0 for the 16 rowdrv NAND3 gates (about
-* 50 fF) + its 105 um strap (21 fF); falls with C0, first of the CLK-fall steps
+* REN = TEND and RDONE and C0 and REQ: driver 8.0/4.0 for the 16 rowdrv NAND3 gates and the
+* line along the row strip (about 70 fF) + its strap from ctrl (11 fF); NMOS 3.5 in its NAND4 and
+* PMOS 2.0 on C0, so that REN rises 30 ps sooner at ss_hot and falls with C0 well ahead of LAT
 XMP_ren_t RENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_ren_d RENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_ren_c RENB C0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_ren_c RENB C0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP_ren_q RENB REQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_ren_t RENB TEND RENB1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
-XMN_ren_d RENB1 RDONE RENB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
-XMN_ren_c RENB2 C0 RENB3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
-XMN_ren_q RENB3 REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
-XMP_ren REN RENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN_ren REN RENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN_ren_t RENB TEND RENB1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=1.015 as=0.5075 pd=7.58 ps=3.79
+XMN_ren_d RENB1 RDONE RENB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
+XMN_ren_c RENB2 C0 RENB3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=0.5075 as=0.5075 pd=3.79 ps=3.79
+XMN_ren_q RENB3 REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+XMP_ren REN RENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_ren REN RENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * WEN = TEND and RDONE and C0 and WEQ: as REN
 XMP_wen_t WENB TEND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_wen_d WENB RDONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,8 +27,9 @@ SPLIT_SUPPLIES = {
 WIRE_FF = {
     # CLK, WDEN and PREW_B rise on one strap up the left side to the din row, about 190 um
     "CLK": 38, "WDEN": 38, "PREW_B": 38,
-    # REN and WEN run from ctrl up the row strip, about 105 um
-    "REN": 21, "WEN": 21,
+    # REN and WEN run from ctrl to the foot of the row strip, about 55 um; the row drivers carry
+    # them up the strip
+    "REN": 11, "WEN": 11,
     # ctrl to the first column of the sense row and of the dout row, about 20 um
     "PRE": 4, "PRE_B": 4, "SE_B": 4, "PREX_B": 4, "LAT": 4,
 }

@@ -6,8 +6,8 @@
 Cw_clk CLK VSS 38f
 Cw_wden WDEN VSS 38f
 Cw_prew_b PREW_B VSS 38f
-Cw_ren REN VSS 21f
-Cw_wen WEN VSS 21f
+Cw_ren REN VSS 11f
+Cw_wen WEN VSS 11f
 Cw_pre PRE VSS 4f
 Cw_pre_b PRE_B VSS 4f
 Cw_se_b SE_B VSS 4f
