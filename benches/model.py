@@ -10,7 +10,10 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import gen_benches  # noqa: E402
-from measure import MeasureError, check_log, read_figure  # noqa: E402
+import phases as phases_bench  # noqa: E402
+from measure import MeasureError, read_figure  # noqa: E402
+from spice import (ROWS, cell_library, cell_states, crossing, fill, ngspice, read_columns,  # noqa: E402
+                   template, with_includes)
 
 # model parameters in the order the model declares them, with their units
 PARAMS = [
@@ -19,7 +22,6 @@ PARAMS = [
     ("I_ONE", "uA"), ("T_WL", "ns"), ("T_SENSE", "ns"), ("T_DOUT", "ns"), ("T_CLK_RWL", "ns"),
 ]
 BEGIN, END = "// BEGIN typical", "// END typical"
-ROWS = gen_benches.N_ROWS
 T_SENSE_DECK_END = 14e-9  # s, where model_sense.sp ends its cell-current integral
 T_CELL_START = 11.5e-9    # s, where it starts it
 PARALLEL = 3              # ngspice runs at once, one of them the whole macro
@@ -33,32 +35,9 @@ PHASE_LINES = ("PRE", "PREB", "SEB", "PREX", "LAT")
 COLUMNS_ELSEWHERE = 13
 # model_dout.sp: the column lines carry all 16 columns, dout's lines the 15 other douts
 DOUT_DECK_LOADS = {"PRE": 16, "PREB": 16, "SEB": 16, "PREX": 15, "LAT": 15}
-# the macro's leaf cells beside the column and the straps between them (cells/NAME.sp); the top,
-# nailrf, is included by read.sp
-LEAF_CELLS = ["dout", "wdrv", "predec", "rowdrv", "din", "dff", "ctrl", "nailrf_wires"]
 
 
 # --- deck text ---------------------------------------------------------------------------------
-
-def fill(template, fields):
-    """template with each @NAME@ replaced by fields[NAME]; every field used, none left."""
-    names = set(re.findall(r"@([A-Z0-9_]+)@", template))
-    if names != set(fields):
-        raise MeasureError("deck fields %s, given %s" % (sorted(names), sorted(fields)))
-    for name, value in fields.items():
-        template = template.replace("@%s@" % name, str(value))
-    return template
-
-
-def cell_states(instance, ones):
-    """.ic/.nodeset text for the 16 cells of a column instance: rows in `ones` store 1."""
-    out = []
-    for r in range(ROWS):
-        q = r in ones
-        out.append("v(%s.q%d)=%s v(%s.qb%d)=%s" % (instance, r, "{vdd}" if q else "0",
-                                                   instance, r, "0" if q else "{vdd}"))
-    return " ".join(out)
-
 
 def flat_probes(deck_text, netlist_text):
     """The deck with probes of the sense's nets (INSTANCE.xsense.NET) renamed as the extraction
@@ -96,32 +75,6 @@ def wire_capacitance(netlist_text, net):
     return total
 
 
-def cell_library(netlist_text, root):
-    """signoff's netlist plus the schematic of each leaf cell that it does not define."""
-    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
-    if "column" not in defined:
-        raise MeasureError("signoff's netlist has no column")
-    parts = [netlist_text]
-    for cell in LEAF_CELLS:
-        if cell in defined:
-            continue
-        with open(os.path.join(root, "cells", cell + ".sp")) as f:
-            text = f.read()
-        if not re.search(r"^\s*\.subckt\s+%s\b" % cell, text, re.M | re.I):
-            raise MeasureError("cells/%s.sp does not define %s" % (cell, cell))
-        parts.append(text)
-    return "\n".join(parts) + "\n"
-
-
-def with_includes(deck_text, includes, root):
-    """A deck of the project with signoff's header and netlist after its title, $ROOT resolved."""
-    lines = deck_text.splitlines()
-    if not lines or lines[0].lstrip().startswith((".", "*")) or not lines[0].strip():
-        raise MeasureError("deck has no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", root)
-    return "%s\n%s\n%s\n" % (lines[0], includes, body)
-
-
 def read_case_prints(cases):
     """Control lines that print each discharging read's access, RWL 50% to Q 50%, in ns."""
     out = []
@@ -149,20 +102,6 @@ def wave_vectors():
     rows = sorted(set(gen_benches.READ_ROWS))
     return (["v(xdut.rwl%d)" % r for r in rows]
             + [v for b in WAVE_BITS for v in ("v(xdut.rbl%d)" % b, "v(xdut.x%d)" % b, "v(q%d)" % b)])
-
-
-def crossing(times, values, level, rising, t_from, t_to):
-    """First time in [t_from, t_to] at which values pass level in the given direction (linear
-    between points); raises if there is none."""
-    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
-        if t1 < t_from or t0 > t_to:
-            continue
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if t_from <= t <= t_to:
-                return t
-    raise MeasureError("no %s crossing of %g V between %g and %g s"
-                       % ("rising" if rising else "falling", level, t_from, t_to))
 
 
 def split_access(rows, cases, v_trip, vdd):
@@ -200,25 +139,6 @@ def access_cases():
 
 
 # --- measurements ------------------------------------------------------------------------------
-
-def read_columns(path, ncols):
-    """Rows of a whitespace table of exactly ncols numbers each (ngspice wrdata)."""
-    rows = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            if not line.strip():
-                continue
-            words = line.split()
-            if len(words) != ncols:
-                raise MeasureError("%s line %d: %d columns, expected %d" % (path, n, len(words), ncols))
-            try:
-                rows.append([float(w) for w in words])
-            except ValueError:
-                raise MeasureError("%s line %d: not a number" % (path, n)) from None
-    if len(rows) < 3:
-        raise MeasureError("%s: %d rows, at least 3 needed" % (path, len(rows)))
-    return rows
-
 
 def effective_current(levels, currents):
     """The constant current that discharges a fixed capacitance over the same levels in the same
@@ -467,23 +387,6 @@ def read_errors(words, contents, rows_read):
 
 # --- runs --------------------------------------------------------------------------------------
 
-def ngspice(folder, name, deck):
-    """Runs one deck in its own folder and returns its log; raises on any failure."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    print("model: ngspice %s" % name, flush=True)
-    proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        raise MeasureError("%s: ngspice exited with %d" % (name, proc.returncode))
-    check_log(log)
-    return log
-
-
 def icarus(folder, model_path, bench_text):
     path = os.path.join(folder, "model_read.sv")
     with open(path, "w") as f:
@@ -500,11 +403,6 @@ def icarus(folder, model_path, bench_text):
     if run.returncode != 0 or re.search(r"error|warning", run.stderr, re.I):
         raise MeasureError("vvp failed:\n" + run.stdout + run.stderr)
     return run.stdout
-
-
-def template(name):
-    with open(os.path.join(HERE, name)) as f:
-        return f.read()
 
 
 def hold_params(folder, includes, temp_line, c_bl):
@@ -631,8 +529,6 @@ def block_params(d, includes, netlist_text, root):
 
 
 def main():
-    # the phases bench, with its line loads from the extracted column, gives T_CLK_RWL
-    import phases as phases_bench
     root = os.getcwd()
     d = os.environ["SIGNOFF_DIR"]
     corner = "%s (%s V, %s C)" % (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
@@ -654,6 +550,7 @@ def main():
         read = pool.submit(ngspice, os.path.join(d, "read"), "read",
                            with_case_prints(with_includes(template("read.sp"), includes, root),
                                             cases, waves))
+        # the phases bench, with its line loads from the extracted column, gives T_CLK_RWL
         phases = pool.submit(phases_bench.run_phases, os.path.join(d, "phases"), includes, root,
                              float(os.environ["SIGNOFF_VDD"]))
         blocks = pool.submit(block_params, d, includes, netlist_text, root)

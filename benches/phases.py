@@ -6,7 +6,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from measure import MeasureError, read_figure  # noqa: E402
-from model import (cell_library, cell_states, crossing, fill, ngspice, read_columns,  # noqa: E402
+from spice import (cell_library, cell_states, crossing, fill, ngspice, read_columns,  # noqa: E402
                    template, with_includes)
 
 # columns on each phase line

@@ -188,14 +188,6 @@ def test_case_prints_go_inside_the_control_block():
 
 # decks
 
-def test_fill_needs_every_field_once():
-    assert model.fill("a @X@ b @Y@", {"X": 1, "Y": "2"}) == "a 1 b 2"
-    with pytest.raises(MeasureError):
-        model.fill("a @X@ b @Y@", {"X": 1})
-    with pytest.raises(MeasureError):
-        model.fill("a @X@", {"X": 1, "Y": 2})
-
-
 def test_probes_follow_the_extraction():
     flat = ".subckt column RBL\nX1 xsense_y RBL 0 0 n\n.ends\n"
     hier = ".subckt column RBL\nXsense RBL 0 sense\n.ends\n"
@@ -206,20 +198,6 @@ def test_probes_follow_the_extraction():
         model.flat_probes(deck, ".subckt column RBL\nR1 RBL 0 1\n.ends\n")
     with pytest.raises(MeasureError):
         model.flat_probes(deck, ".subckt dout X\n.ends\n")
-
-
-def test_cell_states():
-    text = model.cell_states("x1", {0})
-    assert "v(x1.q0)={vdd} v(x1.qb0)=0" in text
-    assert "v(x1.q15)=0 v(x1.qb15)={vdd}" in text
-    assert len(re.findall(r"v\(x1\.q\d+\)", text)) == 16
-
-
-def test_with_includes_needs_a_title():
-    text = model.with_includes("read: title\n.include $ROOT/cells/nailrf.sp\n", ".include h", "/r")
-    assert text.splitlines()[:3] == ["read: title", ".include h", ".include /r/cells/nailrf.sp"]
-    with pytest.raises(MeasureError):
-        model.with_includes(".include x\n", ".include h", "/r")
 
 
 # phase-line loads
@@ -459,12 +437,3 @@ def test_split_access_refuses_missing_edges():
         model.split_access(rows, model.access_cases(), 0.9, 1.8)
     with pytest.raises(MeasureError):
         model.split_access([r[:-2] for r in rows], model.access_cases(), 0.9, 1.8)
-
-
-def test_crossing_directions():
-    t, v = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
-    assert model.crossing(t, v, 0.5, True, 0.0, 3.0) == pytest.approx(0.5)
-    assert model.crossing(t, v, 0.5, False, 0.0, 3.0) == pytest.approx(1.5)
-    assert model.crossing(t, v, 0.5, True, 1.0, 3.0) == pytest.approx(2.5)
-    with pytest.raises(MeasureError):
-        model.crossing(t, v, 2.0, True, 0.0, 3.0)

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import phases  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import LEAF_CELLS  # noqa: E402
+from spice import LEAF_CELLS  # noqa: E402
 
 VDD = 1.8
 EDGE = 0.1  # ns, 0% to 100% of every stand-in edge
