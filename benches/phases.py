@@ -137,10 +137,12 @@ def measure(t, w, vdd):
     def cross(node, frac, rising, t0, t1):
         return crossing(t, w[node], frac * vdd, rising, t0, t1)
 
-    def wordline(node, rising, t0, t1):
-        """The addressed wordline's edge, or None when it has none: missed_wl counts that."""
+    def wordline(node, t_rise, t_fall, t_end):
+        """The addressed wordline's rise in the access phase (t_rise to CLK fall at t_fall) and
+        its fall after it (to t_end), or None when either edge is missing: missed_wl counts
+        that."""
         try:
-            return cross(node, 0.5, rising, t0, t1)
+            return cross(node, 0.5, True, t_rise, t_fall), cross(node, 0.5, False, t_fall, t_end)
         except MeasureError:
             return None
 
@@ -151,6 +153,7 @@ def measure(t, w, vdd):
         return fn(values)
 
     worst = {}
+    missed = 0
 
     def keep(name, value, fn=min):
         worst[name] = fn(worst[name], value) if name in worst else value
@@ -158,8 +161,16 @@ def measure(t, w, vdd):
     for k in range(len(RE)):
         read, write = RE[k], WE[k]
         tr = rise_time(k)
-        # CLK rise: precharge off, then sense enable, X released, enables
         r0, r1 = tr - 0.1e-9, tr + 4.5e-9
+        f0, f1 = tr + T_HIGH - 0.1e-9, tr + T_CYCLE - 0.5e-9
+
+        # addressed wordlines: both edges in their phases, or missed
+        t_clk_fall = cross("clk", 0.5, False, f0, f1)
+        rwl = wordline("rwlf%d" % RA[k], r0, t_clk_fall, f1) if read else None
+        wwl = wordline("wwlf%d" % WA[k], r0, t_clk_fall, f1) if write else None
+        missed += (read and rwl is None) + (write and wwl is None)
+
+        # CLK rise: precharge off, then sense enable, X released, enables
         t_clk = cross("clk", 0.5, True, r0, r1)
         step1 = max(cross("pre_b", 0.5, True, r0, r1), cross("pre", 0.5, False, r0, r1))
         enables = []
@@ -169,30 +180,25 @@ def measure(t, w, vdd):
             keep("gap_pre_seb_ps", (t_seb - step1) * 1e12)
             keep("gap_seb_prexb_ps", (t_prexb - t_seb) * 1e12)
             enables += [cross("ren", 0.5, True, r0, r1), cross("lat", 0.5, True, r0, r1)]
-            t_rwl = wordline("rwlf%d" % RA[k], True, r0, r1)
-            if t_rwl is not None:
-                keep("t_clk_rwl_ns", (t_rwl - t_clk) * 1e9, max)
+            if rwl is not None:
+                keep("t_clk_rwl_ns", (rwl[0] - t_clk) * 1e9, max)
         if write:
             t_wden = cross("wden", 0.5, True, r0, r1)
             keep("gap_prewb_wden_ps", (t_wden - cross("prew_b", 0.5, True, r0, r1)) * 1e12)
             enables += [cross("wen", 0.5, True, r0, r1), t_wden]
-            t_wwl = wordline("wwlf%d" % WA[k], True, r0, r1)
-            if t_wwl is not None:
-                keep("t_clk_wwl_ns", (t_wwl - t_clk) * 1e9, max)
+            if wwl is not None:
+                keep("t_clk_wwl_ns", (wwl[0] - t_clk) * 1e9, max)
         if read:
             keep("gap_prexb_en_ps", (min(enables) - t_prexb) * 1e12)
 
         # CLK fall: wordlines, then LAT and WDEN, then the precharge lines
-        f0, f1 = tr + T_HIGH - 0.1e-9, tr + T_CYCLE - 0.5e-9
-        t_clk = cross("clk", 0.5, False, f0, f1)
         t_preb = cross("pre_b", 0.5, False, f0, f1)
         precharge = [t_preb, cross("pre", 0.5, True, f0, f1)]
         closes = []
         if read:
             t_lat = cross("lat", 0.5, False, f0, f1)
-            t_rwl = wordline("rwlf%d" % RA[k], False, f0, f1)
-            if t_rwl is not None:
-                keep("gap_rwl_lat_fall_ps", (t_lat - t_rwl) * 1e12)
+            if rwl is not None:
+                keep("gap_rwl_lat_fall_ps", (t_lat - rwl[1]) * 1e12)
             closes.append(t_lat)
             seb_10 = cross("se_b", 0.1, True, f0, f1)
             seb_50 = cross("se_b", 0.5, True, f0, f1)
@@ -204,14 +210,13 @@ def measure(t, w, vdd):
             precharge += [seb_50, t_prexb]
         if write:
             t_wden = cross("wden", 0.5, False, f0, f1)
-            t_wwl = wordline("wwlf%d" % WA[k], False, f0, f1)
-            if t_wwl is not None:
-                keep("gap_wwl_wden_fall_ps", (t_wden - t_wwl) * 1e12)
+            if wwl is not None:
+                keep("gap_wwl_wden_fall_ps", (t_wden - wwl[1]) * 1e12)
             closes.append(t_wden)
             precharge.append(cross("prew_b", 0.5, False, f0, f1))
         if closes:
             keep("gap_en_pre_fall_ps", (min(precharge) - max(closes)) * 1e12)
-        keep("t_fall_seq_ns", (max(precharge) - t_clk) * 1e9, max)
+        keep("t_fall_seq_ns", (max(precharge) - t_clk_fall) * 1e9, max)
 
     # registered enable settled (50%) ahead of the gated term's rise, where the enable changes
     for k in range(1, len(RE)):
@@ -221,18 +226,15 @@ def measure(t, w, vdd):
                 t_en = cross(node, 0.5, bool(plan[k]), r0, r1)
                 keep("gate_setup_ps", (cross("xctrl.tso", 0.5, True, r0, r1) - t_en) * 1e12)
 
-    # wordlines other than the addressed one above VDD/2 in a cycle, and addressed ones missing
-    wrong, missed = 0, 0
+    # wordlines other than the addressed one above VDD/2 in a cycle
+    wrong = 0
     for k in range(len(RE)):
         t0 = rise_time(k)
         t1 = t0 + T_CYCLE - 0.1e-9
         for j in range(16):
             for prefix, used, row in (("rwlf", RE[k], RA[k]), ("wwlf", WE[k], WA[k])):
-                high = extreme("%s%d" % (prefix, j), t0, t1, max) > vh
-                if used and j == row:
-                    missed += not high
-                else:
-                    wrong += high
+                if not (used and j == row):
+                    wrong += extreme("%s%d" % (prefix, j), t0, t1, max) > vh
 
     # gated lines that move in cycles that do not use them
     stray = 0

@@ -258,6 +258,23 @@ def test_stray_wordline_and_missed_wordline_count():
     assert f["missed_wl"] == 1
 
 
+# addressed wordlines need both edges: a late rise, a rise that never falls, a normal one
+@pytest.mark.parametrize("cycle, shift, missed", [
+    (3, {"rwl_rise": 4.60, "rwl_fall": 0.60}, 1),   # read of row 0 rises 0.6 ns after CLK fall
+    (10, {"rwl_fall": 20.0}, 1),                   # read of row 8 never falls
+    (4, {"wwl_rise": 4.50, "wwl_fall": 0.50}, 1),  # write of row 0 rises 0.55 ns after CLK fall
+    (6, {"wwl_fall": 20.0}, 1),                    # write of row 8 stays high, a stray in cycle 7
+    (3, {"rwl_rise": 0.30, "rwl_fall": 0.30}, 0),  # late but inside the phases
+])
+def test_addressed_wordline_needs_both_edges(cycle, shift, missed):
+    f = phases.measure(*standin({cycle: shift}), VDD)
+    assert f["missed_wl"] == missed
+    # the late edge sets no timing figure: the other cycles' 1.00 and 1.05 ns stand
+    if missed:
+        assert f["t_clk_rwl_ns"] == pytest.approx(1.00, abs=1e-3)
+        assert f["t_clk_wwl_ns"] == pytest.approx(1.05, abs=1e-3)
+
+
 def test_missing_node_gives_no_figure():
     with pytest.raises(MeasureError, match="prex_b"):
         phases.measure(*standin(drop=("prex_b",)), VDD)
