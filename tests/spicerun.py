@@ -23,3 +23,14 @@ def run_deck(text, names):
         if m:
             figs[name] = float(m.group(1))
     return figs, out
+
+
+def transient_ran(out):
+    """True when ngspice ran the deck's transient to its end; a deck that fails to load or
+    aborts has no data rows."""
+    return re.search(r"^No\. of Data Rows\s*:\s*[1-9]", out, re.M) is not None
+
+
+def failed_measures(out):
+    """Names of the .meas lines that ngspice reports as failed."""
+    return set(re.findall(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", out, re.M | re.I))

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "column_read.sp"
 VDD = 1.8
@@ -57,3 +57,6 @@ def test_missing_x_prints_no_figure():
     figs, out = run(with_x=False)
     assert re.search(r"^read_errors\s*=", out, re.M) is None, out[-2000:]
     assert not figs
+    # the transient ran and X's levels were not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert {"xa", "xb", "xc", "xd"} <= failed_measures(out), out[-2000:]

@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "coupling.sp"
 FIGS = ("coupling_mv", "rbl_low_v", "read_errors")
@@ -63,5 +63,8 @@ def test_wrong_q_counted():
 
 
 def test_missing_wordline_gives_no_figure():
-    figs, _ = run([0.01, 0.04, 0.02], with_rwl=False)
+    figs, out = run([0.01, 0.04, 0.02], with_rwl=False)
     assert "coupling_mv" not in figs
+    # the transient ran and RWL's edges were not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert {"tw1", "tw2", "tw3"} <= failed_measures(out), out[-2000:]

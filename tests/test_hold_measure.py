@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "hold.sp"
 FIGS = ("output_errors", "droop_mv", "v_pre_v", "handover_mv")
@@ -59,3 +59,6 @@ def test_missing_q_prints_no_figure():
     figs, out = run(with_q=False)
     assert re.search(r"^output_errors\s*=", out, re.M) is None, out[-2000:]
     assert not figs
+    # the transient ran and Q's peak was not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert "qmax" in failed_measures(out), out[-2000:]

@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "holdlong.sp"
 
@@ -51,5 +51,8 @@ def test_no_flip_holds_the_whole_run():
 
 
 def test_missing_node_gives_no_figure():
-    figs, _ = run(with_xb=False)
+    figs, out = run(with_xb=False)
     assert "q_held_ns" not in figs
+    # the transient ran and the latch node's peak was not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert "xbmax" in failed_measures(out), out[-2000:]

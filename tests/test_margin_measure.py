@@ -4,12 +4,14 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "margin.sp"
 FIGS = ("margin_mv", "v_pre_v", "v_start_v", "v_settled_v", "v_trip_v")
 SLOPE = 0.012   # V/ns, the ramp from 32.5 ns
 T_RWL = 12.05   # ns, RWL1 at 50%
+# the deck's own line when it prints no figure
+NO_FIGURE = "margin: no figure printed"
 
 
 def control_block():
@@ -75,11 +77,14 @@ def test_no_trip_prints_no_figure():
     print("margin: y never trips")
     figs, out = run(1.20, 1.15, None)
     assert not figs, out[-2000:]
+    assert transient_ran(out) and NO_FIGURE in out, out[-2000:]
 
 
 def test_missing_node_prints_no_figure():
     print("margin: RWL1 never rises, then y under another name")
     figs, out = run(1.20, 1.15, 1.00, rwl=False)
     assert not figs, out[-2000:]
+    assert transient_ran(out) and NO_FIGURE in out, out[-2000:]
     figs, out = run(1.20, 1.15, 1.00, y_node="yy")
     assert not figs, out[-2000:]
+    assert transient_ran(out) and NO_FIGURE in out, out[-2000:]

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 SENSE_FIGS = ("t_rwl", "t_trip", "t_x", "t_q", "t_rel", "v_rel", "q_first", "t_y20", "t_y50",
@@ -64,6 +64,9 @@ def test_sense_deck_prints_no_y_figure_when_y_stays_low():
     y = [(0, 0), (11.3, 0), (11.4, 0.5), (11.6, 0.1), (16.5, 0.1)]
     figs, out = run_deck(sense_stand_in(y), SENSE_FIGS)
     assert "t_y50" not in figs and "t_y80" not in figs
+    # the transient ran and y's crossings were not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert {"t_y50", "t_y80"} <= failed_measures(out), out[-2000:]
 
 
 def dout_stand_in(x_fall, q_rise):
@@ -89,3 +92,5 @@ def test_dout_deck_known_crossings():
 def test_dout_deck_prints_no_q_when_q_stays_low():
     figs, out = run_deck(dout_stand_in(12.05, 20.0), DOUT_FIGS)
     assert "t_q" not in figs
+    assert transient_ran(out), out[-2000:]
+    assert "t_q" in failed_measures(out), out[-2000:]

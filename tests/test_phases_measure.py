@@ -348,11 +348,13 @@ def _command(tmp_path, load_case, run_case):
                           env=env, capture_output=True, text=True, timeout=120)
 
 
-@pytest.mark.parametrize("load_case, run_case", [
-    ("phases_load_garbled.log", "phases_run_no_node.log"),
-    ("phases_load_ok.log", "phases_run_no_node.log")])
-def test_command_fails_with_no_figure(tmp_path, load_case, run_case):
+# the command's own message names the fault, so a crash of the script does not pass
+@pytest.mark.parametrize("load_case, run_case, message", [
+    ("phases_load_garbled.log", "phases_run_no_node.log", "q_se_b_rise is not a number"),
+    ("phases_load_ok.log", "phases_run_no_node.log", "no such vector v(prex_b)")])
+def test_command_fails_with_no_figure(tmp_path, load_case, run_case, message):
     proc = _command(tmp_path, load_case, run_case)
     assert proc.returncode != 0
     assert not [l for l in proc.stdout.splitlines() if "=" in l], proc.stdout
-    assert "phases:" in proc.stderr
+    assert proc.stderr.startswith("phases: ") and message in proc.stderr, proc.stderr
+    assert "Traceback" not in proc.stderr

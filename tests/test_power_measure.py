@@ -78,6 +78,7 @@ def test_missing_group_prints_no_split():
     print("power: the ctrl group's ammeter left out")
     figs, out = run(stand_in(drop_group="ctrl"))
     assert "split_sum_mw" not in figs, out[-2000:]
+    assert "power: no split printed" in out, out[-2000:]
     assert not any(f"p_{g}_mw" in figs for g in GROUPS)
     # the total still comes from VDD's own source (ctrl's load is then unfed)
     assert abs(figs["avg_power_mw"] - 1.35) < 0.01

@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "startup.sp"
 FIGS = ("settle_ns", "v_final_v", "v_5ns_v", "u_5ns_v", "u_40ns_v")
@@ -55,3 +55,6 @@ def test_missing_rbl_prints_no_settle():
     figs, out = run(SETTLES_AT_6, with_rbl=False)
     assert re.search(r"^settle_ns\s*=", out, re.M) is None, out[-2000:]
     assert "settle_ns" not in figs
+    # the transient ran and RBL's levels were not found: not a deck that failed to load
+    assert transient_ran(out), out[-2000:]
+    assert {"vfin", "tlast"} <= failed_measures(out), out[-2000:]

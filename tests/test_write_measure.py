@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spicerun import run_deck  # noqa: E402
+from spicerun import failed_measures, run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "write.sp"
 FIGS = ("t_write_ns", "write_errors", "wbl_recover_ns")
@@ -93,3 +93,7 @@ def test_missing_cell_node_prints_no_figure():
     figs, out = run(with_q5=False)
     assert re.search(r"^(t_write_ns|write_errors)\s*=", out, re.M) is None, out[-2000:]
     assert "t_write_ns" not in figs and "write_errors" not in figs
+    # the deck's own line, after a transient that ran
+    assert transient_ran(out), out[-2000:]
+    assert "write: a write did not complete" in out, out[-2000:]
+    assert "q5" in failed_measures(out), out[-2000:]
