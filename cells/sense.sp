@@ -49,8 +49,8 @@ XMN5_divtop  RBL VDD   U   VSS sky130_fd_pr__nfet_01v8 L=1 W=1.45 ad=0.4205 as=0
 * CC: pfet (gate on RBL, well and S/D on u) so u follows RBL in a read. W=4, L=1: 34 fF of oxide,
 * but 12.6 fF at 0 V gate-to-well (C-V run, tt) where u sits once equalised, 9 fF at -0.5 V
 XCC_u        U   RBL   U   U   sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* divider bottom leg: two 0.42/2 in series on VDD, the same devices as the trip sink MN12 and
-* drawn beside it: 9.5 to 16.6 uA at tt (125 to -40 C). L=6 halved the current again but left
+* divider bottom leg: two 0.42/2 in series on VDD, drawn beside the trip sink MN12: 9.5 to
+* 16.6 uA at tt (125 to -40 C). L=6 halved the current again but left
 * start-up at ss_hot, 125 C at 5.0 ns. Only the short switch MN13 at u is gated by PRE, so the
 * edge injects 0.15 um2 of gate charge and no charge-return capacitor is needed; W=1 trims the
 * margin through that charge
@@ -64,9 +64,10 @@ XMP7_en      Y   SE_B  N1  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=0.5
 XMN7_rst     Y   SE_B  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper of y on a read of 0, gated by RBL: strong hot, where it sets the trip current
 XMN8_keep    Y   RBL   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trip sink, gated by G10 until y trips: the same two 0.42/2 in series as MN6 and drawn beside
-* it, so it asks MP3 for about the divider current and the trip follows the precharge level cold
-* instead of tripping 0.1 V early
+* trip sink, gated by G10 until y trips: two 0.42/2 in series, so the trip follows the precharge
+* level cold instead of tripping 0.1 V early. Not matched to MN6 (MN13 cascodes MN6, MN12's drain
+* is y): at the trip MN12 + MN8 sink 9.0 + 2.2 uA against the divider's 16.7 uA at tt, -40 C, and
+* 3.3 + 13.0 uA against 9.4 uA at 125 C (margin bench)
 XMN12_tripa  Y   G10   T12 VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12_tripb  T12 G10   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * no capacitor on y: MN7 still holds y as SE_B falls and MP7 opens, so n1's charge lifts y by

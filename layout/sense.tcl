@@ -2,10 +2,10 @@
 
 # device table, bottom row first: row, name, type, W, L, fingers, drain, gate, source, body.
 # W is the total width, drawn as one generator instance of W/fingers a finger (rows s0 to s7:
-# one generator device of that many fingers; rows m: the matched block, drawn by sense_pair).
+# one generator device of that many fingers; rows m: the long legs' block, drawn by sense_pair).
 # A row holds one well; a dummy has every terminal on one net.
 set sense_devices {
-    # trip sink beside the divider's bottom leg and its switch (matched pair block)
+    # trip sink beside the divider's bottom leg and its switch (one block)
     m2 XMN12_tripa   nfet 0.42 2    1  Y     G10   T12    VSS
     m2 XMN12_tripb   nfet 0.42 2    1  T12   G10   VSS    VSS
     m2 XMN6_divbota  nfet 0.42 2    1  NDIV  VDD   N6M    VSS
@@ -221,7 +221,7 @@ proc sense_draw {x0 y0 col_w x_vss x_rvg x_rbl x_vdd} {
     set shared_y {}
     foreach row $row_order next [lrange $row_order 1 end] {
         if {[dict get $rows $row type] eq "pair"} {
-            # the matched pair block, drawn in place with its tracks over it
+            # the long legs' block, drawn in place with its tracks over it
             set bottom $y
             if {$last ne ""} {set bottom [expr {max($y, [lindex $last 1] + 0.4)}]}
             set pair [sense_pair [expr {$x0}] [expr {$y0 + $bottom}] [array get pair_devices]]
@@ -716,8 +716,9 @@ proc sense_turned {name type w l x y side} {
 }
 
 # trip sink and divider bottom leg side by side, drains up, sources on one VSS bar at the foot:
-# MN12 as two devices sharing T12's diffusion, MN6 under its switch MN13. MN12 asks MP3 for
-# MN6's current, so both long legs are drawn alike from one foot.
+# MN12 as two devices sharing T12's diffusion, MN6 under its switch MN13, both long legs drawn
+# alike from one foot. Not a matched pair: no common centroid or end dummies, and MN13 holds
+# MN6's drain at 0.65 to 1.1 V while MN12's is y.
 proc sense_pair {x0 yb devices} {
     global sense_rule
     array set D $devices

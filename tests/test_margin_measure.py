@@ -7,9 +7,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from spicerun import run_deck, transient_ran  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "margin.sp"
-FIGS = ("margin_mv", "v_pre_v", "v_start_v", "v_settled_v", "v_trip_v")
+FIGS = ("margin_mv", "v_pre_v", "v_start_v", "v_settled_v", "v_trip_v", "i_div_ua", "i_trip_ua",
+        "i_mn12_trip_ua", "i_mn8_trip_ua")
 SLOPE = 0.012   # V/ns, the ramp from 32.5 ns
 T_RWL = 12.05   # ns, RWL1 at 50%
+# probe currents (A), the keeper's rising by I_MN8_SLOPE (A/ns) along the ramp
+I_DIV, I_MN12, I_MN8_SLOPE = 12e-6, 8e-6, 0.1e-6
 # the deck's own line when it prints no figure
 NO_FIGURE = "margin: no figure printed"
 
@@ -23,7 +26,9 @@ def run(v_pre, v_start, v_trip=None, dips=(), rwl=True, y_node="y"):
     """RBL is pulled to 0.2 V by a discharging read from 2 to 6 ns, holds v_pre from 10 ns to the
     end of precharge (11.3 ns), lands on v_start at RWL 50% and ramps down from 32.5 ns; each dip
     (t_ns, v) pulls it to v at t_ns for 0.2 ns. y rises where the ramp passes v_trip (never when
-    v_trip is None). rwl=False keeps RWL1 low; y_node names the probe's node."""
+    v_trip is None). rwl=False keeps RWL1 low; y_node names the probe's node. The probes' ammeters
+    carry I_DIV until 11.5 ns and none after it, I_MN12 throughout and a ramp from 0 at 32.5 ns
+    by I_MN8_SLOPE."""
     pts = [(0, 1.8), (2.0, 1.8), (3.0, 0.2), (6.0, 0.2), (10.0, v_pre), (11.3, v_pre),
            (T_RWL, v_start)]
     for t, v in dips:
@@ -39,7 +44,10 @@ def run(v_pre, v_start, v_trip=None, dips=(), rwl=True, y_node="y"):
         t = 32.5 + (v_start - v_trip) / SLOPE
         lines.append(f"Vy {y_node} 0 pwl(0 0 {t - 0.1:.4f}n 0 {t + 0.1:.4f}n 1.8 95n 1.8)")
     lines += [".ends", ".subckt col", "Xsense probe", ".ends", "X1 col",
-              ".save v(rbl) v(rwl1) v(x1.xsense.y)", control_block(), ".end"]
+              "Vi6 a6 0 0", f"I6 0 a6 pwl(0 {I_DIV} 11.5n {I_DIV} 11.6n 0)",
+              "Vi12 a12 0 0", f"I12 0 a12 {I_MN12}",
+              "Vi8 a8 0 0", f"I8 0 a8 pwl(0 0 32.5n 0 95n {I_MN8_SLOPE * 62.5:.4g})",
+              ".save v(rbl) v(rwl1) v(x1.xsense.y) i(vi6) i(vi12) i(vi8)", control_block(), ".end"]
     return run_deck("\n".join(lines) + "\n", FIGS)
 
 
@@ -50,6 +58,17 @@ def test_margin_from_the_settled_level():
     assert abs(figs["v_pre_v"] - 1.20) < 1e-3 and abs(figs["v_start_v"] - 1.15) < 2e-3
     assert abs(figs["v_settled_v"] - 1.15) < 1e-3
     assert abs(figs["v_trip_v"] - 1.00) < 2e-3
+
+
+def test_currents_at_the_end_of_precharge_and_at_the_trip():
+    print("margin: divider 12 uA in precharge; at the trip (12.5 ns into the ramp) 8 + 1.25 uA")
+    for v_trip in (1.00, 0.94):
+        figs, out = run(1.20, 1.15, v_trip)
+        t_ramp = (1.15 - v_trip) / SLOPE
+        assert abs(figs["i_div_ua"] - 12.0) < 0.01, out[-2000:]
+        assert abs(figs["i_mn12_trip_ua"] - 8.0) < 0.01
+        assert abs(figs["i_mn8_trip_ua"] - 0.1 * t_ramp) < 0.02
+        assert abs(figs["i_trip_ua"] - (8.0 + 0.1 * t_ramp)) < 0.02
 
 
 def test_dip_inside_the_settling_window_is_the_level():
