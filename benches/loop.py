@@ -4,8 +4,9 @@ Driven: the column in precharge (PRE high, PRE_B low, SE_B high, word lines low,
 from DC sources; the loop MP3 -> n1 -> MP4 -> RBL -> divider -> u is broken at MP3's gate: a copy of
 the sense in $SIGNOFF_DIR takes MP3's gate to its own port UIN, u is closed onto UIN for DC through
 1 MH and driven in AC through 1 F. u keeps MP3's gate load through a copy of MP3 whose drain is held
-at the operating point's n1. Loaded: X by dout, and the column by its drawn wire loads (column_wires:
-the schematic column, not the extracted one, is broken open). Two ngspice runs: the closed loop's operating point,
+at the operating point's n1. Loaded: X by dout, the column by its drawn wire loads (column_wires:
+the schematic column, not the extracted one, is broken open), and the sense's u, y and n1 by
+theirs (sense_wires, u on the divider's side of the break). Two ngspice runs: the closed loop's operating point,
 then AC from 1 kHz to 100 GHz.
 Prints: loop_gain_db (|T| at 1 kHz), unity_ghz (where |T| falls through 1) and phase_margin_deg
 (180 deg plus the phase of T there; the smallest over all unity crossings), T = -v(u)/v(UIN).
@@ -140,6 +141,7 @@ def main():
     column = open(os.path.join(ROOT, "cells", "column.sp")).read()
     dout = open(os.path.join(ROOT, "cells", "dout.sp")).read()
     wires = open(os.path.join(ROOT, "cells", "column_wires.sp")).read()
+    wires += open(os.path.join(ROOT, "cells", "sense_wires.sp")).read()
     ww = " ".join(["wl0"] * 16)
     bias = """Vdd vdd 0 {vdd}
 Vwl wl0 0 0
@@ -158,6 +160,7 @@ X2 x prex lat q vdd 0 dout
     # 1: closed loop, operating point
     op_deck = (f"* loop: operating point\n{header}\n{cells}\n{bitcell}\n{column}\n{dout}\n{wires}\n{bias}"
                f"X1 wbl wblb {ww} {ww} rbl rvg pre preb seb x vdd 0 column\n"
+               f"XSW x1.xsense.u x1.xsense.y x1.xsense.n1 0 sense_wires\n"
                f".nodeset {ic}\n.control\nop\nprint v(x1.xsense.n1) v(x1.xsense.u) v(rbl)\n.endc\n.end\n")
     out = run(op_deck, os.path.join(d, "loop_op.sp"))
     m = re.search(r"v\(x1\.xsense\.n1\)\s*=\s*([-0-9.eE+]+)", out)
@@ -169,6 +172,7 @@ X2 x prex lat q vdd 0 dout
     ac_deck = (f"* loop: broken at MP3's gate\n{header}\n{sense_broken(cells)}\n{bitcell}\n"
                f"{column_broken(column)}\n{dout}\n{wires}\n{bias}"
                f"X1 wbl wblb {ww} {ww} rbl rvg pre preb seb x vdd 0 u uin n1ld column_lb\n"
+               f"XSW u x1.xsense.y x1.xsense.n1 0 sense_wires\n"
                f"Vn1 n1ld 0 {vn1:.6f}\nLbrk u uin 1e6\nCinj inj uin 1\nVinj inj 0 dc 0 ac 1\n"
                f".nodeset {ic}\n.control\nac dec 40 1e3 1e11\nwrdata {wr} v(u) v(uin)\n.endc\n.end\n")
     run(ac_deck, os.path.join(d, "loop_ac.sp"))

@@ -1,11 +1,13 @@
 """tracking: 40 fixed-seed mismatch draws of column + dout at the corner signoff gives (tt).
 
 Driven and loaded: each draw runs the margin bench's own deck, benches/margin.sp, taken as text at
-run time (the column's schematic with its drawn wire loads, column_wires, + dout, a discharging read, a 5 ns precharge phase, then a slow RBL ramp in
-evaluation), so Vpre and Vtrip are measured exactly as that bench measures them. Each draw's deck
+run time (the column's schematic with its drawn wire loads, column_wires on its ports and
+sense_wires on the sense's u, y and n1, + dout, phases from ctrl, a discharging read, a precharge
+phase, then a slow RBL ramp in evaluation), so Vpre, the settled level and Vtrip are measured
+exactly as that bench measures them. Each draw's deck
 includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH=1) and
 .option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
-netlist and the other cells (bitcell, dout, column, column_wires) from cells/. ngspice runs with signoff's
+netlist and the other cells (bitcell, dout, column, column_wires, sense_wires, ctrl) from cells/. ngspice runs with signoff's
 .spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
 Each draw also prints VDD and the threshold (BSIM4 vth at its bias then) of every sense MOS that
 is not a capacitor, at the margin deck's Vpre instant, the end of precharge, where the loop has
@@ -13,9 +15,10 @@ settled; Vpre is fitted on the devices' thresholds (a stack's devices averaged i
 regressor) and each device's share of Vpre's variance is printed. Only the sense PMOS MP3 is
 named here; the other devices are whatever the sense netlist holds.
 Prints: correlation (Pearson, Vpre with VDD - |Vth| of MP3 over the draws), correlation_trip
-(Pearson, Vpre with Vtrip), sigma_margin_mv and mean_margin_mv (of Vpre - Vtrip; sample sigma),
-sigma_vpre_mv, sigma_vtrip_mv, sigma_vth_mp3_mv, n_draws, and share_DEVICE for each sense device
-plus share_unexplained (1 - R^2 of the fit).
+(Pearson, the settled level with Vtrip), sigma_margin_mv and mean_margin_mv (of the settled level
+- Vtrip, the margin row's margin; sample sigma), sigma_vpre_mv, sigma_vsettled_mv,
+sigma_vtrip_mv, sigma_vth_mp3_mv, n_draws, and share_DEVICE for each sense device plus
+share_unexplained (1 - R^2 of the fit).
 Any draw that fails or prints no figure fails the whole bench (exit 1); nothing is printed then.
 """
 
@@ -35,7 +38,7 @@ DRAW_TIMEOUT_S = 600
 MARGIN_DECK = "benches/margin.sp"
 # sense comes from signoff's netlist; the column is simulated as its schematic with its drawn
 # wire loads, not as the extracted view that signoff's netlist also carries
-LEAF_CELLS = ("bitcell", "dout", "column", "column_wires")
+LEAF_CELLS = ("bitcell", "dout", "column", "column_wires", "sense_wires", "ctrl")
 COLUMN_PORTS = 42
 
 _SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
@@ -136,7 +139,8 @@ def without_subckt(text, name):
 
 def with_wire_loads(margin_text):
     """The margin deck with a column_wires instance beside each column instance, on the same
-    write lines, word lines, RBL, RVG and VSS."""
+    write lines, word lines, RBL, RVG and VSS, and a sense_wires instance on its sense's u, y and
+    n1."""
     out, found = [], 0
     for line in margin_text.splitlines():
         out.append(line)
@@ -147,6 +151,9 @@ def with_wire_loads(margin_text):
                 raise MeasureError("column instance %s has %d nodes, not %d"
                                    % (tokens[0], len(nodes), COLUMN_PORTS))
             out.append("%s_wires %s %s column_wires" % (tokens[0], " ".join(nodes[:36]), nodes[-1]))
+            sense = "%s.xsense" % tokens[0].lower()
+            out.append("%s_sense_wires %s.u %s.y %s.n1 %s sense_wires"
+                       % (tokens[0], sense, sense, sense, nodes[-1]))
             found += 1
     if not found:
         raise MeasureError("margin deck has no column instance")
@@ -166,14 +173,14 @@ def draw_deck(margin_text, root, seed, header_path, cells_path):
 
 
 def parse_draw(log_text, returncode, devices=()):
-    """(Vpre, Vtrip, VDD, {instance: threshold}) in volts from one draw's ngspice log; raises on
-    any failure."""
+    """(Vpre, settled level, Vtrip, VDD, {instance: threshold}) in volts from one draw's ngspice
+    log; raises on any failure."""
     if returncode != 0:
         raise MeasureError("ngspice exited with %d" % returncode)
     check_log(log_text)
     thresholds = {instance: read_figure(log_text, "vth_%s" % instance) for instance, _ in devices}
-    return (read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_trip_v"),
-            read_figure(log_text, "v_supply_v"), thresholds)
+    return (read_figure(log_text, "v_pre_v"), read_figure(log_text, "v_settled_v"),
+            read_figure(log_text, "v_trip_v"), read_figure(log_text, "v_supply_v"), thresholds)
 
 
 def group_thresholds(draws):
@@ -188,10 +195,13 @@ def group_thresholds(draws):
     return out
 
 
-def tracking_statistics(vpre, vtrip, vdd, vth_mp3):
-    """The bench's figures from each draw's Vpre, Vtrip, VDD and MP3 threshold (volts):
-    correlation of Vpre with VDD - |Vth| of MP3, and margin_statistics()."""
-    stats = margin_statistics(vpre, vtrip)
+def tracking_statistics(vpre, vsettled, vtrip, vdd, vth_mp3):
+    """The bench's figures from each draw's Vpre, settled level, Vtrip, VDD and MP3 threshold
+    (volts): correlation of Vpre with VDD - |Vth| of MP3, and margin_statistics() of the settled
+    level against Vtrip, the margin as the margin row takes it."""
+    stats = margin_statistics(vsettled, vtrip)
+    stats["sigma_vsettled_mv"] = stats.pop("sigma_vpre_mv")
+    stats["sigma_vpre_mv"] = stdev(vpre) * 1e3
     stats["correlation"] = pearson(vpre, threshold_headroom(vdd, vth_mp3))
     stats["sigma_vth_mp3_mv"] = stdev(vth_mp3) * 1e3
     return stats
@@ -208,7 +218,7 @@ def run_draw(folder, seed, devices):
         result = parse_draw(text, proc.returncode, devices)
     except MeasureError as e:
         raise MeasureError("draw %d (%s): %s" % (seed, folder, e)) from None
-    print("tracking: draw %d, Vpre %.4f V, Vtrip %.4f V" % (seed, result[0], result[1]),
+    print("tracking: draw %d, Vpre %.4f V, settled %.4f V, Vtrip %.4f V" % (seed, *result[:3]),
           file=sys.stderr, flush=True)
     return result
 
@@ -252,19 +262,18 @@ def main():
         # a failed draw ends the bench: the draws not started yet are dropped
         pool.shutdown(wait=True, cancel_futures=True)
 
-    vpre = [results[s][0] for s in SEEDS]
-    vtrip = [results[s][1] for s in SEEDS]
-    vdd = [results[s][2] for s in SEEDS]
+    vpre, vsettled, vtrip, vdd = ([results[s][i] for s in SEEDS] for i in range(4))
     names = [instance for instance, _ in devices]
     with open(os.path.join(out, "tracking_draws.csv"), "w") as f:
-        f.write(",".join(["seed", "v_pre_v", "v_trip_v", "v_supply_v"] + ["vth_" + n for n in names]) + "\n")
+        f.write(",".join(["seed", "v_pre_v", "v_settled_v", "v_trip_v", "v_supply_v"]
+                         + ["vth_" + n for n in names]) + "\n")
         for s in SEEDS:
-            f.write(",".join(["%d" % s] + ["%.6f" % v for v in results[s][:3]]
-                             + ["%.6f" % results[s][3][n] for n in names]) + "\n")
-    stats = tracking_statistics(vpre, vtrip, vdd, [results[s][3][tracked] for s in SEEDS])
-    shares = variance_shares(vpre, group_thresholds([results[s][3] for s in SEEDS]))
+            f.write(",".join(["%d" % s] + ["%.6f" % v for v in results[s][:4]]
+                             + ["%.6f" % results[s][4][n] for n in names]) + "\n")
+    stats = tracking_statistics(vpre, vsettled, vtrip, vdd, [results[s][4][tracked] for s in SEEDS])
+    shares = variance_shares(vpre, group_thresholds([results[s][4] for s in SEEDS]))
     for name in ("correlation", "correlation_trip", "mean_margin_mv", "sigma_margin_mv",
-                 "sigma_vpre_mv", "sigma_vtrip_mv", "sigma_vth_mp3_mv"):
+                 "sigma_vpre_mv", "sigma_vsettled_mv", "sigma_vtrip_mv", "sigma_vth_mp3_mv"):
         print("%s = %.4f" % (name, stats[name]))
     print("n_draws = %d" % stats["n_draws"])
     for name in sorted(shares):

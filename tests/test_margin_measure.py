@@ -37,6 +37,8 @@ def run(v_pre, v_start, v_trip=None, dips=(), rwl=True, y_node="y"):
     lines = ["margin stand-in", ".csparam vh=0.9",
              "Vrbl rbl 0 pwl(" + " ".join(f"{t}n {v:.4f}" for t, v in sorted(pts)) + ")",
              "Vrwl rwl1 0 pwl(0 0 12.0n 0 12.1n 1.8 95n 1.8)" if rwl else "Vrwl rwl1 0 0",
+             # PRE_B rises at both CLK rises, the second ending precharge at 11.3 ns
+             "Vpreb preb 0 pwl(0 0 1.25n 0 1.35n 1.8 7.0n 1.8 7.1n 0 11.25n 0 11.35n 1.8)",
              ".subckt probe"]
     if v_trip is None:
         lines.append(f"Vy {y_node} 0 0")
@@ -47,7 +49,7 @@ def run(v_pre, v_start, v_trip=None, dips=(), rwl=True, y_node="y"):
               "Vi6 a6 0 0", f"I6 0 a6 pwl(0 {I_DIV} 11.5n {I_DIV} 11.6n 0)",
               "Vi12 a12 0 0", f"I12 0 a12 {I_MN12}",
               "Vi8 a8 0 0", f"I8 0 a8 pwl(0 0 32.5n 0 95n {I_MN8_SLOPE * 62.5:.4g})",
-              ".save v(rbl) v(rwl1) v(x1.xsense.y) i(vi6) i(vi12) i(vi8)", control_block(), ".end"]
+              ".save v(rbl) v(rwl1) v(preb) v(x1.xsense.y) i(vi6) i(vi12) i(vi8)", control_block(), ".end"]
     return run_deck("\n".join(lines) + "\n", FIGS)
 
 

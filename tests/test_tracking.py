@@ -26,23 +26,26 @@ def case(name):
 # --- figures from an ngspice log ------------------------------------------------------------
 
 def test_parse_draw_reads_printed_figures_not_meas_lines():
-    vpre, vtrip, vdd, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
+    vpre, vsettled, vtrip, vdd, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0)
     # the printed values, not the meas lines vpre/vtrip nor the look-alike v_pre_v_end
     assert vpre == pytest.approx(0.94812345678, abs=1e-12)
+    assert vsettled == pytest.approx(0.93012345678, abs=1e-12)
     assert vtrip == pytest.approx(0.81234567890, abs=1e-12)
     assert vdd == pytest.approx(1.8, abs=1e-12)
     assert th == {}
 
 
-def test_parse_draw_fails_without_the_supply():
-    text = case("tracking_draw_ok.log").replace("v_supply_v = 1.8000000000e+00\n", "")
+@pytest.mark.parametrize("line", ["v_supply_v = 1.8000000000e+00\n", "v_settled_v = 9.3012345678e-01\n"])
+def test_parse_draw_fails_without_the_supply_or_the_settled_level(line):
+    text = case("tracking_draw_ok.log")
+    assert line in text
     with pytest.raises(MeasureError):
-        tracking.parse_draw(text, 0)
+        tracking.parse_draw(text.replace(line, ""), 0)
 
 
 def test_parse_draw_reads_each_threshold_not_a_look_alike():
     devices = [("xmp3_sense", "pfet"), ("xmp5_a0", "pfet")]
-    _, _, _, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0, devices)
+    _, _, _, _, th = tracking.parse_draw(case("tracking_draw_ok.log"), 0, devices)
     assert th["xmp3_sense"] == pytest.approx(0.7327698, abs=1e-12)
     assert th["xmp5_a0"] == pytest.approx(0.691, abs=1e-12)
 
@@ -126,12 +129,16 @@ def test_tracking_statistics_correlates_with_the_headroom_not_the_trip():
     vpre = [0.95 + 0.008 * x + 0.006 * y for x, y in zip(a, b)]
     vtrip = [0.80 + 0.005 * y for y in b]
     vth = [-(0.75 - 0.002 * x) for x in a]
-    s = tracking.tracking_statistics(vpre, vtrip, [1.8] * 40, vth)
+    # the settled level 10 mV under Vpre in every draw: the margin follows it, not Vpre
+    vsettled = [v - 0.010 for v in vpre]
+    s = tracking.tracking_statistics(vpre, vsettled, vtrip, [1.8] * 40, vth)
     assert s["correlation"] == pytest.approx(0.8, abs=1e-9)
     assert s["correlation_trip"] == pytest.approx(0.6, abs=1e-9)
+    assert s["mean_margin_mv"] == pytest.approx(140.0, abs=1e-9)
+    assert s["sigma_vpre_mv"] == pytest.approx(s["sigma_vsettled_mv"], abs=1e-9)
     assert s["sigma_vth_mp3_mv"] == pytest.approx(2.0 * math.sqrt(40 / 39), abs=1e-9)
     # |Vth| rising with Vpre: the precharge level does not track, the sign says so
-    anti = tracking.tracking_statistics(vpre, vtrip, [1.8] * 40, [-(0.75 + 0.002 * x) for x in a])
+    anti = tracking.tracking_statistics(vpre, vpre, vtrip, [1.8] * 40, [-(0.75 + 0.002 * x) for x in a])
     assert anti["correlation"] == pytest.approx(-0.8, abs=1e-9)
 
 
@@ -256,6 +263,8 @@ def test_wire_loads_sit_beside_the_column():
     nodes = wires[0].split()[1:-1]
     assert len(nodes) == 37 and nodes[:2] == ["wbl", "wblb"] and nodes[-3:] == ["rbl", "rvg", "0"]
     assert nodes[18:20] == ["rwl0", "rwl1"]
+    inner = [l for l in deck.splitlines() if l.endswith(" sense_wires")]
+    assert inner == ["X1_sense_wires x1.xsense.u x1.xsense.y x1.xsense.n1 0 sense_wires"]
 
 
 def test_wire_loads_fail_on_a_short_or_missing_column():
@@ -296,6 +305,8 @@ def _project(tmp_path):
     shutil.copy(CASES / "tracking_cell_dout.sp", proj / "cells" / "dout.sp")
     shutil.copy(CASES / "tracking_cell_column.sp", proj / "cells" / "column.sp")
     shutil.copy(CASES / "tracking_cell_column_wires.sp", proj / "cells" / "column_wires.sp")
+    shutil.copy(CASES / "tracking_cell_sense_wires.sp", proj / "cells" / "sense_wires.sp")
+    shutil.copy(CASES / "tracking_cell_ctrl.sp", proj / "cells" / "ctrl.sp")
     out = tmp_path / "out"
     out.mkdir()
     shutil.copy(CASES / "tracking_header.spice", out / "header.spice")
@@ -332,13 +343,15 @@ def test_command_prints_known_figures(tmp_path):
         assert proc.returncode == 0, proc.stderr
         f = _figures(proc.stdout)
         # a, b = +-1 patterns over 40 seeds: Vpre = 0.95 + 8a + 6b mV, VDD - |Vth| = 1.05 + 2a mV,
-        # Vtrip = 0.80 + 5b mV; either sign of the model's PMOS threshold
+        # settled level 0.94 + 6a + 6b mV, Vtrip = 0.80 + 5b mV; either sign of the model's PMOS
+        # threshold. The margin figures are the settled level's: margin 140 + 6a + 1b mV
         assert f["n_draws"] == 40
         assert f["correlation"] == pytest.approx(0.8, abs=1e-3)
-        assert f["correlation_trip"] == pytest.approx(0.6, abs=1e-3)
-        assert f["mean_margin_mv"] == pytest.approx(150.0, abs=1e-3)
-        assert f["sigma_margin_mv"] == pytest.approx(math.sqrt(65 * 40 / 39), abs=1e-3)
+        assert f["correlation_trip"] == pytest.approx(math.sqrt(0.5), abs=1e-3)
+        assert f["mean_margin_mv"] == pytest.approx(140.0, abs=1e-3)
+        assert f["sigma_margin_mv"] == pytest.approx(math.sqrt(37 * 40 / 39), abs=1e-3)
         assert f["sigma_vpre_mv"] == pytest.approx(10.0 * math.sqrt(40 / 39), abs=1e-3)
+        assert f["sigma_vsettled_mv"] == pytest.approx(math.sqrt(72 * 40 / 39), abs=1e-3)
         assert f["sigma_vth_mp3_mv"] == pytest.approx(2.0 * math.sqrt(40 / 39), abs=1e-3)
         # Vpre = 0.95 - 4 (|Vth3| - 0.75) + 3 (vth7 - 0.5): shares 0.64 and 0.36, nothing left
         assert f["share_mp3"] == pytest.approx(0.64, abs=1e-3)

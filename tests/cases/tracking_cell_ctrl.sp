@@ -1,0 +1,4 @@
+* ctrl stand-in
+.subckt ctrl CLK VDD VSS
+R1 CLK VSS 1k
+.ends ctrl
