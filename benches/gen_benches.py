@@ -292,6 +292,73 @@ def power_deck(dut=None):
     return "\n".join(lines) + "\n"
 
 
+T_SETTLE = 300.0  # ns of standby before the standby current is averaged
+T_WINDOW = 100.0  # ns, each of the two averaging windows
+
+
+def latch_ic_lines():
+    """Every latch of the macro in a stated state, as after a read of 0 and inputs at 0: each
+    register's slave holds 0 (S1 high, Q low), each dout holds Q low with X precharged."""
+    out = []
+    registers = ["re", "we"] + [f"ra{i}" for i in range(4)] + [f"wa{i}" for i in range(4)]
+    paths = [f"xdut.xreg_{r}" for r in registers] + [f"xdut.xdin{b}.xreg" for b in range(N_BITS)]
+    for path in paths:
+        out.append(f".ic v({path}.s1)={{vdd}} v({path}.q)=0 v({path}.sfb)={{vdd}} v({path}.qb)={{vdd}}")
+    for b in range(N_BITS):
+        out.append(f".ic v(xdut.xdo{b}.q)=0 v(xdut.xdo{b}.qb)={{vdd}} v(xdut.xdo{b}.x)={{vdd}} "
+                   f"v(xdut.xdo{b}.xb)=0")
+    return out
+
+
+def standby_deck(dut=None):
+    """CLK stopped low from power-up, every input low: every column in its precharge phase. dut()
+    gives the circuit under test in place of the macro (tests), fed as split_dut_lines()."""
+    initial = [checkerboard(r) for r in range(N_ROWS)]
+    pins = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+            + [f"D{b}" for b in range(N_BITS)])
+    lines = ["standby: supply current with CLK stopped low, by block group (typed out by benches/gen_benches.py)",
+             "* cells and latches start from .ic, every other node from 0 V (uic)",
+             ".option klu bypass=1",
+             ".include $ROOT/cells/nailrf_split.sp",
+             ".include $ROOT/cells/nailrf_wires.sp",
+             "",
+             "* supply",
+             "Vdd VDD 0 {vdd}",
+             "",
+             "* CLK held low through 50 ohm, every other input through its source resistance"]
+    lines += [f"R{pin} {pin} 0 {'50' if pin == 'CLK' else R_SRC}" for pin in pins]
+    lines += ["", "* macro, each block group's supply through its own ammeter"]
+    lines += dut() if dut else split_dut_lines() + ic_lines(initial) + latch_ic_lines()
+    t1, t2, t3 = T_SETTLE - T_WINDOW, T_SETTLE, T_SETTLE + T_WINDOW
+    lines += ["",
+              "* standby_ua: the supply current averaged over the last window, after settling;",
+              "* standby_drift_pct: its change from the window before; standby_GROUP_ua: each",
+              "* group's share, standby_column_ua the columns' share a column",
+              ".save i(vdd) " + " ".join(f"i(vsup_{group})" for group in SPLIT_SUPPLIES),
+              f".tran 1n {t3:.0f}n uic",
+              ".control",
+              "run",
+              f"meas tran iearly avg i(vdd) from={t1:.0f}n to={t2:.0f}n",
+              f"meas tran ilate avg i(vdd) from={t2:.0f}n to={t3:.0f}n",
+              "let standby_ua = -ilate*1e6",
+              "let standby_drift_pct = (ilate - iearly)/ilate*100",
+              "print standby_ua standby_drift_pct",
+              "let ngroups = 0"]
+    for group in SPLIT_SUPPLIES:
+        lines.append(f"meas tran i_{group} avg i(vsup_{group}) from={t2:.0f}n to={t3:.0f}n")
+        lines.append(f"let ngroups = ngroups + 1 + 0*i_{group}")
+    lines += [f"if ngroups = {len(SPLIT_SUPPLIES)}"]
+    lines += [f"  let standby_{group}_ua = i_{group}*1e6" for group in SPLIT_SUPPLIES]
+    lines += [f"  let standby_column_ua = i_columns*1e6/{N_BITS}",
+              "  print " + " ".join(f"standby_{group}_ua" for group in SPLIT_SUPPLIES) + " standby_column_ua",
+              "else",
+              "  echo standby: no split printed as the supply current of a block group is missing",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def background(bit):
     """The value stored by the cells not read in the read bench: 1 (the discharging value: unselected
     cells load RBL and leak onto it, the slowest read) in bits 0, 1, 4, 5, ..; 0 in bits 2, 3, 6,
@@ -432,6 +499,7 @@ DECKS = {
     "pattern.sp": lambda: pattern_deck(10.0, "pattern: checkerboard and inverse on all rows at 100 MHz"),
     "pattern200.sp": lambda: pattern_deck(5.0, "pattern200: checkerboard and inverse on all rows at 200 MHz"),
     "power.sp": power_deck,
+    "standby.sp": standby_deck,
 }
 
 if __name__ == "__main__":
