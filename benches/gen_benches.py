@@ -297,16 +297,16 @@ T_WINDOW = 100.0  # ns, each of the two averaging windows
 
 
 def latch_ic_lines():
-    """Every latch of the macro in a stated state, as after a read of 0 and inputs at 0: each
-    register's slave holds 0 (S1 high, Q low), each dout holds Q low with X precharged."""
+    """Every latch of the macro in a stated state, as after a read of 0 with the inputs at 0: each
+    register's slave holds 0 (S1 and SFB high, so Q low), each dout holds Q low (QB high) with X
+    precharged (XB low). Q and X are ports, so only the latches' inner nodes and Q's pin are set."""
     out = []
     registers = ["re", "we"] + [f"ra{i}" for i in range(4)] + [f"wa{i}" for i in range(4)]
     paths = [f"xdut.xreg_{r}" for r in registers] + [f"xdut.xdin{b}.xreg" for b in range(N_BITS)]
     for path in paths:
-        out.append(f".ic v({path}.s1)={{vdd}} v({path}.q)=0 v({path}.sfb)={{vdd}} v({path}.qb)={{vdd}}")
+        out.append(f".ic v({path}.s1)={{vdd}} v({path}.sfb)={{vdd}}")
     for b in range(N_BITS):
-        out.append(f".ic v(xdut.xdo{b}.q)=0 v(xdut.xdo{b}.qb)={{vdd}} v(xdut.xdo{b}.x)={{vdd}} "
-                   f"v(xdut.xdo{b}.xb)=0")
+        out.append(f".ic v(xdut.xdo{b}.qb)={{vdd}} v(xdut.xdo{b}.xb)=0 v(q{b})=0")
     return out
 
 

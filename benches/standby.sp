@@ -319,48 +319,48 @@ CQ15 Q15 0 6.7f
 .ic v(xdut.xcol13.q15)=0 v(xdut.xcol13.qb15)={vdd}
 .ic v(xdut.xcol14.q15)={vdd} v(xdut.xcol14.qb15)=0
 .ic v(xdut.xcol15.q15)=0 v(xdut.xcol15.qb15)={vdd}
-.ic v(xdut.xreg_re.s1)={vdd} v(xdut.xreg_re.q)=0 v(xdut.xreg_re.sfb)={vdd} v(xdut.xreg_re.qb)={vdd}
-.ic v(xdut.xreg_we.s1)={vdd} v(xdut.xreg_we.q)=0 v(xdut.xreg_we.sfb)={vdd} v(xdut.xreg_we.qb)={vdd}
-.ic v(xdut.xreg_ra0.s1)={vdd} v(xdut.xreg_ra0.q)=0 v(xdut.xreg_ra0.sfb)={vdd} v(xdut.xreg_ra0.qb)={vdd}
-.ic v(xdut.xreg_ra1.s1)={vdd} v(xdut.xreg_ra1.q)=0 v(xdut.xreg_ra1.sfb)={vdd} v(xdut.xreg_ra1.qb)={vdd}
-.ic v(xdut.xreg_ra2.s1)={vdd} v(xdut.xreg_ra2.q)=0 v(xdut.xreg_ra2.sfb)={vdd} v(xdut.xreg_ra2.qb)={vdd}
-.ic v(xdut.xreg_ra3.s1)={vdd} v(xdut.xreg_ra3.q)=0 v(xdut.xreg_ra3.sfb)={vdd} v(xdut.xreg_ra3.qb)={vdd}
-.ic v(xdut.xreg_wa0.s1)={vdd} v(xdut.xreg_wa0.q)=0 v(xdut.xreg_wa0.sfb)={vdd} v(xdut.xreg_wa0.qb)={vdd}
-.ic v(xdut.xreg_wa1.s1)={vdd} v(xdut.xreg_wa1.q)=0 v(xdut.xreg_wa1.sfb)={vdd} v(xdut.xreg_wa1.qb)={vdd}
-.ic v(xdut.xreg_wa2.s1)={vdd} v(xdut.xreg_wa2.q)=0 v(xdut.xreg_wa2.sfb)={vdd} v(xdut.xreg_wa2.qb)={vdd}
-.ic v(xdut.xreg_wa3.s1)={vdd} v(xdut.xreg_wa3.q)=0 v(xdut.xreg_wa3.sfb)={vdd} v(xdut.xreg_wa3.qb)={vdd}
-.ic v(xdut.xdin0.xreg.s1)={vdd} v(xdut.xdin0.xreg.q)=0 v(xdut.xdin0.xreg.sfb)={vdd} v(xdut.xdin0.xreg.qb)={vdd}
-.ic v(xdut.xdin1.xreg.s1)={vdd} v(xdut.xdin1.xreg.q)=0 v(xdut.xdin1.xreg.sfb)={vdd} v(xdut.xdin1.xreg.qb)={vdd}
-.ic v(xdut.xdin2.xreg.s1)={vdd} v(xdut.xdin2.xreg.q)=0 v(xdut.xdin2.xreg.sfb)={vdd} v(xdut.xdin2.xreg.qb)={vdd}
-.ic v(xdut.xdin3.xreg.s1)={vdd} v(xdut.xdin3.xreg.q)=0 v(xdut.xdin3.xreg.sfb)={vdd} v(xdut.xdin3.xreg.qb)={vdd}
-.ic v(xdut.xdin4.xreg.s1)={vdd} v(xdut.xdin4.xreg.q)=0 v(xdut.xdin4.xreg.sfb)={vdd} v(xdut.xdin4.xreg.qb)={vdd}
-.ic v(xdut.xdin5.xreg.s1)={vdd} v(xdut.xdin5.xreg.q)=0 v(xdut.xdin5.xreg.sfb)={vdd} v(xdut.xdin5.xreg.qb)={vdd}
-.ic v(xdut.xdin6.xreg.s1)={vdd} v(xdut.xdin6.xreg.q)=0 v(xdut.xdin6.xreg.sfb)={vdd} v(xdut.xdin6.xreg.qb)={vdd}
-.ic v(xdut.xdin7.xreg.s1)={vdd} v(xdut.xdin7.xreg.q)=0 v(xdut.xdin7.xreg.sfb)={vdd} v(xdut.xdin7.xreg.qb)={vdd}
-.ic v(xdut.xdin8.xreg.s1)={vdd} v(xdut.xdin8.xreg.q)=0 v(xdut.xdin8.xreg.sfb)={vdd} v(xdut.xdin8.xreg.qb)={vdd}
-.ic v(xdut.xdin9.xreg.s1)={vdd} v(xdut.xdin9.xreg.q)=0 v(xdut.xdin9.xreg.sfb)={vdd} v(xdut.xdin9.xreg.qb)={vdd}
-.ic v(xdut.xdin10.xreg.s1)={vdd} v(xdut.xdin10.xreg.q)=0 v(xdut.xdin10.xreg.sfb)={vdd} v(xdut.xdin10.xreg.qb)={vdd}
-.ic v(xdut.xdin11.xreg.s1)={vdd} v(xdut.xdin11.xreg.q)=0 v(xdut.xdin11.xreg.sfb)={vdd} v(xdut.xdin11.xreg.qb)={vdd}
-.ic v(xdut.xdin12.xreg.s1)={vdd} v(xdut.xdin12.xreg.q)=0 v(xdut.xdin12.xreg.sfb)={vdd} v(xdut.xdin12.xreg.qb)={vdd}
-.ic v(xdut.xdin13.xreg.s1)={vdd} v(xdut.xdin13.xreg.q)=0 v(xdut.xdin13.xreg.sfb)={vdd} v(xdut.xdin13.xreg.qb)={vdd}
-.ic v(xdut.xdin14.xreg.s1)={vdd} v(xdut.xdin14.xreg.q)=0 v(xdut.xdin14.xreg.sfb)={vdd} v(xdut.xdin14.xreg.qb)={vdd}
-.ic v(xdut.xdin15.xreg.s1)={vdd} v(xdut.xdin15.xreg.q)=0 v(xdut.xdin15.xreg.sfb)={vdd} v(xdut.xdin15.xreg.qb)={vdd}
-.ic v(xdut.xdo0.q)=0 v(xdut.xdo0.qb)={vdd} v(xdut.xdo0.x)={vdd} v(xdut.xdo0.xb)=0
-.ic v(xdut.xdo1.q)=0 v(xdut.xdo1.qb)={vdd} v(xdut.xdo1.x)={vdd} v(xdut.xdo1.xb)=0
-.ic v(xdut.xdo2.q)=0 v(xdut.xdo2.qb)={vdd} v(xdut.xdo2.x)={vdd} v(xdut.xdo2.xb)=0
-.ic v(xdut.xdo3.q)=0 v(xdut.xdo3.qb)={vdd} v(xdut.xdo3.x)={vdd} v(xdut.xdo3.xb)=0
-.ic v(xdut.xdo4.q)=0 v(xdut.xdo4.qb)={vdd} v(xdut.xdo4.x)={vdd} v(xdut.xdo4.xb)=0
-.ic v(xdut.xdo5.q)=0 v(xdut.xdo5.qb)={vdd} v(xdut.xdo5.x)={vdd} v(xdut.xdo5.xb)=0
-.ic v(xdut.xdo6.q)=0 v(xdut.xdo6.qb)={vdd} v(xdut.xdo6.x)={vdd} v(xdut.xdo6.xb)=0
-.ic v(xdut.xdo7.q)=0 v(xdut.xdo7.qb)={vdd} v(xdut.xdo7.x)={vdd} v(xdut.xdo7.xb)=0
-.ic v(xdut.xdo8.q)=0 v(xdut.xdo8.qb)={vdd} v(xdut.xdo8.x)={vdd} v(xdut.xdo8.xb)=0
-.ic v(xdut.xdo9.q)=0 v(xdut.xdo9.qb)={vdd} v(xdut.xdo9.x)={vdd} v(xdut.xdo9.xb)=0
-.ic v(xdut.xdo10.q)=0 v(xdut.xdo10.qb)={vdd} v(xdut.xdo10.x)={vdd} v(xdut.xdo10.xb)=0
-.ic v(xdut.xdo11.q)=0 v(xdut.xdo11.qb)={vdd} v(xdut.xdo11.x)={vdd} v(xdut.xdo11.xb)=0
-.ic v(xdut.xdo12.q)=0 v(xdut.xdo12.qb)={vdd} v(xdut.xdo12.x)={vdd} v(xdut.xdo12.xb)=0
-.ic v(xdut.xdo13.q)=0 v(xdut.xdo13.qb)={vdd} v(xdut.xdo13.x)={vdd} v(xdut.xdo13.xb)=0
-.ic v(xdut.xdo14.q)=0 v(xdut.xdo14.qb)={vdd} v(xdut.xdo14.x)={vdd} v(xdut.xdo14.xb)=0
-.ic v(xdut.xdo15.q)=0 v(xdut.xdo15.qb)={vdd} v(xdut.xdo15.x)={vdd} v(xdut.xdo15.xb)=0
+.ic v(xdut.xreg_re.s1)={vdd} v(xdut.xreg_re.sfb)={vdd}
+.ic v(xdut.xreg_we.s1)={vdd} v(xdut.xreg_we.sfb)={vdd}
+.ic v(xdut.xreg_ra0.s1)={vdd} v(xdut.xreg_ra0.sfb)={vdd}
+.ic v(xdut.xreg_ra1.s1)={vdd} v(xdut.xreg_ra1.sfb)={vdd}
+.ic v(xdut.xreg_ra2.s1)={vdd} v(xdut.xreg_ra2.sfb)={vdd}
+.ic v(xdut.xreg_ra3.s1)={vdd} v(xdut.xreg_ra3.sfb)={vdd}
+.ic v(xdut.xreg_wa0.s1)={vdd} v(xdut.xreg_wa0.sfb)={vdd}
+.ic v(xdut.xreg_wa1.s1)={vdd} v(xdut.xreg_wa1.sfb)={vdd}
+.ic v(xdut.xreg_wa2.s1)={vdd} v(xdut.xreg_wa2.sfb)={vdd}
+.ic v(xdut.xreg_wa3.s1)={vdd} v(xdut.xreg_wa3.sfb)={vdd}
+.ic v(xdut.xdin0.xreg.s1)={vdd} v(xdut.xdin0.xreg.sfb)={vdd}
+.ic v(xdut.xdin1.xreg.s1)={vdd} v(xdut.xdin1.xreg.sfb)={vdd}
+.ic v(xdut.xdin2.xreg.s1)={vdd} v(xdut.xdin2.xreg.sfb)={vdd}
+.ic v(xdut.xdin3.xreg.s1)={vdd} v(xdut.xdin3.xreg.sfb)={vdd}
+.ic v(xdut.xdin4.xreg.s1)={vdd} v(xdut.xdin4.xreg.sfb)={vdd}
+.ic v(xdut.xdin5.xreg.s1)={vdd} v(xdut.xdin5.xreg.sfb)={vdd}
+.ic v(xdut.xdin6.xreg.s1)={vdd} v(xdut.xdin6.xreg.sfb)={vdd}
+.ic v(xdut.xdin7.xreg.s1)={vdd} v(xdut.xdin7.xreg.sfb)={vdd}
+.ic v(xdut.xdin8.xreg.s1)={vdd} v(xdut.xdin8.xreg.sfb)={vdd}
+.ic v(xdut.xdin9.xreg.s1)={vdd} v(xdut.xdin9.xreg.sfb)={vdd}
+.ic v(xdut.xdin10.xreg.s1)={vdd} v(xdut.xdin10.xreg.sfb)={vdd}
+.ic v(xdut.xdin11.xreg.s1)={vdd} v(xdut.xdin11.xreg.sfb)={vdd}
+.ic v(xdut.xdin12.xreg.s1)={vdd} v(xdut.xdin12.xreg.sfb)={vdd}
+.ic v(xdut.xdin13.xreg.s1)={vdd} v(xdut.xdin13.xreg.sfb)={vdd}
+.ic v(xdut.xdin14.xreg.s1)={vdd} v(xdut.xdin14.xreg.sfb)={vdd}
+.ic v(xdut.xdin15.xreg.s1)={vdd} v(xdut.xdin15.xreg.sfb)={vdd}
+.ic v(xdut.xdo0.qb)={vdd} v(xdut.xdo0.xb)=0 v(q0)=0
+.ic v(xdut.xdo1.qb)={vdd} v(xdut.xdo1.xb)=0 v(q1)=0
+.ic v(xdut.xdo2.qb)={vdd} v(xdut.xdo2.xb)=0 v(q2)=0
+.ic v(xdut.xdo3.qb)={vdd} v(xdut.xdo3.xb)=0 v(q3)=0
+.ic v(xdut.xdo4.qb)={vdd} v(xdut.xdo4.xb)=0 v(q4)=0
+.ic v(xdut.xdo5.qb)={vdd} v(xdut.xdo5.xb)=0 v(q5)=0
+.ic v(xdut.xdo6.qb)={vdd} v(xdut.xdo6.xb)=0 v(q6)=0
+.ic v(xdut.xdo7.qb)={vdd} v(xdut.xdo7.xb)=0 v(q7)=0
+.ic v(xdut.xdo8.qb)={vdd} v(xdut.xdo8.xb)=0 v(q8)=0
+.ic v(xdut.xdo9.qb)={vdd} v(xdut.xdo9.xb)=0 v(q9)=0
+.ic v(xdut.xdo10.qb)={vdd} v(xdut.xdo10.xb)=0 v(q10)=0
+.ic v(xdut.xdo11.qb)={vdd} v(xdut.xdo11.xb)=0 v(q11)=0
+.ic v(xdut.xdo12.qb)={vdd} v(xdut.xdo12.xb)=0 v(q12)=0
+.ic v(xdut.xdo13.qb)={vdd} v(xdut.xdo13.xb)=0 v(q13)=0
+.ic v(xdut.xdo14.qb)={vdd} v(xdut.xdo14.xb)=0 v(q14)=0
+.ic v(xdut.xdo15.qb)={vdd} v(xdut.xdo15.xb)=0 v(q15)=0
 
 * standby_ua: the supply current averaged over the last window, after settling;
 * standby_drift_pct: its change from the window before; standby_GROUP_ua: each
