@@ -311,9 +311,10 @@ test or row would fail on it but it never failed, and open otherwise.
      - loop and tracking leave out the sense's inner-node wiring
      - u, y and n1 drawn but not ports; loop 71.4 to 67.1 deg with them loaded (fs_cold, -40 C)
      - moderate
-     - none yet: ``cells/column_wires.sp`` loads the ports only (u 16.7, y 12.5, n1 7.5 fF unloaded)
-     - rows loop_stability, tracking
-     - open: 66.1 deg and 0.959 on port loads only
+     - ``cells/sense_wires.sp`` loads u, y and n1 (16.7, 12.5, 7.5 fF to VSS, the extraction's
+       capacitors lumped) in both benches; loop with u on the divider's side of the break
+     - rows loop_stability, tracking; loop at fs_cold, -40 C and tt, tracking at tt (design notes)
+     - closed: 66.07 to 61.95 deg at fs_cold, -40 C (tt 73.51 to 86.39 deg); correlation 0.9598
    * - R21
      - phase-order rows judged on a stand-in
      - SE_B 90 % ahead of PRE_B 50 % at ff_cold, with MP4 on at about 75 % of PRE_B's fall
@@ -325,58 +326,70 @@ test or row would fail on it but it never failed, and open otherwise.
      - margin bench precharges for an ideal 4.5 ns
      - ctrl leaves 3.3 ns at ss_hot; -3.8 to +5.6 mV
      - minor
-     - none yet
-     - row margin
-     - open
+     - margin drives the phases from ctrl on the column's line loads, word lines from REN; tracking
+       runs that deck and takes its margin from the settled level; the model bench not rerun
+     - rows margin, margin_sf_low_supply_cold, tracking; margin at tt, ss_hot, fs_cold 125 C and
+       sf 1.62 V -40 C (design notes)
+     - partly closed: 3.26 ns window at ss_hot, 125 C; margin 101.8 mV worst (fs_cold, 125 C),
+       -12.6 to +15.1 mV against the ideal phases; cycles after power-up not in the datasheet yet
    * - R23
      - MN12 and MN6 called matched but not biased or drawn as a pair
      - MN13 cascodes MN6, MN12's drain is y; no common centroid
      - moderate
-     - none yet (see F5)
-     - rows margin, tracking
-     - open
+     - margin prints the divider current and MN12's and MN8's at the trip; the matching claim
+       dropped from the sense's netlist and layout comments (see F5); no bias or layout change
+     - row margin's bench (i_div_ua, i_trip_ua); tests/test_margin_measure.py
+     - closed: claim dropped; trip 8.0 to 16.3 uA against a divider of 6.0 to 16.7 uA, MN8 half
+       or more of it hot; the pair itself stays unmatched
    * - R24
      - a stopped clock leaves every divider on
      - CLK stopped low: 9.5 to 14.4 uA a column with PRE high
      - moderate
-     - standby input, planned with the macro drawn whole; not stated in the datasheet yet
-     - none yet
-     - open
+     - ``benches/standby.sp`` (bench standby, no row): the whole macro, CLK low, every latch from
+       ``.ic``, averaged after 300 ns; the standby input is planned with the macro drawn whole
+     - standby at tt and sf_hot (design notes); tests/test_standby_measure.py
+     - open: measured (204.5 uA at tt, 27 C; 206.5 uA at sf_hot), not yet in the datasheet and
+       no standby input
    * - T1
      - ``benches/phases.py`` accepts a late or never-falling wordline
      - RWL 4.6 ns late still gives t_clk_rwl_ns 1.00
      - moderate
-     - not checked in this change
-     - rows no_missed_wordline, phases
-     - open
+     - an addressed wordline must rise before CLK fall and fall after it in its cycle, or it
+       counts in missed_wl and sets no timing figure
+     - row no_missed_wordline; tests/test_phases_measure.py
+     - covered
    * - T2
      - the power split cannot fail its sum
      - a block on a literal VDD drops out of the split silently
      - moderate
-     - not checked in this change
-     - row power
-     - open
+     - the generator refuses a block outside the split's groups and a literal supply (d54d7db);
+       the sum still equals the total by construction
+     - tests/test_gen_nailrf.py
+     - covered
    * - T3
      - no-figure tests pass when the deck crashes
      - a crash prints no figure, as a missing crossing does
      - moderate
-     - not checked in this change
-     - tests/test_*_measure.py
-     - open
+     - each asserts the deck's own no-figure line, or that ngspice ran the transient and reported
+       the named measure failed; the phases command's own message
+     - tests/test_*_measure.py, tests/spicerun.py
+     - covered
    * - T4
      - mn5_short's comment named the wrong row, caught by 0.6 mV
      - the fault's margin at sf, 1.62 V, -40 C just under 80 mV
      - minor
      - the comment names margin_sf_low_supply_cold and says what moves at tt and fs_cold
      - fault mn5_short
-     - closed: caught at 63.5 mV against 80 mV
+     - closed: caught at 63.5 mV against 80 mV on the ideal-phase margin deck; not rerun on ctrl's
+       phases (clean 105.1 mV there)
    * - D1
      - datasheet swapped the skew supplies and quoted stale timing
      - fs_cold stated at 1.98 V; setup, hold and CLK to Q from before ctrl changed
      - moderate
-     - supplies corrected; stretch row's reason stated; timing from ``make macro-timing`` at 3d46ec7
+     - supplies corrected; the stretch row's reason in the README and signoff/pending; timing from
+       ``make macro-timing`` at 3d46ec7, before d54d7db loaded ctrl's replica P line with 22 fF
      - ``doc/datasheet.md`` against this run
-     - closed
+     - open: timing to be rerun after d54d7db
    * - A1
      - plan: control lines longer than their drivers were sized for
      - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns

@@ -1265,3 +1265,138 @@ On a patched copy with MP3 W=6 the margin bench gave 63.5 mV at sf, 1.62 V, -40 
 row's 80 mV and 100.9 mV clean (the margin bench at that crossing on the patched copy, recorded
 in the table of "Read access toward 1.2 ns"); the CI run's fault section is the record of it being
 caught.
+
+## Repairs after the review of the power landing
+
+These are the repairs of findings R20 and R22 to R24 and T1 and T3, and a check of the CLK-fall
+order at PRE. Runs are `signoff sim signoff/nailrf.toml BENCH --corner C --samples 0` on this
+branch, with the drawn column extracted by `make layout`. "Before" is the same bench on the same
+checkout before the change.
+
+**The model and phases benches imported each other.** Seen: `model.py` took the phases bench's
+run and `phases.py` took the model's deck text, ngspice run and wave reading. Fix: those helpers
+(fill, template, with_includes, cell_library, cell_states, crossing, read_columns, ngspice) are in
+`benches/spice.py`, which both import; their tests moved to `tests/test_spice.py`. No figure
+changes.
+
+**An addressed wordline that rose late or never fell was not missed (T1).** Seen: a stand-in with
+RWL 4.6 ns late still gave t_clk_rwl_ns 1.00 and missed_wl 0. Cause: missed_wl counted an
+addressed wordline as present when it was above VDD/2 anywhere in its cycle, and each edge was
+searched in its own window with a failure ignored. Fix: an addressed wordline must rise between
+CLK rise and CLK fall and fall between CLK fall and the end of its cycle, or it counts in
+missed_wl and sets no timing figure. Run: `tests/test_phases_measure.py` (a read and a write
+wordline rising after CLK fall, one never falling, one late but inside its phases).
+
+**The no-figure tests passed on a deck that failed to load (T3).** Seen: these tests only checked
+that no figure was printed, which a deck that crashes also does. Fix: each test now asserts the
+deck's own no-figure line (margin, power, write, read, inreg, standby), or that ngspice ran the
+transient to its end and reported the named measure as failed (`tests/spicerun.py`); the phases
+command's test checks its own message and that no traceback was printed.
+
+**PRE rises before SE_B at CLK fall.** Seen: ctrl takes PRE from TOFF (D11) and SE_B from TOFFB
+(D12), so the divider's switch MN13 closes while MP7 still joins n1 to y. Run: the first cycle of
+`benches/model_sense.sp` (a read of 0 on the extracted column, with ctrl, the registers, the read
+predecoder and the row drivers, each phase line loaded by 13 further columns), with measures added
+around the CLK fall, through a configuration that includes `signoff/nailrf.toml`; then the same
+with PRE's NOR taken from a tap on D15 (PRE rises after SE_B at 90%). y and X are the levels
+between PRE's rise and SE_B's 90% (y) and before PREX_B falls (X):
+
+| corner | PRE ahead of SE_B 50% | y before PRE | y peak | y peak, PRE late | X lowest | X lowest, PRE late |
+|---|---|---|---|---|---|---|
+| tt | 48 ps | 0.142 V | 0.158 V | 0.151 V | 1.769 V | 1.773 V |
+| ff_cold | 27 ps | 0.152 V | 0.156 V | | 1.958 V | |
+| fs_cold, -40 C | 44 ps | 0.076 V | 0.104 V | 0.097 V | 1.601 V | 1.604 V |
+| fs_cold, 125 C | 90 ps | 0.229 V | 0.265 V | 0.257 V | 1.576 V | 1.577 V |
+
+y rises by 4 to 36 mV in the window and stays under 0.27 V, and its peak is 7 to 8 mV lower with
+PRE after SE_B. X dips 30 to 50 mV below VDD in both orders (LAT and SE_B switch beside it) and its
+lowest level moves by 1 to 4 mV with the order. Q stays at 0. ctrl is left as it is.
+
+**MN12 and MN6 are not matched (R23).** The margin bench now prints the divider current as CLK
+rises (i_div_ua) and the current of MN12 and of MN8 at the trip (i_mn12_trip_ua, i_mn8_trip_ua,
+and their sum i_trip_ua). Each is read from a probe copy of the device (MN6's and MN12's lower
+device, MN8) whose terminals are driven by E sources from the sense's nodes, so it reads the same
+on the schematic and on the extracted column. With ctrl's phases (below):
+
+| point | divider uA | MN12 at trip uA | MN8 at trip uA | trip sum uA |
+|---|---|---|---|---|
+| tt, -40 C | 16.73 | 9.01 | 2.22 | 11.23 |
+| tt, 125 C | 9.43 | 3.32 | 12.96 | 16.28 |
+| ss_hot, -40 C | 10.07 | 10.72 | 0.08 | 10.80 |
+| ss_hot, 125 C | 5.98 | 4.08 | 5.27 | 9.34 |
+| fs_cold, 125 C | 6.55 | 5.25 | 8.82 | 14.07 |
+| sf, 1.62 V, -40 C | 12.45 | 7.86 | 0.15 | 8.01 |
+
+Hot, MN8 carries half or more of the trip current, and the trip current is 0.6 to 1.7 times the
+divider's. The claim that MN12 asks MP3 for MN6's current is dropped from `cells/sense.sp` and
+`layout/sense.tcl` (comments only; the layout is unchanged). Biasing MN12 as MN6 is and drawing the
+pair between dummies would change the sense's devices and layout and was not done.
+
+**The margin bench precharged for an ideal 4.5 ns (R22).** Fix: `benches/margin.sp` drives PRE,
+PRE_B, SE_B, PREX_B and LAT from ctrl, a read in every cycle, each line loaded by 15 further columns
+(the model bench's charge a column at tt) and its strap; each word line follows REN through 300
+ohm. The precharge level is taken at PRE_B's rise and the ramp starts at 34 ns. At ss_hot, 125 C
+ctrl leaves a 3.26 ns precharge phase after a read that took RBL to 0.47 V (3.77 ns at tt, 125 C).
+Margin (mV):
+
+| point | before (ideal phases) | with ctrl |
+|---|---|---|
+| tt, -40 C | 203.3 | 208.4 |
+| tt, 125 C | 121.7 | 127.2 |
+| tt, 1.62 V, -40 C | 217.3 | 204.8 |
+| ss_hot, -40 C | 136.8 | 133.5 |
+| ss_hot, 125 C | 126.0 | 141.1 |
+| fs_cold, 125 C | 98.1 | 101.8 |
+| sf, 1.62 V, -40 C | 101.2 | 105.1 |
+
+At ss_hot, 125 C the precharge level rose from 1.099 to 1.126 V and the settled level from 1.062
+to 1.077 V with the trip unchanged at 0.936 V: the level at the end of the shorter phase is higher,
+as RBL comes down to its final level through the divider at that corner. The largest loss is 12.6
+mV at tt, 1.62 V, -40 C. The tracking bench runs the same deck; its margin figures now use the
+settled level that the margin row uses, not the level at the end of precharge. At tt, 40 draws:
+correlation 0.9594 before, 0.9598 after; mean margin 182.2 mV (from the end of precharge) before,
+147.4 mV (settled) after; margin sigma 2.00 and 2.04 mV. The draws differ from before, since ctrl's
+devices now take their own mismatch draws from the same seeds. The model bench takes V_PRE from
+this deck and was not rerun.
+
+**The loop and tracking benches left the sense's inner wiring out (R20).** Fix: `cells/sense_wires.sp`
+loads u (16.7 fF), y (12.5 fF) and n1 (7.5 fF) to VSS, every capacitor on each net in the column's
+extraction, couplings lumped; both benches place it on their schematic column's sense, the loop
+bench with u on the divider's side of its break. Phase margin (deg) and unity-gain frequency:
+
+| point | before | with the inner wiring |
+|---|---|---|
+| fs_cold, -40 C | 66.07 (0.288 GHz) | 61.95 (0.222 GHz) |
+| tt, -40 C | 89.58 (0.289 GHz) | 83.09 (0.227 GHz) |
+| tt, 27 C | 76.59 (0.273 GHz) | 73.51 (0.210 GHz) |
+| tt, 125 C | 88.21 (0.182 GHz) | 86.39 (0.141 GHz) |
+
+The tracking figures above include the inner wiring.
+
+**A stopped clock leaves every divider on (R24).** `benches/standby.sp` (typed out by
+`benches/gen_benches.py`) runs the whole macro (`cells/nailrf_split.sp` with the straps of
+`cells/nailrf_wires.sp`, the extracted column) with CLK held low and every input at 0 from power-up,
+every cell, register and dout latch from `.ic`, and averages the supply current from 300 to 400 ns;
+standby_drift_pct, its change from the 100 ns before, stayed under 0.01 %. One macro run takes
+under a minute. No row reads it: the figures are for the datasheet.
+
+| point | macro uA | a column uA | other blocks uA | macro mW |
+|---|---|---|---|---|
+| tt, 27 C | 204.5 | 12.78 | 0.05 | 0.368 |
+| tt, 125 C | 156.7 | 9.45 | 5.5 | 0.282 |
+| sf_hot (1.98 V, 125 C) | 206.5 | 12.75 | 2.4 | 0.409 |
+| ff, 1.98 V, 125 C | 273.2 | 14.06 | 48.3 | 0.541 |
+
+The columns' share is the dividers' precharge current; the other blocks only leak, most at ff,
+125 C (21.6 uA in the row drivers). The first run failed with ".ic syntax error": the `.ic` line
+named a register's Q, which is a port of dff and not one of its nodes. The latches are now set on
+their inner nodes (a dff's S1 and SFB, a dout's QB and XB) and Q's pin.
+
+**Still open after these repairs.** R21 (the phase-order rows on a stand-in) is untouched. The
+model bench takes V_PRE from the margin deck and was not rerun with ctrl's phases, nor was the
+mn5_short fault. The datasheet does not state the standby current or the cycles after power-up.
+These places in the project's documents still call MN12 and MN6 alike or matched: in this file,
+the MN12 item under "Choices that shape the column" ("Like MN6 ... the trip asks MP3 for a fixed
+fraction of the divider current"), "Kept: MN6 as two 0.42/2 in series, the same devices as MN12,
+drawn beside it", and "MN12 and MN6 are now the same devices drawn side by side"; the review table's
+row F5 ("partly closed"); the datasheet's layout section places them side by side only.
