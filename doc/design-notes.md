@@ -1285,7 +1285,8 @@ addressed wordline as present when it was above VDD/2 anywhere in its cycle, and
 searched in its own window with a failure ignored. Fix: an addressed wordline must rise between
 CLK rise and CLK fall and fall between CLK fall and the end of its cycle, or it counts in
 missed_wl and sets no timing figure. Run: `tests/test_phases_measure.py` (a read and a write
-wordline rising after CLK fall, one never falling, one late but inside its phases).
+wordline rising after CLK fall, one never falling, one late but inside its phases); the phases
+bench at tt and ff_cold gives missed_wl 0 and wrong_wl 0.
 
 **The no-figure tests passed on a deck that failed to load (T3).** Seen: these tests only checked
 that no figure was printed, which a deck that crashes also does. Fix: each test now asserts the
@@ -1393,10 +1394,13 @@ named a register's Q, which is a port of dff and not one of its nodes. The latch
 their inner nodes (a dff's S1 and SFB, a dout's QB and XB) and Q's pin.
 
 **Still open after these repairs.** R21 (the phase-order rows on a stand-in) is untouched. The
+same phases run at ff_cold gives gap_seb_prexb_ps 137.3 ps against the 150 ps of the row
+phase_steps_rise_seb_prexb (192.1 and 183.1 ps for the other CLK-rise steps, SE_B's load 114.6
+fF); ctrl and the phases bench's step measurement are as on main. The
 model bench takes V_PRE from the margin deck and was not rerun with ctrl's phases, nor was the
 mn5_short fault. The datasheet does not state the standby current or the cycles after power-up.
 These places in the project's documents still call MN12 and MN6 alike or matched: in this file,
-the MN12 item under "Choices that shape the column" ("Like MN6 ... the trip asks MP3 for a fixed
+the MN12 item under "How the divider works now" ("Like MN6 ... the trip asks MP3 for a fixed
 fraction of the divider current"), "Kept: MN6 as two 0.42/2 in series, the same devices as MN12,
 drawn beside it", and "MN12 and MN6 are now the same devices drawn side by side"; the review table's
 row F5 ("partly closed"); the datasheet's layout section places them side by side only.
