@@ -28,7 +28,7 @@ Cl_wden wden 0 96f
 Cl_prewb prewb 0 64f
 
 * discharging read of row 0 (stores 1) in the first cycle, then row 1 (stores 0) held open
-* through the ramp: each word line follows REN, through 300 ohm
+* through the ramp: each word line follows REN through 300 ohm, without a row driver's delay
 Brwl0 rwl0_s 0 v = time < 8n ? v(ren) : 0
 Brwl1 rwl1_s 0 v = time < 8n ? 0 : v(ren)
 Rrwl0 rwl0_s rwl0 300
@@ -40,8 +40,8 @@ X2 x prex lat q vdd 0 dout
 Cq q 0 6.7f
 
 * slow ramp: 1.2 uA sink on RBL and u (about 100 fF), about 12 mV/ns for 61 ns; it starts once
-* RWL1 has been high 20 ns (RWL1 rises 1.0 to 1.6 ns after CLK), so the settled level is read
-* before it
+* RWL1 has been high 20 ns (at 50% 0.9 to 1.3 ns after CLK at the margin points), so the settled
+* level is read before it
 Iramp rbl 0 pwl(0 0 34n 0 34.1n 1.2u)
 
 * current probes: copies of MN6's and MN12's lower devices and of MN8, each driven by E sources
