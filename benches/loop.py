@@ -6,8 +6,8 @@ the sense in $SIGNOFF_DIR takes MP3's gate to its own port UIN, u is closed onto
 1 MH and driven in AC through 1 F. u keeps MP3's gate load through a copy of MP3 whose drain is held
 at the operating point's n1. Loaded: X by dout, the column by its drawn wire loads (column_wires:
 the schematic column, not the extracted one, is broken open), and the sense's u, y and n1 by
-theirs (sense_wires, u on the divider's side of the break). Two ngspice runs: the closed loop's operating point,
-then AC from 1 kHz to 100 GHz.
+theirs (sense_wires, u on the divider's side of the break). Two ngspice runs: the closed loop's
+operating point, then AC from 1 kHz to 100 GHz.
 Prints: loop_gain_db (|T| at 1 kHz), unity_ghz (where |T| falls through 1) and phase_margin_deg
 (180 deg plus the phase of T there; the smallest over all unity crossings), T = -v(u)/v(UIN).
 Exits non-zero when a simulation or a measurement fails.

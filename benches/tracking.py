@@ -4,11 +4,11 @@ Driven and loaded: each draw runs the margin bench's own deck, benches/margin.sp
 run time (the column's schematic with its drawn wire loads, column_wires on its ports and
 sense_wires on the sense's u, y and n1, + dout, phases from ctrl, a discharging read, a precharge
 phase, then a slow RBL ramp in evaluation), so Vpre, the settled level and Vtrip are measured
-exactly as that bench measures them. Each draw's deck
-includes signoff's header with the kit's mismatch switch on (.param MC_MM_SWITCH=1) and
-.option seed=N for N = 1 to 40, as signoff's own sample N would; sense comes from signoff's
-netlist and the other cells (bitcell, dout, column, column_wires, sense_wires, ctrl) from cells/. ngspice runs with signoff's
-.spiceinit (one thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
+exactly as that bench measures them. Each draw's deck includes signoff's header with the kit's
+mismatch switch on (.param MC_MM_SWITCH=1) and .option seed=N for N = 1 to 40, as signoff's own
+sample N would; sense comes from signoff's netlist and the other cells (bitcell, dout, column,
+column_wires, sense_wires, ctrl) from cells/. ngspice runs with signoff's .spiceinit (one
+thread), two draws at a time, each in $SIGNOFF_DIR/draw_NN.
 Each draw also prints VDD and the threshold (BSIM4 vth at its bias then) of every sense MOS that
 is not a capacitor, at the margin deck's Vpre instant, the end of precharge, where the loop has
 settled; Vpre is fitted on the devices' thresholds (a stack's devices averaged into one
