@@ -158,6 +158,8 @@ XMN_preb_o PRE_B TOFF2B NPREB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 a
 XMN_preb_c NPREB C0B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.435 as=0.87 pd=3.29 ps=6.58
 * PRE = not (CLK or TOFF), in every cycle, straight from the CLK pin so that it falls with
 * PRE_B: NMOS 1.5 on CLK, 0.6 on TOFF that only holds it; PMOS pair 3.0 each
+* At CLK fall PRE rises 27 to 90 ps before SE_B, so MN13 closes while MP7 still joins n1 to y;
+* after a read of 0, y's peak is 7 to 8 mV above that with PRE after SE_B and X within 4 mV
 XMN_pre_c PRE CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN_pre_o PRE TOFF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMP_pre_o NPRE TOFF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.435 pd=6.58 ps=3.29
