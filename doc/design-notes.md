@@ -1350,6 +1350,9 @@ Margin (mV):
 | fs_cold, 125 C | 98.1 | 101.8 |
 | sf, 1.62 V, -40 C | 101.2 | 105.1 |
 
+The other margin points with ctrl's phases: ff_cold 161.0 and 128.3 mV, fs_cold, -40 C 158.2 mV,
+sf_hot 224.3 and 164.6 mV (-40 and 125 C); the worst of all is 101.8 mV at fs_cold, 125 C.
+
 At ss_hot, 125 C the precharge level rose from 1.099 to 1.126 V and the settled level from 1.062
 to 1.077 V with the trip unchanged at 0.936 V: the level at the end of the shorter phase is higher,
 as RBL comes down to its final level through the divider at that corner. The largest loss is 12.6
