@@ -380,8 +380,8 @@ test or row would fail on it but it never failed, and open otherwise.
      - minor
      - the comment names margin_sf_low_supply_cold and says what moves at tt and fs_cold
      - fault mn5_short
-     - closed: caught at 63.5 mV against 80 mV on the ideal-phase margin deck; not rerun on ctrl's
-       phases (clean 105.1 mV there)
+     - closed: 71.7 mV against 80 mV with ctrl's phases in the margin deck (105.1 mV clean; 63.5
+       mV on the ideal phases); mn12_gate_off now aimed at the same row (-1.6 mV)
    * - D1
      - datasheet swapped the skew supplies and quoted stale timing
      - fs_cold stated at 1.98 V; setup, hold and CLK to Q from before ctrl changed

@@ -1363,6 +1363,12 @@ correlation 0.9594 before, 0.9598 after; mean margin 182.2 mV (from the end of p
 devices now take their own mismatch draws from the same seeds. The model bench takes V_PRE from
 this deck and was not rerun.
 
+The planted sense faults were rerun on this deck, each on a patched copy with `make layout`. MN5
+at half its length takes sf, 1.62 V, -40 C from 105.1 to 71.7 mV (63.5 mV before). The trip sink's
+gates on VSS fall to -1.6 mV there but only to 76.3 mV (ss_hot, -40 C) and 79.3 mV (fs_cold,
+125 C) on the margin row's ten points, 3.7 mV under its limit (73.7 mV at fs_cold, 125 C before),
+so that fault is now aimed at the row margin_sf_low_supply_cold.
+
 **The loop and tracking benches left the sense's inner wiring out (R20).** Fix: `cells/sense_wires.sp`
 loads u (16.7 fF), y (12.5 fF) and n1 (7.5 fF) to VSS, every capacitor on each net in the column's
 extraction, couplings lumped; both benches place it on their schematic column's sense, the loop
@@ -1400,8 +1406,7 @@ their inner nodes (a dff's S1 and SFB, a dout's QB and XB) and Q's pin.
 same phases run at ff_cold gives gap_seb_prexb_ps 137.3 ps against the 150 ps of the row
 phase_steps_rise_seb_prexb (192.1 and 183.1 ps for the other CLK-rise steps, SE_B's load 114.6
 fF); ctrl and the phases bench's step measurement are as on main. The
-model bench takes V_PRE from the margin deck and was not rerun with ctrl's phases, nor was the
-mn5_short fault. The datasheet does not state the standby current or the cycles after power-up.
+model bench takes V_PRE from the margin deck and was not rerun with ctrl's phases. The datasheet does not state the standby current or the cycles after power-up.
 These places in the project's documents still call MN12 and MN6 alike or matched: in this file,
 the MN12 item under "How the divider works now" ("Like MN6 ... the trip asks MP3 for a fixed
 fraction of the divider current"), "Kept: MN6 as two 0.42/2 in series, the same devices as MN12,
