@@ -1405,9 +1405,9 @@ their inner nodes (a dff's S1 and SFB, a dout's QB and XB) and Q's pin.
 **Still open after these repairs.** R21 (the phase-order rows on a stand-in) is untouched. The
 same phases run at ff_cold gives gap_seb_prexb_ps 137.3 ps against the 150 ps of the row
 phase_steps_rise_seb_prexb (192.1 and 183.1 ps for the other CLK-rise steps, SE_B's load 114.6
-fF); ctrl and the phases bench's step measurement are as on main. The
-model bench takes V_PRE from the margin deck and was not rerun with ctrl's phases. The datasheet does not state the standby current or the cycles after power-up.
-These places in the project's documents still call MN12 and MN6 alike or matched: in this file,
+fF); ctrl and the phases bench's step measurement are as on main. The model bench takes V_PRE
+from the margin deck and was not rerun with ctrl's phases. The datasheet does not state the
+standby current or the cycles after power-up. These places in the project's documents still call MN12 and MN6 alike or matched: in this file,
 the MN12 item under "How the divider works now" ("Like MN6 ... the trip asks MP3 for a fixed
 fraction of the divider current"), "Kept: MN6 as two 0.42/2 in series, the same devices as MN12,
 drawn beside it", and "MN12 and MN6 are now the same devices drawn side by side"; the review table's
