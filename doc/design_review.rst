@@ -235,7 +235,7 @@ test or row would fail on it but it never failed, and open otherwise.
      - moderate
      - side by side on one VSS bar; MP3 between dummies
      - tracking; the drawing
-     - partly closed: MN6 and MN12 not unit-matched
+     - partly closed: MN6 and MN12 not unit-matched, nor biased alike (R23)
    * - C5
      - tracking against the wrong quantity
      - Pearson(Vpre, Vtrip) printed for a threshold row

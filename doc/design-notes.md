@@ -114,8 +114,10 @@ that tracks the divider's.
   length (about 0.69, 0.66 and 0.63 V at L = 1, 2 and 4 um, ss, -40 C), so L=1.5 gains overdrive
   without the gate area of a longer device, whose channel adds to u and RBL.
 - MN12 (L=4, W=0.42, gate on G10) sinks current from y until y trips. Like MN6 (L=3, gate on
-  VDD), it is a long NMOS in triode, so the trip asks MP3 for a fixed fraction of the divider
-  current at every corner. Without it, y tripped once MP3 gave a few uA, about 0.1 V of u above
+  VDD), it is a long NMOS in triode, which was meant to make the trip ask MP3 for a fixed fraction
+  of the divider current at every corner. It does not: MN13 cascodes MN6 while MN12's drain is y,
+  and the margin bench now shows a trip current of 8.0 to 16.3 uA against a divider current of
+  6.0 to 16.7 uA, with MN8 carrying half or more of it hot ("Repairs after the review of the power landing" below). Without it, y tripped once MP3 gave a few uA, about 0.1 V of u above
   the precharge level at -40 C, which cost the margin at ss, 1.62 V, -40 C (candidate B). Gated by
   G10, it turns off once y trips, so a read of 1 draws no static current through it.
 - MN8 (gate on RBL) is kept. It is strong at 125 C and sets the trip current there.
@@ -319,7 +321,8 @@ it the strings' n-wells on RBL), u 23 fF and each string node 15 fF, all swingin
 a a b c d) in a single n-well on RBL, placed at the top of the sense, so RBL lands on it straight
 from the array and u leaves from its middle gap, about 3 um from RBL's riser. MP3 has a dummy on
 each side. MN12 (two 0.42/2 in series) and MN6 are turned a quarter and stand side by side on one
-VSS bar with the same orientation, since the trip compares their currents. The output stage sits
+VSS bar with the same orientation. They are not biased alike, so the placement matches
+geometry only. The output stage sits
 under the pin channel so that RVG's riser is short. PRE, PRE_B and SE_B run from edge to edge.
 Extraction (`signoff extract signoff/column.toml column`, wiring only), before and after: RBL 74.5
 and 37.0 fF, u 23.0 and 15.4 fF, RVG 13.2 and 15.1 fF, y 9.4 and 11.7 fF, n1 4.4 and 5.6 fF, the
@@ -426,7 +429,8 @@ tracking 0.971 at tt with the same wire loads.
 
 **Still open after this step.** The sense is 50.0 um tall against the 45 um aim, and RBL carries
 37.0 fF of wiring against the 25 fF aim (15.9 fF of it is the array's own track). MN12 and MN6 are
-now the same devices drawn side by side, but no bench sees their placement. The schematic benches
+now the same devices drawn side by side, but no bench sees their placement, and they are not
+biased alike. The schematic benches
 (tracking and loop) carry the drawn column's port wiring in `cells/column_wires.sp`, but not the
 sense's inner nodes (u, y and n1), which are not ports. The 200 MHz precharge phase starts about
 0.15 to 0.3 ns later than before (pattern200 is the stretch row that judges it). CLK rise to the
