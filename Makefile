@@ -53,7 +53,7 @@ bench: layout
 	signoff sim signoff/nailrf.toml $(B) --corner $(C)
 
 # drawn blocks, one Magic script each (layout/BLOCK.tcl to build/layout/BLOCK.gds)
-LAYOUT_BLOCKS := column
+LAYOUT_BLOCKS := column din dout
 
 layout:
 	@mkdir -p build/layout; set -e; for b in $(LAYOUT_BLOCKS); do \
