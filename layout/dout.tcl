@@ -497,7 +497,8 @@ proc tile_draw {} {
             }
             if {[lsearch $edge_nets $net] >= 0 && [lsearch $labelled $net] < 0} {
                 lappend labelled $net
-                box values [snap5 [expr {$lo + 0.15}]]um [snap5 $t_y]um [snap5 [expr {$lo + 0.15}]]um [snap5 $t_y]um
+                # label between the first two lanes, clear of their via3
+                box values [snap5 [expr {$lo + 0.55}]]um [snap5 $t_y]um [snap5 [expr {$lo + 0.55}]]um [snap5 $t_y]um
                 label $net c metal3
             }
         }
