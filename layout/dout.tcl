@@ -226,13 +226,27 @@ proc tile_draw {} {
     dict for {net sp} $spans {
         if {$net ne "VSS" && $net ne "VDD"} {lappend order [list $net {*}$sp]}
     }
+    # each net takes the free lane nearest the mean x of its stubs, so its tracks stay short
+    set mean_x {}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach s $stubs($c) {dict lappend mean_x [lindex $s 0] [lindex $s 1]}
+    }
     foreach sp [lsort -integer -index 1 $order] {
         lassign $sp net lo hi
-        set k 1
-        while {$k < $last && [lindex $lane_end $k] >= $lo} {incr k}
-        if {$k == $last} {error "tile: no met4 lane left for $net (channels $lo to $hi)"}
-        lset lane_end $k $hi
-        dict set lane_of $net $k
+        set xs [dict get $mean_x $net]
+        set xm [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]
+        set best -1
+        for {set k 1} {$k < $last} {incr k} {
+            if {[lindex $lane_end $k] >= $lo} continue
+            set d [expr {abs($rule(lane0) + $k * $rule(lane_pitch) - $xm)}]
+            if {$best < 0 || $d < $best_d} {
+                set best $k
+                set best_d $d
+            }
+        }
+        if {$best < 0} {error "tile: no met4 lane left for $net (channels $lo to $hi)"}
+        lset lane_end $best $hi
+        dict set lane_of $net $best
     }
     set lane_x {}
     dict for {net k} $lane_of {dict set lane_x $net [expr {$rule(lane0) + $k * $rule(lane_pitch)}]}
