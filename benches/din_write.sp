@@ -13,7 +13,8 @@ Rd d_s d 1k
 
 * write phases through 300 ohm, 100 ps edges: PREW_B high from CLK rise to after WDEN falls;
 * WDEN and the written row's WWL high 1.2 to 5.2 ns after CLK rise, as ctrl raises WDEN with
-* the replica's decode (CLK to far-end RWL 1.49 ns at ss_hot), after the register's DB has settled
+* the replica's decode (CLK to far-end RWL 1.49 ns at ss_hot), after the register's DB has
+* settled (0.81 ns after CLK at fs_cold, extracted din)
 Vprew prew_s 0 pwl(0 0 1.05n 0 1.15n {vdd} 6.35n {vdd} 6.45n 0 11.05n 0 11.15n {vdd} 16.35n {vdd} 16.45n 0)
 Rprew prew_s prew_b 300
 Vwden wden_s 0 pwl(0 0 2.15n 0 2.25n {vdd} 6.15n {vdd} 6.25n 0 12.15n 0 12.25n {vdd} 16.15n {vdd} 16.25n 0)
@@ -59,7 +60,7 @@ let t_line_ns = (d1 + d0 + abs(d1 - d0))/2*1e9
 if found = 4
   print t_line_ns
 else
-  echo din_write: a write line or WDEN edge was not found, no t_line_ns
+  echo din_write: no t_line_ns as a write line or a WDEN edge was not found
 end
 .endc
 .end

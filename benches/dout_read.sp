@@ -43,7 +43,7 @@ if (one_errors = 0) & (switched = 2)
   let t_x_q_ns = (tq - tx)*1e9
   print t_x_q_ns
 else
-  echo dout_read: read of 1 wrong or X or Q did not switch, no t_x_q_ns
+  echo dout_read: no t_x_q_ns as the read of 1 was wrong or X or Q did not switch
 end
 .endc
 .end
