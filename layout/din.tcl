@@ -78,7 +78,7 @@ set ports {D CLK WDEN PREW_B WBL WBLB VDD VSS}
 # drawing rules (um), as the sense draws them
 array set rule {
     stub 0.28  via1 0.26  via2 0.28  via3 0.32  track 0.38  slot 0.7  riser 0.34
-    tap_x 0.35  col0 1.15  pitch 1.03  lanes 7  lane0 0.19  lane_pitch 0.72  edge 0.3
+    tap_x 0.35  col0 1.15  pitch 1.03  lanes 7  lane0 0.19  lane_pitch 0.72
 }
 
 proc snap5 {v} {
@@ -223,8 +223,8 @@ proc tile_draw {} {
         if {[llength $xs] == 1} {dict set bars $net [list $c [lindex $xs 0]]}
     }
 
-    # risers: met4 lanes for nets on more than one channel, VSS on the left lane, VDD on the
-    # right, packed from the left by their lowest channel
+    # risers: met4 lanes for nets on more than one channel, VSS on the left lane and VDD on
+    # the right one, as in the sense
     set spans {}
     dict for {net cs} $chans {
         set lo [tcl::mathfunc::min {*}$cs]
@@ -271,7 +271,6 @@ proc tile_draw {} {
 
     # tracks: one slot a net in each channel, shared by nets whose extents keep 0.3 um apart;
     # a stub from under ends under any stub from over that lies beside it
-    set slots_of {}
     for {set c 0} {$c <= $nrows} {incr c} {
         set nets {}
         set ext {}
@@ -396,7 +395,6 @@ proc tile_draw {} {
             set xc [expr {$rule(col0) + $col * $rule(pitch)}]
             set cell [device_cell $type $w $l]
             getcell $cell child 0 0 parent [snap5 $xc]um [snap5 $cy]um
-            set inst [lindex [instance list self] 0]
             set dx [expr {$l / 2.0 + 0.145}]
             foreach xs [list [expr {$xc - $dx}] [expr {$xc + $dx}]] {
                 paint_box metal1 [expr {$xs - 0.13}] [expr {$cy - 0.16}] [expr {$xs + 0.13}] [expr {$cy + 0.16}]
