@@ -15,11 +15,17 @@ Vwwl wwl_s 0 PWL(0 0 5.6n 0 5.7n {vdd} 10n {vdd} 10.1n 0 15.6n 0 15.7n {vdd} 20n
 + 25.6n 0 25.7n {vdd} 30n {vdd} 30.1n 0)
 Rwwl wwl_s wwl5 300
 
-* data: 0 before the first write, then 1, 0, 1, each 0.3 ns after CLK rise, through 1 kohm
-Vd d_s 0 PWL(0 0 5.3n 0 5.4n {vdd} 15.3n {vdd} 15.4n 0 25.3n 0 25.4n {vdd})
+* clock of the data register: rises at 4.5, 14.5 and 24.5 ns, 1.1 ns ahead of WDEN and the
+* wordline as ctrl times them after CLK rise, through 50 ohm
+Vclk clk_s 0 PULSE(0 {vdd} 4.45n 0.1n 0.1n 4.9n 10n)
+Rclk clk_s clk 50
+
+* data: 0 before the first write, then 1, 0, 1, each 1.2 ns ahead of its CLK rise, through 1 kohm
+Vd d_s 0 PWL(0 0 3.3n 0 3.4n {vdd} 13.3n {vdd} 13.4n 0 23.3n 0 23.4n {vdd})
 Rd d_s d 1k
 
-Xdrv wbl wblb d wden prew_b vdd vss wdrv
+* data register and write driver of one column, drawn
+Xdin d clk wden prew_b wbl wblb vdd vss din
 
 * column wire loads of WBL and WBLB (owned by column in the macro)
 Cwbl  wbl  vss 8f
