@@ -123,7 +123,8 @@ XMP_rld_qn2 VDD RQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.
 XMN_rld_qn2 VSS RQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * decoder copy, slowest path to a deselected row: the address complement (0.84/0.42, plus one
 * more NAND2 gate of load), the predecode NAND2 (0.84), the line inverter (2.0/1.0) on the
-* farthest P line's wire and four NAND3 gates, then the row NAND3 (0.84/1.26) into one wordline driver gate (5.0/2.0)
+* farthest P line's wire and four NAND3 gates, then the row NAND3 (0.84/1.26) into one wordline
+* driver's gates (5.0/2.0)
 XMP_rab RAB RQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_rab RAB RQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_rld_ab VDD RAB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
