@@ -10,10 +10,10 @@
 * SE_B and PREX_B switch only in read cycles, PREW_B only in write cycles: REQ (WEQ) gates the
 * one term that holds both edges of each (TSO = TSE or TOFF, TPXO = TPX or TOFF2), so no edge is
 * left from the other term. TSO rises with the old TSE, after the registers have settled.
-* As run in benches/phases.py on the extracted column's loads: CLK-rise steps of 189, 160 and
-* 162 ps at ff_cold, SE_B at 90% 82 ps ahead of PRE_B and 133 ps ahead of PREX_B at ff_cold,
-* REQ 60 ps ahead of TSO at ff_cold, CLK rise to far-end RWL 1.49 ns at ss_hot (1.54 ns in the
-* macro's read bench, over the 1.5 ns budget).
+* As run in benches/phases.py on the drawn blocks' loads: CLK-rise steps of 191, 155 and 160 ps
+* at ff_cold, SE_B at 90% 134 ps ahead of PRE_B and 171 ps ahead of PREX_B at ff_cold. In the
+* macro's read bench CLK rise to RWL is about 1.6 ns at ss_hot, over the 1.5 ns budget: REN waits
+* for TEND, and the chain's CLK-rise steps are bound by 150 ps at ff_cold, 2.1 times faster.
 *
 * clock input: 4.0/2.0 (about 9 fF on the pin; with PRE's NOR2 and the replica clock ctrl puts
 * about 25 fF beside the 26 registers' 40 fF) for C0B's 40 fF
@@ -41,13 +41,14 @@ XMN_dl5 D5 D4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.28 W=0.42 ad=0.1218 as=0.1218 
 * D5 -> D6
 XMP_dl6 D6 D5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.21 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl6 D6 D5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.21 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* D6 -> D9 (TEND): one step after PREX_B, less the NAND4 and driver that follow TEND
-XMP_dl7 D7 D6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.23 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_dl7 D7 D6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_dl8 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.23 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_dl8 D8 D7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_dl9 D9 D8 VDD VDD sky130_fd_pr__pfet_01v8 L=0.23 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_dl9 D9 D8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* D6 -> D9 (TEND): one step after PREX_B, less the NAND4 and driver that follow TEND; L=0.24
+* leaves 10 ps over the step at ff_cold with the drawn douts on PREX_B
+XMP_dl7 D7 D6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.24 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl7 D7 D6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.24 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl8 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.24 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl8 D8 D7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.24 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_dl9 D9 D8 VDD VDD sky130_fd_pr__pfet_01v8 L=0.24 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_dl9 D9 D8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.24 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * D9 -> D11 (TOFF): at CLK fall PRE one step after LAT and WDEN
 XMP_dl10 D10 D9 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl10 D10 D9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,12 +179,12 @@ XMP_tso_o TSO TOFFB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29
 XMN_tso_o TSO TOFFB NTSO VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.435 pd=6.58 ps=3.29
 XMN_tso_s NTSO TSEB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.435 as=0.87 pd=3.29 ps=6.58
 * SE_B = not (REQ and TSO): the rise at CLK fall orders the precharge, so it goes through one
-* PMOS on TSO, 8.0; PMOS 0.6 on REQ only holds SE_B high in cycles without a read; NMOS pair 6.0,
-* REQ (settled first) at the bottom
+* PMOS on TSO, 8.0; PMOS 0.6 on REQ only holds SE_B high in cycles without a read; NMOS pair 8.0,
+* REQ (settled first) at the bottom, so SE_B falls early in the CLK-rise step before PREX_B
 XMP_seb_t SE_B TSO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_seb_q SE_B REQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMN_seb_t SE_B TSO NSEB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.0 ad=1.74 as=0.87 pd=12.58 ps=6.29
-XMN_seb_q NSEB REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.0 ad=0.87 as=1.74 pd=6.29 ps=12.58
+XMN_seb_t SE_B TSO NSEB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.0 ad=2.32 as=1.16 pd=16.58 ps=8.29
+XMN_seb_q NSEB REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.0 ad=1.16 as=2.32 pd=8.29 ps=16.58
 * PREW_B = WEQ and TSO: NAND2 then a 4.0/2.0 driver; it rises one stage ahead of SE_B's fall and
 * well ahead of WDEN
 XMP_pwb_t PWN TSO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -195,9 +196,9 @@ XMN_prewb PREW_B PWN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.5
 
 * TPXO = TPX or TOFF2 = not (TPXB and TOFF2B): rises at CLK rise with TPXB, falls at CLK fall
 * with TOFF2B
-* L=0.3 on TPXB's PMOS sets the CLK-rise step after SE_B (about 40 ps at ff_cold) without a
-* chain stage, so TEND and the wordline are not delayed
-XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L=0.34 on TPXB's PMOS sets the CLK-rise step after SE_B without a chain stage, so TEND and
+* the wordline are not delayed
+XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.34 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_tpxo_o TPXO TOFF2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMN_tpxo_o TPXO TOFF2B NTPXO VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMN_tpxo_t NTPXO TPXB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.145 as=0.29 pd=1.29 ps=2.58
