@@ -62,6 +62,8 @@ layout:
 	  test -s build/layout/$$b.gds || { echo "layout/$$b.tcl wrote no build/layout/$$b.gds"; tail -20 build/layout/$$b.log; exit 1; }; \
 	  echo "drew build/layout/$$b.gds"; \
 	done
+	# the drawn blocks' extractions for the command benches, which signoff hands only their own cell
+	signoff extract signoff/nailrf.toml rowdrv predec din dout
 
 plots: layout
 	$(PY) doc/plots/datasheet.py

@@ -4,7 +4,7 @@ Driven: the column in precharge (PRE high, PRE_B low, SE_B high, word lines low,
 from DC sources; the loop MP3 -> n1 -> MP4 -> RBL -> divider -> u is broken at MP3's gate: a copy of
 the sense in $SIGNOFF_DIR takes MP3's gate to its own port UIN, u is closed onto UIN for DC through
 1 MH and driven in AC through 1 F. u keeps MP3's gate load through a copy of MP3 whose drain is held
-at the operating point's n1. Loaded: X by dout, the column by its drawn wire loads (column_wires:
+at the operating point's n1. Loaded: X by the extracted dout, the column by its drawn wire loads (column_wires:
 the schematic column, not the extracted one, is broken open), and the sense's u, y and n1 by
 theirs (sense_wires, u on the divider's side of the break). Two ngspice runs: the closed loop's
 operating point, then AC from 1 kHz to 100 GHz.
@@ -139,7 +139,11 @@ def main():
     cells = without_subckt(open(os.environ["SIGNOFF_NETLIST"]).read(), "column")
     bitcell = open(os.path.join(ROOT, "cells", "bitcell.sp")).read()
     column = open(os.path.join(ROOT, "cells", "column.sp")).read()
-    dout = open(os.path.join(ROOT, "cells", "dout.sp")).read()
+    # dout is drawn: its extraction (make layout) loads X
+    dout_path = os.path.join(ROOT, "build", "extracted", "dout.spice")
+    if not os.path.exists(dout_path):
+        sys.exit("%s is missing: run make layout" % dout_path)
+    dout = open(dout_path).read()
     wires = open(os.path.join(ROOT, "cells", "column_wires.sp")).read()
     wires += open(os.path.join(ROOT, "cells", "sense_wires.sp")).read()
     ww = " ".join(["wl0"] * 16)

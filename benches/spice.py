@@ -14,6 +14,9 @@ ROWS = gen_benches.N_ROWS
 # the macro's leaf cells beside the column and the straps between them (cells/NAME.sp); the top,
 # nailrf, is included by read.sp
 LEAF_CELLS = ["dout", "wdrv", "predec", "rowdrv", "din", "dff", "ctrl", "nailrf_wires"]
+# drawn blocks beside the column: signoff hands a command bench its own cell's netlist only, so
+# these come from `signoff extract` (make layout writes build/extracted/NAME.spice)
+DRAWN_CELLS = ("dout", "predec", "rowdrv", "din")
 
 
 # --- deck text ---------------------------------------------------------------------------------
@@ -39,7 +42,8 @@ def cell_states(instance, ones):
 
 
 def cell_library(netlist_text, root):
-    """signoff's netlist plus the schematic of each leaf cell that it does not define."""
+    """signoff's netlist plus each leaf cell that it does not define: a drawn block's extraction
+    from build/extracted, any other cell's schematic."""
     defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
     if "column" not in defined:
         raise MeasureError("signoff's netlist has no column")
@@ -47,10 +51,16 @@ def cell_library(netlist_text, root):
     for cell in LEAF_CELLS:
         if cell in defined:
             continue
-        with open(os.path.join(root, "cells", cell + ".sp")) as f:
+        if cell in DRAWN_CELLS:
+            path = os.path.join(root, "build", "extracted", cell + ".spice")
+            if not os.path.exists(path):
+                raise MeasureError("%s is missing: run make layout" % path)
+        else:
+            path = os.path.join(root, "cells", cell + ".sp")
+        with open(path) as f:
             text = f.read()
         if not re.search(r"^\s*\.subckt\s+%s\b" % cell, text, re.M | re.I):
-            raise MeasureError("cells/%s.sp does not define %s" % (cell, cell))
+            raise MeasureError("%s does not define %s" % (path, cell))
         parts.append(text)
     return "\n".join(parts) + "\n"
 

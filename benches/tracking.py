@@ -234,7 +234,12 @@ def main():
         margin_text = with_wire_loads(f.read())
     cell_texts = []
     for cell in LEAF_CELLS:
-        with open(os.path.join(root, "cells", cell + ".sp")) as f:
+        # dout is drawn: its extraction (make layout) loads X
+        path = (os.path.join(root, "build", "extracted", "dout.spice") if cell == "dout"
+                else os.path.join(root, "cells", cell + ".sp"))
+        if not os.path.exists(path):
+            raise MeasureError("%s is missing: run make layout" % path)
+        with open(path) as f:
             cell_texts.append(f.read())
 
     devices = sense_devices(netlist_text)

@@ -319,9 +319,10 @@ test or row would fail on it but it never failed, and open otherwise.
      - phase-order rows judged on a stand-in
      - SE_B 90 % ahead of PRE_B 50 % at ff_cold, with MP4 on at about 75 % of PRE_B's fall
      - serious
-     - none yet: the order is still taken in the phases bench at 50 %, not in the macro
-     - rows phase_order_fall_*
-     - open: 58.0 ps against 50 ps on the stand-in
+     - the macro's read bench times SE_B at 90 % against PRE_B through VDD - abs(Vtp) of a copy of
+       MP4 (7.6 ps at ff_cold, -40 C at first); PRE_B and PREX_B now fall two chain stages later
+     - row fall_order_mp4 (read bench, every corner, -40 and 125 C); phases rows kept
+     - closed: 93.6 ps worst (ff_cold, -40 C), read bench at 4fbc234
    * - R22
      - margin bench precharges for an ideal 4.5 ns
      - ctrl leaves 3.3 ns at ss_hot; -3.8 to +5.6 mV
@@ -394,23 +395,28 @@ test or row would fail on it but it never failed, and open otherwise.
      - plan: control lines longer than their drivers were sized for
      - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns
      - serious
-     - plan for the macro drawn whole; not built
-     - none yet
-     - open
+     - straps in ``cells/nailrf_wires.sp`` (P lines 22 fF, the replica's too); REN's NAND4 and
+       driver wider; ctrl not yet drawn or resized on extracted straps
+     - rows clk_to_rwl, address_slack (read bench, every corner, -40 and 125 C)
+     - open: address slack 275 ps or more; CLK to RWL 1.614 ns at ss_hot, -40 C against 1.5,
+       pending with three attempts
    * - A2
      - plan: no free metal in the sense row for straps or X
      - met4 straps short the sense's risers
      - serious
-     - plan for the macro drawn whole; not built
-     - none yet
-     - open
+     - dout takes X on met2 at x 4.80 on its top edge, in the sense's free met2 lane; din and dout
+       leave met4 free only at x 0.19 and 4.51; the assembly is the next step
+     - ``signoff/dout.toml``; the assembly's DRC when drawn
+     - open: X's lane (6 fF) estimated in ``cells/nailrf_wires.sp``
    * - A3
      - plan: drawn blocks are not the netlist's blocks
      - LVS of a decoder split between tiles
      - serious
-     - plan for the macro drawn whole; not built
-     - none yet
-     - open
+     - re-cut into rowdrv, predec, din and dout, each drawn and LVS clean; ``cells/nailrf.sp``
+       holds devices only, the straps beside it in ``cells/nailrf_wires.sp``
+     - ``signoff/rowdrv.toml``, ``predec.toml``, ``din.toml``, ``dout.toml``; the macro's benches
+       on their extractions
+     - closed for the leaves; the whole macro's LVS waits for its assembly
    * - A4
      - plan: a tt pattern on the whole macro sees no assembly effect at the worst points
      - strap coupling into RBL and u on edge columns, sf, 1.62 V, -40 C

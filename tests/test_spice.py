@@ -44,3 +44,31 @@ def test_crossing_directions():
     with pytest.raises(MeasureError):
         spice.crossing(t, v, 2.0, True, 0.0, 3.0)
 
+
+
+def _fake_root(tmp_path, drawn=True):
+    """A project root with one-line stand-ins of every leaf cell: schematics in cells/, the drawn
+    blocks' extractions in build/extracted/ unless drawn is False."""
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    for cell in spice.LEAF_CELLS:
+        (tmp_path / "cells" / (cell + ".sp")).write_text(".subckt %s A\n* schematic\n.ends\n" % cell)
+        if drawn and cell in spice.DRAWN_CELLS:
+            (tmp_path / "build" / "extracted" / (cell + ".spice")).write_text(
+                ".subckt %s A\n* extracted\n.ends\n" % cell)
+    return str(tmp_path)
+
+
+def test_cell_library_takes_drawn_blocks_from_their_extraction(tmp_path):
+    print("cell_library: drawn blocks extracted, the others as schematics, the column signoff's")
+    lib = spice.cell_library(".subckt column A\n.ends\n", _fake_root(tmp_path))
+    for cell in spice.LEAF_CELLS:
+        body = lib.split(".subckt %s A" % cell)[1].split(".ends")[0]
+        assert ("extracted" if cell in spice.DRAWN_CELLS else "schematic") in body, cell
+    assert lib.count(".subckt column") == 1
+
+
+def test_cell_library_fails_without_an_extraction(tmp_path):
+    print("cell_library: a drawn block with no extraction stops the bench")
+    with pytest.raises(MeasureError, match="make layout"):
+        spice.cell_library(".subckt column A\n.ends\n", _fake_root(tmp_path, drawn=False))

@@ -1416,3 +1416,101 @@ the MN12 item under "How the divider works now" ("Like MN6 ... the trip asks MP3
 fraction of the divider current"), "Kept: MN6 as two 0.42/2 in series, the same devices as MN12,
 drawn beside it", and "MN12 and MN6 are now the same devices drawn side by side"; the review table's
 row F5 ("partly closed"); the datasheet's layout section places them side by side only.
+
+## The periphery drawn at the array's pitch
+
+The netlist is now cut as the floorplan draws it. `rowdrv` is one row's read and write NAND3 with
+their wordline drivers, `predec` the address complements and 2-to-4 predecoders of one port
+(typed out by `cells/gen_predec.py`), `din` a data register with its write driver, and `dout` the
+output stage. `cells/gen_nailrf.py` types the top out of them and places every block in one
+group of the power split; it stops on a block in no group or on a literal supply. The straps
+between blocks (CLK, WDEN and PREW_B up to the din row 38 fF, REN and WEN to the row strip 11 fF,
+each P line 22 fF, X's lane 6 fF, the phase lines' 4 fF from ctrl, RBL-to-RBL coupling) are in
+`cells/nailrf_wires.sp`, which the benches place beside the macro, so `cells/nailrf.sp` holds
+devices only. ctrl lost its own line-wire capacitors with this. The pattern at tt on the re-cut
+netlist, before anything else was drawn, read 0 bits wrong (pattern bench at d54d7db).
+
+Each block is a Magic script under `layout/` and is listed with its layout in
+`signoff/nailrf.toml`. Each has its own configuration with one row on the block alone:
+
+| block | tile (um) | area (um2) | wiring (fF) | row | figure | budget | signoff run |
+|---|---|---|---|---|---|---|---|
+| rowdrv | 20.015 x 3.08 | 73.7 | 24.6 | RSELB to far-end RWL on 16 extracted columns, ss_hot | 0.132 ns | 0.15 ns | 2 min 44 s |
+| predec | 23.285 x 6.16 | 156.0 | 54.6 | address to P line, 22 fF and 4 row drivers, ss_hot | 0.461 ns | 0.5 ns | 13 s |
+| din | 5.00 x 31.05 | 155.3 | 64.6 | WDEN to the write line at 10% on an extracted column, fs_cold | 0.281 ns | 0.4 ns | 12 s |
+| dout | 5.00 x 18.86 | 94.3 | 32.5 | X to Q, MN9's stand-in on the column's y, ss_hot | 0.160 ns | 0.2 ns | 8 s |
+
+The areas are the bounding boxes that signoff reports, implants and rails past the shared edges
+included. The rowdrv configuration also extracts the column for its load, which is most of its
+run time.
+
+**Gate ends of mirrored rows too close.** Seen: predec's first DRC had 18 poly.2 errors where its
+two rows meet; rowdrv passed alone with the same fault, because a lone tile never meets its
+mirrored neighbour. Cause: diffusions 0.14 um from the row edge put the 0.13 um gate ends of the
+two rows 0.02 um apart. Fix: diffusions 0.235 um from each edge; the NAND3 NMOS went from 1.26
+to 1.12 um (the widest under a 0.84 PMOS in the 3.08 um row) and the driver NMOS to four 0.5 um
+fingers. RSELB to RWL went from 0.122 to 0.132 ns. Run: `signoff run signoff/predec.toml`, and a
+scratch GDS of four rows, mirrored in turn, beside the column.
+
+**dout's first LVS.** Seen: "port X lacks 1 nfet gate, LAT has 1 more". Cause: a tied gate joined
+the row below first, so the X inverter's NMOS took the keeper's LAT gate. Fix: a tie joins the
+row that its row faces. Run: `signoff run signoff/dout.toml`.
+
+**The drawn dout is slower.** Seen: X to Q 0.160 ns at ss_hot against 0.114 ns for the schematic,
+and the macro's access at ss_hot, 125 C 1.433 ns against 1.356 ns with dout as a schematic.
+Cause: X's and Q's wiring in the tile, about 4 fF each. X's users sit under X's pin and Q's keeper
+at the foot (0.192 ns before that). The access row (2.0 ns) holds; the stretch row is missed by
+more.
+
+**The drawn din's register is slow.** Seen: CLK to DQ 0.54 ns at tt and 0.63 to 0.67 ns at
+fs_cold, against 0.18 to 0.22 ns on the schematic. Cause: the register's CK and CKB carry 8 to
+10 fF of wire against about 4 fF of gate, because the tile routes every net on its own met3 track
+in a 31 um column. Writes still work: WDEN rises about 1.1 ns after CLK, and the write bench,
+now on the drawn din with its register clocked, gives 0.186 to 0.311 ns from WWL to the flipped
+cell (tt, fs_cold, ss_hot). Not fixed: a packed register (10 to 15 um) with local clock wiring.
+The inreg bench, which sets the macro's setup and hold, still uses the dff schematic.
+
+**SE_B ahead of MP4's turn-on by 7.6 ps at ff_cold.** Seen: the macro's read bench, which now
+times SE_B's rise at 90% against PRE_B's fall through VDD - |Vtp| of a copy of MP4, gave 7.6 ps at
+ff_cold, -40 C against 50 ps (the phases bench's 50% point gave 58 ps). Cause: after a read of 1,
+n1 sits at VDD, so MP4 turns on when PRE_B is only about 20% down. Fix: PRE_B and PREX_B fall two
+chain stages later (TOFF2B from D18). Run: read at ff_cold, -40 C: 93.6 ps; 93.6 to 326 ps at
+every corner and both temperature ends.
+
+**The CLK-rise step from SE_B to PREX_B fell under 150 ps at ff_cold.** Seen: 136.5 ps against the
+row's 150 (152.1 ps in the CI run at cc0a0b1). Cause: PREX_B lost ctrl's 12.8 fF line capacitor;
+its strap and the drawn douts load it less. Attempts on the phases bench at ff_cold: TPXO's PMOS
+at L=0.36 gave 154.1 and 150.1 ps (the step after, PREX_B to REN, shrank as much); SE_B's NMOS
+pair at 8.0 gave 142.7 ps; both with L=0.34 gave 154.6 and 155.8 ps; adding L=0.24 on the TEND
+segment gave 154.6 and 160.2 ps, which was kept. The other corners' steps are 192 ps or more.
+
+**CLK to RWL over its 1.5 ns budget at ss_hot.** Seen: 1.554 ns at ss_hot, 125 C with the re-cut
+schematics, 1.614 and 1.591 ns at -40 and 125 C with every periphery block drawn (the review
+measured 1.54 ns before). Attempts, each on the phases bench at ss_hot unless named: (1) REN's
+NAND4 NMOS 2.5 to 3.5 and its driver 6/3 to 8/4: 1.515 to 1.483 ns, kept, with the NAND4's C0
+PMOS at 2.0 so that REN still falls ahead of LAT; (2) the row driver's NAND3 NMOS 1.26 to 1.68
+and RWL PMOS 5 to 6: a further 25 ps, but the NMOS does not fit the 3.08 um row (1.12 is the
+widest), so not kept; (3) REN without the replica's term: 13 ps sooner, which shows that REN
+waits for the chain's TEND, not for RDONE. The chain's CLK-rise steps are bound by 150 ps at
+ff_cold and run 2.1 times slower at ss_hot, so the budget needs a ctrl whose steps track less
+across corners. The row stays in `signoff/pending`. The address slack (REN against the last
+deselected P line) is 275 to 541 ps at every corner, so the replica is not what holds REN.
+
+**Read bench, every corner at both temperature ends, every periphery block drawn** (read bench
+at 4fbc234):
+
+| corner | access ns | CLK to RWL ns | address slack ps | SE_B ahead of MP4 ps | swing V |
+|---|---|---|---|---|---|
+| tt -40 / 125 C | 0.876 / 0.903 | 1.078 / 1.153 | 370 / 424 | 198 / 204 | 0.765 / 0.712 |
+| ss_hot | 1.176 / 1.433 | 1.614 / 1.591 | 541 / 531 | 285 / 326 | 0.540 / 0.638 |
+| ff_cold | 0.589 / 0.593 | 0.779 / 0.887 | 275 / 335 | 94 / 106 | 0.788 / 0.777 |
+| fs_cold | 1.212 / 1.142 | 1.310 / 1.378 | 430 / 457 | 256 / 253 | 0.659 / 0.605 |
+| sf_hot | 0.677 / 0.745 | 0.929 / 1.018 | 329 / 381 | 109 / 142 | 0.806 / 0.798 |
+
+The wordline is one node in the capacitance-only extraction, so its far end is the driver's.
+The phases bench stays for what the read bench does not cycle through: write and idle cycles, the
+all-bit address steps and the CLK-rise steps.
+
+The din and dout scripts place the kit's devices from a table of rows and give each net one met3
+track in each channel between rows, with risers in met4. They are longer than the column's
+script (about 560 lines each) and the tracks are assigned by the script, not drawn one by one.
