@@ -44,6 +44,11 @@ the latest CLK-to-Q (see Timing).
 A read and a write may share a cycle if they address different rows. A read of the row that is
 being written in the same cycle returns an unknown word. The real-number model returns X for it.
 
+After power-up, run two CLK cycles with RE and WE low before the first access. The first CLK rise
+loads the input registers, and the precharge phases bring every read bitline to its level from
+0 V. The start-up bench settles within 4.75 ns at ss_hot, 125 C (limit 5 ns), which two of ctrl's
+precharge phases (3.26 ns each there, margin bench) cover.
+
 CLK high must not last longer than 500 ns. A read of a stored 0 is held by the bitline's noise
 margin, which leakage erodes while the read wordline is high. The hold bench held Q for the whole
 2 us run at 125 C at every corner, and this limit is half of the 1 us floor that the
@@ -156,6 +161,43 @@ precharged in every cycle. The sense output (SE_B) and the digit-line release (P
 cycles that read, and the write-bitline precharge (PREW_B) only in cycles that write, so an idle
 cycle costs the clock, the registers and the precharge alone. The divider draws 9.5 to 16.6 uA a
 column during precharge at tt (125 to -40 C).
+
+With CLK stopped low the macro stays in its precharge phase, and every column's divider keeps
+drawing its current. The macro has no standby input yet, so this is its idle current:
+
+| point | supply current | power |
+|---|---|---|
+| tt, 1.8 V, 27 C | 204.5 uA | 0.368 mW |
+| tt, 1.8 V, 125 C | 156.7 uA | 0.282 mW |
+| sf_hot, 1.98 V, 125 C | 206.5 uA | 0.409 mW |
+| ff, 1.98 V, 125 C | 273.2 uA | 0.541 mW |
+
+These come from the standby bench at commit 4bbf28d: the whole macro with the extracted column and
+the other blocks as schematics, every latch started from `.ic`, the current averaged from 300 to
+400 ns. About 12.8 uA of the 204.5 uA at tt is each column's divider.
+
+## Layout
+
+The read column and the blocks that repeat at the array's pitch are drawn, each by its own Magic
+script under `layout/` (`make layout` writes the GDS into `build/layout/`). Each passes DRC and
+LVS in its own configuration under `signoff/`, and the macro's benches simulate its extraction.
+ctrl, the address registers and the assembly of the whole macro are not drawn yet.
+
+| block | tile (um) | area (um2) | placed |
+|---|---|---|---|
+| column (16 cells and the sense) | 5.0 x 103.8 | 519.8 | 16, side by side |
+| rowdrv (read and write wordline drivers of a row) | 20.0 x 3.08 | 73.7 | 16, left of the array, odd rows mirrored |
+| predec (complements and 2-to-4 predecoders) | 23.3 x 6.16 | 156.0 | 2, at the foot of the row strip |
+| din (data register and write driver) | 5.0 x 31.05 | 155.3 | 16, above the array |
+| dout (output stage) | 5.0 x 18.86 | 94.3 | 16, below the sense |
+
+The areas are the bounding boxes that signoff reports, with implants and rails past the shared
+edges. The four pictures below are `doc/rowdrv.png`, `doc/predec.png`, `doc/din.png` and
+`doc/dout.png` (`layout/png.py`).
+
+![rowdrv](rowdrv.png) ![predec](predec.png)
+
+![din](din.png) ![dout](dout.png)
 
 ## Results by corner
 
