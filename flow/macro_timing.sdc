@@ -3,16 +3,16 @@
 # at the same corners: build/macro_timing/read/spec/read and build/macro_timing/inreg/spec/inreg.
 #
 # read run            CLK to RWL (ns)  CLK to Q (ns)  first Q move (ns)
-#   tt_temp_-40            1.018          1.835            0.977
-#   tt_temp_125            1.111          1.915            1.073
-#   ss_hot_temp_-40        1.543          2.631            1.491
-#   ss_hot_temp_125        1.530          2.837            1.507
-#   ff_cold_temp_-40       0.739          1.273            0.715
-#   ff_cold_temp_125       0.847          1.378            0.820
-#   fs_cold_temp_-40       1.238          2.377            1.211
-#   fs_cold_temp_125       1.319          2.364            1.303
-#   sf_hot_temp_-40        0.888          1.503            0.836
-#   sf_hot_temp_125        0.978          1.653            0.933
+#   tt_temp_-40            1.078          1.954            1.100
+#   tt_temp_125            1.153          2.056            1.195
+#   ss_hot_temp_-40        1.614          2.790            1.668
+#   ss_hot_temp_125        1.591          3.024            1.671
+#   ff_cold_temp_-40       0.779          1.368            0.800
+#   ff_cold_temp_125       0.887          1.480            0.911
+#   fs_cold_temp_-40       1.310          2.522            1.371
+#   fs_cold_temp_125       1.378          2.520            1.460
+#   sf_hot_temp_-40        0.929          1.605            0.942
+#   sf_hot_temp_125        1.018          1.763            1.033
 #
 # inreg run      setup (ns)  hold (ns)
 #   tt               0.021      0.025
@@ -23,10 +23,10 @@
 
 # each figure rounded to the picosecond on its safe side
 # latest Q: the slowest discharging read (ss_hot_temp_125)
-set macro_clk_q_max_ns 2.837
+set macro_clk_q_max_ns 3.024
 # earliest Q: the first Q crossing of any read cycle (a held 1 falls as LAT opens with X
 # still precharged, so Q is invalid from this to the latest Q) (ff_cold_temp_-40)
-set macro_clk_q_min_ns 0.715
+set macro_clk_q_min_ns 0.800
 # input registers: worst setup (ss_hot) and worst hold (fs_cold)
 set macro_setup_ns 0.042
 set macro_hold_ns 0.042
