@@ -10,8 +10,8 @@
 * SE_B and PREX_B switch only in read cycles, PREW_B only in write cycles: REQ (WEQ) gates the
 * one term that holds both edges of each (TSO = TSE or TOFF, TPXO = TPX or TOFF2), so no edge is
 * left from the other term. TSO rises with the old TSE, after the registers have settled.
-* As run in benches/phases.py on the drawn blocks' loads: CLK-rise steps of 191, 155 and 160 ps
-* at ff_cold, SE_B at 90% 134 ps ahead of PRE_B and 171 ps ahead of PREX_B at ff_cold. In the
+* As run in benches/phases.py on the drawn blocks' loads: CLK-rise steps of 191, 162 and 163 ps
+* at ff_cold, SE_B at 90% 134 ps ahead of PRE_B and 203 ps ahead of PREX_B at ff_cold. In the
 * macro's read bench CLK rise to RWL is about 1.6 ns at ss_hot, over the 1.5 ns budget: REN waits
 * for TEND, and the chain's CLK-rise steps are bound by 150 ps at ff_cold, 2.1 times faster.
 *
@@ -41,8 +41,7 @@ XMN_dl5 D5 D4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.28 W=0.42 ad=0.1218 as=0.1218 
 * D5 -> D6
 XMP_dl6 D6 D5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.21 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl6 D6 D5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.21 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* D6 -> D9 (TEND): one step after PREX_B, less the NAND4 and driver that follow TEND; L=0.24
-* leaves 10 ps over the step at ff_cold with the drawn douts on PREX_B
+* D6 -> D9 (TEND): one step after PREX_B, less the NAND4 and driver that follow TEND
 XMP_dl7 D7 D6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.24 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_dl7 D7 D6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.24 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_dl8 D8 D7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.24 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -196,19 +195,20 @@ XMN_prewb PREW_B PWN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.5
 
 * TPXO = TPX or TOFF2 = not (TPXB and TOFF2B): rises at CLK rise with TPXB, falls at CLK fall
 * with TOFF2B
-* L=0.34 on TPXB's PMOS sets the CLK-rise step after SE_B without a chain stage, so TEND and
+* L=0.3 on TPXB's PMOS sets the CLK-rise step after SE_B without a chain stage, so TEND and
 * the wordline are not delayed
-XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.34 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_tpxo_t TPXO TPXB VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_tpxo_o TPXO TOFF2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMN_tpxo_o TPXO TOFF2B NTPXO VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMN_tpxo_t NTPXO TPXB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* PREX_B = REQ and TPXO: NAND2 then a 3.0/1.5 driver
+* PREX_B = REQ and TPXO: NAND2 then a 5.0/2.5 driver, for the drawn douts' line, so that PREX_B
+* rises midway between SE_B's fall and REN's rise
 XMP_pxb_t PXN TPXO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_pxb_q PXN REQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMN_pxb_t PXN TPXO NPXN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMN_pxb_q NPXN REQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XMP_prexb PREX_B PXN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN_prexb PREX_B PXN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP_prexb PREX_B PXN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN_prexb PREX_B PXN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * ---- access-side lines: NAND4 of TEND, RDONE, the cycle's enable and C0 or TLAT, then a driver ----
 * NMOS 2.5 in series (TEND, the last to rise, next to the output), PMOS 1.0 each: the rise of

@@ -1477,12 +1477,17 @@ n1 sits at VDD, so MP4 turns on when PRE_B is only about 20% down. Fix: PRE_B an
 chain stages later (TOFF2B from D18). Run: read at ff_cold, -40 C: 93.6 ps; 93.6 to 326 ps at
 every corner and both temperature ends.
 
-**The CLK-rise step from SE_B to PREX_B fell under 150 ps at ff_cold.** Seen: 136.5 ps against the
-row's 150 (152.1 ps in the CI run at cc0a0b1). Cause: PREX_B lost ctrl's 12.8 fF line capacitor;
-its strap and the drawn douts load it less. Attempts on the phases bench at ff_cold: TPXO's PMOS
-at L=0.36 gave 154.1 and 150.1 ps (the step after, PREX_B to REN, shrank as much); SE_B's NMOS
-pair at 8.0 gave 142.7 ps; both with L=0.34 gave 154.6 and 155.8 ps; adding L=0.24 on the TEND
-segment gave 154.6 and 160.2 ps, which was kept. The other corners' steps are 192 ps or more.
+**The CLK-rise steps around PREX_B moved at ff_cold.** Seen: with the blocks as schematics, SE_B
+to PREX_B fell to 136.5 ps against the row's 150 ps (152.1 ps in the CI run at cc0a0b1), because
+PREX_B lost ctrl's 12.8 fF line capacitor. Trials on the phases bench then lengthened TPXO's PMOS
+(L=0.34 to 0.36), widened SE_B's NMOS pair to 8.0 and put the TEND segment at L=0.24. Cause of a
+wrong turn: signoff hands a command bench its own cell's netlist only, so those phases runs had
+the rowdrv, predec, din and dout schematics. With their extractions (`make layout` now writes
+them with `signoff extract`, and the command benches read them), PREX_B's line in the drawn douts
+is heavier: SE_B to PREX_B 191.0 ps and PREX_B to REN 134.1 ps. Fix: PREX_B's driver 5.0/2.5 and
+TPXO's PMOS back at L=0.3, with SE_B's NMOS pair at 8.0 and TEND's segment at L=0.24 kept: 161.7
+and 163.5 ps at ff_cold (phases bench on the extracted blocks). The phases runs of this section
+before that fix, and the CLK to RWL attempts below, were on the schematic blocks.
 
 **CLK to RWL over its 1.5 ns budget at ss_hot.** Seen: 1.554 ns at ss_hot, 125 C with the re-cut
 schematics, 1.614 and 1.591 ns at -40 and 125 C with every periphery block drawn (the review
