@@ -133,10 +133,10 @@ stay outside CI, and their results are recorded in `doc/design-notes.md`:
 
 | where | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires (the drawn column's wire loads, for the schematic benches), wdrv, dout, wldrv, dff and ctrl. `nailrf.sp` (the top) and `nailrf_split.sp` (the same top with one supply port a block group, for the power split) are typed out by `gen_nailrf.py`, and `decoder.sp` by `gen_decoder.py`. |
-| `layout/` | `column.tcl`, the Magic script that draws the read column from the kit's device generators (`make layout` writes `build/layout/column.gds`), `sense.tcl`, the sense drawn from its device table, and `png.py`, which draws `doc/column.png` |
+| `cells/` | one block a file, hand-written SPICE: bitcell, sense, column, column_wires and sense_wires (the drawn column's wire loads, for the schematic benches), rowdrv, din (dff and wdrv), dout, dff and ctrl. `nailrf.sp` (the top, devices only), `nailrf_split.sp` (the same top with one supply port a block group, for the power split) and `nailrf_wires.sp` (the straps between blocks, which the benches place beside the macro) are typed out by `gen_nailrf.py`, and `predec.sp` by `gen_predec.py`. |
+| `layout/` | one Magic script a drawn block, from the kit's device generators: `column.tcl` (the read column, with `sense.tcl`), `rowdrv.tcl`, `predec.tcl`, `din.tcl` and `dout.tcl`; `make layout` writes `build/layout/BLOCK.gds` and the extractions that the command benches read. `png.py` draws `doc/BLOCK.png` |
 | `benches/` | plain ngspice decks and command benches, one a figure. `pattern.sp`, `pattern200.sp`, `read.sp` and `power.sp` are typed out by `gen_benches.py`. |
-| `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and the planted faults), `nailrf.limits.toml` (the locked limits, an equal copy), `column.toml` (the drawn column: DRC, LVS, extraction and a read through it alone) and `pending` (what is not met or not built yet) |
+| `signoff/` | `nailrf.toml` (cells, benches, the project's own rows and the planted faults), `nailrf.limits.toml` (the locked limits, an equal copy), one configuration a drawn block (`column.toml`, `rowdrv.toml`, `predec.toml`, `din.toml`, `dout.toml`: DRC, LVS, extraction and one row on the block alone) and `pending` (what is not met or not built yet) |
 | `tests/` | short tests of the project's measurement code, with their inputs in `tests/cases/` and the planted faults (patches applied to a copy) in `tests/faults/` |
 | `model/` | `nailrf.sv`, the real-number model, and `params/CORNER.svh`, its parameters at each corner (`make model-params`) |
 | `rtl/` | `nailrf_bist.sv`, the March C- self-test |
