@@ -4,21 +4,21 @@
 module nailrf #(
   // BEGIN typical: tt, 1.8 V, 27 C, written by benches/model.py from model/params/tt.svh
   parameter real VDD       = 1.8,         // V
-  parameter real V_PRE     = 1.1004,      // V, RBL as evaluation starts, the margin bench's lower level
-  parameter real V_TRIP    = 0.9513,      // V, RBL where y crosses VDD/2
-  parameter real V_REL     = 0.459928,    // V, RBL where RVG is released
-  parameter real C_BL      = 75.5799,     // fF, RBL with its cells and sense
-  parameter real C_VG      = 20.2062,     // fF, RVG with its cells and clamp
-  parameter real I_CELL    = 87.7859,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
-  parameter real V_EQ      = 0.013828,    // V, RBL's fall as u joins it after the hand-over, a held 0
-  parameter real V_MID     = 0.000307712, // V, RBL's rise from each other cell storing 1, its stack's midpoint
-  parameter real I_IDLE    = 1.9816e-05,  // uA, out of RBL in evaluation, every cell storing 0, no word line
-  parameter real I_SEL     = -8.36551e-06,// uA, added by the read cell storing 0, its stack half on
-  parameter real I_ONE     = 2.55363e-06, // uA, added by each other cell storing 1; below 0 leaks up
-  parameter real T_WL      = 0.0343739,   // ns, RWL 50% to the cell current's equivalent step
-  parameter real T_SENSE   = 0.55836,     // ns, RBL at V_TRIP to X 50%, the sense into dout
-  parameter real T_DOUT    = 0.08207,     // ns, X 50% to Q 50%, dout into a flip-flop input
-  parameter real T_CLK_RWL = 1.03792      // ns, CLK 50% to RWL 50%
+  parameter real V_PRE     = 1.1006,      // V, RBL as evaluation starts, the margin bench's lower level
+  parameter real V_TRIP    = 0.9509,      // V, RBL where y crosses VDD/2
+  parameter real V_REL     = 0.459906,    // V, RBL where RVG is released
+  parameter real C_BL      = 75.6071,     // fF, RBL with its cells and sense
+  parameter real C_VG      = 20.2063,     // fF, RVG with its cells and clamp
+  parameter real I_CELL    = 87.7844,     // uA, read stack, harmonic mean over V_PRE to V_TRIP
+  parameter real V_EQ      = 0.013789,    // V, RBL's fall as u joins it after the hand-over, a held 0
+  parameter real V_MID     = 0.000307186, // V, RBL's rise from each other cell storing 1, its stack's midpoint
+  parameter real I_IDLE    = 1.98354e-05, // uA, out of RBL in evaluation, every cell storing 0, no word line
+  parameter real I_SEL     = -2.50836e-06,// uA, added by the read cell storing 0, its stack half on
+  parameter real I_ONE     = 2.10635e-06, // uA, added by each other cell storing 1; below 0 leaks up
+  parameter real T_WL      = 0.0382937,   // ns, RWL 50% to the cell current's equivalent step
+  parameter real T_SENSE   = 0.57294,     // ns, RBL at V_TRIP to X 50%, the sense into dout
+  parameter real T_DOUT    = 0.11722,     // ns, X 50% to Q 50%, dout into a flip-flop input
+  parameter real T_CLK_RWL = 1.08678      // ns, CLK 50% to RWL 50%
   // END typical
 ) (
   input  logic        CLK, RE,
