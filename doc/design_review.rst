@@ -331,8 +331,8 @@ test or row would fail on it but it never failed, and open otherwise.
        runs that deck and takes its margin from the settled level; the model bench not rerun
      - rows margin, margin_sf_low_supply_cold, tracking; margin at tt, ss_hot, fs_cold 125 C and
        sf 1.62 V -40 C (design notes)
-     - partly closed: 3.26 ns window at ss_hot, 125 C; margin 101.8 mV worst (fs_cold, 125 C),
-       -12.6 to +15.1 mV against the ideal phases; cycles after power-up not in the datasheet yet
+     - closed: 3.26 ns window at ss_hot, 125 C; margin 101.8 mV worst (fs_cold, 125 C),
+       -12.6 to +15.1 mV against the ideal phases; the datasheet asks for two cycles after power-up
    * - R23
      - MN12 and MN6 called matched but not biased or drawn as a pair
      - MN13 cascodes MN6, MN12's drain is y; no common centroid
@@ -349,8 +349,8 @@ test or row would fail on it but it never failed, and open otherwise.
      - ``benches/standby.sp`` (bench standby, no row): the whole macro, CLK low, every latch from
        ``.ic``, averaged after 300 ns; the standby input is planned with the macro drawn whole
      - standby at tt and sf_hot (design notes); tests/test_standby_measure.py
-     - open: measured (204.5 uA at tt, 27 C; 206.5 uA at sf_hot), not yet in the datasheet and
-       no standby input
+     - open: measured and in the datasheet (204.5 uA at tt, 27 C; 206.5 uA at sf_hot); no
+       standby input yet
    * - T1
      - ``benches/phases.py`` accepts a late or never-falling wordline
      - RWL 4.6 ns late still gives t_clk_rwl_ns 1.00
@@ -387,10 +387,11 @@ test or row would fail on it but it never failed, and open otherwise.
      - datasheet swapped the skew supplies and quoted stale timing
      - fs_cold stated at 1.98 V; setup, hold and CLK to Q from before ctrl changed
      - moderate
-     - supplies corrected; the stretch row's reason in the README and signoff/pending; timing from
-       ``make macro-timing`` at 3d46ec7, before d54d7db loaded ctrl's replica P line with 22 fF
-     - ``doc/datasheet.md`` against this run
-     - open: timing to be rerun after d54d7db
+     - supplies corrected; the stretch row's reason in the README and signoff/pending; timing and
+       ``flow/macro_timing.sdc`` from the runs of ``make macro-timing`` at 4fbc234, every
+       periphery block drawn
+     - ``doc/datasheet.md`` against the read and inreg runs at 4fbc234
+     - closed: CLK to Q 0.800 to 3.024 ns; ctrl's PREX_B driver changed after (1b80d37)
    * - A1
      - plan: control lines longer than their drivers were sized for
      - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns

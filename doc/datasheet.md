@@ -57,8 +57,9 @@ margin, which leakage erodes while the read wordline is high. The hold bench hel
 ## Timing
 
 The figures below are measured at the macro's pins, with CLK driven through 50 ohm with 100 ps
-edges and each Q loaded by a sky130_fd_sc_hd__dfxtp_1 D pin plus 5 fF. The read column is the
-extracted layout. The other blocks are schematics with estimated wire loads.
+edges and each Q loaded by a sky130_fd_sc_hd__dfxtp_1 D pin plus 5 fF. The read column, the row
+drivers, the predecoders, din and dout are their extracted layouts. ctrl and the address
+registers are schematics, and the straps between blocks are estimates.
 
 | parameter | min | max | unit | where and run |
 |---|---|---|---|---|
@@ -67,8 +68,9 @@ extracted layout. The other blocks are schematics with estimated wire loads.
 | CLK high | | 500 | ns | holdlong, 125 C |
 | input setup to CLK rise | 0.042 | | ns | ss_hot; inreg bench, `make macro-timing` |
 | input hold after CLK rise | 0.042 | | ns | fs_cold; inreg bench, `make macro-timing` |
-| CLK rise to Q at 50% | 0.715 | 2.837 | ns | min at ff_cold, -40 C and max at ss_hot, 125 C; read bench, `make macro-timing` |
-| read access, RWL 50% to Q 50% | 0.531 | 1.307 | ns | ff_cold, 125 C and ss_hot, 125 C; read bench |
+| CLK rise to Q at 50% | 0.800 | 3.024 | ns | min at ff_cold, -40 C and max at ss_hot, 125 C; read bench, `make macro-timing` |
+| CLK rise to RWL at 50% | 0.779 | 1.614 | ns | ff_cold, -40 C and ss_hot, -40 C; read bench |
+| read access, RWL 50% to Q 50% | 0.589 | 1.433 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
 
 Q is not valid between the earliest and the latest CLK-to-Q of a read, on every read, including a
 read that returns the word already on Q. Sample it after the latest CLK-to-Q (at the next rising
@@ -80,15 +82,17 @@ stage is a clocked inverter from X to Q that opens when LAT rises, shortly after
 is still precharged. A Q that held 1 therefore falls to 0 as LAT opens and rises again only when X
 falls. A stored 0 gives no edge at all and is known only once the latest discharge time has passed,
 so holding the old word on Q until the new one is known would need a strobe at the slowest read
-time and would slow every read to it. The earliest CLK-to-Q (0.715 ns) is that first edge, a held 1
-falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (2.837 ns) is CLK to the read
-wordline (1.530 ns) plus the slowest access (1.307 ns), both at ss_hot, 125 C.
+time and would slow every read to it. The earliest CLK-to-Q (0.800 ns) is that first edge, a held 1
+falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (3.024 ns) is CLK to the read
+wordline (1.591 ns) plus the slowest access (1.433 ns), both at ss_hot, 125 C.
 
-The figures come from `make macro-timing` at commit 3d46ec7, on the extracted column in the macro
-at the five corners and both temperature ends. `flow/macro_timing.py` writes them into
+The figures come from the runs of `make macro-timing` at commit 4fbc234 (the read bench at the five
+corners and both temperature ends, the inreg bench at the five corners), with every periphery
+block extracted. The inreg bench still times the dff schematic, so the data registers' setup and
+hold do not yet include the drawn din's slower clock wiring. `flow/macro_timing.py` writes them into
 `flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro
-against them. The access column is the same run's read bench, and the CI run's read bench gives
-the same figures.
+against them. The access and CLK-to-RWL rows come from the same read runs. ctrl changed after
+4fbc234 (PREX_B's driver, commit 1b80d37); the CI run's read bench is on the final ctrl.
 
 ## Self-test
 
