@@ -13,10 +13,11 @@
 SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# A whole-macro ngspice run holds about 3 GB (the kit's device subcircuits carry their binned
-# models into each of 3,500 devices); eight at once ran out of 24 GB. Cores for signoff run: one a
-# 3.5 GB of available memory, at most the cores there are.
-JOBS ?= $(shell $(PY) -c "import os; m=[int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]/2**20; print(max(1, min(os.cpu_count(), int(m // 3.5))))")
+# A whole-macro ngspice run holds about 3.5 GB with the drawn blocks extracted (the kit's device
+# subcircuits carry their binned models into each of 3,500 devices), and the model bench runs one
+# beside a block deck (about 4.5 GB); six jobs at once ran out of 23 GB. Cores for signoff run: one
+# a 4.5 GB of available memory, at most the cores there are.
+JOBS ?= $(shell $(PY) -c "import os; m=[int(l.split()[1]) for l in open('/proc/meminfo') if l.startswith('MemAvailable')][0]/2**20; print(max(1, min(os.cpu_count(), int(m // 4.5))))")
 B ?= pattern
 C ?= tt
 
