@@ -107,7 +107,7 @@ The column is 5.0 um wide and 103.8 um tall.
 You need the machine's sign-off command, `signoff` (see `signoff help`), with ngspice, Magic,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and the SKY130 kit under
 `$PDK_ROOT`. Set up and run the main job (the read and write pattern on the whole macro at tt, with
-the drawn column extracted) with:
+the drawn blocks extracted) with:
 
     make setup && make
 
@@ -116,7 +116,7 @@ Run the tests, as CI does, with:
     make test
 
 `make test` runs the generator checks, the short tests of the project's measurement code, the
-drawn column, the self-test's flow, and then `signoff run` whole on each configuration in
+drawn blocks, the self-test's flow, and then `signoff run` whole on each configuration in
 `signoff/`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every row that failed stands in `signoff/pending`.
 
