@@ -429,9 +429,10 @@ test or row would fail on it but it never failed, and open otherwise.
      - plan: CI time would double
      - flat extraction and pattern, 60 to 90 min estimated
      - serious
-     - plan for the macro drawn whole; not built
+     - four leaf configurations (about 3 min together); five jobs of 4.5 GB after a model run was
+       killed at six; no flat run yet
      - ``.ci/run`` wall time
-     - open
+     - open for the assembly: 44 min 45 s at 1e0058c with every periphery block drawn
    * - A6
      - plan: the first standby proposal turned MP3 into a diode
      - SLEEP with PRE and PRE_B low: RBL 1.674 V at tt against 1.129 V

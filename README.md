@@ -28,64 +28,73 @@ logic simulations. `doc/datasheet.md` tells you how to use the macro.
 
 ## Results
 
-All figures below come from one CI run (`.ci/run` on a clean clone of commit cc0a0b1, with an
-empty HOME). It ran `signoff run -j 6` whole on both configurations in `signoff/`. Both ended
-SIGNOFF PASS. `signoff/nailrf.toml` met 37 of 37 rows and caught all five planted faults. CI took
-38 min 52 s on 8 cores.
+All figures below come from one CI run (`.ci/run` on a clean clone of commit 1e0058c, with an
+empty HOME). It ran `signoff run -j 5` whole on the six configurations in `signoff/`. The five
+drawn-block configurations (column, rowdrv, predec, din, dout) ended SIGNOFF PASS.
+`signoff/nailrf.toml` ended SIGNOFF OPEN: 38 of 40 rows met, the two misses (power and CLK to RWL)
+stand in `signoff/pending`, and all five planted faults were caught. CI took 44 min 45 s on 8 cores (the new block configurations cost about 3 min: rowdrv 2 min 44 s, as it extracts the column for its load, the others 13 s or less).
 
-The read column is its extracted layout (capacitance only). Every other block is its schematic
-with estimated wire loads. The tracking and loop benches use the column's schematic with the drawn
-column's wire loads. "tt" is 1.8 V at 27 C. The worst case is taken over tt, ss_hot, ff_cold,
-fs_cold and sf_hot, at -40 and 125 C where the row asks for both.
+The read column, the row drivers, the predecoders, din and dout are their extracted layouts
+(capacitance only). ctrl, the address registers and the sense in the tracking and loop benches are
+schematics, and the straps between blocks are estimates (`cells/nailrf_wires.sp`). "tt" is 1.8 V
+at 27 C. The worst case is taken over tt, ss_hot, ff_cold, fs_cold and sf_hot, at -40 and 125 C
+where the row asks for both.
 
-| row | limit | tt | worst (where) | source | state |
-|---|---|---|---|---|---|
-| pattern at 100 MHz, bits wrong of 768 | 0 | 0 | 0 (all five corners) | extracted column in the macro | met |
-| pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | extracted column in the macro | met |
-| read access, RWL 50% to Q 50% | 2.0 ns | 0.816 / 0.804 ns (-40 / 125 C) | 1.307 ns (ss_hot, 125 C) | extracted column in the macro | met |
-| read access (stretch) | 1.2 ns | as above | 1.307 ns (ss_hot, 125 C) | extracted column in the macro | missed |
-| bitline noise margin, settled | 80 mV | 203 / 122 mV | 97.6 mV (fs_cold, 125 C) | extracted column | met |
-| hold at 125 C, output bits flipped | 0 | 0 | 0 | extracted column | met |
-| read bitline swing | 0.9 V | 0.770 / 0.718 V | 0.819 V (sf_hot, 125 C) | extracted column in the macro | met |
-| margin, mean minus 3 sigma of 40 draws | 40 mV | 130.4 mV | tt only | extracted column | met |
-| tracking, correlation of Vpre with VDD - abs(Vth) of MP3, 40 draws | 0.6 | 0.959 | tt only | schematic column | met |
-| average power, 100 MHz, write and read alternating | 1.0 mW | 0.866 mW | tt only | extracted column in the macro | met |
-| precharge loop phase margin | 45 deg | 89.6 / 88.2 deg | 66.1 deg (fs_cold, -40 C) | schematic column | met |
-| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 2.57 / 3.00 ns | 4.75 ns (ss_hot, 125 C) | extracted column | met |
-| model access against the extracted transistors' | 15 % | 2.21 % | 3.52 % (ff_cold) | model against extracted column in the macro | met |
-| self-test around the model, checks that fail | 0 | 0 | no corner | model (Icarus) | met |
-| self-test reset, unknown outputs after reset | 0 | 0 | no corner | RTL (Icarus) | met |
-| self-test flow, worst setup / hold slack at 100 MHz, 5% derate | 0 ns | | 3.315 / 0.154 ns (ss -40 C / ff -40 C) | routed self-test (ORFS) | met |
-| self-test flow, violations after detailed routing | 0 | | 0 | routed self-test (ORFS) | met |
+| row | limit | tt | worst (where) | state |
+|---|---|---|---|---|
+| pattern at 100 MHz, bits wrong of 768 | 0 | 0 | 0 (all five corners) | met |
+| pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | met |
+| read access, RWL 50% to Q 50% | 2.0 ns | 0.880 / 0.900 ns (-40 / 125 C) | 1.430 ns (ss_hot, 125 C) | met |
+| read access (stretch) | 1.2 ns | as above | 1.430 ns (ss_hot, 125 C) | missed |
+| bitline noise margin, settled | 80 mV | 207.7 / 127.8 mV | 100.8 mV (fs_cold, 125 C) | met |
+| hold at 125 C, output bits flipped | 0 | 0 | 0 | met |
+| read bitline swing | 0.9 V | 0.774 / 0.709 V | 0.812 V (sf_hot, -40 C) | met |
+| margin, mean minus 3 sigma of 40 draws | 40 mV | 135.1 mV | tt only | met |
+| tracking, correlation of Vpre with VDD - abs(Vth) of MP3, 40 draws | 0.6 | 0.937 | tt only | met |
+| average power, 100 MHz, write and read alternating | 1.0 mW | 1.151 mW | tt only | missed, pending |
+| precharge loop phase margin | 45 deg | 83.2 / 86.4 deg | 62.0 deg (fs_cold, -40 C) | met |
+| precharge start-up from 0 V, settle to 10 mV | 5.0 ns | 2.58 / 3.00 ns | 4.75 ns (ss_hot, 125 C) | met |
+| model access against the transistors' | 15 % | 4.03 % | 5.28 % (sf_hot) | met |
+| self-test around the model, checks that fail | 0 | 0 | no corner | met |
+| self-test reset, unknown outputs after reset | 0 | 0 | no corner | met |
+| self-test flow, worst setup / hold slack at 100 MHz, 5% derate | 0 ns | | 3.086 / 0.155 ns | met |
+| self-test flow, violations after detailed routing | 0 | | 0 | met |
 
-The project's own rows (`signoff/nailrf.toml`) are met in the same run:
+The project's own rows (`signoff/nailrf.toml`) in the same run:
 
-| row | limit | worst (where) |
-|---|---|---|
-| stray or missed wordlines over the 7-to-8 and 15-to-0 address steps | 0 | 0 |
-| each CLK-rise and CLK-fall phase step | 150 ps | 152.1 ps (SE_B to PREX_B, ff_cold) |
-| SE_B high ahead of PRE_B falling at CLK fall | 50 ps | 58.0 ps (ff_cold) |
-| SE_B high ahead of PREX_B falling at CLK fall | 50 ps | 107.5 ps (ff_cold) |
-| SE_B, PREX_B or PREW_B switching in a cycle that does not use it | 0 | 0 |
-| write, WWL 50% to the cell flipped | 1.0 ns | 0.292 ns (ss_hot) |
-| read errors, and Q holding through write and idle cycles | 0 | 0 |
-| CLK held high at 125 C, time Q holds | 1000 ns | the whole 2 us run at every corner |
-| a write of another row lowering a floating RBL | 27 mV | 11.0 mV (ff_cold, 125 C) |
-| margin at sf, 1.62 V, -40 C | 80 mV | 100.9 mV |
+| row | limit | worst (where) | state |
+|---|---|---|---|
+| CLK rise to the addressed RWL | 1.5 ns | 1.602 ns (ss_hot, -40 C) | missed, pending |
+| replica's address slack against the real P lines | 100 ps | 273 ps (ff_cold, -40 C) | met |
+| SE_B high ahead of MP4's turn-on at CLK fall | 50 ps | 101 ps (ff_cold, -40 C) | met |
+| stray or missed wordlines over the 7-to-8 and 15-to-0 address steps | 0 | 0 | met |
+| each CLK-rise and CLK-fall phase step | 150 ps | 161.7 ps (ff_cold) | met |
+| SE_B high ahead of PRE_B and PREX_B falling at CLK fall | 50 ps | 134 ps (ff_cold) | met |
+| gated lines switching in a cycle that does not use them | 0 | 0 | met |
+| write, WWL 50% to the cell flipped, drawn din | 1.0 ns | 0.311 ns (ss_hot) | met |
+| read errors, and Q holding through write and idle cycles | 0 | 0 | met |
+| CLK held high at 125 C, time Q holds | 1000 ns | the whole 2 us run at every corner | met |
+| a write of another row lowering a floating RBL | 27 mV | 11.0 mV (ff_cold, 125 C) | met |
+| margin at sf, 1.62 V, -40 C | 80 mV | 104.6 mV | met |
 
-The five planted faults are a write-driver gate slip, a WBL strap drawn beside RBL, the divider's
-MN5 drawn at half its length, the trip sink's gates drawn on VSS, and the self-test's first failure
-overwritten by a later one. Each is caught by the row it aims at. The trip-sink fault is caught by
-6 mV only (73.7 mV against the 80 mV margin row). `signoff/column.toml` passes DRC in both decks,
-LVS, and a read through the extracted column alone at the five corners. `signoff/pending` is empty.
-Outside CI, the self-test drove the transistor macro through ngspice's d_cosim at commit cc0a0b1
-(`make bist-spice`, tt) and reached DONE at 1670.2 ns with FAIL low.
+Each drawn block's own row, from its configuration: rowdrv RSELB to far-end RWL 0.132 ns (0.15 ns
+budget, ss_hot), predec address to P line 0.461 ns (0.5 ns, ss_hot), din WDEN to the write line
+at 10% 0.281 ns (0.4 ns, fs_cold), dout X to Q 0.160 ns (0.2 ns, ss_hot).
 
-The read access misses its 1.2 ns stretch row by 0.107 ns at ss_hot, 125 C. Most of the read is
+The five planted faults are a write-driver gate slip (drawn into din), a WBL strap drawn beside
+RBL, the divider's MN5 drawn at half its length, the trip sink's gates drawn on VSS, and the
+self-test's first failure overwritten by a later one. Each is caught by the row it aims at.
+
+Power is over its limit because the drawn din and dout carry their wiring: din takes 0.243 mW
+(each register's clock nets carry 8 to 10 fF of wire in the 31 um tile) and dout 0.136 mW, against
+about 0.11 and 0.067 mW as schematics. CLK to RWL is over its budget because REN waits for ctrl's
+delay chain, whose steps are set at ff_cold. Both stand in `signoff/pending` with their figures.
+
+The read access misses its 1.2 ns stretch row by 0.230 ns at ss_hot, 125 C. Most of the read is
 the rise of the sense node y, and the start-up row (4.75 ns against 5.0 ns) bounds a wider sense
 PMOS. `doc/design-notes.md` records each attempt.
 
-Q is not valid between the earliest (0.715 ns) and the latest (2.837 ns) CLK-to-Q of a read,
+Q is not valid between the earliest (0.800 ns) and the latest (3.024 ns) CLK-to-Q of a read,
 because a held 1 falls as the output stage opens and returns when the bit is read. The datasheet
 explains it.
 

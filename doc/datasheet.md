@@ -146,19 +146,22 @@ holds 456 cells without fill (3541 um2, 45 % utilised) in a 92.1 by 92.1 um die.
 ## Power
 
 Average supply power at tt (1.8 V, 27 C), 100 MHz, with write and read cycles alternating and
-the data changing, is 0.866 mW against the 1.0 mW limit. It is measured on the extracted column in
-the macro by the power bench in the CI run named under "Results by corner". The same run prints
-each block group's share:
+the data changing, is 1.151 mW, over the 1.0 mW limit (a pending row). It is measured with the
+read column, row drivers, predecoders, din and dout extracted, by the power bench in the CI run
+at commit 1e0058c. The same run prints each block group's share:
 
 | block group | mW |
 |---|---|
-| read columns (16 cells and the sense each) | 0.386 |
-| phase generator (ctrl), with the phase lines it drives | 0.234 |
-| input registers (26) | 0.085 |
-| output stages (dout) | 0.067 |
-| write drivers | 0.056 |
-| decoders | 0.024 |
-| wordline drivers | 0.014 |
+| read columns (16 cells and the sense each) | 0.383 |
+| phase generator (ctrl), with the phase lines it drives | 0.285 |
+| din (data registers and write drivers, 16) | 0.243 |
+| output stages (dout) | 0.136 |
+| enable and address registers (10) | 0.045 |
+| predecoders | 0.036 |
+| row drivers | 0.022 |
+
+The drawn din and dout cost most of the rise from 0.866 mW with their schematics: each data
+register's clock nets carry 8 to 10 fF of wire in the 31 um din tile.
 
 The sense's precharge, divider and trip are switched in every cycle, since every column is
 precharged in every cycle. The sense output (SE_B) and the digit-line release (PREX_B) switch only in

@@ -1519,3 +1519,10 @@ all-bit address steps and the CLK-rise steps.
 The din and dout scripts place the kit's devices from a table of rows and give each net one met3
 track in each channel between rows, with risers in met4. They are longer than the column's
 script (about 560 lines each) and the tracks are assigned by the script, not drawn one by one.
+
+**A model run was killed in CI.** Seen: the first CI run of this step (clean clone of d6d6b22)
+ended SIGNOFF FAIL with the model bench's macro read killed (-9) at two corners. Cause: six jobs
+at once, and the model bench ran three decks, one of them the whole macro, about 5.5 GB. Fix: the
+model bench runs two decks at once and the Makefile gives signoff one job per 4.5 GB available (5
+on this machine). The CI run at 1e0058c took 44 min 45 s and ended SIGNOFF OPEN on nailrf.toml
+(power 1.151 mW and CLK to RWL 1.602 ns pending), SIGNOFF PASS on the five block configurations.
