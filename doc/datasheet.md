@@ -209,7 +209,8 @@ edges. The four pictures below are `doc/rowdrv.png`, `doc/predec.png`, `doc/din.
 ## Results by corner
 
 Every figure in this section comes from one CI run (`.ci/run`, `signoff run` whole) on a clean
-clone of commit cc0a0b1. The supplies are 1.8 V at tt, 1.62 V at ss_hot and fs_cold, and 1.98 V at
+clone of commit cc0a0b1, when only the column was drawn. The worst cases with every periphery
+block drawn are in the README's results (CI at 1e0058c); this table has not been redone from them. The supplies are 1.8 V at tt, 1.62 V at ss_hot and fs_cold, and 1.98 V at
 ff_cold and sf_hot. Figures are at -40 and 125 C where two are given, else at the corner's own
 temperature (tt 27 C, ss_hot and sf_hot 125 C, ff_cold and fs_cold -40 C). The source column says
 whether the figure comes from the extracted column, a schematic or the model, and which bench made
