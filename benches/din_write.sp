@@ -13,7 +13,7 @@ Rd d_s d 1k
 
 * write phases through 300 ohm, 100 ps edges: PREW_B high from CLK rise to after WDEN falls;
 * WDEN and the written row's WWL high 1.2 to 5.2 ns after CLK rise, as ctrl raises WDEN with
-* the replica's decode (CLK to far-end RWL 1.49 ns at ss_hot), after the register's DB has
+* the replica's decode, after the register's DB has
 * settled (0.81 ns after CLK at fs_cold, extracted din)
 Vprew prew_s 0 pwl(0 0 1.05n 0 1.15n {vdd} 6.35n {vdd} 6.45n 0 11.05n 0 11.15n {vdd} 16.35n {vdd} 16.45n 0)
 Rprew prew_s prew_b 300
