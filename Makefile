@@ -74,8 +74,8 @@ clean:
 
 # The self-test's flow: stock ORFS on sky130hd at 100 MHz, work area build/flow/
 #   make flow           routed and finished nailrf_bist (about 2 minutes on 2 cores)
-#   make macro-timing   flow/macro_timing.sdc from the read bench (one whole-macro run at a time)
-#                       and the inreg bench at every corner (about an hour)
+#   make macro-timing   flow/macro_timing.sdc from the read and inreg benches at every corner and
+#                       both temperature ends, JOBS runs at a time (about an hour)
 MACRO_CORNERS := tt,ss_hot,ff_cold,fs_cold,sf_hot
 
 .PHONY: flow macro-timing model-params
@@ -84,8 +84,8 @@ flow:
 	bash flow/run.sh
 
 macro-timing: layout
-	signoff sim -j 1 --out build/macro_timing/read --corner $(MACRO_CORNERS) signoff/nailrf.toml read
-	signoff sim -j 2 --out build/macro_timing/inreg --corner $(MACRO_CORNERS) signoff/nailrf.toml inreg
+	signoff sim -j $(JOBS) --out build/macro_timing/read --corner $(MACRO_CORNERS) signoff/nailrf.toml read
+	signoff sim -j $(JOBS) --out build/macro_timing/inreg --corner $(MACRO_CORNERS) signoff/nailrf.toml inreg
 	$(PY) flow/macro_timing.py --read build/macro_timing/read/spec/read \
 	    --inreg build/macro_timing/inreg/spec/inreg flow/macro_timing.sdc
 

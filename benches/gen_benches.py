@@ -7,8 +7,9 @@ The decks are generated: edit this script, not them.
 Stimulus: CLK through 50 ohm with 100 ps edges; each input changes T_LAUNCH after the CLK rise that
 launches it, with a 100 ps edge, through R_SRC. T_LAUNCH is below the fastest clock-to-Q of
 sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty (0.166 ns at ff_n40C_1v95, smallest load), so the
-registers' hold is exercised at every corner. Each Q is loaded with C_Q: the D pin of dfxtp_1
-(1.68 fF at tt_025C_1v80) plus 5 fF.
+registers' hold is exercised at every corner. In the read bench each Q drives the D pin of a
+kit sky130_fd_sc_hd__dfxtp_1 plus 5 fF; the other decks load it with C_Q, that pin's 1.68 fF
+(tt_025C_1v80) plus 5 fF.
 """
 import pathlib
 import sys
@@ -21,6 +22,7 @@ T_EDGE = 0.1      # ns, clock and input edges
 T_LAUNCH = 0.15   # ns after CLK rise
 R_SRC = "1k"      # input source resistance
 C_Q = "6.7f"      # Q load
+C_Q_WIRE = "5f"   # Q load beside the read bench's flip-flop
 T_IDLE = 10.0     # ns of CLK low before the first rising edge: first precharge from power-up
 
 
@@ -116,6 +118,21 @@ def dut_lines():
              + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + ["VDD", "0"])
     lines = ["XDUT " + " ".join(ports) + " nailrf", "* straps between the blocks", wires_instance()]
     lines += [f"CQ{b} Q{b} 0 {C_Q}" for b in range(N_BITS)]
+    return lines
+
+
+def read_dut_lines():
+    """The macro with each Q on the D pin of a kit flip-flop plus C_Q_WIRE. The flip-flops take
+    the clock source through their own 50 ohm, so the macro's CLK pin carries only its own load."""
+    ports = (["CLK", "RE"] + [f"RA{i}" for i in range(4)] + ["WE"] + [f"WA{i}" for i in range(4)]
+             + [f"D{b}" for b in range(N_BITS)] + [f"Q{b}" for b in range(N_BITS)] + ["VDD", "0"])
+    lines = [".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+             "XDUT " + " ".join(ports) + " nailrf", "* straps between the blocks", wires_instance(),
+             "* the next stage: a flip-flop's D pin and 5 fF of wire on each Q",
+             "RCLK_NEXT clk_src clk_next 50"]
+    for b in range(N_BITS):
+        lines.append(f"XNEXT{b} clk_next Q{b} 0 0 VDD VDD qnext{b} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"CQ{b} Q{b} 0 {C_Q_WIRE}")
     return lines
 
 
@@ -416,7 +433,7 @@ def read_deck(dut=None):
     lines = header("read: access and swing on discharging reads, near and far rows")
     lines += s.sources() + ["", "* macro, rows read " + " ".join(map(str, READ_ROWS)) + "; row 0 holds 1 on even bits, row 15",
                             "* on odd bits; the other cells store 1 in bits 0, 1, 4, 5, .. and 0 in bits 2, 3, 6, 7, .."]
-    lines += dut(s) if dut else dut_lines() + ic_lines(contents) + threshold_lines()
+    lines += dut(s) if dut else read_dut_lines() + ic_lines(contents) + threshold_lines()
     lines.append("")
     lines.append("* t_access_ns: worst RWL 50% to Q 50% of a 1 after 0 on the stored-1 background; swing_v:")
     lines.append("* worst RBL at RWL 50% less the lowest RBL of the access phase, every discharging read")

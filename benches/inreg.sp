@@ -1,5 +1,9 @@
 inreg: setup and hold of the macro's input registers at the CLK and D pins
 
+* 10 ps steps and KLU with device bypass, for run time: at tt with dff registers, 10 ps steps moved
+* the figures under 0.1 ps from 5 ps steps, and KLU with bypass under 0.01 ps at 20 ps steps
+.option klu bypass=1
+
 * supply
 Vdd vdd 0 {vdd}
 
@@ -7,6 +11,11 @@ Vdd vdd 0 {vdd}
 * loads the old word, the rise at 6 ns (source at 50 % at 6.00 ns) is the edge under test
 Vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd})
 Rclk clk_s clk 50
+
+* straps of the lines that the bench carries, as in cells/nailrf_wires.sp
+Cw_clk clk 0 38f
+Cw_wden wden 0 38f
+Cw_prew_b prew_b 0 38f
 
 * data under test: old word, new word from tn_*, old word again from to_*, 100 ps edges, 1 kohm
 .param tn_ra0=4n to_ra0=20n tn_ra1=4n to_ra1=20n tn_d0=4n to_d0=20n tn_d1=4n to_d1=20n
@@ -19,14 +28,15 @@ Rd0 d0_s d0 1k
 Vd1 d1_s 0 pwl(0 {vdd} {tn_d1} {vdd} {tn_d1+0.1n} 0 {to_d1} 0 {to_d1+0.1n} {vdd})
 Rd1 d1_s d1 1k
 
-* registers under test: RA0 (D rising) and RA1 (falling) drive the read predecoder, D0 (rising) and
-* D1 (falling) a write driver, so both edges and both loads are searched at once
+* registers under test: RA0 (D rising) and RA1 (falling) drive the read predecoder, D0 (rising)
+* and D1 (falling) are the registers of two drawn din blocks with their write drivers, so both
+* edges and both loads are searched at once
 XREG_RA0 ra0 clk q_ra0 q_ra0_b vdd 0 dff
 XREG_RA1 ra1 clk q_ra1 q_ra1_b vdd 0 dff
-XREG_D0 d0 clk q_d0 q_d0_b vdd 0 dff
-XREG_D1 d1 clk q_d1 q_d1_b vdd 0 dff
+XDIN_D0 d0 clk wden prew_b wbl0 wblb0 vdd 0 din
+XDIN_D1 d1 clk wden prew_b wbl1 wblb1 vdd 0 din
 
-* the other 22 registers on CLK, inputs held low
+* the other ten registers on CLK, inputs held low
 XREG_RE 0 clk req req_b vdd 0 dff
 XREG_WE 0 clk weq weq_b vdd 0 dff
 XREG_RA2 0 clk raq2 raq2_b vdd 0 dff
@@ -35,20 +45,22 @@ XREG_WA0 0 clk waq0 waq0_b vdd 0 dff
 XREG_WA1 0 clk waq1 waq1_b vdd 0 dff
 XREG_WA2 0 clk waq2 waq2_b vdd 0 dff
 XREG_WA3 0 clk waq3 waq3_b vdd 0 dff
-XREG_D2 0 clk dq2 dq2_b vdd 0 dff
-XREG_D3 0 clk dq3 dq3_b vdd 0 dff
-XREG_D4 0 clk dq4 dq4_b vdd 0 dff
-XREG_D5 0 clk dq5 dq5_b vdd 0 dff
-XREG_D6 0 clk dq6 dq6_b vdd 0 dff
-XREG_D7 0 clk dq7 dq7_b vdd 0 dff
-XREG_D8 0 clk dq8 dq8_b vdd 0 dff
-XREG_D9 0 clk dq9 dq9_b vdd 0 dff
-XREG_D10 0 clk dq10 dq10_b vdd 0 dff
-XREG_D11 0 clk dq11 dq11_b vdd 0 dff
-XREG_D12 0 clk dq12 dq12_b vdd 0 dff
-XREG_D13 0 clk dq13 dq13_b vdd 0 dff
-XREG_D14 0 clk dq14 dq14_b vdd 0 dff
-XREG_D15 0 clk dq15 dq15_b vdd 0 dff
+
+* the other fourteen din blocks on CLK, D held low
+XDIN_D2 0 clk wden prew_b wbl2 wblb2 vdd 0 din
+XDIN_D3 0 clk wden prew_b wbl3 wblb3 vdd 0 din
+XDIN_D4 0 clk wden prew_b wbl4 wblb4 vdd 0 din
+XDIN_D5 0 clk wden prew_b wbl5 wblb5 vdd 0 din
+XDIN_D6 0 clk wden prew_b wbl6 wblb6 vdd 0 din
+XDIN_D7 0 clk wden prew_b wbl7 wblb7 vdd 0 din
+XDIN_D8 0 clk wden prew_b wbl8 wblb8 vdd 0 din
+XDIN_D9 0 clk wden prew_b wbl9 wblb9 vdd 0 din
+XDIN_D10 0 clk wden prew_b wbl10 wblb10 vdd 0 din
+XDIN_D11 0 clk wden prew_b wbl11 wblb11 vdd 0 din
+XDIN_D12 0 clk wden prew_b wbl12 wblb12 vdd 0 din
+XDIN_D13 0 clk wden prew_b wbl13 wblb13 vdd 0 din
+XDIN_D14 0 clk wden prew_b wbl14 wblb14 vdd 0 din
+XDIN_D15 0 clk wden prew_b wbl15 wblb15 vdd 0 din
 
 * phase generator on CLK, idle (RE and WE low)
 XCTRL clk req weq pre pre_b se_b prex_b lat ren wen wden prew_b vdd 0 ctrl
@@ -63,10 +75,8 @@ Cw_rp1_0 rp1_0 0 22f
 Cw_rp1_1 rp1_1 0 22f
 Cw_rp1_2 rp1_2 0 22f
 Cw_rp1_3 rp1_3 0 22f
-XWD0 wbl0 wblb0 q_d0 wden prew_b vdd 0 wdrv
-XWD1 wbl1 wblb1 q_d1 wden prew_b vdd 0 wdrv
 
-.save v(vdd) v(clk) v(ra0) v(ra1) v(d0) v(d1) v(q_ra0) v(q_ra1) v(q_d0) v(q_d1)
+.save v(vdd) v(clk) v(ra0) v(ra1) v(d0) v(d1) v(q_ra0) v(q_ra1) v(xdin_d0.dq) v(xdin_d1.dq)
 
 .control
 * edge under test at the clock source; search bounds: the low end fails, the high end passes
@@ -115,7 +125,12 @@ foreach r ra0 ra1 d0 d1
   alterparam to_$r = 20n
 end
 reset
-tran 5p 10.5n
+tran 10p 10.5n
+* Q of each register under test: the dff's pin, the din's inner DQ
+let qv_ra0 = v(q_ra0)
+let qv_ra1 = v(q_ra1)
+let qv_d0 = v(xdin_d0.dq)
+let qv_d1 = v(xdin_d1.dq)
 meas tran vsup find v(vdd) at=1n
 let vh = vsup/2
 let tck = -1
@@ -127,9 +142,9 @@ let tcq_worst = 0
 foreach r ra0 ra1 d0 d1
   let tq = -1
   if sign_$r gt 0
-    meas tran tq when v(q_$r)=$&vh rise=1 from=4.5n
+    meas tran tq when qv_$r=$&vh rise=1 from=4.5n
   else
-    meas tran tq when v(q_$r)=$&vh fall=1 from=4.5n
+    meas tran tq when qv_$r=$&vh fall=1 from=4.5n
   end
   if tq lt 0
     let errors = errors + 1
@@ -175,7 +190,12 @@ while search lt 2
       end
     end
     reset
-    tran 5p 10.5n
+    tran 10p 10.5n
+    * Q of each register under test: the dff's pin, the din's inner DQ
+    let qv_ra0 = v(q_ra0)
+    let qv_ra1 = v(q_ra1)
+    let qv_d0 = v(xdin_d0.dq)
+    let qv_d1 = v(xdin_d1.dq)
     let tck = -1
     meas tran tck when v(clk)=$&vh rise=1 from=4.5n
     if tck lt 0
@@ -190,8 +210,8 @@ while search lt 2
       * a capture passes when Q is past vdd/2 by 1.1 times its settled clock-to-Q and still
       * holds the new word 4.4 ns after the edge
       let t_late = tck + 1.1*tcq_$r
-      meas tran q_late find v(q_$r) at=$&t_late
-      meas tran q_end find v(q_$r) at=10.4n
+      meas tran q_late find qv_$r at=$&t_late
+      meas tran q_end find qv_$r at=10.4n
       let pass = ((q_late - vh)*sign_$r gt 0) * ((q_end - vh)*sign_$r gt 0)
       if k = -2
         if pass

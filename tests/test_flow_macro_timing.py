@@ -1,14 +1,17 @@
 """Short tests of the macro timing generator (flow/macro_timing.py) on run logs in tests/cases."""
 import pathlib
+import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "flow"))
 import macro_timing as mt  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def read_folder(tmp_path, delays, broken=None, drop=None, garble=None):
@@ -37,17 +40,19 @@ def read_folder(tmp_path, delays, broken=None, drop=None, garble=None):
 
 
 def inreg_folder(tmp_path, timing, broken=None):
-    """Inreg runs at every corner: timing[corner] = (setup_ns, hold_ns)."""
+    """Inreg runs at every corner and temperature: timing[run] = (setup_ns, hold_ns)."""
     folder = tmp_path / "inreg"
     template = (CASES / "flow_inreg_run.log").read_text()
     for corner in mt.CORNERS:
-        setup, hold = timing.get(corner, (0.03, 0.04))
-        text = (template.replace("3.1250000000e-02", f"{setup:.10e}")
-                .replace("4.1020000000e-02", f"{hold:.10e}"))
-        if corner == broken:
-            text = (CASES / "flow_inreg_garbled.log").read_text()
-        (folder / corner).mkdir(parents=True)
-        (folder / corner / "run.log").write_text(text)
+        for temp in mt.TEMPS:
+            run = f"{corner}_temp_{temp}"
+            setup, hold = timing.get(run, (0.03, 0.04))
+            text = (template.replace("3.1250000000e-02", f"{setup:.10e}")
+                    .replace("4.1020000000e-02", f"{hold:.10e}"))
+            if run == broken:
+                text = (CASES / "flow_inreg_garbled.log").read_text()
+            (folder / run).mkdir(parents=True)
+            (folder / run / "run.log").write_text(text)
     return folder
 
 
@@ -73,21 +78,26 @@ def test_clock_to_q_spans_all_runs(tmp_path, slow, fast):
     assert f"to the latest Q) ({fast})" in text
 
 
-@pytest.mark.parametrize("setup_corner, hold_corner", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
-def test_worst_setup_and_hold(tmp_path, setup_corner, hold_corner):
-    timing = {setup_corner: (0.12, -0.05), hold_corner: (-0.02, 0.09)}
+@pytest.mark.parametrize("setup_run, hold_run", [("ss_hot_temp_125", "fs_cold_temp_-40"),
+                                                  ("fs_cold_temp_-40", "ss_hot_temp_125"),
+                                                  ("ss_hot_temp_-40", "ss_hot_temp_125")])
+def test_worst_setup_and_hold(tmp_path, setup_run, hold_run):
+    # the worst of each is taken over both temperature ends, not only the corner's own
+    timing = {setup_run: (0.12, -0.05), hold_run: (-0.02, 0.09)}
     text = mt.sdc_text(mt.read_runs(read_folder(tmp_path, {})),
                        mt.inreg_runs(inreg_folder(tmp_path, timing)), "test")
     assert "set macro_setup_ns 0.120\n" in text
     assert "set macro_hold_ns 0.090\n" in text
+    assert f"worst setup ({setup_run}) and worst hold ({hold_run})" in text
 
 
 def test_rounding_on_the_safe_side(tmp_path):
     delays = mt.read_runs(read_folder(tmp_path, {"ss_hot_temp_125": (1.4870600, 1.8314200, 1.6),
                                                  "ff_cold_temp_-40": (0.7067600, 0.8002500,
                                                                       0.7067600)}))
-    inreg = {corner: (0.01, -0.05) for corner in mt.CORNERS}
-    inreg.update({"ss_hot": (0.040213, -0.047047), "fs_cold": (0.036456, -0.041182)})
+    inreg = {f"{corner}_temp_{temp}": (0.01, -0.05) for corner in mt.CORNERS for temp in mt.TEMPS}
+    inreg.update({"ss_hot_temp_125": (0.040213, -0.047047),
+                  "fs_cold_temp_-40": (0.036456, -0.041182)})
     text = mt.sdc_text(delays, mt.inreg_runs(inreg_folder(tmp_path, inreg)), "test")
     assert "set macro_clk_q_max_ns 3.319\n" in text
     assert "set macro_clk_q_min_ns 0.706\n" in text
@@ -100,7 +110,7 @@ def test_missing_or_failed_runs_fail(tmp_path):
     with pytest.raises(mt.TimingError, match="no t_clk_rwl_ns, t_access_ns, t_clk_q_min_ns"):
         mt.read_runs(read_folder(tmp_path / "a", {}, broken="fs_cold_temp_125"))
     with pytest.raises(mt.TimingError, match="not a number"):
-        mt.inreg_runs(inreg_folder(tmp_path / "b", {}, broken="sf_hot"))
+        mt.inreg_runs(inreg_folder(tmp_path / "b", {}, broken="sf_hot_temp_-40"))
     folder = read_folder(tmp_path / "c", {})
     (folder / "tt_temp_-40" / "run.log").unlink()
     with pytest.raises(mt.TimingError, match="missing"):
@@ -132,3 +142,14 @@ def test_main_writes_nothing_without_earliest_q(tmp_path):
     assert run.returncode == 1
     assert "no t_clk_q_min_ns" in run.stderr
     assert not out.exists()
+
+
+def test_rows_bound_the_macro_by_the_sdc():
+    # the rows of signoff/nailrf.toml that hold the macro to its timing view use the SDC's figures
+    rows = {row["name"]: row for row in
+            tomllib.loads((ROOT / "signoff" / "nailrf.toml").read_text())["spec"]}
+    sdc = dict(re.findall(r"^set (macro_\w+) (\S+)$",
+                          (ROOT / "flow" / "macro_timing.sdc").read_text(), re.M))
+    assert rows["input_setup"]["max"] == float(sdc["macro_setup_ns"])
+    assert rows["input_hold"]["max"] == float(sdc["macro_hold_ns"])
+    assert rows["clk_to_q_min"]["min"] == float(sdc["macro_clk_q_min_ns"])

@@ -19,7 +19,8 @@ def run(tmp_path, timing):
     for register, values in timing.items():
         params = " ".join(f"{key}={value}n" if key != "dead" else f"dead={value}"
                           for key, value in values.items())
-        deck, count = re.subn(rf"^(XREG_{register} .* dff)$", rf"\1 {params}", deck, flags=re.M)
+        deck, count = re.subn(rf"^(X(?:REG|DIN)_{register} .* (?:dff|din))$", rf"\1 {params}",
+                              deck, flags=re.M)
         assert count == 1
     deck = deck.replace(".control", f".param vdd=1.8\n.include {STANDIN}\n\n.control", 1)
     path = tmp_path / "inreg.sp"

@@ -2,7 +2,8 @@
 * The clock is delayed 1 ns; sampler A sees D delayed 1 ns + s, sampler B 1 ns - h. Both are
 * transparent while the delayed clock is low and hold while it is high, so at CLK rise A holds D
 * from s before the edge and B from h after it. Q takes their word if they agree and keeps its
-* old word if not; with dead=1 Q never moves.
+* old word if not; with dead=1 Q never moves. The din stand-in is such a register, its Q the
+* inner node DQ as in the drawn din.
 .model ideal_switch sw vt=0.9 vh=0.05 ron=10 roff=1e12
 .subckt dff D CLK Q QB VDD VSS s=0.1n h=0.1n dead=0
 * ideal delays, matched lines driven and ended in 50 ohm
@@ -60,7 +61,8 @@ R6 P1_2 VSS 1k
 R7 P1_3 VSS 1k
 .ends predec
 
-.subckt wdrv WBL WBLB D WDEN PREW_B VDD VSS
+.subckt din D CLK WDEN PREW_B WBL WBLB VDD VSS s=0.1n h=0.1n dead=0
+XREG D CLK DQ DQB VDD VSS dff s={s} h={h} dead={dead}
 Rwbl WBL VDD 1k
 Rwblb WBLB VDD 1k
-.ends wdrv
+.ends din
