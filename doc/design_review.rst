@@ -392,6 +392,13 @@ test or row would fail on it but it never failed, and open otherwise.
        periphery block drawn
      - ``doc/datasheet.md`` against the read and inreg runs at 4fbc234
      - closed: CLK to Q 0.800 to 3.024 ns; ctrl's PREX_B driver changed after (1b80d37)
+   * - D2
+     - margin figures read as taken at a static trip point
+     - a slower RBL droop trips the sense higher than the margin bench's trip level
+     - minor
+     - the datasheet and README name the 12 mV/ns fall
+     - ``doc/datasheet.md``, ``README.md``
+     - closed
    * - A1
      - plan: control lines longer than their drivers were sized for
      - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns

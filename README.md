@@ -46,10 +46,10 @@ where the row asks for both.
 | pattern at 200 MHz, bits wrong (stretch) | 0 | 0 | tt only | met |
 | read access, RWL 50% to Q 50% | 2.0 ns | 0.880 / 0.900 ns (-40 / 125 C) | 1.430 ns (ss_hot, 125 C) | met |
 | read access (stretch) | 1.2 ns | as above | 1.430 ns (ss_hot, 125 C) | missed |
-| bitline noise margin, settled | 80 mV | 207.7 / 127.8 mV | 100.8 mV (fs_cold, 125 C) | met |
+| bitline noise margin, settled, trip on a 12 mV/ns fall | 80 mV | 207.7 / 127.8 mV | 100.8 mV (fs_cold, 125 C) | met |
 | hold at 125 C, output bits flipped | 0 | 0 | 0 | met |
 | read bitline swing | 0.9 V | 0.774 / 0.709 V | 0.812 V (sf_hot, -40 C) | met |
-| margin, mean minus 3 sigma of 40 draws | 40 mV | 135.1 mV | tt only | met |
+| margin, mean minus 3 sigma of 40 draws, trip on a 12 mV/ns fall | 40 mV | 135.1 mV | tt only | met |
 | tracking, correlation of Vpre with VDD - abs(Vth) of MP3, 40 draws | 0.6 | 0.937 | tt only | met |
 | average power, 100 MHz, write and read alternating | 1.0 mW | 1.151 mW | tt only | missed, pending |
 | precharge loop phase margin | 45 deg | 83.2 / 86.4 deg | 62.0 deg (fs_cold, -40 C) | met |
@@ -75,7 +75,7 @@ The project's own rows (`signoff/nailrf.toml`) in the same run:
 | read errors, and Q holding through write and idle cycles | 0 | 0 | met |
 | CLK held high at 125 C, time Q holds | 1000 ns | the whole 2 us run at every corner | met |
 | a write of another row lowering a floating RBL | 27 mV | 11.0 mV (ff_cold, 125 C) | met |
-| margin at sf, 1.62 V, -40 C | 80 mV | 104.6 mV | met |
+| margin at sf, 1.62 V, -40 C, trip on a 12 mV/ns fall | 80 mV | 104.6 mV | met |
 
 Each drawn block's own row, from its configuration: rowdrv RSELB to far-end RWL 0.132 ns (0.15 ns
 budget, ss_hot), predec address to P line 0.461 ns (0.5 ns, ss_hot), din WDEN to the write line

@@ -235,6 +235,9 @@ it.
 
 The margin is the lowest RBL of a read of 0 from the end of precharge to 20 ns after the read
 wordline rises, minus the RBL level at which the sense trips. At sf, 1.62 V, -40 C it is 100.9 mV.
+The trip level is taken as RBL falls at about 12 mV/ns (the margin bench's 1.2 uA sink). A slower
+fall trips the sense higher, so the margin against a slow droop (leakage while CLK is high,
+coupling) is smaller than these figures.
 
 At tt alone, the precharge level correlates with VDD - |Vth| of the sense PMOS at 0.959 over 40
 mismatch draws (tracking bench, schematic column with the drawn column's wire loads). The margin's
