@@ -8,7 +8,6 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "inreg_standin.sp"
-REGISTERS = ("RA0", "RA1", "D0", "D1")
 # the search's step is 1.4 ns / 2^10, about 1.4 ps
 TOLERANCE = 3e-3
 
@@ -37,14 +36,22 @@ def run(tmp_path, timing):
 
 
 @pytest.mark.parametrize("timing, setup, hold", [
-    # worst setup on RA0 and worst hold on D1, then the other way round
-    ({"RA0": dict(s=0.15, h=0.02), "RA1": dict(s=0.05, h=0.03),
-      "D0": dict(s=0.08, h=-0.04), "D1": dict(s=0.10, h=0.09)}, 0.15, 0.09),
-    ({"RA0": dict(s=0.10, h=0.09), "RA1": dict(s=0.05, h=0.03),
-      "D0": dict(s=0.08, h=-0.04), "D1": dict(s=0.15, h=0.02)}, 0.15, 0.09),
+    # setup is searched on RA0, RA1, D0 and D1, hold on RA2, RA3, D2 and D3: worst setup on RA0
+    # and worst hold on D3, then on D1 and RA2
+    ({"RA0": dict(s=0.15), "RA1": dict(s=0.05), "D0": dict(s=0.08), "D1": dict(s=0.10),
+      "RA2": dict(h=0.02), "RA3": dict(h=0.03), "D2": dict(h=-0.04), "D3": dict(h=0.09)},
+     0.15, 0.09),
+    ({"RA0": dict(s=0.10), "RA1": dict(s=0.05), "D0": dict(s=0.08), "D1": dict(s=0.15),
+      "RA2": dict(h=0.09), "RA3": dict(h=0.03), "D2": dict(h=-0.04), "D3": dict(h=0.02)},
+     0.15, 0.09),
     # a negative setup (data may arrive after the edge) keeps its sign
-    ({"RA0": dict(s=-0.06, h=0.12), "RA1": dict(s=-0.08, h=0.10),
-      "D0": dict(s=-0.10, h=0.11), "D1": dict(s=-0.07, h=0.09)}, -0.06, 0.12),
+    ({"RA0": dict(s=-0.06), "RA1": dict(s=-0.08), "D0": dict(s=-0.10), "D1": dict(s=-0.07),
+      "RA2": dict(h=0.12), "RA3": dict(h=0.10), "D2": dict(h=0.11), "D3": dict(h=0.09)},
+     -0.06, 0.12),
+    # a hold register's setup and a setup register's hold are not searched, so neither counts
+    ({"RA0": dict(s=0.05, h=0.30), "RA1": dict(s=0.04), "D0": dict(s=0.03), "D1": dict(s=0.02),
+      "RA2": dict(s=0.30, h=0.06), "RA3": dict(h=0.05), "D2": dict(h=0.04), "D3": dict(h=0.03)},
+     0.05, 0.06),
 ])
 def test_known_setup_and_hold(tmp_path, timing, setup, hold):
     figures, out = run(tmp_path, timing)
@@ -59,6 +66,12 @@ def test_setup_beyond_the_search_prints_nothing(tmp_path):
     figures, out = run(tmp_path, {"D0": dict(s=1.5, h=0.05)})
     assert figures == {}
     assert "fails at its passing bound" in out
+
+
+def test_hold_beyond_the_search_prints_nothing(tmp_path):
+    figures, out = run(tmp_path, {"D3": dict(s=0.05, h=0.8)})
+    assert figures == {}
+    assert "the search of d3 fails at its passing bound" in out
 
 
 def test_dead_register_prints_nothing(tmp_path):
