@@ -25,7 +25,8 @@ set_load 0.005 $macro_inputs
 set macro_outputs [get_ports {Q[*]}]
 set_input_delay -clock clk -max $macro_clk_q_max_ns $macro_outputs
 set_input_delay -clock clk -min $macro_clk_q_min_ns $macro_outputs
-# Q's driver (1.26/0.63) is about an inv_1; the delays above already carry 6.7 fF of load
+# Q's driver (1.26/0.63) is about an inv_1; the delays above were measured with Q on a
+# dfxtp_1 D pin plus 5 fF
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $macro_outputs
 
 # user port and test controls, launched by the user's registers at CLK rise: the least is under
