@@ -399,6 +399,13 @@ test or row would fail on it but it never failed, and open otherwise.
      - the datasheet and README name the 12 mV/ns fall
      - ``doc/datasheet.md``, ``README.md``
      - closed
+   * - D3
+     - SDC timed the dff schematic, not the drawn din
+     - hold 0.136 ns at fs_cold, -40 C, SDC 0.042
+     - serious
+     - inreg on the drawn din, both temperatures; rows bound by the SDC
+     - rows input_setup, input_hold, clk_to_q_min
+     - closed: SDC regenerated
    * - A1
      - plan: control lines longer than their drivers were sized for
      - P lines about 22 fF against 8 fF; CLK to RWL 1.54 ns

@@ -94,7 +94,7 @@ The read access misses its 1.2 ns stretch row by 0.230 ns at ss_hot, 125 C. Most
 the rise of the sense node y, and the start-up row (4.75 ns against 5.0 ns) bounds a wider sense
 PMOS. `doc/design-notes.md` records each attempt.
 
-Q is not valid between the earliest (0.800 ns) and the latest (3.024 ns) CLK-to-Q of a read,
+Q is not valid between the earliest (0.793 ns) and the latest (3.028 ns) CLK-to-Q of a read,
 because a held 1 falls as the output stage opens and returns when the bit is read. The datasheet
 explains it.
 
@@ -135,7 +135,7 @@ stay outside CI, and their results are recorded in `doc/design-notes.md`:
 | command | what it does | time |
 |---|---|---|
 | `make model-params` | the model's parameters at the five corners, one after the other | about 40 minutes |
-| `make macro-timing` | the macro's setup, hold and clock-to-Q for the self-test's SDC | about an hour and a half |
+| `make macro-timing` | the macro's setup, hold and clock-to-Q for the self-test's SDC | about half an hour |
 | `make bist-spice` | the self-test driving the transistor macro through ngspice's d_cosim at tt | about an hour |
 
 ## Layout of the repository

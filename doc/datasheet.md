@@ -66,11 +66,11 @@ registers are schematics, and the straps between blocks are estimates.
 | clock period | 10 | | ns | 100 MHz at every corner; 200 MHz (5 ns) passes the pattern at tt only |
 | CLK high, CLK low | 5 | | ns | 2.5 ns at tt only (200 MHz pattern) |
 | CLK high | | 500 | ns | holdlong, 125 C |
-| input setup to CLK rise | 0.042 | | ns | ss_hot; inreg bench, `make macro-timing` |
-| input hold after CLK rise | 0.042 | | ns | fs_cold; inreg bench, `make macro-timing` |
-| CLK rise to Q at 50% | 0.800 | 3.024 | ns | min at ff_cold, -40 C and max at ss_hot, 125 C; read bench, `make macro-timing` |
-| CLK rise to RWL at 50% | 0.779 | 1.614 | ns | ff_cold, -40 C and ss_hot, -40 C; read bench |
-| read access, RWL 50% to Q 50% | 0.589 | 1.433 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
+| input setup to CLK rise | 0.119 | | ns | ss_hot, -40 C; inreg bench, `make macro-timing` |
+| input hold after CLK rise | 0.137 | | ns | fs_cold, -40 C; inreg bench, `make macro-timing` |
+| CLK rise to Q at 50% | 0.793 | 3.028 | ns | min at ff_cold, -40 C and max at ss_hot, 125 C; read bench, `make macro-timing` |
+| CLK rise to RWL at 50% | 0.780 | 1.595 | ns | ff_cold, -40 C and ss_hot, -40 C; read bench |
+| read access, RWL 50% to Q 50% | 0.588 | 1.433 | ns | ff_cold, -40 C and ss_hot, 125 C; read bench |
 
 Q is not valid between the earliest and the latest CLK-to-Q of a read, on every read, including a
 read that returns the word already on Q. Sample it after the latest CLK-to-Q (at the next rising
@@ -82,17 +82,20 @@ stage is a clocked inverter from X to Q that opens when LAT rises, shortly after
 is still precharged. A Q that held 1 therefore falls to 0 as LAT opens and rises again only when X
 falls. A stored 0 gives no edge at all and is known only once the latest discharge time has passed,
 so holding the old word on Q until the new one is known would need a strobe at the slowest read
-time and would slow every read to it. The earliest CLK-to-Q (0.800 ns) is that first edge, a held 1
-falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (3.024 ns) is CLK to the read
-wordline (1.591 ns) plus the slowest access (1.433 ns), both at ss_hot, 125 C.
+time and would slow every read to it. The earliest CLK-to-Q (0.793 ns) is that first edge, a held 1
+falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (3.028 ns) is CLK to the read
+wordline (1.594 ns) plus the slowest access (1.433 ns), both at ss_hot, 125 C.
 
-The figures come from the runs of `make macro-timing` at commit 4fbc234 (the read bench at the five
-corners and both temperature ends, the inreg bench at the five corners), with every periphery
-block extracted. The inreg bench still times the dff schematic, so the data registers' setup and
-hold do not yet include the drawn din's slower clock wiring. `flow/macro_timing.py` writes them into
-`flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro
-against them. The access and CLK-to-RWL rows come from the same read runs. ctrl changed after
-4fbc234 (PREX_B's driver, commit 1b80d37); the CI run's read bench is on the final ctrl.
+The figures come from the runs of `make macro-timing` at commit 86345f2 (the read and inreg benches
+at the five corners, each at -40 and 125 C), with every periphery block extracted. The inreg bench
+times the address registers (dff schematic) and the data registers of the drawn din together, in
+the macro's whole clock load. The data registers set both setup and hold: in the drawn din each
+register's inner clock nets carry 8 to 10 fF of wire, and its clock-to-Q is 0.36 to 0.90 ns
+against 0.15 to 0.33 ns for an address register. `flow/macro_timing.py` writes the figures
+into `flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro
+against them. The rows `input_setup`, `input_hold` and `clk_to_q_min` of `signoff/nailrf.toml`
+hold every CI run to the same figures, and a test fails when the rows and the SDC differ. The
+access and CLK-to-RWL rows come from the same read runs.
 
 ## Self-test
 
@@ -126,7 +129,7 @@ failing bit.
 |---|---|---|
 | bist bench (Icarus, CI) | the self-test around the real-number model at its typical parameters: the fault-free March, the exact 160 operations, functional mode, mode changes, and planted stuck-at, transition and row-to-row coupling faults | 14 cases, 0 failures; each fault reports its expected address and bit |
 | bist_reset (Icarus, CI) | every output sampled at every CLK edge for 800 cycles after two resets, with Q unknown and TEST_EN toggling | 0 unknown samples |
-| flow bench (CI) | the routed self-test at ss 1.60 V and ff 1.95 V of sky130_fd_sc_hd, each at -40 and 100 C, 5% derate, 100 MHz, with the macro's timing above | setup slack 3.315 ns (ss, -40 C), hold slack 0.154 ns (ff, -40 C), 0 violations |
+| flow bench (CI; figures from `make flow` at commit d1e4efe) | the routed self-test at ss 1.60 V and ff 1.95 V of sky130_fd_sc_hd, each at -40 and 100 C, 5% derate, 100 MHz, with the macro's timing above | setup slack 3.121 ns (ss, -40 C), hold slack 0.152 ns (ff, -40 C), 0 violations |
 | `make bist-spice` (outside CI, commit cc0a0b1) | the RTL in Icarus through ngspice's d_cosim, driving the transistor macro with the extracted column at tt, 100 MHz | DONE at 1670.2 ns, FAIL low (69 minutes of one ngspice run) |
 
 The planted cell faults and the address and bit each reports:
@@ -140,8 +143,8 @@ The planted cell faults and the address and bit each reports:
 | a rise of (6, 2) forces (7, 2) to 0 | 7, 2 | up(r0,w1) at row 7 | 7, 2 |
 | a fall of (11, 9) forces (12, 9) to 1 | 12, 9 | up(r1,w0) at row 12 | 12, 9 |
 
-In the CI run's `make flow` the self-test synthesises to 270 cells (2437 um2). The routed block
-holds 456 cells without fill (3541 um2, 45 % utilised) in a 92.1 by 92.1 um die.
+In `make flow` at commit d1e4efe the self-test synthesises to 270 cells (2437 um2). The routed
+block holds 457 cells without fill (3525 um2, 45 % utilised) in a 92.1 by 92.1 um die.
 
 ## Power
 

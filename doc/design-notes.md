@@ -883,7 +883,8 @@ the SDC finds the generated macro figures through the environment (`NAILRF_FLOW`
   that leaves Q still must not fail a measure (signoff voids a run on one), so each cycle's measure
   looks for the crossing on a helper vector that is pulled below zero 0.1 ns before the next CLK
   rise; one found in the cycle's last 1 ns counts as none (LAT is closed then).
-- Setup and hold: the inreg bench (`benches/inreg.sp`) at each corner; the largest of each.
+- Setup and hold: the inreg bench (`benches/inreg.sp`) at each corner and both temperature ends;
+  the largest of each.
 
 Figures of `make macro-timing` at commit 3d46ec7 (one-stage dout, sense with MP3 W=6; read bench
 on the extracted column in the macro, inreg on the schematic registers), as written to
@@ -912,13 +913,16 @@ edge that was not measured then. The settled clock-to-Q of the input registers i
 (ff_cold) to 0.29 ns (ss_hot).
 
 The inreg bench drives CLK through 50 ohm with 100 ps edges into all 26 input registers and ctrl,
-as the macro's benches do, and each data input through 1 kohm with 100 ps edges. Four registers are
-searched at once: RA0 (data rising) and RA1 (falling) load the read decoder, D0 (rising) and D1
-(falling) a write driver. A capture passes when Q crosses VDD/2 no later than 1.1 times its
-settled clock-to-Q (measured with the data 2 ns before the edge) and Q still holds the new word
-4.4 ns after the edge. Each search checks its two bounds first (setup -0.4 to 1.0 ns, hold -1.0
-to 0.6 ns), then bisects ten times (1.4 ps). Setup and hold are stated between the 50 % points of
-D and CLK at the macro's pins, from the last passing run.
+as the macro's benches do, with the CLK, WDEN and PREW_B straps of `cells/nailrf_wires.sp`, and
+each data input through 1 kohm with 100 ps edges. The ten address and control registers are dff
+schematics, and the sixteen data registers are drawn din blocks (extracted, with their write
+drivers). Eight registers are searched at once, setup on RA0 (data rising), RA1 (falling), D0
+(rising) and D1 (falling), and hold on RA2, RA3, D2 and D3 in the same way. The RA registers load
+the read predecoder. A capture passes when Q (the din's inner DQ) crosses VDD/2 no later than 1.1
+times its settled clock-to-Q (measured with the data 2 ns before the edge) and Q still holds the
+new word 4.4 ns after the edge. Each search checks its two bounds first (setup -0.4 to 1.0 ns,
+hold -1.0 to 0.6 ns), then bisects ten times (1.4 ps), 13 transients in all. Setup and hold are
+stated between the 50 % points of D and CLK at the macro's pins, from the last passing run.
 
 ### Results
 
@@ -963,8 +967,8 @@ close to the 0.482 ns by which the latest Q came in. Hold binds at the cold ff c
   the next run, so every vector a search keeps is made before the first run; `<` and `>` in an
   `if` line are taken as redirections, so the bench compares with `lt`, `gt` and `ge`.
 - `signoff sim` empties its folder at each call, so `make macro-timing` gives each bench its own
-  `--out` and all five corners in one call; the read bench runs with `-j 1` (one whole-macro run
-  at a time).
+  `--out` and all five corners in one call, with the Makefile's JOBS (one run a 4.5 GB of
+  available memory).
 - The read bench's access time covers discharging reads only. On a read of 0 after a read of 1, and
   on a read of 1 after a held 1, Q falls as LAT opens, 0.78 ns before the discharging reads' Q at
   ff_cold, -40 C, so the bench also prints the earliest Q crossing of any read (above).
@@ -974,8 +978,9 @@ close to the 0.482 ns by which the latest Q came in. Hold binds at the cold ff c
 CI must run `make flow` before `signoff run`, with ORFS in `$FLOW_HOME` (`/opt/orfs/flow`),
 `openroad`, `yosys` (with its built-in slang front end) and OpenSTA's `sta` on PATH, the kit's
 sky130_fd_sc_hd Liberty under `$PDK_ROOT`, and the self-test RTL at `rtl/nailrf_bist.sv`. The flow
-takes about 2 minutes. `make macro-timing` is not part of CI: it takes about 40 minutes and its
-output is committed.
+takes about 2 minutes. `make macro-timing` is not part of CI: it takes about half an hour and its
+output is committed. CI runs the same read and inreg benches, and the rows `input_setup`,
+`input_hold` and `clk_to_q_min` hold them to the committed SDC's figures.
 
 ## Real-number model (model/nailrf.sv)
 
@@ -1526,3 +1531,56 @@ at once, and the model bench ran three decks, one of them the whole macro, about
 model bench runs two decks at once and the Makefile gives signoff one job per 4.5 GB available (5
 on this machine). The CI run at 1e0058c took 44 min 45 s and ended SIGNOFF OPEN on nailrf.toml
 (power 1.151 mW and CLK to RWL 1.602 ns pending), SIGNOFF PASS on the five block configurations.
+
+## The timing view against the drawn din
+
+**The SDC held the dff schematic's setup and hold.** Seen: `flow/macro_timing.sdc` gave 0.042 ns
+setup and hold at every input and 0.800 ns for the earliest CLK-to-Q. The inreg bench still timed
+the sixteen data registers as the dff schematic after din was drawn, it ran at each corner's own
+temperature only, and the earliest CLK-to-Q came from read runs at 4fbc234, before ctrl's PREX_B
+driver changed (1b80d37). No row compared the SDC with the macro as built, so CI stayed green.
+Fix: the inreg bench takes the drawn din for all sixteen data registers, with the CLK, WDEN and
+PREW_B straps of `cells/nailrf_wires.sp`, and runs at -40 and 125 C. The read bench loads each Q
+with a kit sky130_fd_sc_hd__dfxtp_1 D pin (clocked through its own 50 ohm) plus 5 fF, in place of
+a 6.7 fF capacitor. Three rows of `signoff/nailrf.toml` (`input_setup`, `input_hold`,
+`clk_to_q_min`) hold the figures to the SDC's, at every corner and both temperature ends, and
+`tests/test_flow_macro_timing.py` fails when a row's bound and the SDC differ. The circuit did
+not change.
+
+With the SDC's old figures as bounds, the rows failed (read bench at c773473, inreg bench at
+86345f2, every corner at -40 and 125 C):
+
+| row | old bound | worst figure |
+|---|---|---|
+| input_setup | 0.042 ns | 0.118 ns (ss_hot, -40 C; D1, data falling) |
+| input_hold | 0.042 ns | 0.136 ns (fs_cold, -40 C; D3, data falling) |
+| clk_to_q_min | 0.800 ns | 0.793 ns (ff_cold, -40 C) |
+
+The same runs, through `flow/macro_timing.py`, give the committed SDC (d1e4efe): setup 0.119 ns,
+hold 0.137 ns, CLK to Q 0.793 to 3.028 ns. The inreg runs, setup and hold at the pins and the
+din's settled clock-to-Q (CLK 50 % to DQ 50 %, worst of D rising and falling):
+
+| corner | setup, -40 / 125 C (ns) | hold, -40 / 125 C (ns) | din clock-to-Q, -40 / 125 C (ns) |
+|---|---|---|---|
+| tt | 0.062 / 0.044 | 0.084 / 0.092 | 0.549 / 0.541 |
+| ss_hot | 0.118 / 0.083 | 0.135 / 0.131 | 0.901 / 0.818 |
+| ff_cold | 0.042 / 0.028 | 0.065 / 0.076 | 0.369 / 0.386 |
+| fs_cold | 0.089 / 0.070 | 0.136 / 0.131 | 0.670 / 0.666 |
+| sf_hot | 0.040 / 0.030 | 0.058 / 0.071 | 0.472 / 0.461 |
+
+The din registers set every worst figure. The dff registers on the address lines need at most
+0.047 ns setup and 0.039 ns hold (ss_hot and fs_cold, -40 C). ss_hot is worse cold than hot for
+setup (0.118 against 0.083 ns), which the old bench, at 125 C alone there, did not see.
+
+The self-test's flow on the new SDC (`make flow` and the flow bench at d1e4efe): worst setup slack
+3.121 ns (ss, -40 C, a path from Q), worst hold slack 0.152 ns (ff, -40 C); into the macro 5.350
+ns setup and 0.255 ns hold, from Q 3.121 ns and 0.910 ns; 0 violations after routing; 457 cells
+without fill, 3525 um2.
+
+**The inreg bench's run time.** The rows put ten inreg runs into CI. The bench ran 23 transients
+of 10.5 ns at 5 ps steps, about 13 minutes at tt. It now searches hold on RA2, RA3, D2 and D3 in
+the same transients as setup on RA0, RA1, D0 and D1 (13 transients), at 10 ps steps with KLU and
+device bypass, about 4.5 minutes a run. Trials on the same deck at ss_hot and fs_cold, -40 C: a
+100 ps or 50 ps largest step with trtol=1 cut a run to under 3 minutes but moved the hold by one
+bisection step (1.6 ps); with reltol=1e-4 added, both figures agreed with 10 ps steps within 0.02
+ps but took as long. 10 ps steps were kept.
