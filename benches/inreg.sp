@@ -7,9 +7,9 @@ inreg: setup and hold of the macro's input registers at the CLK and D pins
 * supply
 Vdd vdd 0 {vdd}
 
-* clock: 50 ohm, 100 ps edges, into all 26 registers and ctrl as in the macro; the rise at 1 ns
-* loads the old word, the rise at 6 ns (source at 50 % at 6.00 ns) is the edge under test
-Vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd})
+* clock: 50 ohm, 100 ps edges, into all 26 registers and ctrl as in the macro; the rise at 0.5 ns
+* loads the old word, the rise at 4 ns (source at 50 % at 4.00 ns) is the edge under test
+Vclk clk_s 0 pwl(0 0 0.45n 0 0.55n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd})
 Rclk clk_s clk 50
 
 * straps of the lines that the bench carries, as in cells/nailrf_wires.sp
@@ -18,8 +18,8 @@ Cw_wden wden 0 38f
 Cw_prew_b prew_b 0 38f
 
 * data under test: old word, new word from tn_*, old word again from to_*, 100 ps edges, 1 kohm
-.param tn_ra0=4n to_ra0=20n tn_ra1=4n to_ra1=20n tn_d0=4n to_d0=20n tn_d1=4n to_d1=20n
-.param tn_ra2=4n to_ra2=20n tn_ra3=4n to_ra3=20n tn_d2=4n to_d2=20n tn_d3=4n to_d3=20n
+.param tn_ra0=2n to_ra0=20n tn_ra1=2n to_ra1=20n tn_d0=2n to_d0=20n tn_d1=2n to_d1=20n
+.param tn_ra2=2n to_ra2=20n tn_ra3=2n to_ra3=20n tn_d2=2n to_d2=20n tn_d3=2n to_d3=20n
 Vra0 ra0_s 0 pwl(0 0 {tn_ra0} 0 {tn_ra0+0.1n} {vdd} {to_ra0} {vdd} {to_ra0+0.1n} 0)
 Rra0 ra0_s ra0 1k
 Vra1 ra1_s 0 pwl(0 {vdd} {tn_ra1} {vdd} {tn_ra1+0.1n} 0 {to_ra1} 0 {to_ra1+0.1n} {vdd})
@@ -90,7 +90,7 @@ Cw_rp1_3 rp1_3 0 22f
 
 .control
 * edge under test at the clock source; search bounds: the low end fails, the high end passes
-let t_edge = 6n
+let t_edge = 4n
 let setup_lo = -0.4n
 let setup_hi = 1.0n
 let hold_lo = -1.0n
@@ -145,7 +145,7 @@ foreach r ra0 ra1 d0 d1 ra2 ra3 d2 d3
   alterparam to_$r = 20n
 end
 reset
-tran 10p 10.5n
+tran 10p 6.5n
 * Q of each register under test: the dff's pin, the din's inner DQ
 let qv_ra0 = v(q_ra0)
 let qv_ra1 = v(q_ra1)
@@ -158,7 +158,7 @@ let qv_d3 = v(xdin_d3.dq)
 meas tran vsup find v(vdd) at=1n
 let vh = vsup/2
 let tck = -1
-meas tran tck when v(clk)=$&vh rise=1 from=4.5n
+meas tran tck when v(clk)=$&vh rise=1 from=2.5n
 if tck lt 0
   let errors = errors + 1
 end
@@ -166,9 +166,9 @@ let tcq_worst = 0
 foreach r ra0 ra1 d0 d1 ra2 ra3 d2 d3
   let tq = -1
   if sign_$r gt 0
-    meas tran tq when qv_$r=$&vh rise=1 from=4.5n
+    meas tran tq when qv_$r=$&vh rise=1 from=2.5n
   else
-    meas tran tq when qv_$r=$&vh fall=1 from=4.5n
+    meas tran tq when qv_$r=$&vh fall=1 from=2.5n
   end
   if tq lt 0
     let errors = errors + 1
@@ -180,8 +180,8 @@ foreach r ra0 ra1 d0 d1 ra2 ra3 d2 d3
 end
 
 * both bounds first, then a bisection by count on every register at once; a setup register
-* takes the new word at try before the edge and keeps it, a hold register has it from 4 ns and
-* loses it at try after the edge
+* takes the new word at try before the edge and keeps it, a hold register has it from 2 ns before
+* the edge and loses it at try after the edge
 let k = -2
 while k lt steps
   foreach r ra0 ra1 d0 d1 ra2 ra3 d2 d3
@@ -198,7 +198,7 @@ while k lt steps
     end
     if hold_$r
       let t = t_edge + try_$r - 0.05n
-      alterparam tn_$r = 4n
+      alterparam tn_$r = 2n
       alterparam to_$r = $&t
     else
       let t = t_edge - try_$r - 0.05n
@@ -207,7 +207,7 @@ while k lt steps
     end
   end
   reset
-  tran 10p 10.5n
+  tran 10p 6.5n
   * Q of each register under test: the dff's pin, the din's inner DQ
   let qv_ra0 = v(q_ra0)
   let qv_ra1 = v(q_ra1)
@@ -218,21 +218,21 @@ while k lt steps
   let qv_d2 = v(xdin_d2.dq)
   let qv_d3 = v(xdin_d3.dq)
   let tck = -1
-  meas tran tck when v(clk)=$&vh rise=1 from=4.5n
+  meas tran tck when v(clk)=$&vh rise=1 from=2.5n
   if tck lt 0
     let errors = errors + 1
   end
   foreach r ra0 ra1 d0 d1 ra2 ra3 d2 d3
     let td = -1
-    meas tran td when v($r)=$&vh cross=1 from=4.5n
+    meas tran td when v($r)=$&vh cross=1 from=2.5n
     if td lt 0
       let errors = errors + 1
     end
     * a capture passes when Q is past vdd/2 by 1.1 times its settled clock-to-Q and still
-    * holds the new word 4.4 ns after the edge
+    * holds the new word 2.4 ns after the edge
     let t_late = tck + 1.1*tcq_$r
     meas tran q_late find qv_$r at=$&t_late
-    meas tran q_end find qv_$r at=10.4n
+    meas tran q_end find qv_$r at=6.4n
     let pass = ((q_late - vh)*sign_$r gt 0) * ((q_end - vh)*sign_$r gt 0)
     if k = -2
       if pass
