@@ -86,16 +86,16 @@ time and would slow every read to it. The earliest CLK-to-Q (0.793 ns) is that f
 falling as LAT opens, measured on Q at ff_cold, -40 C. The latest (3.028 ns) is CLK to the read
 wordline (1.594 ns) plus the slowest access (1.433 ns), both at ss_hot, 125 C.
 
-The figures come from the runs of `make macro-timing` at commit 86345f2 (the read and inreg benches
-at the five corners, each at -40 and 125 C), with every periphery block extracted. The inreg bench
-times the address registers (dff schematic) and the data registers of the drawn din together, in
-the macro's whole clock load. The data registers set both setup and hold: in the drawn din each
-register's inner clock nets carry 8 to 10 fF of wire, and its clock-to-Q is 0.36 to 0.90 ns
-against 0.15 to 0.33 ns for an address register. `flow/macro_timing.py` writes the figures
-into `flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro
-against them. The rows `input_setup`, `input_hold` and `clk_to_q_min` of `signoff/nailrf.toml`
-hold every CI run to the same figures, and a test fails when the rows and the SDC differ. The
-access and CLK-to-RWL rows come from the same read runs.
+The figures come from the runs of `make macro-timing` on the decks of commit 79a5217 (the read and
+inreg benches at the five corners, each at -40 and 125 C), with every periphery block extracted. The
+inreg bench times the address registers (dff schematic) and the data registers of the drawn din
+together, in the macro's whole clock load. The data registers set both setup and hold: in the drawn
+din each register's inner clock nets carry 8 to 10 fF of wire, and its clock-to-Q is 0.36 to 0.90 ns
+against 0.15 to 0.33 ns for an address register. `flow/macro_timing.py` writes the figures into
+`flow/macro_timing.sdc`, and the self-test's flow times its paths into and out of the macro against
+them. The rows `input_setup`, `input_hold` and `clk_to_q_min` of `signoff/nailrf.toml` hold every CI
+run to the same figures, and a test fails when the rows and the SDC differ. The access and
+CLK-to-RWL rows come from the same read runs.
 
 ## Self-test
 

@@ -920,8 +920,9 @@ drivers). Eight registers are searched at once, setup on RA0 (data rising), RA1 
 (rising) and D1 (falling), and hold on RA2, RA3, D2 and D3 in the same way. The RA registers load
 the read predecoder. A capture passes when Q (the din's inner DQ) crosses VDD/2 no later than 1.1
 times its settled clock-to-Q (measured with the data 2 ns before the edge) and Q still holds the
-new word 4.4 ns after the edge. Each search checks its two bounds first (setup -0.4 to 1.0 ns,
-hold -1.0 to 0.6 ns), then bisects ten times (1.4 ps), 13 transients in all. Setup and hold are
+new word 2.4 ns after the edge. A CLK rise at 0.5 ns loads the old word, and the rise at 4 ns is
+the edge under test. Each search checks its two bounds first (setup -0.4 to 1.0 ns, hold -1.0 to
+0.6 ns), then bisects ten times (1.4 ps), 13 transients of 6.5 ns in all. Setup and hold are
 stated between the 50 % points of D and CLK at the macro's pins, from the last passing run.
 
 ### Results
@@ -1548,7 +1549,8 @@ a 6.7 fF capacitor. Three rows of `signoff/nailrf.toml` (`input_setup`, `input_h
 not change.
 
 With the SDC's old figures as bounds, the rows failed (read bench at c773473, inreg bench at
-86345f2, every corner at -40 and 125 C):
+86345f2, every corner at -40 and 125 C; the inreg bench at 79a5217 gives the same figures within
+0.01 ps):
 
 | row | old bound | worst figure |
 |---|---|---|
@@ -1580,7 +1582,13 @@ without fill, 3525 um2.
 **The inreg bench's run time.** The rows put ten inreg runs into CI. The bench ran 23 transients
 of 10.5 ns at 5 ps steps, about 13 minutes at tt. It now searches hold on RA2, RA3, D2 and D3 in
 the same transients as setup on RA0, RA1, D0 and D1 (13 transients), at 10 ps steps with KLU and
-device bypass, about 4.5 minutes a run. Trials on the same deck at ss_hot and fs_cold, -40 C: a
-100 ps or 50 ps largest step with trtol=1 cut a run to under 3 minutes but moved the hold by one
-bisection step (1.6 ps); with reltol=1e-4 added, both figures agreed with 10 ps steps within 0.02
-ps but took as long. 10 ps steps were kept.
+device bypass. Trials on that deck at ss_hot and fs_cold, -40 C: a 100 ps or 50 ps largest step
+with trtol=1 cut a run by a third but moved the hold by one bisection step (1.6 ps); with
+reltol=1e-4 added, both figures agreed with 10 ps steps within 0.02 ps but took as long. 10 ps
+steps were kept. In the CI run on a clean clone of 1d88801 (this machine, 110 min 26 s in all,
+SIGNOFF OPEN on nailrf.toml with power and CLK to RWL pending, 41 of 43 rows and 5 of 5 faults)
+the ten inreg runs took 42 minutes of run time together and ended last, 6 minutes after the rest
+of the rows. Each transient's time is spent at the 10 ps steps, so the run was cut from 10.5 to
+6.5 ns (79a5217): the edge under test moved from 6 to 4 ns and Q is checked 2.4 ns after it. The
+ten runs, eight at a time, took 33 minutes together and gave every figure within 0.01 ps of the
+longer runs.
